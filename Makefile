@@ -1,0 +1,79 @@
+# ============================================================================
+# Makefile    builds and tests the cps_5g8_n67 phase shifter
+# ============================================================================
+
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC      ?= magic
+MAGICRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCK       = cps_5g8_n67
+
+export PDK_ROOT PYTHON_EXE
+
+SIZE      = build/size/$(BLOCK).json
+SCHEMATIC = cells/$(BLOCK).spice
+SPIRALS   = build/gds/$(BLOCK)_lp.gds build/gds/$(BLOCK)_ln.gds
+LAYOUT    = build/gds/$(BLOCK).gds
+EXTVIEW   = build/gds/$(BLOCK)_ext.gds
+PEX       = build/pex/$(BLOCK).spice
+CHECKS    = build/checks/spiral.json build/checks/shield.txt
+
+LIB_TCL   = $(wildcard lib/*.tcl)
+LEAF_TCL  = $(wildcard layout/leaf/*.tcl)
+
+.PHONY: all schematic layout pex checks test clean
+
+all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW)
+
+# ---------------------------------------------------------------- sizing
+
+# The committed schematic is compared with this one by sign-off
+# ([[rebuilt]]); `make schematic` renews the committed copy.
+build/size/$(BLOCK).mk build/size/$(BLOCK).spice $(SIZE) &: bin/ferngd $(LIB_TCL) signoff/rx_5g8.limits.toml
+	tclsh bin/ferngd build $(BLOCK) --schematic build/size/$(BLOCK).spice > build/size.log
+
+schematic: build/size/$(BLOCK).spice
+	cp build/size/$(BLOCK).spice $(SCHEMATIC)
+
+-include build/size/$(BLOCK).mk
+
+# ---------------------------------------------------------------- layout
+
+build/gds/$(BLOCK)_lp.gds: layout/spiral.py build/size/$(BLOCK).mk
+	$(PYTHON_EXE) layout/spiral.py --name $(BLOCK)_lp $(LP_ARGS) --out $@
+
+build/gds/$(BLOCK)_ln.gds: layout/spiral.py build/size/$(BLOCK).mk
+	$(PYTHON_EXE) layout/spiral.py --name $(BLOCK)_ln $(LN_ARGS) --ground-lb --out $@
+
+$(LAYOUT) $(EXTVIEW) &: layout/tile.tcl $(LEAF_TCL) $(SPIRALS) $(SIZE)
+	mkdir -p build/gds build/mag
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
+
+layout: $(LAYOUT) $(EXTVIEW)
+
+# ---------------------------------------------------------------- checks and extraction
+
+build/checks/spiral.json: checks/spiral.py $(LAYOUT) $(SCHEMATIC)
+	mkdir -p build/checks
+	$(PYTHON_EXE) checks/spiral.py $(LAYOUT) --top $(BLOCK) --schematic $(SCHEMATIC) --json $@
+
+build/checks/shield.txt: checks/shield.py $(LAYOUT)
+	mkdir -p build/checks
+	$(PYTHON_EXE) checks/shield.py $(LAYOUT) --top $(BLOCK) > $@.part
+	mv $@.part $@
+
+checks: $(CHECKS)
+
+$(PEX): scripts/extract.tcl $(EXTVIEW) build/checks/spiral.json
+	mkdir -p build/pex
+	tclsh scripts/extract.tcl --block $(BLOCK)
+
+pex: $(PEX)
+
+# ---------------------------------------------------------------- test
+
+test: all
+	tclsh tests/all.tcl --block
+
+clean:
+	rm -rf build

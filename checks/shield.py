@@ -1,0 +1,511 @@
+# ============================================================================
+# shield.py    spiral shield fingers, ground ring and ring loop check
+# ============================================================================
+
+import argparse
+import math
+import statistics
+import sys
+
+try:
+    import klayout.db as db
+except ImportError as error:
+    print(f"shield check FAIL: cannot import klayout.db ({error})")
+    sys.exit(1)
+
+TAN_22_5 = math.tan(math.radians(22.5))
+
+RING_PROBE_UM   = 40.0
+RING_START_UM   = 10.0
+GRID_SLACK_UM   = 0.05
+MIN_COVER       = 0.5
+
+COMPASS = ["E", "NE", "N", "NW", "W", "SW", "S", "SE"]
+
+LAYERS = {
+    "ind":     (27, 0),
+    "text":    (63, 0),
+    "activ":   (1, 0),
+    "psd":     (14, 0),
+    "cont":    (6, 0),
+    "metal1":  (8, 0),
+    "via1":    (19, 0),
+    "metal2":  (10, 0),
+    "via2":    (29, 0),
+    "metal3":  (30, 0),
+    "via3":    (49, 0),
+    "metal4":  (50, 0),
+    "via4":    (66, 0),
+    "metal5":  (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
+}
+
+STACK = [
+    ("metal1", "via1", "metal2"),
+    ("metal2", "via2", "metal3"),
+    ("metal3", "via3", "metal4"),
+    ("metal4", "via4", "metal5"),
+    ("metal5", "topvia1", "topmetal1"),
+    ("topmetal1", "topvia2", "topmetal2"),
+]
+
+
+class CheckError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise CheckError(message)
+
+
+# ---------------------------------------------------------------- layout input
+
+def load_layout(path, top_name):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        first = str(error).strip().splitlines()
+        raise CheckError(f"cannot read {path}: {first[0] if first else 'unreadable'}")
+    if top_name:
+        if not layout.has_cell(top_name):
+            raise CheckError(f"no cell {top_name} in {path}")
+        return layout, layout.cell(top_name)
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"{path} holds no cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"{path} has several top cells ({names}), name one with --top")
+    return layout, tops[0]
+
+
+class Flat:
+    """Flattened layers of one top cell, in database units."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.dbu = layout.dbu
+        self.cache = {}
+
+    def region(self, key):
+        if key not in self.cache:
+            index = self.layout.find_layer(*LAYERS[key])
+            region = db.Region()
+            if index is not None:
+                region = db.Region(self.top.begin_shapes_rec(index))
+            self.cache[key] = region.merged()
+        return self.cache[key]
+
+    def owner(self, boundary):
+        labels = self.layout.find_layer(*LAYERS["text"])
+        if labels is not None:
+            for text in db.Texts(self.top.begin_shapes_rec(labels)).each():
+                label = text.string.strip()
+                if label and not label.lower().startswith("inductor") and boundary.inside(text.position()):
+                    return label
+        index = self.layout.find_layer(*LAYERS["ind"])
+        shapes = self.top.begin_shapes_rec(index)
+        target = db.Region(boundary)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_polygon() or shape.is_box() or shape.is_path():
+                polygon = shape.polygon.transformed(shapes.trans())
+                if db.Region(polygon).interacting(target).count():
+                    return shapes.cell().name
+            shapes.next()
+        return self.top.name
+
+    def dbu_of(self, um):
+        return int(round(um / self.dbu))
+
+
+# ---------------------------------------------------------------- octagon frame
+
+class Octagon:
+    """IND boundary of one spiral, with one frame per edge (edge at -y, centre at 0)."""
+
+    def __init__(self, flat, boundary, where):
+        points = list(boundary.each_point_hull())
+        corners = []
+        for index, point in enumerate(points):
+            before = points[index - 1]
+            after = points[(index + 1) % len(points)]
+            cross = (point.x - before.x) * (after.y - point.y) - (point.y - before.y) * (after.x - point.x)
+            if cross != 0:
+                corners.append(point)
+        if len(corners) != 8 or boundary.holes():
+            raise CheckError(f"{where}: the IND boundary is not an octagon ({len(corners)} corners)")
+        self.flat = flat
+        dbu = flat.dbu
+        box = boundary.bbox()
+        self.centre = db.DPoint(box.center().x * dbu, box.center().y * dbu)
+        corners = [db.DPoint(point.x * dbu, point.y * dbu) for point in corners]
+        corners.sort(key=lambda point: math.atan2(point.y - self.centre.y, point.x - self.centre.x))
+        self.frames = []
+        self.sides = []
+        apothems = []
+        for index in range(8):
+            first, second = corners[index], corners[(index + 1) % 8]
+            middle = db.DPoint((first.x + second.x) / 2, (first.y + second.y) / 2)
+            normal = math.degrees(math.atan2(middle.y - self.centre.y, middle.x - self.centre.x))
+            apothems.append(middle.distance(self.centre))
+            turn = db.DCplxTrans(1.0, -90.0 - normal, False, 0, 0)
+            moved = turn * db.DPoint(self.centre.x, self.centre.y)
+            frame = db.DCplxTrans(1.0, -90.0 - normal, False, -moved.x, -moved.y)
+            self.frames.append(frame)
+            self.sides.append(COMPASS[int(round(normal / 45.0)) % 8])
+        self.apothem = statistics.median(apothems)
+
+    def to_frame(self, region, index):
+        whole = db.DCplxTrans(1.0 / self.flat.dbu) * self.frames[index] * db.DCplxTrans(self.flat.dbu)
+        return region.transformed(db.ICplxTrans(whole))
+
+    def from_frame(self, point, index):
+        return self.frames[index].inverted() * point
+
+    def region_um(self, shape):
+        return db.Region(shape.to_itype(self.flat.dbu))
+
+
+def spans_on_line(region, x0, y0, x1, y1, dbu):
+    line = db.Edges([db.Edge(int(round(x0 / dbu)), int(round(y0 / dbu)), int(round(x1 / dbu)), int(round(y1 / dbu)))])
+    found = []
+    for edge in (line & region).merged().each():
+        if x0 == x1:
+            found.append((min(edge.p1.y, edge.p2.y) * dbu, max(edge.p1.y, edge.p2.y) * dbu))
+        else:
+            found.append((min(edge.p1.x, edge.p2.x) * dbu, max(edge.p1.x, edge.p2.x) * dbu))
+    return sorted(found)
+
+
+# ---------------------------------------------------------------- ring
+
+def ring_band(octagon, metal):
+    """Inner and outer apothem of the ring from radial probes at the quarter points."""
+    dbu = octagon.flat.dbu
+    edge = -octagon.apothem
+    starts, ends = [], []
+    for index in range(8):
+        framed = octagon.to_frame(metal, index)
+        for fraction in (-0.25, 0.25):
+            x = fraction * 2 * octagon.apothem * TAN_22_5
+            runs = spans_on_line(framed, x, edge - RING_PROBE_UM, x, edge + 1.0, dbu)
+            runs = [(low, high) for low, high in runs if high > edge - RING_START_UM and low < edge]
+            if runs:
+                low, high = runs[-1]
+                starts.append(-min(high, edge))
+                ends.append(-low)
+    if len(starts) < 8:
+        return None
+    return statistics.median(starts), statistics.median(ends)
+
+
+def ring_gaps(octagon, metal, radius):
+    """Present fraction per segment and the uncovered stretches of the ring centre line."""
+    dbu = octagon.flat.dbu
+    side = 2 * radius * TAN_22_5
+    fractions = []
+    gaps = []
+    for index in range(8):
+        framed = octagon.to_frame(metal, index)
+        spans = spans_on_line(framed, -side / 2, -radius, side / 2, -radius, dbu)
+        fractions.append(sum(high - low for low, high in spans) / side)
+        position = -side / 2
+        for low, high in spans + [(side / 2, side / 2)]:
+            if low > position + GRID_SLACK_UM:
+                gaps.append((index * side + position + side / 2, index * side + low + side / 2))
+            position = max(position, high)
+    merged = []
+    for start, end in sorted(gaps):
+        if merged and start <= merged[-1][1] + GRID_SLACK_UM:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
+        else:
+            merged.append((start, end))
+    total = 8 * side
+    if len(merged) > 1 and merged[0][0] <= GRID_SLACK_UM and merged[-1][1] >= total - GRID_SLACK_UM:
+        head = merged.pop(0)
+        tail = merged.pop()
+        merged.append((tail[0], head[1] + total))
+    return fractions, merged, side
+
+
+def merged_spans(spans):
+    merged = []
+    for low, high in sorted(spans):
+        if merged and low <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], high))
+        else:
+            merged.append((low, high))
+    return merged
+
+
+def arc_in_frames(start, end, side):
+    """Split an arc of the ring centre line into (segment, x0, x1) pieces."""
+    pieces = []
+    position = start
+    while position < end - 1e-9:
+        index = int(position // side)
+        limit = min(end, (index + 1) * side)
+        offset = index * side + side / 2
+        pieces.append((index % 8, position - offset, limit - offset))
+        position = limit
+    return pieces
+
+
+# ---------------------------------------------------------------- shield
+
+def sector_fingers(octagon, shield):
+    """Fingers of each sector projected onto its own edge, in um along the edge."""
+    outer = octagon.apothem * TAN_22_5
+    triangle = octagon.region_um(db.DPolygon([db.DPoint(0, 0), db.DPoint(-outer, -octagon.apothem),
+                                              db.DPoint(outer, -octagon.apothem)]))
+    dbu = octagon.flat.dbu
+    scans = []
+    for index in range(8):
+        inside = octagon.to_frame(shield, index) & triangle
+        spans = sorted((polygon.bbox().left * dbu, polygon.bbox().right * dbu) for polygon in inside.each_merged())
+        scans.append(spans)
+    return outer, scans
+
+
+def check_shield(octagon, shield, free_slots, where, failures):
+    """free_slots maps a sector to the (x0, x1) stretches in line with a ring gap."""
+    half, scans = sector_fingers(octagon, shield)
+    widths = [high - low for spans in scans for low, high in spans]
+    steps = [(b_low + b_high - a_low - a_high) / 2
+             for spans in scans for (a_low, a_high), (b_low, b_high) in zip(spans, spans[1:])]
+    if max(len(spans) for spans in scans) < 4 or not steps:
+        failures.append(f"{where}: no finger pattern found in the Metal1 shield")
+        return None
+    finger = statistics.median(widths)
+    pitch = statistics.median(steps)
+    slot = pitch - finger
+    if finger > 0.25 * half or slot <= 0:
+        failures.append(f"{where}: no finger pattern found in the Metal1 shield")
+        return None
+    ends = [value for spans in scans if spans for value in (spans[0][0] + half, half - spans[-1][1])]
+    keep_out = min(ends)
+
+    counts = []
+    for index, spans in enumerate(scans):
+        counts.append(len(spans))
+        name = f"{where}: shield sector {octagon.sides[index]}"
+        if not spans:
+            failures.append(f"{name} has no fingers")
+            continue
+        allowed = free_slots.get(index, [])
+
+        def in_free_slot(low, high):
+            return any(low < free_high and high > free_low for free_low, free_high in allowed)
+
+        def free_slot(low, high):
+            reach = slot + GRID_SLACK_UM
+            return any(low >= free_low - reach and high <= free_high + reach for free_low, free_high in allowed)
+
+        # slots between fingers
+        for (low, high), (next_low, _) in zip(spans, spans[1:]):
+            if next_low - high > slot + GRID_SLACK_UM and not free_slot(high, next_low):
+                failures.append(f"{name}: slot of {next_low - high:.3f} um at x {high:.2f}"
+                                f" against the drawn {slot:.3f} um, finger missing")
+
+        # lattice of a full sector
+        whole = [(low + high) / 2 for low, high in spans if abs(high - low - finger) <= GRID_SLACK_UM]
+        if not whole:
+            failures.append(f"{name}: no finger of the drawn width {finger:.3f} um")
+            continue
+        anchor = min(whole, key=abs)
+        first = math.ceil((-half + keep_out + finger / 2 - GRID_SLACK_UM - anchor) / pitch)
+        last = math.floor((half - keep_out - finger / 2 + GRID_SLACK_UM - anchor) / pitch)
+        missing = []
+        for step in range(first, last + 1):
+            centre = anchor + step * pitch
+            low, high = centre - finger / 2, centre + finger / 2
+            if in_free_slot(low, high):
+                continue
+            if not any(span_low < high and span_high > low for span_low, span_high in spans):
+                missing.append(centre)
+        if missing:
+            failures.append(f"{name} holds {len(spans)} fingers, {len(missing)} short of a full sector"
+                            f" (first gap at x {missing[0]:.2f})")
+    return {"counts": counts, "finger": finger, "pitch": pitch}
+
+
+# ---------------------------------------------------------------- ground loops
+
+def ground_metal(flat, boundaries):
+    near = boundaries.sized(flat.dbu_of(2.0))
+    chosen = {key: db.Region() for key in LAYERS}
+    chosen["metal1"] = flat.region("metal1").interacting(near)
+    chosen["metal2"] = flat.region("metal2").interacting(near)
+    outside = {key: flat.region(key) - boundaries for key in ("topmetal1", "topmetal2")}
+
+    def metal(key):
+        return outside.get(key, flat.region(key))
+
+    changed = True
+    while changed:
+        changed = False
+        for lower, via, upper in STACK:
+            cuts = flat.region(via)
+            for source, target in ((lower, upper), (upper, lower)):
+                found = metal(target).interacting(cuts.interacting(chosen[source]))
+                grown = (chosen[target] + found).merged()
+                if grown.area() != chosen[target].area():
+                    chosen[target] = grown
+                    changed = True
+    union = db.Region()
+    for lower, _, upper in STACK:
+        union += chosen[lower]
+    union += chosen["topmetal2"]
+    return union.merged()
+
+
+def loops_round(region, centres):
+    found = []
+    for polygon in region.each_merged():
+        for hole in range(polygon.holes()):
+            contour = db.Polygon(list(polygon.each_point_hole(hole)))
+            for name, centre in centres:
+                if contour.inside(centre):
+                    found.append(name)
+    return found
+
+
+# ---------------------------------------------------------------- one spiral
+
+def check_one(flat, boundary, failures):
+    name = flat.owner(boundary)
+    box = boundary.bbox()
+    where = f"spiral {name} at ({box.center().x * flat.dbu:.2f}, {box.center().y * flat.dbu:.2f})"
+    octagon = Octagon(flat, boundary, where)
+    region = db.Region(boundary)
+    outside = {key: flat.region(key) - region for key in ("metal1", "metal2")}
+
+    # ring segments and gaps
+    band = ring_band(octagon, outside["metal1"])
+    if band is None:
+        failures.append(f"{where}: no Metal1 ground ring found round the IND boundary")
+        return None
+    inner, outer = band
+    radius = (inner + outer) / 2
+    gaps = {}
+    for key, label in (("metal1", "Metal1"), ("metal2", "Metal2")):
+        fractions, found, side = ring_gaps(octagon, outside[key], radius)
+        gaps[key] = found
+        for index, fraction in enumerate(fractions):
+            if fraction < MIN_COVER:
+                failures.append(f"{where}: {label} ring segment {octagon.sides[index]} missing ({100 * fraction:.0f} % present)")
+        if not found:
+            failures.append(f"{where}: {label} ring is closed (no gap)")
+        elif len(found) > 1:
+            failures.append(f"{where}: {label} ring has {len(found)} gaps, expected 1")
+    first, second = gaps["metal1"], gaps["metal2"]
+    if len(first) == 1 and len(second) == 1:
+        if not (first[0][0] < second[0][1] and second[0][0] < first[0][1]):
+            failures.append(f"{where}: the Metal1 and Metal2 ring gaps are at different places")
+
+    free_slots = {}
+    places = []
+    for start, end in first:
+        pieces = arc_in_frames(start, end, side)
+        for index, low, high in pieces:
+            free_slots.setdefault(index, []).append((low, high))
+        index, low, high = max(pieces, key=lambda piece: piece[2] - piece[1])
+        middle = octagon.from_frame(db.DPoint((low + high) / 2, -radius), index)
+        places.append(f"{end - start:.2f} um at ({middle.x:.2f}, {middle.y:.2f})")
+    gap_text = ", ".join(places) or "none"
+
+    # substrate ties under the ring
+    tie = flat.region("activ") & flat.region("psd") & outside["metal1"]
+    contacts = flat.region("cont").interacting(tie) & tie
+    reach = outer + 1.0
+    wedge = octagon.region_um(db.DPolygon([db.DPoint(0, 0), db.DPoint(-reach * TAN_22_5, -reach),
+                                           db.DPoint(reach * TAN_22_5, -reach)]))
+    ties = []
+    for index in range(8):
+        count = (octagon.to_frame(contacts, index) & wedge).count()
+        strip = octagon.to_frame(tie, index) & wedge
+        spans = merged_spans((polygon.bbox().left * flat.dbu, polygon.bbox().right * flat.dbu)
+                             for polygon in strip.each_merged())
+        cover = sum(high - low for low, high in spans) / side
+        ties.append(f"{octagon.sides[index]} {count}/{100 * cover:.0f}%")
+        if count == 0:
+            failures.append(f"{where}: no substrate tie (Activ, pSD, Cont under ring Metal1) on ring segment {octagon.sides[index]}")
+        elif cover < MIN_COVER:
+            failures.append(f"{where}: substrate ties run along {100 * cover:.0f} % of ring segment {octagon.sides[index]}")
+    activ = flat.region("activ") - region
+    for index, low, high in arc_in_frames(*first[0], side) if len(first) == 1 else []:
+        window = octagon.region_um(db.DBox(low + GRID_SLACK_UM, -(outer + 0.5), high - GRID_SLACK_UM, -(inner - 0.01)))
+        if not (octagon.to_frame(activ, index) & window).is_empty():
+            failures.append(f"{where}: Activ of the substrate ties bridges the ring gap")
+
+    # shield fingers and merged Metal1
+    shield = check_shield(octagon, flat.region("metal1") & region, free_slots, where, failures)
+    centre = box.center()
+    if loops_round(flat.region("metal1").interacting(region), [(name, centre)]):
+        failures.append(f"{where}: the merged Metal1 of ring and shield closes a loop round the spiral")
+
+    counts = "-"
+    if shield:
+        counts = " ".join(f"{side} {count}" for side, count in zip(octagon.sides, shield["counts"]))
+    detail = (f"  finger {shield['finger']:.3f}  pitch {shield['pitch']:.3f}"
+              if shield else "")
+    print(f"shield {name:<16} centre {centre.x * flat.dbu:9.2f} {centre.y * flat.dbu:9.2f}  fingers {counts}{detail}")
+    print(f"ring   {name:<16} apothem {inner:7.2f} to {outer:7.2f}  gaps M1 {len(first)} M2 {len(second)}"
+          f"  gap {gap_text}  ties {'  '.join(ties)}")
+    return name, centre
+
+
+# ---------------------------------------------------------------- main
+
+def run(arguments):
+    parser = Parser(prog="shield.py", add_help=False)
+    parser.add_argument("gds")
+    parser.add_argument("--top")
+    options = parser.parse_args(arguments)
+
+    layout, top = load_layout(options.gds, options.top)
+    flat = Flat(layout, top)
+    boundaries = flat.region("ind")
+    if boundaries.is_empty():
+        raise CheckError(f"no IND boundary (27/0) in {top.name}")
+
+    failures = []
+    centres = []
+    for boundary in boundaries.each_merged():
+        found = check_one(flat, boundary, failures)
+        if found:
+            centres.append(found)
+
+    for name in loops_round(ground_metal(flat, boundaries), centres):
+        failures.append(f"ground metal closes a loop round spiral {name}")
+
+    for failure in failures:
+        print(f"fail: {failure}")
+    if failures:
+        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
+        raise CheckError(failures[0] + more)
+    print("shield check PASS")
+
+
+def main():
+    try:
+        run(sys.argv[1:])
+    except CheckError as error:
+        print(f"shield check FAIL: {error}")
+        return 1
+    except Exception as error:
+        text = str(error).splitlines()
+        print(f"shield check FAIL: internal error {type(error).__name__}: {text[0] if text else ''}")
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

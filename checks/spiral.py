@@ -1,0 +1,605 @@
+# ============================================================================
+# spiral.py    inductor2 continuity, size and RF feed length check
+# ============================================================================
+
+import argparse
+import json
+import math
+import re
+import sys
+
+try:
+    import klayout.db as db
+except ImportError as error:
+    print(f"spiral check FAIL: cannot import klayout.db ({error})")
+    sys.exit(1)
+
+TAN_22_5 = math.tan(math.radians(22.5))
+
+LENGTH_TOLERANCE = 0.03
+SIZE_TOLERANCE   = 0.01
+FEED_LIMIT_UM    = 50.0
+
+LAYERS = {
+    "ind":      (27, 0),
+    "ind_pin":  (27, 2),
+    "ind_text": (27, 25),
+    "text":     (63, 0),
+    "mim":      (36, 0),
+    "metal1":   (8, 0),
+    "via1":     (19, 0),
+    "metal2":   (10, 0),
+    "via2":     (29, 0),
+    "metal3":   (30, 0),
+    "via3":     (49, 0),
+    "metal4":   (50, 0),
+    "via4":     (66, 0),
+    "metal5":   (67, 0),
+    "topvia1":  (125, 0),
+    "topmetal1": (126, 0),
+    "topvia2":  (133, 0),
+    "topmetal2": (134, 0),
+}
+
+# metal, via above it, metal above that
+STACK = [
+    ("metal1", "via1", "metal2"),
+    ("metal2", "via2", "metal3"),
+    ("metal3", "via3", "metal4"),
+    ("metal4", "via4", "metal5"),
+    ("metal5", "topvia1", "topmetal1"),
+    ("topmetal1", "topvia2", "topmetal2"),
+]
+
+LAYER_KEYS = {"TopMetal2": "topmetal2", "TopMetal1": "topmetal1"}
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class CheckError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise CheckError(message)
+
+
+# ---------------------------------------------------------------- layout input
+
+def load_layout(path, top_name):
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        first = str(error).strip().splitlines()
+        raise CheckError(f"cannot read {path}: {first[0] if first else 'unreadable'}")
+    if top_name:
+        if not layout.has_cell(top_name):
+            raise CheckError(f"no cell {top_name} in {path}")
+        return layout, layout.cell(top_name)
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"{path} holds no cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(cell.name for cell in tops))
+        raise CheckError(f"{path} has several top cells ({names}), name one with --top")
+    return layout, tops[0]
+
+
+class Flat:
+    """Flattened layers of one top cell, in database units."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.dbu = layout.dbu
+        self.cache = {}
+
+    def region(self, key):
+        if key not in self.cache:
+            index = self.layout.find_layer(*LAYERS[key])
+            region = db.Region()
+            if index is not None:
+                region = db.Region(self.top.begin_shapes_rec(index))
+            self.cache[key] = region.merged()
+        return self.cache[key]
+
+    def texts(self, key):
+        index = self.layout.find_layer(*LAYERS[key])
+        if index is None:
+            return db.Texts()
+        return db.Texts(self.top.begin_shapes_rec(index))
+
+    def owners(self, key):
+        index = self.layout.find_layer(*LAYERS[key])
+        found = []
+        if index is None:
+            return found
+        shapes = self.top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_polygon() or shape.is_box() or shape.is_path():
+                polygon = shape.polygon.transformed(shapes.trans())
+                found.append((shapes.cell().name, polygon))
+            shapes.next()
+        return found
+
+    def um(self, value):
+        return value * self.dbu
+
+
+def points_um(flat, point):
+    return f"({flat.um(point.x):.2f}, {flat.um(point.y):.2f})"
+
+
+# ---------------------------------------------------------------- geometry
+
+def polygons(region):
+    return [polygon for polygon in region.each_merged()]
+
+
+def swept(polygon, centre):
+    """Half the absolute angle the outline of a trace sweeps round centre."""
+    total = 0.0
+    contours = [list(polygon.each_point_hull())]
+    for hole in range(polygon.holes()):
+        contours.append(list(polygon.each_point_hole(hole)))
+    for contour in contours:
+        for index, start in enumerate(contour):
+            end = contour[(index + 1) % len(contour)]
+            ax, ay = start.x - centre.x, start.y - centre.y
+            bx, by = end.x - centre.x, end.y - centre.y
+            total += abs(math.atan2(ax * by - ay * bx, ax * bx + ay * by))
+    return math.degrees(total) / 2.0
+
+
+def min_width(region, limit):
+    pairs = region.width_check(limit, False, db.Region.Projection, None, 10, None)
+    values = [pair.distance() for pair in pairs if pair.distance() > 0]
+    return min(values) if values else None
+
+
+def min_space(region, limit):
+    pairs = region.space_check(limit, False, db.Region.Projection)
+    values = [pair.distance() for pair in pairs if pair.distance() > 0]
+    return min(values) if values else None
+
+
+def inscribed_width(region):
+    low, high = 0, max(region.bbox().width(), region.bbox().height())
+    while high - low > 1:
+        middle = (low + high) // 2
+        if region.sized(-middle).is_empty():
+            high = middle
+        else:
+            low = middle
+    return 2 * high
+
+
+def closed_form_length(w, s, d, turns):
+    dout = d + 2 * turns * w + 2 * (turns - 1) * s
+    return sum(8 * TAN_22_5 * (dout - w - 2 * (k - 1) * (w + s)) for k in range(1, turns + 1))
+
+
+# ---------------------------------------------------------------- one spiral
+
+def spiral_name(flat, boundary, owners):
+    for text in flat.texts("text").each():
+        label = text.string.strip()
+        if label and not label.lower().startswith("inductor") and boundary.inside(text.position()):
+            return label
+    for cell_name, polygon in owners:
+        if db.Region(polygon).interacting(db.Region(boundary)).count():
+            return cell_name
+    return flat.top.name
+
+
+def find_pins(flat, boundary, label):
+    region = db.Region(boundary)
+    pins = flat.region("ind_pin").interacting(region)
+    texts = [text for text in flat.texts("ind_text").each() if text.string.strip().upper() == label]
+    found = []
+    for pin in polygons(pins):
+        if any(pin.inside(text.position()) for text in texts):
+            found.append(pin)
+    return found
+
+
+def check_spiral(flat, boundary, name, failures):
+    where = f"spiral {name} at {points_um(flat, boundary.bbox().center())}"
+    region = db.Region(boundary)
+    centre = boundary.bbox().center()
+    limit = max(edge.length() for edge in region.edges())
+
+    la = find_pins(flat, boundary, "LA")
+    lb = find_pins(flat, boundary, "LB")
+    for label, found in (("LA", la), ("LB", lb)):
+        if len(found) != 1:
+            raise CheckError(f"{where}: {len(found)} {label} pins (27/2 with text {label} on 27/25), expected 1")
+
+    tm2 = flat.region("topmetal2") & region
+    tm1 = flat.region("topmetal1") & region
+    vias = flat.region("topvia2") & region
+    pieces = [("TopMetal2", polygon) for polygon in polygons(tm2)]
+    pieces += [("TopMetal1", polygon) for polygon in polygons(tm1)]
+    piece_regions = [db.Region(polygon) for _, polygon in pieces]
+    if not pieces:
+        raise CheckError(f"{where}: no TopMetal2 or TopMetal1 inside the IND boundary")
+
+    # via joints
+    links = {index: set() for index in range(len(pieces))}
+    joints = []
+    stray_vias = []
+    for via in polygons(vias):
+        via_region = db.Region(via)
+        touched = [index for index, piece in enumerate(piece_regions)
+                   if (piece & via_region).area() == via_region.area()]
+        upper = [index for index in touched if pieces[index][0] == "TopMetal2"]
+        lower = [index for index in touched if pieces[index][0] == "TopMetal1"]
+        if len(upper) != 1 or len(lower) != 1:
+            stray_vias.append(via)
+            continue
+        links[upper[0]].add(lower[0])
+        links[lower[0]].add(upper[0])
+        joints.append((upper[0], lower[0], via_region))
+
+    # trace LA to LB
+    def touching(pin):
+        pin_region = db.Region(pin)
+        return [index for index, piece in enumerate(piece_regions) if piece.interacting(pin_region).count()]
+
+    start, finish = touching(la[0]), touching(lb[0])
+    if not start:
+        raise CheckError(f"{where}: the LA pin touches no TopMetal2 or TopMetal1")
+    if not finish:
+        raise CheckError(f"{where}: the LB pin touches no TopMetal2 or TopMetal1")
+    reached = set(start)
+    queue = list(start)
+    while queue:
+        index = queue.pop()
+        for other in links[index]:
+            if other not in reached:
+                reached.add(other)
+                queue.append(other)
+    if not reached.intersection(finish):
+        raise CheckError(f"{where}: LA does not reach LB")
+
+    for index, (layer, polygon) in enumerate(pieces):
+        if index not in reached:
+            failures.append(f"{where}: {layer} off the LA-LB path at {points_um(flat, polygon.bbox().center())}"
+                            f" ({flat.um(flat.um(polygon.area())):.1f} um2)")
+        elif polygon.holes():
+            failures.append(f"{where}: {layer} on the path closes a loop at {points_um(flat, polygon.bbox().center())}")
+    if stray_vias:
+        failures.append(f"{where}: {len(stray_vias)} TopVia2 join no TopMetal2-TopMetal1 pair"
+                        f" (first at {points_um(flat, stray_vias[0].bbox().center())})")
+    pairs = {}
+    off_path = []
+    for upper, lower, joint in joints:
+        if upper in reached:
+            pairs.setdefault((upper, lower), db.Region()).insert(joint)
+        else:
+            off_path.append(joint)
+    if off_path:
+        failures.append(f"{where}: {len(off_path)} TopVia2 join pieces off the LA-LB path"
+                        f" (first at {points_um(flat, off_path[0].bbox().center())})")
+
+    # size as the kit deck measures it
+    path_tm2 = db.Region()
+    for index in reached:
+        if pieces[index][0] == "TopMetal2":
+            path_tm2.insert(pieces[index][1])
+    width = min_width(path_tm2, limit)
+    if width is None:
+        raise CheckError(f"{where}: no width found on the TopMetal2 path")
+    turns_drawn = path_tm2.merged().count()
+    space = min_space(path_tm2, limit) if turns_drawn > 1 else None
+    if turns_drawn > 1 and space is None:
+        raise CheckError(f"{where}: no spacing found between turns")
+    space = space or 0
+
+    core = db.Region()
+    for index in reached:
+        core.insert(pieces[index][1])
+    core_box = core.bbox()
+    first, second = la[0].bbox().center(), lb[0].bbox().center()
+    lead_x = (first.x + second.x) / 2 - centre.x
+    lead_y = (first.y + second.y) / 2 - centre.y
+    across = core_box.height() if abs(lead_x) > abs(lead_y) else core_box.width()
+    diameter = across - 2 * turns_drawn * width - 2 * (turns_drawn - 1) * space
+
+    # Length is conductor area over w, which equals the centreline length of a
+    # mitred trace of width w; via landings are counted once. Turns are half the
+    # angle the piece outlines sweep round the centre, over 360 degrees.
+    area = sum(pieces[index][1].area() for index in reached)
+    sweep = sum(swept(pieces[index][1], centre) for index in reached)
+    for (upper, lower), joint in pairs.items():
+        overlap = piece_regions[upper] & piece_regions[lower]
+        overlap = overlap.interacting(joint)
+        area -= overlap.area()
+        sweep -= sum(swept(polygon, centre) for polygon in polygons(overlap))
+    length = flat.um(area / width)
+    turns = int(round(sweep / 360.0))
+
+    # Both leads run straight from the outer turn's centre line to the pins
+    # on the IND edge, so their length is added to the turns' closed form.
+    w, s, d = flat.um(width), flat.um(space), flat.um(diameter)
+    lead = flat.um(math.hypot(lead_x, lead_y)) - (flat.um(across) - w) / 2.0
+    expected = closed_form_length(w, s, d, turns_drawn) + 2.0 * lead
+    result = {
+        "name": name,
+        "centre": [flat.um(centre.x), flat.um(centre.y)],
+        "w": round(w, 4), "s": round(s, 4), "d": round(d, 4), "nr_r": turns_drawn,
+        "path_length": round(length, 3), "closed_form_length": round(expected, 3),
+        "turns": turns, "swept_deg": round(sweep, 1),
+    }
+    print(f"spiral {name:<16} centre {result['centre'][0]:9.2f} {result['centre'][1]:9.2f}"
+          f"  w {w:7.3f}  s {s:6.3f}  d {d:8.3f}  nr_r {turns_drawn}"
+          f"  turns {turns} ({sweep:7.1f} deg)  length {length:8.2f} um (closed form {expected:8.2f})")
+
+    if turns != turns_drawn:
+        failures.append(f"{where}: the path makes {turns} turns but the deck counts nr_r {turns_drawn}")
+    if abs(length - expected) > LENGTH_TOLERANCE * expected:
+        failures.append(f"{where}: path length {length:.2f} um is {100 * (length / expected - 1):+.2f} %"
+                        f" from the closed form {expected:.2f} um")
+    return result
+
+
+# ---------------------------------------------------------------- schematic
+
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(text)
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SCALE[match.group(2)]
+    return value
+
+
+def read_schematic(path):
+    try:
+        with open(path) as channel:
+            raw = channel.read().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read schematic {path}: {error.strerror}")
+    lines = []
+    for number, line in enumerate(raw, 1):
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+        elif stripped and not stripped.startswith("*"):
+            lines.append((number, stripped))
+    instances = []
+    for number, line in lines:
+        line = line.split(";")[0].split("$ ")[0]
+        tokens = line.split()
+        if not tokens or tokens[0][0].upper() != "X":
+            continue
+        if not any(token.lower().startswith("inductor2") for token in tokens):
+            continue
+        names = [token for token in tokens[1:] if "=" not in token]
+        params = {}
+        for token in tokens[1:]:
+            if "=" in token:
+                key, _, value = token.partition("=")
+                params[key.strip().lower()] = value
+        if line.count("=") != len(params) or not names or names[-1].lower() != "inductor2":
+            raise CheckError(f"{path}:{number}: unparsed inductor2 line")
+        values = {}
+        for key in ("w", "s", "d", "nr_r"):
+            if key not in params:
+                raise CheckError(f"{path}:{number}: inductor2 line without {key}=")
+            try:
+                values[key] = spice_number(params[key])
+            except ValueError:
+                raise CheckError(f"{path}:{number}: unparsed value {key}={params[key]}")
+        if "m" in params:
+            raise CheckError(f"{path}:{number}: m= on inductor2, repeat the instance instead")
+        if values["nr_r"] != int(values["nr_r"]) or values["nr_r"] < 1 or min(values.values()) <= 0:
+            raise CheckError(f"{path}:{number}: inductor2 values out of range")
+        instances.append({
+            "name": tokens[0], "line": number,
+            "w": values["w"] * 1e6, "s": values["s"] * 1e6, "d": values["d"] * 1e6,
+            "nr_r": int(values["nr_r"]),
+        })
+    return instances
+
+
+def fits(measured, wanted):
+    if measured["nr_r"] != wanted["nr_r"]:
+        return False
+    return all(abs(measured[key] - wanted[key]) <= SIZE_TOLERANCE * wanted[key] for key in ("w", "s", "d"))
+
+
+def match_schematic(spirals, instances):
+    """Largest one-to-one pairing of spirals and instances (augmenting paths)."""
+    owner = {}
+
+    def claim(index, seen):
+        for other, wanted in enumerate(instances):
+            if other in seen or not fits(spirals[index], wanted):
+                continue
+            seen.add(other)
+            if other not in owner or claim(owner[other], seen):
+                owner[other] = index
+                return True
+        return False
+
+    for index in range(len(spirals)):
+        claim(index, set())
+    return {index: other for other, index in owner.items()}
+
+
+# ---------------------------------------------------------------- RF feeds
+
+def ground_metal(flat, boundaries):
+    near = boundaries.sized(int(round(2.0 / flat.dbu)))
+    chosen = {key: db.Region() for key in LAYERS}
+    outside = {}
+    for key in ("topmetal1", "topmetal2"):
+        outside[key] = flat.region(key) - boundaries
+    chosen["metal1"] = flat.region("metal1").interacting(near)
+    chosen["metal2"] = flat.region("metal2").interacting(near)
+
+    def metal(key):
+        return outside.get(key, flat.region(key))
+
+    changed = True
+    while changed:
+        changed = False
+        for lower, via, upper in STACK:
+            cuts = flat.region(via)
+            up = metal(upper).interacting(cuts.interacting(chosen[lower]))
+            down = metal(lower).interacting(cuts.interacting(chosen[upper]))
+            for key, found in ((upper, up), (lower, down)):
+                grown = (chosen[key] + found).merged()
+                if grown.count() != chosen[key].count() or grown.area() != chosen[key].area():
+                    chosen[key] = grown
+                    changed = True
+    return chosen
+
+
+def check_feeds(flat, boundaries, pins, failures):
+    ground = ground_metal(flat, boundaries)
+
+    # TopMetal1 over MIM is a cap_cmim top plate, so a feed ends at the plate edge.
+    plates = flat.region("mim")
+    upper = flat.region("topmetal2") - boundaries
+    lower = (flat.region("topmetal1") - boundaries) - plates
+    cuts = flat.region("topvia2")
+    pieces = [("TopMetal2", polygon) for polygon in polygons(upper)]
+    pieces += [("TopMetal1", polygon) for polygon in polygons(lower)]
+    regions = [db.Region(polygon) for _, polygon in pieces]
+
+    # group pieces joined by TopVia2
+    group = list(range(len(pieces)))
+
+    def root(index):
+        while group[index] != index:
+            group[index] = group[group[index]]
+            index = group[index]
+        return index
+
+    for via in polygons(cuts):
+        via_region = db.Region(via)
+        joined = [index for index, region in enumerate(regions) if region.interacting(via_region).count()]
+        for index in joined[1:]:
+            group[root(index)] = root(joined[0])
+    members = {}
+    for index in range(len(pieces)):
+        members.setdefault(root(index), []).append(index)
+
+    feeds = []
+    for indices in members.values():
+        region = db.Region()
+        for index in indices:
+            region.insert(pieces[index][1])
+        region = region.merged()
+        grounded = [index for index in indices
+                    if regions[index].interacting(ground[LAYER_KEYS[pieces[index][0]]]).count()]
+        if grounded:
+            continue
+
+        # The run is the larger of bbox width + height - trace width, exact for a
+        # straight or L-shaped wire, and area / trace width, exact for any bent
+        # wire of constant width. Both over-estimate a branched piece.
+        # Trace width is the widest the piece is everywhere along a run,
+        # taken as the largest erosion it survives; a narrow notch where two
+        # wires overlap would otherwise set it.
+        box = region.bbox()
+        width = inscribed_width(region)
+        run = max(box.width() + box.height() - width, region.area() / width)
+        length = flat.um(run)
+        touches = [label for label, pin in pins if region.interacting(pin).count()]
+        feeds.append({
+            "length": round(length, 3), "width": round(flat.um(width), 3),
+            "bbox": [round(flat.um(value), 3) for value in (box.left, box.bottom, box.right, box.top)],
+            "touches": touches,
+        })
+    feeds.sort(key=lambda feed: (feed["bbox"][0], feed["bbox"][1]))
+    for feed in feeds:
+        x0, y0, x1, y1 = feed["bbox"]
+        ends = ",".join(feed["touches"]) or "-"
+        print(f"feed   {ends:<16} bbox {x0:9.2f} {y0:9.2f} {x1:9.2f} {y1:9.2f}"
+              f"  width {feed['width']:6.2f}  length {feed['length']:7.2f} um")
+        if feed["length"] > FEED_LIMIT_UM:
+            failures.append(f"feed at ({x0:.2f}, {y0:.2f}) is {feed['length']:.2f} um long, limit {FEED_LIMIT_UM:.1f} um")
+    return feeds
+
+
+# ---------------------------------------------------------------- main
+
+def run(arguments):
+    parser = Parser(prog="spiral.py", add_help=False)
+    parser.add_argument("gds")
+    parser.add_argument("--top")
+    parser.add_argument("--schematic", required=True)
+    parser.add_argument("--json")
+    options = parser.parse_args(arguments)
+
+    instances = read_schematic(options.schematic)
+    layout, top = load_layout(options.gds, options.top)
+    flat = Flat(layout, top)
+    boundaries = flat.region("ind")
+    if boundaries.is_empty():
+        raise CheckError(f"no IND boundary (27/0) in {top.name}")
+
+    failures = []
+    owners = flat.owners("ind")
+    spirals = []
+    pins = []
+    for boundary in polygons(boundaries):
+        name = spiral_name(flat, boundary, owners)
+        try:
+            spirals.append(check_spiral(flat, boundary, name, failures))
+        except CheckError as error:
+            failures.append(str(error))
+            print(f"spiral {name:<16} not measured")
+        for label in ("LA", "LB"):
+            for pin in find_pins(flat, boundary, label):
+                pins.append((f"{name}.{label}", db.Region(pin)))
+
+    pairing = match_schematic(spirals, instances)
+    for index, other in sorted(pairing.items()):
+        spirals[index]["instance"] = instances[other]["name"]
+    for index, spiral in enumerate(spirals):
+        if index not in pairing:
+            failures.append(f"spiral {spiral['name']} (w {spiral['w']:.3f} s {spiral['s']:.3f} d {spiral['d']:.3f}"
+                            f" nr_r {spiral['nr_r']}) matches no inductor2 of the schematic within 1 %")
+    count = len(polygons(boundaries))
+    if count != len(instances):
+        failures.append(f"{count} IND boundaries in the layout but {len(instances)} inductor2 in the schematic")
+
+    feeds = check_feeds(flat, boundaries, pins, failures)
+
+    if options.json:
+        with open(options.json, "w") as channel:
+            json.dump({"top": top.name, "spirals": spirals, "feeds": feeds,
+                       "pass": not failures}, channel, indent=2)
+            channel.write("\n")
+
+    for failure in failures:
+        print(f"fail: {failure}")
+    if failures:
+        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
+        raise CheckError(failures[0] + more)
+    print("spiral check PASS")
+
+
+def main():
+    try:
+        run(sys.argv[1:])
+    except CheckError as error:
+        print(f"spiral check FAIL: {error}")
+        return 1
+    except Exception as error:
+        print(f"spiral check FAIL: internal error {type(error).__name__}: {str(error).splitlines()[0] if str(error) else ''}")
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,224 @@
+# ============================================================================
+# floorplan.tcl    placement of the three spirals and their passives
+# ============================================================================
+
+namespace eval floorplan {
+    # estimates used before the spiral cells exist, um
+    variable ind_margin  15.0
+    variable ring_extra  6.0
+
+    # ring to ring clearance along the diagonal, um
+    variable ring_gap    4.0
+
+    # via stack box side and clearances, um
+    variable stack       3.5
+    variable clear       2.0
+    variable bar_width   5.0
+
+    # longest RF wire piece outside a spiral, um
+    variable feed_limit  50.0
+}
+
+# RF feed lengths from the spirals' outer diameters (m): pi (both leads)
+# and one NGD branch from the RF node to the turns
+proc floorplan::feed_estimate {dout_pi dout_ngd} {
+    variable ind_margin
+    variable ring_extra
+    variable ring_gap
+    set a1 [expr {$dout_pi*1e6/2.0 + $ind_margin}]
+    set a2 [expr {$dout_ngd*1e6/2.0 + $ind_margin}]
+    set run [expr {sqrt(2.0)*($a1 + $a2 + 2*$ring_extra + $ring_gap) - $a1 - $a2 - 4.0}]
+    dict create pi [expr {2*($ind_margin + 2.0)*1e-6}] ngd [expr {($run + $ind_margin + 2.0)*1e-6}]
+}
+
+# ---------------------------------------------------------------- geometry
+
+proc floorplan::point {d key} {
+    list [dict get $d $key x] [dict get $d $key y]
+}
+
+# cell to block transform of a point for Magic orientations 0, 90 (clockwise), 270
+proc floorplan::transform {orient origin p} {
+    lassign $p x y
+    lassign $origin ox oy
+    switch -- $orient {
+        0       { list [expr {$ox + $x}] [expr {$oy + $y}] }
+        90      { list [expr {$ox + $y}] [expr {$oy - $x}] }
+        270     { list [expr {$ox - $y}] [expr {$oy + $x}] }
+        default { error "floorplan: orientation $orient unknown" }
+    }
+}
+
+proc floorplan::grow {box margin} {
+    lassign $box x0 y0 x1 y1
+    list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+}
+
+# box from two x and two y values in any order
+proc floorplan::xbox {xa xb ya yb} {
+    list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]
+}
+
+proc floorplan::box_around {x y hx hy} {
+    list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
+# ---------------------------------------------------------------- placement
+
+# lp, ln: spiral cell facts (JSON of layout/spiral.py), um
+# cp, cn: plate sides, um; rppd: {count w l mode}, um
+# Returns a dict: instances, shapes {layer net box}, labels, runs and outline.
+proc floorplan::place {lp ln cp cn rppd} {
+    variable ring_gap
+    variable stack
+    variable clear
+    variable bar_width
+    variable feed_limit
+
+    set rr1 [dict get $lp ring_outer_apothem]
+    set rr2 [dict get $ln ring_outer_apothem]
+    set wl [dict get $lp lead_width]
+    set wn [dict get $ln lead_width]
+    lassign [point $ln la_end] ax ay
+    lassign [point $ln lb_end] bx by
+    set separation [expr {sqrt(2.0)*($rr1 + $rr2 + $ring_gap)}]
+
+    # The down leg from each RF node ends at the NGD capacitor, and as one
+    # TopMetal piece it must stay within the feed limit, so its drop is
+    # fixed first and the NGD spiral slides outward along the diagonal.
+    set drop [expr {$feed_limit - 4.0 - $cn/2.0}]
+    set nodes [dict create left [point $lp la_end] right [point $lp lb_end]]
+    lassign [dict get $nodes left] nlx nly
+    lassign [dict get $nodes right] nrx nry
+    set h_left [expr {$drop - $nly + $ax}]
+    set h_right [expr {$drop - $nry - $ax}]
+    set across [expr {max($nlx + $separation - $h_left + $ay, $separation - $h_right + $ay - $nrx)}]
+    set c_left [expr {$across - $nlx - $ay}]
+    set c_right [expr {$across + $nrx - $ay}]
+    set run [expr {$drop + $across}]
+
+    set instances [list \
+        [list xlp pi 0 {0 0}] \
+        [list xln1 ngd 270 [list [expr {-$c_left}] [expr {-$h_left}]]] \
+        [list xln2 ngd 90 [list $c_right [expr {-$h_right}]]]]
+
+    set shapes {}
+    set labels {}
+    set ext_labels {}
+    set runs {}
+    foreach side {left right} sign {-1 1} index {1 2} orient {270 90} \
+            origin [list [list [expr {-$c_left}] [expr {-$h_left}]] [list $c_right [expr {-$h_right}]]] {
+        lassign [dict get $nodes $side] nx ny
+
+        # Wide TopMetal2 lines running side by side for over 50 um need
+        # 5 um of space (TM2.bR), so each down leg steps outward.
+        set spacing [expr {2*abs($nx) - $wl}]
+        set nx [expr {$nx + $sign*max(0.0, (5.1 - $spacing)/2.0)}]
+        set port [expr {$side eq "left" ? "RF_IN" : "RF_OUT"}]
+        set la [transform $orient $origin [list $ax $ay]]
+        set lb [transform $orient $origin [list $bx $by]]
+        lassign $la lax lay
+        lassign $lb lbx lby
+        set cnet ngd${index}_c
+        set rnet ngd${index}_r
+
+        # pi-cell capacitor under the node, below the ring
+        set cp_top [expr {-$rr1 - $clear}]
+        set cp_box [list [expr {$nx - $cp/2.0}] [expr {$cp_top - $cp}] [expr {$nx + $cp/2.0}] $cp_top]
+        lappend shapes [list cmim $port [list $cp [lindex $cp_box 0] [lindex $cp_box 1]]]
+
+        # NGD capacitor at the corner of the feed
+        # moved outward where it would meet the other branch's plate
+        set cn_x [expr {$sign*max(abs($nx), $cn/2.0 + 1.2)}]
+        set cn_box [list [expr {$cn_x - $cn/2.0}] [expr {$lay - $cn/2.0}] [expr {$cn_x + $cn/2.0}] [expr {$lay + $cn/2.0}]]
+        lappend shapes [list cmim $port [list $cn [lindex $cn_box 0] [lindex $cn_box 1]]]
+
+        # down leg from the node over both capacitors, TopMetal2
+        set x0 [expr {$nx - $wl/2.0}]
+        set x1 [expr {$nx + $wl/2.0}]
+        lappend shapes [list m7 $port [list $x0 [expr {$lay - $cn/2.0 + 1.0}] $x1 [expr {$ny + 0.5}]]]
+        foreach plate [list $cp_box $cn_box] {
+            lassign $plate px0 py0 px1 py1
+            lappend shapes [list via6 $port [list [expr {max($x0, $px0) + 1.0}] [expr {$py0 + 1.0}] \
+                [expr {min($x1, $px1) - 1.0}] [expr {$py1 - 1.0}]]]
+        }
+        lappend labels [list $port m7 $nx [expr {$ny - 1.0}]]
+
+        # pi capacitor ground: Metal5 pad on the outer side, tied to the ring beside its gap
+        set gx1 [expr {$sign < 0 ? [lindex $cp_box 0] - 0.6 : [lindex $cp_box 2] + 0.6}]
+        set gx_far [expr {$gx1 + $sign*(2*$clear + $stack + 2.0)}]
+        set gy [expr {($cp_top - $cp/2.0)}]
+        set pad [list [expr {min($gx1, $gx_far)}] [expr {$gy - $stack/2.0 - 1.0}] \
+                      [expr {max($gx1, $gx_far)}] [expr {$gy + $stack/2.0 + 1.0}]]
+        lappend shapes [list m5 GND $pad]
+        set tower_x [expr {$gx_far - $sign*($stack/2.0 + 1.0)}]
+        set tower [box_around $tower_x $gy [expr {$stack/2.0}] [expr {$stack/2.0}]]
+        foreach via {via2 via3 via4 via5} {
+            lappend shapes [list $via GND $tower]
+        }
+        lappend shapes [list m6 GND [grow $tower 0.6]]
+        lassign $tower tx0 ty0 tx1 ty1
+        lappend shapes [list m2 GND [list $tx0 $ty0 $tx1 [expr {-$rr1 + 2.5}]]]
+
+        # NGD capacitor bottom to the resistor, resistor to the spiral lead
+        lassign $rppd count rw rl mode
+        set half [expr {$stack/2.0}]
+        set strip [expr {min($rw, $stack)/2.0}]
+        set cn_edge [expr {$sign < 0 ? [lindex $cn_box 0] - 0.6 : [lindex $cn_box 2] + 0.6}]
+        set down_x [expr {$cn_edge + $sign*($clear + $half)}]
+        set down [box_around $down_x $lay $half $half]
+        lappend shapes [list m5 $cnet [xbox [expr {$cn_edge - $sign}] [expr {$down_x + $sign*$half}] \
+            [expr {$lay - $half}] [expr {$lay + $half}]]]
+        foreach via {via1 via2 via3 via4} {
+            lappend shapes [list $via $cnet $down]
+        }
+        lappend labels [list $cnet m5 $down_x $lay]
+
+        # resistor body along the feed, Metal1 terminals 0.43 um beyond each end
+        set r_near [expr {$down_x + $sign*($half + $clear)}]
+        set r_far [expr {$r_near + $sign*($rl + 2*0.43)}]
+        lappend shapes [list rppd $rnet [list $rw $rl $sign [expr {$r_near + $sign*0.43}] $lay]]
+        lappend shapes [list m1 $cnet [xbox $down_x [expr {$r_near + $sign*0.3}] \
+            [expr {$lay - $strip}] [expr {$lay + $strip}]]]
+        set up_x [expr {$r_far + $sign*($clear + $half)}]
+        set up [box_around $up_x $lay $half $half]
+        lappend shapes [list m1 $rnet [xbox [expr {$r_far - $sign*0.3}] $up_x \
+            [expr {$lay - $strip}] [expr {$lay + $strip}]]]
+        foreach via {via1 via2 via3 via4 via5 via6} {
+            lappend shapes [list $via $rnet $up]
+        }
+        lappend shapes [list m6 $rnet [grow $up 0.6]]
+        lappend shapes [list m7 $rnet [xbox [expr {$up_x - $sign*$half}] $lax \
+            [expr {$lay - $wn/2.0}] [expr {$lay + $wn/2.0}]]]
+        lappend labels [list $rnet m7 [expr {($up_x + $lax)/2.0}] $lay]
+
+        # ground bar from the NGD's LB tie to the pi capacitor's ground, TopMetal1
+        set bx0 [expr {$tower_x - $bar_width/2.0}]
+        set bx1 [expr {$tower_x + $bar_width/2.0}]
+        if {$side eq "left"} {
+            # LB lies above the feed: straight across, then up
+            lappend shapes [list m6 GND [list [expr {$lbx - 1.0}] [expr {$lby - $bar_width/2.0}] $bx1 [expr {$lby + $bar_width/2.0}]]]
+            lappend shapes [list m6 GND [list $bx0 [expr {$lby - $bar_width/2.0}] $bx1 [expr {$gy + $stack/2.0}]]]
+        } else {
+            # LB lies below the feed: the bar crosses under the TopMetal2 leg
+            # clear of the NGD ring, which the bar must not overlap past its gap
+            set cross [expr {[lindex $origin 0] - $sign*($rr2 + $clear + $bar_width/2.0)}]
+            set above [expr {$lay + $wn/2.0 + $clear + $bar_width/2.0 + 4.0}]
+            lappend shapes [list m6 GND [list [expr {$cross - $bar_width/2.0}] [expr {$lby - $bar_width/2.0}] [expr {$lbx + 1.0}] [expr {$lby + $bar_width/2.0}]]]
+            lappend shapes [list m6 GND [list [expr {$cross - $bar_width/2.0}] [expr {$lby - $bar_width/2.0}] [expr {$cross + $bar_width/2.0}] [expr {$above + $bar_width/2.0}]]]
+            lappend shapes [list m6 GND [list $bx0 [expr {$above - $bar_width/2.0}] [expr {$cross + $bar_width/2.0}] [expr {$above + $bar_width/2.0}]]]
+            lappend shapes [list m6 GND [list $bx0 [expr {$above - $bar_width/2.0}] $bx1 [expr {$gy + $stack/2.0}]]]
+        }
+        lappend ext_labels [list xln${index}_lb m7 $lbx $lby]
+
+        # run from the node to the NGD turns: both legs, the resistor and the lead
+        dict set runs xln$index [expr {($ny - $lay) + abs($nx - $lax) + [dict get $ln ind_margin] + 2.0}]
+    }
+    dict set runs xlp [expr {2*([dict get $lp ind_margin] + 2.0)}]
+    lappend labels [list GND m2 0.0 [expr {$rr1 - 2.5}]]
+
+    set outline [list [expr {-$c_left - $rr2}] [expr {-max($h_left, $h_right) - $rr2}] \
+                      [expr {$c_right + $rr2}] $rr1]
+    dict create instances $instances shapes $shapes labels $labels ext_labels $ext_labels runs $runs \
+        outline $outline run $run
+}

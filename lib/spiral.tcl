@@ -1,0 +1,278 @@
+# ============================================================================
+# spiral.tcl    inductor2 spiral pi-model and diameter synthesis
+# ============================================================================
+
+package require Tcl 8.6
+
+namespace eval spiral {
+    # constants
+    variable pi       3.14159265358979323846
+    variable mu0      [expr {4.0e-7*3.14159265358979323846}]
+    variable tan8     [expr {sqrt(2.0) - 1.0}]
+
+    # current sheet, octagon
+    variable c1       1.07
+    variable c2       2.29
+    variable c3       0.0
+    variable c4       0.19
+
+    # TopMetal2, TopMetal1, TopVia2
+    variable rsh_tm2  0.011
+    variable rsh_tm1  0.018
+    variable thick    3.0e-6
+    variable rvia     1.1
+    variable via_size 0.9e-6
+    variable via_gap  1.06e-6
+    variable via_edge 0.5e-6
+
+    # skin and crowding fit
+    variable k_a      0.3702
+    variable k_w      0.8584
+    variable k_f      0.9135
+    variable k_n      0.3897
+    variable k_e      0.8713
+
+    # Magic extraction coefficients, aF/um^2 and aF/um
+    variable fill     [expr {1.0/1.5}]
+    variable area_m1  3.716
+    variable area_sub 3.233
+    variable fringe   32.318
+    variable side_cap 227.323
+    variable side_off 1.893
+
+    # synthesis range
+    variable d_min    20.0e-6
+    variable d_max    400.0e-6
+    variable steps    64
+}
+
+# ---------------------------------------------------------------- checks
+
+proc spiral::positive {name value} {
+    if {![string is double -strict $value] || !($value > 0.0) || $value > 1.0e-3} {
+        error "spiral: $name must be a length in metres between 0 and 1 mm, got \"$value\""
+    }
+}
+
+proc spiral::turns {n} {
+    if {![string is integer -strict $n] || $n < 1 || $n > 5} {
+        error "spiral: n must be an integer from 1 to 5, got \"$n\""
+    }
+}
+
+proc spiral::frequency {f} {
+    if {![string is double -strict $f] || !($f > 0.0)} {
+        error "spiral: f must be a positive frequency in Hz, got \"$f\""
+    }
+}
+
+# ---------------------------------------------------------------- parts
+
+# resistance ratio at f from skin effect and crowding
+proc spiral::kac {w n f} {
+    variable k_a
+    variable k_w
+    variable k_f
+    variable k_n
+    variable k_e
+    expr {1.0 + $k_a*pow($w/8.0e-6, $k_w)*pow($f/5.8e9, $k_f)*(1.0 + $k_n*pow($n - 1.0, $k_e))}
+}
+
+# vias per TopVia2 array
+proc spiral::via_count {w} {
+    variable via_size
+    variable via_gap
+    variable via_edge
+    set m [expr {int(floor(($w - 2.0*$via_edge + $via_gap)/($via_size + $via_gap) + 1.0e-9))}]
+    expr {$m*$m}
+}
+
+# TopMetal1 underpass length of one crossover
+proc spiral::underpass {w s} {
+    # Taken between the centres of the two via arrays of the kit crossover:
+    # two flats of x_via = w/sqrt2 + (1/2 + tan22.5) s, one w, one 45 deg jog.
+    expr {2.0*sqrt(2.0)*$w + (3.0*sqrt(2.0) - 2.0)*$s}
+}
+
+# straight feed bar, exactly zero at zero length
+proc spiral::feed_bar {w feed f} {
+    variable thick
+    variable rsh_tm2
+    set span [expr {$w + $thick}]
+    set guard [expr {max($feed, 1.0e-9)}]
+    set lfeed [expr {2.0e-7*$feed*(log(2.0*$guard/$span) + 0.5 + 0.2235*$span/$guard)}]
+    set rfeed [expr {[kac $w 1 $f]*$rsh_tm2*$feed/$w}]
+    list $lfeed $rfeed
+}
+
+# voltage-weighted turn-to-turn capacitance
+proc spiral::winding {w s d n length} {
+    variable tan8
+    variable side_cap
+    variable side_off
+
+    # half-turn centre-line lengths, inner turn first
+    set half {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend half [expr {4.0*$tan8*($d + $w + 2.0*$k*($w + $s))}]
+    }
+
+    # Path order of layout/spiral.py: LA joins the outer turn, the path runs
+    # in on alternating sides, round the inner turn and out on the others to
+    # LB. Left halves run bottom to top and right halves top to bottom.
+    set order {}
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        lappend order [list $k [expr {($n - 1 - $k) % 2 ? "R" : "L"}]]
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        lappend order [list $k [expr {($n - 1 - $k) % 2 ? "L" : "R"}]]
+    }
+    set position 0.0
+    foreach item $order {
+        lassign $item k side
+        set start($k,$side) $position
+        set position [expr {$position + [lindex $half $k]}]
+    }
+
+    # pairs on both sides, offset at the bottom and slope along the half-turn
+    set per_um [expr {$side_cap*1.0e-12/($s*1.0e6 + $side_off)}]
+    set cw 0.0
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set j [expr {$k + 1}]
+        set facing [expr {4.0*$tan8*($d + 2.0*$w + $s + 2.0*$k*($w + $s))}]
+        foreach side {L R} {
+            if {$side eq "L"} {
+                set p0 $start($k,L)
+                set q0 $start($j,L)
+                set a [lindex $half $k]
+                set b [lindex $half $j]
+            } else {
+                set p0 [expr {$start($k,R) + [lindex $half $k]}]
+                set q0 [expr {$start($j,R) + [lindex $half $j]}]
+                set a [expr {-[lindex $half $k]}]
+                set b [expr {-[lindex $half $j]}]
+            }
+            set c0 [expr {($q0 - $p0)/$length}]
+            set c1 [expr {($b - $a)/$length}]
+            set cw [expr {$cw + $per_um*$facing*($c0*$c0 + $c0*$c1 + $c1*$c1/3.0)}]
+        }
+    }
+    return $cw
+}
+
+# ---------------------------------------------------------------- model
+
+proc spiral::model {w s d n {oxide 1} {feed 0} {f 5.8e9}} {
+    variable mu0
+    variable tan8
+    variable c1
+    variable c2
+    variable c3
+    variable c4
+    variable rsh_tm2
+    variable rsh_tm1
+    variable rvia
+    variable fill
+    variable area_m1
+    variable area_sub
+    variable fringe
+
+    positive w $w
+    positive s $s
+    positive d $d
+    turns $n
+    if {$oxide ni {0 1}} {
+        error "spiral: oxide must be 0 or 1, got \"$oxide\""
+    }
+    if {![string is double -strict $feed] || $feed < 0.0 || $feed > 1.0e-3} {
+        error "spiral: feed must be a length in metres from 0 to 1 mm, got \"$feed\""
+    }
+    frequency $f
+
+    # geometry
+    set dout [expr {$d + 2.0*$n*$w + 2.0*($n - 1)*$s}]
+    set davg [expr {($dout + $d)/2.0}]
+    set rho [expr {($dout - $d)/($dout + $d)}]
+    set length 0.0
+    for {set k 1} {$k <= $n} {incr k} {
+        set length [expr {$length + 8.0*$tan8*($dout - $w - 2.0*($k - 1)*($w + $s))}]
+    }
+
+    # inductance
+    set L [expr {$mu0*$n*$n*$davg*$c1/2.0*(log($c2/$rho) + $c3*$rho + $c4*$rho*$rho)}]
+
+    # resistance
+    set rdc [expr {$rsh_tm2*$length/$w}]
+    set kac [kac $w $n $f]
+    set crossings [expr {$n - 1}]
+    if {$crossings > 0} {
+        set vias [via_count $w]
+        if {$vias < 1} {
+            error "spiral: w = $w leaves no room for a TopVia2 array"
+        }
+        set r_via [expr {$crossings*(2.0*$rvia/$vias + $rsh_tm1*[underpass $w $s]/$w)}]
+    } else {
+        set r_via 0.0
+    }
+    set R [expr {$kac*$rdc + $r_via}]
+
+    # capacitance to the shield
+    set area [expr {$length*$w*1.0e12}]
+    set perimeter [expr {2.0*$length*1.0e6}]
+    set cox [expr {1.0e-18*($area*($fill*$area_m1 + (1.0 - $fill)*$area_sub) + $perimeter*$fringe)}]
+    set cw [winding $w $s $d $n $length]
+
+    lassign [feed_bar $w $feed $f] lfeed rfeed
+
+    dict create L $L R $R Cox $cox Cw $cw length $length dout $dout davg $davg \
+        rho $rho kac $kac rdc $rdc rvia $r_via lfeed $lfeed rfeed $rfeed
+}
+
+# quality factor, f as given to spiral::model
+proc spiral::q {model {f 5.8e9}} {
+    variable pi
+    frequency $f
+    foreach key {L R} {
+        if {![dict exists $model $key]} {
+            error "spiral: model dict has no $key"
+        }
+    }
+    expr {2.0*$pi*$f*[dict get $model L]/[dict get $model R]}
+}
+
+# ---------------------------------------------------------------- synthesis
+
+# inner diameter for a target inductance
+proc spiral::synth {L w s n {f 5.8e9}} {
+    variable d_min
+    variable d_max
+    variable steps
+
+    if {![string is double -strict $L] || !($L > 0.0)} {
+        error "spiral: L must be a positive inductance in henry, got \"$L\""
+    }
+    positive w $w
+    positive s $s
+    turns $n
+    frequency $f
+
+    set low $d_min
+    set high $d_max
+    set l_low [dict get [model $w $s $low $n 0 0 $f] L]
+    set l_high [dict get [model $w $s $high $n 0 0 $f] L]
+    if {$L < $l_low || $L > $l_high} {
+        error [format "spiral: L = %.4g H is outside %.4g to %.4g H for d from 20 to 400 um" \
+            $L $l_low $l_high]
+    }
+
+    # L rises with d, so plain bisection
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high)/2.0}]
+        if {[dict get [model $w $s $middle $n 0 0 $f] L] < $L} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high)/2.0}
+}

@@ -1,0 +1,90 @@
+* ============================================================================
+* spiral.lib    inductor2 spiral pi-model at 5.8 GHz
+* ============================================================================
+* Plain subcircuit file, read with .include models/spiral.lib. Values match
+* lib/spiral.tcl (spiral::model at f = 5.8 GHz) for nr_r from 1 to 5.
+
+.subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0
+
+* ---------------------------------------------------------------- geometry
+
+* Own draws for w and d, so spread=0 gives the nominal spiral exactly.
+.param ww     = {w*(1 + spread*agauss(0, 0.05, 1))}
+.param dd     = {d*(1 + spread*agauss(0, 0.05, 1))}
+.param n      = {nr_r}
+.param t8     = {sqrt(2) - 1}
+.param pitch  = {ww + s}
+.param dout   = {dd + 2*n*ww + 2*(n - 1)*s}
+.param davg   = {(dout + dd)/2}
+.param rho    = {(dout - dd)/(dout + dd)}
+.param len    = {8*t8*(n*(dout - ww) - n*(n - 1)*pitch)}
+
+* ---------------------------------------------------------------- inductance
+
+.param lsp    = {4e-7*3.14159265358979323846*n*n*davg*1.07/2*(ln(2.29/rho) + 0*rho + 0.19*rho*rho)}
+
+* ---------------------------------------------------------------- resistance
+
+.param kac    = {1 + 0.3702*pwr(ww/8u, 0.8584)*(1 + 0.3897*pwr(n - 1, 0.8713))}
+.param rdc    = {0.011*len/ww}
+.param vias   = {pwr(floor((ww - 1u + 1.06u)/1.96u + 1e-9), 2)}
+.param under  = {2*sqrt(2)*ww + (3*sqrt(2) - 2)*s}
+.param rvia   = {n > 1 ? (n - 1)*(2*1.1/vias + 0.018*under/ww) : 0}
+.param rsp    = {kac*rdc + rvia}
+
+* ---------------------------------------------------------------- capacitance
+
+* TopMetal2 over the Metal1 shield at fill 1/1.5, Magic coefficients
+.param cox    = {1e-18*(len*ww*1e12*(3.716/1.5 + 3.233*(1 - 1/1.5)) + 2*len*1e6*32.318)}
+
+* Turn-to-turn sidewall weighted by the squared voltage along the path of
+* layout/spiral.py, which enters and leaves on the outer turn. u0..u4 are
+* half-turn lengths from the inner turn, sum0..sum3 their running sums, and
+* a0..a3 the signed path offsets between facing halves at the bottom.
+.param side   = {227.323e-12/(s*1e6 + 1.893)}
+.param u0     = {4*t8*(dd + ww)}
+.param u1     = {n > 1 ? 4*t8*(dd + ww + 2*pitch) : 0}
+.param u2     = {n > 2 ? 4*t8*(dd + ww + 4*pitch) : 0}
+.param u3     = {n > 3 ? 4*t8*(dd + ww + 6*pitch) : 0}
+.param u4     = {n > 4 ? 4*t8*(dd + ww + 8*pitch) : 0}
+.param sum0   = {u0}
+.param sum1   = {sum0 + u1}
+.param sum2   = {sum1 + u2}
+.param sum3   = {sum2 + u3}
+.param odd    = {n - 2*floor(n/2)}
+.param step   = {8*t8*pitch}
+.param a0     = {odd > 0.5 ? 2*sum0 : 0 - (u0 + u1)}
+.param a1     = {odd > 0.5 ? 0 - (2*sum0 + u1 + u2) : 2*sum1}
+.param a2     = {odd > 0.5 ? 2*sum2 : 0 - (2*sum1 + u2 + u3)}
+.param a3     = {odd > 0.5 ? 0 - (2*sum2 + u3 + u4) : 2*sum3}
+.param g0     = {n > 1 ? 4*t8*(dd + 2*ww + s)*(a0*a0 + a0*step + step*step/3) : 0}
+.param g1     = {n > 2 ? 4*t8*(dd + 2*ww + s + 2*pitch)*(a1*a1 + a1*step + step*step/3) : 0}
+.param g2     = {n > 3 ? 4*t8*(dd + 2*ww + s + 4*pitch)*(a2*a2 + a2*step + step*step/3) : 0}
+.param g3     = {n > 4 ? 4*t8*(dd + 2*ww + s + 6*pitch)*(a3*a3 + a3*step + step*step/3) : 0}
+.param cwind  = {2*side*(g0 + g1 + g2 + g3)/(len*len)}
+
+* ---------------------------------------------------------------- feed
+
+* Guard the logarithm only, so feed=0 gives exactly zero.
+.param span   = {ww + 3u}
+.param guard  = {max(feed, 1n)}
+.param lfeed  = {2e-7*feed*(ln(2*guard/span) + 0.5 + 0.2235*span/guard)}
+.param rfeed  = {(1 + 0.3702*pwr(ww/8u, 0.8584))*0.011*feed/ww}
+
+* ---------------------------------------------------------------- network
+
+* A zero-valued resistor is raised to 1e-12 ohm by ngspice, and its large
+* conductance costs digits in every solve, so no feed at all gives a short.
+.if (feed > 0)
+rfeed LA   feed_a  {rfeed}
+lfeed feed_a end_a {lfeed}
+.else
+lfeed LA   end_a   0
+.endif
+cox_a end_a SUB    {oxide == 1 ? cox/2 : 0}
+rsp   end_a mid    {rsp}
+lsp   mid   LB     {lsp}
+cw    end_a LB     {cwind}
+cox_b LB    SUB    {oxide == 1 ? cox/2 : 0}
+
+.ends inductor2

@@ -1,0 +1,131 @@
+# ============================================================================
+# cascade.test    complex, two-port, cascade and band figure tests
+# ============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib cascade.tcl]
+
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+proc cnear {a b tol} { expr {[complex::abs [complex::sub $a $b]] <= $tol} }
+
+# ---------------------------------------------------------------- two-ports
+
+test twoport-1.1 {series resistor of 50 ohm: S21 = 2/3, S11 = 1/3} -body {
+    set s [twoport::to_s [twoport::series {50.0 0.0}] 50.0]
+    list [cnear [dict get $s s21] {0.6666666667 0.0} 1e-9] [cnear [dict get $s s11] {0.3333333333 0.0} 1e-9]
+} -result {1 1}
+
+test twoport-1.2 {shunt conductance of 1/25 S: S21 = 1/2, S11 = -1/2} -body {
+    set s [twoport::to_s [twoport::shunt {0.04 0.0}] 50.0]
+    list [cnear [dict get $s s21] {0.5 0.0} 1e-9] [cnear [dict get $s s11] {-0.5 0.0} 1e-9]
+} -result {1 1}
+
+# Series 50 ohm then shunt 1/50 S: from port 1, Zin = 50 + 25 = 75 ohm,
+# S11 = 0.2; from port 2, Zin = 50 || 100 = 33.3 ohm, S22 = -0.2.
+test twoport-1.3 {unequal ports keep their order} -body {
+    set m [twoport::cascade [twoport::series {50.0 0.0}] [twoport::shunt {0.02 0.0}]]
+    set s [twoport::to_s $m 50.0]
+    list [cnear [dict get $s s11] {0.2 0.0} 1e-9] [cnear [dict get $s s22] {-0.2 0.0} 1e-9] \
+        [cnear [dict get $s s21] [dict get $s s12] 1e-12]
+} -result {1 1 1}
+
+# A 1 nH series inductor lags: S21 = 1/(1 + j w L / 2 Z0), phase negative.
+test twoport-1.4 {phase sense of a series inductor} -body {
+    set w [expr {2*acos(-1)*5.8e9}]
+    set s [twoport::to_s [twoport::series [twoport::zl $w 1e-9]] 50.0]
+    set expected [expr {-atan($w*1e-9/100.0)*180/acos(-1)}]
+    near [complex::deg [dict get $s s21]] $expected 1e-9
+} -result 1
+
+test complex-1.1 {division by zero fails} -body {
+    complex::div {1.0 0.0} {0.0 0.0}
+} -returnCodes error -result {complex division by zero}
+
+# ---------------------------------------------------------------- figures
+
+# rows with a given phase (deg) and magnitudes (dB) per point
+proc rows {fs phases s21 s11 s22} {
+    set out {}
+    foreach f $fs p $phases a $s21 b $s11 c $s22 {
+        set r [expr {pow(10, $a/20.0)}]
+        set t [expr {$p*acos(-1)/180.0}]
+        lappend out [list $f [list [expr {pow(10, $b/20.0)}] 0.0] \
+            [list [expr {$r*cos($t)}] [expr {$r*sin($t)}]] [list [expr {pow(10, $c/20.0)}] 0.0]]
+    }
+    return $out
+}
+set fs {5.0e9 5.4e9 5.8e9 6.2e9 6.6e9}
+
+test figures-1.1 {phase at fn and its largest departure, bump early} -body {
+    set f [cascade::figures [rows $fs {-60 -66 -67 -67.5 -68} {-7 -7 -7 -7 -7} {-20 -20 -20 -20 -20} {-20 -20 -20 -20 -20}] 5.8e9]
+    list [near [dict get $f phase_fn_deg] -67 1e-9] [near [dict get $f phase_dev_deg] 7 1e-9]
+} -result {1 1}
+
+test figures-1.2 {largest departure, bump late} -body {
+    set f [cascade::figures [rows $fs {-68 -67.5 -67 -66 -60} {-7 -7 -7 -7 -7} {-20 -20 -20 -20 -20} {-20 -20 -20 -20 -20}] 5.8e9]
+    near [dict get $f phase_dev_deg] 7 1e-9
+} -result 1
+
+test figures-1.3 {phase wraps through 180 deg and stays continuous} -body {
+    set f [cascade::figures [rows $fs {170 175 179 -177 -172} {-7 -7 -7 -7 -7} {-20 -20 -20 -20 -20} {-20 -20 -20 -20 -20}] 5.8e9]
+    list [near [dict get $f phase_fn_deg] 179 1e-9] [near [dict get $f phase_dev_deg] 9 1e-9]
+} -result {1 1}
+
+test figures-1.4 {ripple is largest less smallest, in both orders} -body {
+    set a [cascade::figures [rows $fs {0 0 0 0 0} {-6 -7 -7.5 -8 -9} {-20 -20 -20 -20 -20} {-20 -20 -20 -20 -20}] 5.8e9]
+    set b [cascade::figures [rows $fs {0 0 0 0 0} {-9 -8 -7.5 -7 -6} {-20 -20 -20 -20 -20} {-20 -20 -20 -20 -20}] 5.8e9]
+    list [near [dict get $a s21_ripple_db] 3 1e-9] [near [dict get $b s21_ripple_db] 3 1e-9] \
+        [near [dict get $a s21_fn_db] -7.5 1e-9]
+} -result {1 1 1}
+
+test figures-1.5 {worst S11 and S22 are each port's own, in both orders} -body {
+    set f [cascade::figures [rows $fs {0 0 0 0 0} {-7 -7 -7 -7 -7} {-30 -9.9 -20 -20 -20} {-20 -20 -20 -20 -10.1}] 5.8e9]
+    list [near [dict get $f s11_max_db] -9.9 1e-9] [near [dict get $f s22_max_db] -10.1 1e-9]
+} -result {1 1}
+
+test figures-1.6 {fn between two points is interpolated} -body {
+    set f [cascade::figures [rows {5.0e9 6.0e9 7.0e9} {-60 -70 -80} {-6 -8 -10} {-20 -20 -20} {-20 -20 -20}] 5.8e9]
+    list [near [dict get $f phase_fn_deg] -68 1e-9] [near [dict get $f s21_fn_db] -7.6 1e-9]
+} -result {1 1}
+
+test figures-2.1 {too few points fail} -body {
+    cascade::figures [lrange [rows $fs {0 0 0 0 0} {0 0 0 0 0} {0 0 0 0 0} {0 0 0 0 0}] 0 1] 5.8e9
+} -returnCodes error -match glob -result {band figures need at least three points*}
+
+test figures-2.2 {falling frequencies fail} -body {
+    cascade::figures [rows [lreverse $fs] {0 0 0 0 0} {0 0 0 0 0} {0 0 0 0 0} {0 0 0 0 0}] 5.8e9
+} -returnCodes error -match glob -result {*frequencies must rise*}
+
+test figures-2.3 {fn outside the sweep fails} -body {
+    cascade::figures [rows $fs {0 0 0 0 0} {0 0 0 0 0} {0 0 0 0 0} {0 0 0 0 0}] 7.0e9
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test figures-2.4 {a garbled point fails} -body {
+    cascade::figures [list {5e9 {1 0} {1 0}} {5.5e9 {1 0} {1 0} {1 0}} {6e9 {1 0} {1 0} {1 0}}] 5.8e9
+} -returnCodes error -match glob -result {*malformed point*}
+
+test figures-2.5 {a non-numeric frequency fails} -body {
+    cascade::figures [list {x {1 0} {1 0} {1 0}} {5.5e9 {1 0} {1 0} {1 0}} {6e9 {1 0} {1 0} {1 0}}] 5.8e9
+} -returnCodes error -match glob -result {*frequencies must rise*}
+
+# ---------------------------------------------------------------- band
+
+test band-1.1 {175 points land on 4.93, 5.80 and 6.67 GHz} -body {
+    set b [cascade::band]
+    list [llength $b] [near [lindex $b 0] 4.93e9 1] [near [lindex $b 87] 5.8e9 1] [near [lindex $b end] 6.67e9 1]
+} -result {175 1 1 1}
+
+# the plan's lumped Q = 8 set, ideal spirals
+test block-1.1 {lumped study reproduces its typical phase} -body {
+    set w [expr {2*acos(-1)*5.8e9}]
+    set pi [dict create L 2.21e-9 R [expr {$w*2.21e-9/8}] Cox 0 Cw 0]
+    set sp [dict create L 2.95e-9 R [expr {$w*2.95e-9/8}] Cox 0 Cw 0]
+    set d [dict create cp 0.227e-12 pi $pi ngd [dict create c 0.306e-12 r 84.6 spiral $sp]]
+    set f [cascade::figures [cascade::sweep $d] 5.8e9]
+    list [near [dict get $f phase_fn_deg] -66.48 0.01] [near [dict get $f s21_fn_db] -7.336 0.01]
+} -result {1 1}
+
+cleanupTests

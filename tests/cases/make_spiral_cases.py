@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_spiral_cases.py    spiral and shield check cases from real cells
+# ============================================================================
+# Generates the test inputs at test time into --out (build/tests/checks):
+# modified flat copies of spiral A, wrappers of A and B, schematics and
+# garbled files.
+
+import argparse
+import json
+import math
+import os
+import sys
+
+import klayout.db as db
+
+TAN_22_5 = math.tan(math.radians(22.5))
+
+L = {
+    "activ": (1, 0), "psd": (14, 0), "cont": (6, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
+    "ind": (27, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
+}
+
+LENGTH_LIMIT = 0.03
+LENGTH_STEP  = 0.0005
+
+
+def fail(message):
+    sys.stderr.write(f"make_spiral_cases.py: error: {message}\n")
+    sys.exit(2)
+
+
+# ---------------------------------------------------------------- flat copies
+
+class Flat:
+    def __init__(self, gds, name):
+        source = db.Layout()
+        source.read(gds)
+        if not source.has_cell(name):
+            fail(f"no cell {name} in {gds}")
+        with open(os.path.splitext(gds)[0] + ".json") as channel:
+            self.facts = json.load(channel)
+        self.layout = db.Layout()
+        self.layout.dbu = source.dbu
+        self.top = self.layout.create_cell(name)
+        self.top.copy_tree(source.cell(name))
+        self.top.flatten(-1, True)
+        self.dbu = source.dbu
+
+    def index(self, key):
+        return self.layout.layer(*L[key])
+
+    def region(self, key):
+        return db.Region(self.top.shapes(self.index(key))).merged()
+
+    def box(self, x0, y0, x1, y1):
+        return db.Region(db.DBox(x0, y0, x1, y1).to_itype(self.dbu))
+
+    def edit(self, key, region):
+        shapes = self.top.shapes(self.index(key))
+        texts = [shape.text for shape in shapes.each() if shape.is_text()]
+        shapes.clear()
+        shapes.insert(region)
+        for text in texts:
+            shapes.insert(text)
+
+    def add(self, key, region):
+        self.edit(key, self.region(key) + region)
+
+    def remove(self, key, region):
+        self.edit(key, self.region(key) - region)
+
+    def write(self, folder, case):
+        self.top.name = case
+        self.layout.write(os.path.join(folder, case + ".gds"))
+
+
+def um(flat, value):
+    return value * flat.dbu
+
+
+# ---------------------------------------------------------------- spiral faults
+
+def outer_crossover(flat):
+    ind = flat.region("ind")
+    unders = [polygon for polygon in (flat.region("topmetal1") & ind).each_merged()]
+    if not unders:
+        fail("no TopMetal1 underpass in the spiral")
+    return max(unders, key=lambda polygon: max(abs(polygon.bbox().top), abs(polygon.bbox().bottom)))
+
+
+def tracks_beside(flat, x, y0, y1):
+    line = db.Edges([db.Edge(x, y0, x, y1)])
+    return sorted((min(edge.p1.y, edge.p2.y), max(edge.p1.y, edge.p2.y))
+                  for edge in (line & flat.region("topmetal2")).merged().each())
+
+
+def cross_straight(flat):
+    """Outer crossover redrawn as two straight tracks, so the inner turns close on themselves."""
+    under = outer_crossover(flat).bbox()
+    step = int(round(0.5 / flat.dbu))
+    left = tracks_beside(flat, under.left - step, under.bottom - step, under.top + step)
+    right = tracks_beside(flat, under.right + step, under.bottom - step, under.top + step)
+    if len(left) != 2 or left != right:
+        fail(f"crossover tracks not found beside the underpass ({left} / {right})")
+    window = db.Region(db.Box(under.left, left[0][0], under.right, left[1][1]))
+    for key in ("topmetal2", "topmetal1", "topvia2"):
+        flat.remove(key, window)
+    for low, high in left:
+        flat.add("topmetal2", db.Region(db.Box(under.left - step, low, under.right + step, high)))
+
+
+def via_open(flat):
+    """Every TopVia2 of one landing of the outer underpass removed."""
+    under = outer_crossover(flat)
+    vias = flat.region("topvia2").interacting(db.Region(under))
+    middle = under.bbox().center().x
+    flat.remove("topvia2", vias & db.Region(db.Box(under.bbox().left, under.bbox().bottom, middle, under.bbox().top)))
+
+
+def feed(flat, length):
+    """LA lead continued straight down so its piece outside IND is length um long."""
+    facts = flat.facts
+    bottom = um(flat, flat.region("ind").bbox().bottom)
+    x, half = facts["la_end"]["x"], facts["lead_width"] / 2
+    flat.add("topmetal2", flat.box(x - half, bottom - length, x + half, bottom))
+
+
+def stray_piece(flat):
+    flat.add("topmetal2", flat.box(-5.0, -5.0, 5.0, 5.0))
+
+
+def stray_via(flat):
+    x = -(flat.facts["dout"] - flat.facts["w"]) / 2
+    flat.add("topvia2", flat.box(x - 0.45, -0.45, x + 0.45, 0.45))
+
+
+def no_la_text(flat):
+    shapes = flat.top.shapes(flat.layout.layer(27, 25))
+    doomed = [shape for shape in shapes.each() if shape.is_text() and shape.text.string.upper() == "LA"]
+    if not doomed:
+        fail("no LA text on 27/25")
+    for shape in doomed:
+        shapes.erase(shape)
+
+
+def feed_bent(flat, down, across):
+    """LA lead continued down, then to the left, as an L of the lead width."""
+    facts = flat.facts
+    bottom = um(flat, flat.region("ind").bbox().bottom)
+    x, width = facts["la_end"]["x"], facts["lead_width"]
+    flat.add("topmetal2", flat.box(x - width / 2, bottom - down, x + width / 2, bottom))
+    flat.add("topmetal2", flat.box(x - width / 2 - across, bottom - down, x + width / 2, bottom - down + width))
+
+
+def length_stub(flat, excess):
+    """Stub on the inner turn that brings the path length to excess over the closed form."""
+    facts = flat.facts
+    w, s, d, n = facts["w"], facts["s"], facts["d"], facts["turns"]
+    dout = d + 2 * n * w + 2 * (n - 1) * s
+    closed = sum(8 * TAN_22_5 * (dout - w - 2 * (k - 1) * (w + s)) for k in range(1, n + 1))
+    closed += 2 * (facts["ind_margin"] + w / 2)
+    stub = (1 + excess) * closed - facts["path_length"]
+    if stub <= 0 or stub > d - 2 * s:
+        fail(f"no room for a {stub:.2f} um stub")
+    flat.add("topmetal2", flat.box(-d / 2, -w / 2, -d / 2 + stub, w / 2))
+    return stub
+
+
+# ---------------------------------------------------------------- shield faults
+
+def top_fingers(flat):
+    ind = flat.region("ind")
+    found = []
+    for polygon in (flat.region("metal1") & ind).each_merged():
+        box = polygon.bbox()
+        centre = box.center()
+        if centre.y > 0 and abs(centre.x) < centre.y * TAN_22_5 and box.height() > box.width():
+            found.append(polygon)
+    if len(found) < 10:
+        fail(f"only {len(found)} fingers found in the top shield sector")
+    return sorted(found, key=lambda polygon: polygon.bbox().center().x)
+
+
+def finger_by_gap(flat):
+    """Finger of the bottom sector next to the free slot under the ring gap."""
+    ind = flat.region("ind")
+    found = []
+    for polygon in (flat.region("metal1") & ind).each_merged():
+        box = polygon.bbox()
+        centre = box.center()
+        if centre.y < 0 and 0 < centre.x < -centre.y * TAN_22_5 and box.height() > box.width():
+            found.append(polygon)
+    if not found:
+        fail("no fingers found in the bottom shield sector")
+    flat.remove("metal1", db.Region(min(found, key=lambda polygon: polygon.bbox().center().x)))
+
+
+def finger_missing(flat):
+    fingers = top_fingers(flat)
+    flat.remove("metal1", db.Region(fingers[len(fingers) // 2 + 3]))
+
+
+def finger_end_missing(flat):
+    fingers = [polygon for polygon in top_fingers(flat) if um(flat, polygon.bbox().height()) > 3.0]
+    flat.remove("metal1", db.Region(fingers[0]))
+
+
+def finger_narrow(flat, trim):
+    fingers = top_fingers(flat)
+    finger = fingers[len(fingers) // 2 + 3].bbox()
+    cut = int(round(trim / flat.dbu))
+    flat.remove("metal1", db.Region(db.Box(finger.right - cut, finger.bottom, finger.right, finger.top)))
+
+
+RING_LAYERS = ("metal1", "via1", "metal2", "activ", "psd", "cont")
+
+
+def ring_cut(flat):
+    facts = flat.facts
+    window = flat.box(-2.0, facts["ring_inner_apothem"] - 0.5, 2.0, facts["ring_outer_apothem"] + 0.5)
+    for key in RING_LAYERS:
+        flat.remove(key, window)
+
+
+def top_wedge(flat, reach):
+    half = reach * TAN_22_5
+    wedge = db.DPolygon([db.DPoint(0, 0), db.DPoint(-half, reach), db.DPoint(half, reach)])
+    return db.Region(wedge.to_itype(flat.dbu)) - flat.region("ind")
+
+
+def ring_segment(flat):
+    wedge = top_wedge(flat, flat.facts["ring_outer_apothem"] + 5.0)
+    for key in RING_LAYERS:
+        flat.remove(key, wedge)
+
+
+def ring_closed(flat, layers=("metal1", "metal2")):
+    gap = flat.facts["ring_gap"]
+    bridge = flat.box(gap["x0"] - 0.5, gap["y0"], gap["x1"] + 0.5, gap["y1"])
+    for key in layers:
+        flat.add(key, bridge)
+
+
+def ties_missing(flat):
+    flat.remove("cont", top_wedge(flat, flat.facts["ring_outer_apothem"] + 5.0))
+
+
+def ties_short(flat, fraction):
+    """Activ of the top ring segment kept over fraction of the segment only."""
+    facts = flat.facts
+    radius = (facts["ring_inner_apothem"] + facts["ring_outer_apothem"]) / 2
+    keep = fraction * radius * TAN_22_5
+    cut = top_wedge(flat, facts["ring_outer_apothem"] + 5.0) - flat.box(-keep, 0, keep, 2 * radius)
+    flat.remove("activ", cut)
+    flat.remove("cont", cut)
+
+
+# ---------------------------------------------------------------- wrapper layouts
+
+class Wrapper:
+    def __init__(self, sources):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cells = {}
+        self.facts = {}
+        for gds in sources:
+            source = db.Layout()
+            source.read(gds)
+            with open(os.path.splitext(gds)[0] + ".json") as channel:
+                facts = json.load(channel)
+            name = facts["name"]
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(source.cell(name))
+            self.cells[name] = cell
+            self.facts[name] = facts
+
+    def write(self, folder, case, placements, straps=(), labels=()):
+        layout = self.layout
+        top = layout.create_cell(case)
+        for name, code, x, y in placements:
+            top.insert(db.CellInstArray(self.cells[name].cell_index(),
+                                        db.Trans(code, int(round(x / layout.dbu)), int(round(y / layout.dbu)))))
+        for x0, y0, x1, y1 in straps:
+            for key in ("metal1", "metal2"):
+                top.shapes(layout.layer(*L[key])).insert(db.DBox(x0, y0, x1, y1))
+        for text, x, y in labels:
+            top.shapes(layout.layer(63, 0)).insert(db.DText(text, x, y))
+        saved = db.SaveLayoutOptions()
+        saved.clear_cells()
+        saved.add_cell(top.cell_index())
+        layout.write(os.path.join(folder, case + ".gds"), saved)
+        layout.delete_cell(top.cell_index())
+
+
+# ---------------------------------------------------------------- schematics
+
+def schematic(folder, case, sizes):
+    lines = [f"* {case}: schematic for the spiral check test", ".subckt case RF1 RF2 GND"]
+    for index, (w, s, d, n) in enumerate(sizes, 1):
+        lines.append(f"XL{index} RF{index} RF{index + 1} GND inductor2 w={w:g}u s={s:g}u d={d:g}u nr_r={n}")
+    lines += [".ends", ""]
+    with open(os.path.join(folder, case + ".spice"), "w") as channel:
+        channel.write("\n".join(lines))
+
+
+def raw(folder, name, text):
+    with open(os.path.join(folder, name), "w") as channel:
+        channel.write(text)
+
+
+# ---------------------------------------------------------------- main
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="make_spiral_cases.py")
+    parser.add_argument("--a", required=True, help="GDS of spiral A (JSON beside it)")
+    parser.add_argument("--b", required=True, help="GDS of spiral B (JSON beside it)")
+    parser.add_argument("--out", required=True)
+    options = parser.parse_args(argv)
+    os.makedirs(options.out, exist_ok=True)
+    out = options.out
+    with open(os.path.splitext(options.a)[0] + ".json") as channel:
+        a = json.load(channel)["name"]
+    made = {}
+
+    def case(name, change=None, *values):
+        flat = Flat(options.a, a)
+        if change:
+            made[name] = change(flat, *values)
+        flat.write(out, name)
+
+    # spiral
+    case("intact")
+    case("cross_straight", cross_straight)
+    case("via_open", via_open)
+    for length in (49.5, 50.0, 50.5):
+        case(f"feed_{length:.1f}".replace(".", "p"), feed, length)
+    case("feed_bent", feed_bent, 25.0, 20.0)
+    case("stray_piece", stray_piece)
+    case("stray_via", stray_via)
+    case("no_la_text", no_la_text)
+    case("length_under", length_stub, LENGTH_LIMIT - LENGTH_STEP)
+    case("length_over", length_stub, LENGTH_LIMIT + LENGTH_STEP)
+
+    # shield and ring
+    case("finger_missing", finger_missing)
+    case("finger_end_missing", finger_end_missing)
+    case("finger_by_gap", finger_by_gap)
+    case("slot_0p04", finger_narrow, 0.04)
+    case("slot_0p10", finger_narrow, 0.10)
+    case("ring_cut", ring_cut)
+    case("ring_segment", ring_segment)
+    case("ring_closed", ring_closed)
+    case("ring_m2_closed", ring_closed, ("metal2",))
+    case("ties_missing", ties_missing)
+    case("ties_45", ties_short, 0.45)
+    case("ties_55", ties_short, 0.55)
+
+    # wrappers
+    wrapper = Wrapper([options.a, options.b])
+    facts_a, facts_b = wrapper.facts[a], [facts for name, facts in wrapper.facts.items() if name != a][0]
+    b = facts_b["name"]
+    reach_a, reach_b = facts_a["ring_outer_apothem"], facts_b["ring_outer_apothem"]
+    apart = reach_a + reach_b + 30.0
+    wrapper.write(out, "pair", [(a, db.Trans.M90, 0, 0), (b, db.Trans.R90, apart, 0)], labels=[("l_pi", 0, 20)])
+    wrapper.write(out, "turned", [(a, db.Trans.R180, 0, 0), (b, db.Trans.M45, 0, -apart)])
+    gap = facts_a["ring_gap"]
+    low, high = -apart + reach_b - 1.0, -reach_a + 1.0
+    strap_left = (gap["x0"] - 6.0, low, gap["x0"] - 3.0, high)
+    strap_right = (gap["x1"] + 3.0, low, gap["x1"] + 6.0, high)
+    placed = [(a, db.Trans.R0, 0, 0), (b, db.Trans.R0, 0, -apart)]
+    wrapper.write(out, "strap_one", placed, [strap_left])
+    wrapper.write(out, "strap_two", placed, [strap_left, strap_right])
+
+    # schematics
+    size_a = (facts_a["w"], facts_a["s"], facts_a["d"], facts_a["turns"])
+    size_b = (facts_b["w"], facts_b["s"], facts_b["d"], facts_b["turns"])
+    schematic(out, "one_a", [size_a])
+    for label, factor in (("p0p5", 1.005), ("p1p5", 1.015), ("m0p5", 0.995), ("m1p5", 0.985)):
+        for place, key in enumerate("wsd"):
+            size = list(size_a)
+            size[place] *= factor
+            schematic(out, f"{key}_{label}", [tuple(size)])
+    schematic(out, "two_a", [size_a, size_a])
+    schematic(out, "pair_ab", [size_a, size_b])
+    schematic(out, "pair_ba", [size_b, size_a])
+    schematic(out, "pair_swapped", [(size_a[0], size_a[1], size_b[2], size_a[3]),
+                                    (size_b[0], size_b[1], size_a[2], size_b[3])])
+    wrong_b = (size_b[0], size_b[1], size_b[2] * 1.015, size_b[3])
+    schematic(out, "pair_wrong_ab", [size_a, wrong_b])
+    schematic(out, "pair_wrong_ba", [wrong_b, size_a])
+    raw(out, "bad_value.spice", ".subckt case RF1 RF2 GND\nXL1 RF1 RF2 GND inductor2 w=8u s=2.1u d=1x50u nr_r=3\n.ends\n")
+    raw(out, "bad_missing.spice", ".subckt case RF1 RF2 GND\nXL1 RF1 RF2 GND inductor2 w=8u s=2.1u d=150u\n.ends\n")
+    raw(out, "bad_m.spice", ".subckt case RF1 RF2 GND\nXL1 RF1 RF2 GND inductor2 w=8u s=2.1u d=150u nr_r=3 m=2\n.ends\n")
+
+    # garbled layouts
+    raw(out, "empty.gds", "")
+    with open(os.path.join(out, "garbage.gds"), "wb") as channel:
+        channel.write(bytes((index * 37 + 11) % 256 for index in range(4096)))
+    with open(os.path.join(out, "intact.gds"), "rb") as channel:
+        whole = channel.read()
+    with open(os.path.join(out, "truncated.gds"), "wb") as channel:
+        channel.write(whole[:len(whole) // 2])
+    layout = db.Layout()
+    cell = layout.create_cell("no_ind")
+    cell.shapes(layout.layer(*L["topmetal2"])).insert(db.DBox(0, 0, 50, 8))
+    layout.write(os.path.join(out, "no_ind.gds"))
+
+    with open(os.path.join(out, "cases.json"), "w") as channel:
+        json.dump({"a": a, "b": b, "stubs": {key: value for key, value in made.items() if value}}, channel, indent=2)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

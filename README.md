@@ -1,0 +1,74 @@
+# ferngd
+
+ferngd sizes and lays out passive constant phase shifters on IHP SG13G2. A
+shifter is a CLC π-cell between two shunt series-RLC cells that give a bandpass
+negative group delay (NGD), so the phase of S21 stays near its set value over
+a band around the centre frequency. ferngd is a Tcl 8.6 tool: it sizes the
+block with its own complex and ABCD arithmetic, writes the ngspice schematic,
+draws the spirals in KLayout Python and tiles the layout in Magic Tcl from the
+project's own leaf cells.
+
+The first block is `cps_5g8_n67` (5.8 GHz, −67°, 50 Ω), built from three
+`inductor2` spirals, four `cap_cmim` plates and two `rppd` resistors.
+
+## 1. Commands
+
+The two commands are listed below.
+
+| Command     | Does                                                                 |
+|-------------|----------------------------------------------------------------------|
+| `make`      | sizes the block, writes its schematic and both layout views (drawn and extraction) |
+| `make test` | runs the Tcl and KLayout tests, the layout checks, the project's extraction and `signoff run signoff/rx_5g8.toml`, and closes on a line `N passed, N failed` |
+
+`make schematic` copies the freshly written schematic over the committed
+`cells/cps_5g8_n67.spice`; sign-off fails while the two differ.
+
+## 2. Tools
+
+The tools below must be on the path. CI (`.ci/run`) installs the Debian
+packages it needs and runs `make test` with an empty HOME.
+
+| Tool            | Use                                                          |
+|-----------------|--------------------------------------------------------------|
+| tclsh 8.6, tcllib | ferngd, tests, extraction post-processing                  |
+| magic 8.3       | tiler and extraction                                          |
+| KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks, kit LVS in tests |
+| ngspice 45      | sp bench and model tests                                     |
+| python3 with numpy | spiral resistance field study                             |
+| signoff         | sign-off: DRC, LVS, extraction check and the specification   |
+| IHP SG13G2 PDK in `$PDK_ROOT` (default /opt/pdk) | devices, models, rule decks   |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run
+that ends `SIGNOFF OPEN` has every failure on `signoff/pending`, and is not
+signed off.
+
+## 3. Layout
+
+The π-cell spiral sits at the top with its leads down; the two lead ends are
+the RF nodes. The NGD spirals sit below on each side, turned by 90° so their
+leads face the nodes. Each RF node carries its π-cell capacitor and a down
+leg to the NGD capacitor; the NGD capacitor's bottom plate feeds the rppd
+segment, which feeds the NGD spiral's LA lead. Each NGD spiral's LB is tied
+to its own ground ring beside the ring's gap and returned to the π-cell
+capacitor's ground by a TopMetal1 bar. Every ground ring is cut once, so no
+closed loop runs round a spiral.
+
+## 4. First figures
+
+The figures below come from `signoff run signoff/rx_5g8.toml` on the
+extracted netlist (`build/pex/cps_5g8_n67.spice`) at the five corners, as
+committed with this README. The worst corner of each row is named.
+
+| Row        | Limit            | Worst value | Corner            | Status |
+|------------|------------------|-------------|-------------------|--------|
+| phase_fn   | −70 to −64 deg   | −69.78 deg  | res_wcs_cap_bcs   | met    |
+| phase_flat | ≤ 4 deg          | 4.08 deg    | fast              | open   |
+| s21_fn     | ≥ −8 dB          | −6.86 dB    | fast              | met    |
+| s21_ripple | ≤ 1.5 dB         | see report  |                   | met    |
+| s11_band   | ≤ −10 dB         | −9.19 dB    | res_bcs_cap_wcs   | open   |
+| s22_band   | ≤ −10 dB         | −9.17 dB    | res_bcs_cap_wcs   | open   |
+| area       | ≤ 450 000 um²    | 227 700 um² |                   | met    |
+
+DRC on the kit's deck is clean and LVS matches all nine devices, the three
+`inductor2` spirals among them. The open rows are listed in `signoff/pending`
+with their measured worst figures.
