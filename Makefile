@@ -30,7 +30,8 @@ all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW)
 # The committed schematic is compared with this one by sign-off
 # ([[rebuilt]]); `make schematic` renews the committed copy.
 build/size/$(BLOCK).mk build/size/$(BLOCK).spice $(SIZE) &: bin/ferngd $(LIB_TCL) signoff/rx_5g8.limits.toml
-	tclsh bin/ferngd build $(BLOCK) --schematic build/size/$(BLOCK).spice > build/size.log
+	mkdir -p build/size
+	tclsh bin/ferngd build $(BLOCK) --schematic build/size/$(BLOCK).spice > build/size/$(BLOCK).log
 
 schematic: build/size/$(BLOCK).spice
 	cp build/size/$(BLOCK).spice $(SCHEMATIC)
@@ -40,9 +41,11 @@ schematic: build/size/$(BLOCK).spice
 # ---------------------------------------------------------------- layout
 
 build/gds/$(BLOCK)_lp.gds: layout/spiral.py build/size/$(BLOCK).mk
+	mkdir -p build/gds
 	$(PYTHON_EXE) layout/spiral.py --name $(BLOCK)_lp $(LP_ARGS) --out $@
 
 build/gds/$(BLOCK)_ln.gds: layout/spiral.py build/size/$(BLOCK).mk
+	mkdir -p build/gds
 	$(PYTHON_EXE) layout/spiral.py --name $(BLOCK)_ln $(LN_ARGS) --ground-lb --out $@
 
 $(LAYOUT) $(EXTVIEW) &: layout/tile.tcl $(LEAF_TCL) $(SPIRALS) $(SIZE)

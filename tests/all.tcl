@@ -86,10 +86,12 @@ foreach file [lsort -unique $files] {
     close $channel
 
     # a listed miss is counted apart and does not fail the run
+    set listed 0
     foreach name [lsort -unique [regexp -all -inline -line {^==== \S+ FAILED$} $text]] {
         set name [lindex $name 1]
         if {$name in $misses} {
             incr missed
+            incr listed
             puts "miss  $name (listed in tests/misses)"
         } else {
             fail "$name ($tail)"
@@ -106,7 +108,7 @@ foreach file [lsort -unique $files] {
     if {$status && $fails == 0} {
         fail "$tail ended with an error: [lindex [split $message \n] 0]"
     }
-    puts [format "%-28s %3d passed %3d failed" $tail $pass $fails]
+    puts [format "%-28s %3d passed %3d failed %3d of them listed misses" $tail $pass $fails $listed]
 }
 
 # ---------------------------------------------------------------- sign-off

@@ -141,6 +141,16 @@ foreach key {lp ln} {
         regexp {between_c_ff = (\S+)} $output -> value
         expr {$value > 0.0}
     } -result 1
+
+    # hand value: facing length of the two halves times the sidewall coefficient
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set hand [exec $python [file join $root studies spiral_facing.py] --w [dict get $facts w] \
+        --s [dict get $facts s] --d [dict get $facts d] --turns [dict get $facts turns]]
+    test extract-2.$key.hand "half-to-half capacitance of $key within a factor of 2 of the hand value" -body {
+        regexp {between_c_ff = (\S+)} $output -> value
+        regexp {between_hand_ff = (\S+)} $hand -> expected
+        expr {$value > $expected/2.0 && $value < $expected*2.0}
+    } -result 1
 }
 
 # ---------------------------------------------------------------- bad input
