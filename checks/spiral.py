@@ -2,7 +2,6 @@
 # spiral.py    inductor2 continuity, size and RF feed length check
 # ============================================================================
 
-import argparse
 import json
 import math
 import re
@@ -13,6 +12,8 @@ try:
 except ImportError as error:
     print(f"spiral check FAIL: cannot import klayout.db ({error})")
     sys.exit(1)
+
+from gds_input import CheckError, FlatLayers, Parser, load_layout  # noqa: E402
 
 TAN_22_5 = math.tan(math.radians(22.5))
 
@@ -57,54 +58,8 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
-class CheckError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise CheckError(message)
-
-
-# ---------------------------------------------------------------- layout input
-
-def load_layout(path, top_name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        first = str(error).strip().splitlines()
-        raise CheckError(f"cannot read {path}: {first[0] if first else 'unreadable'}")
-    if top_name:
-        if not layout.has_cell(top_name):
-            raise CheckError(f"no cell {top_name} in {path}")
-        return layout, layout.cell(top_name)
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError(f"{path} holds no cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"{path} has several top cells ({names}), name one with --top")
-    return layout, tops[0]
-
-
-class Flat:
-    """Flattened layers of one top cell, in database units."""
-
-    def __init__(self, layout, top):
-        self.layout = layout
-        self.top = top
-        self.dbu = layout.dbu
-        self.cache = {}
-
-    def region(self, key):
-        if key not in self.cache:
-            index = self.layout.find_layer(*LAYERS[key])
-            region = db.Region()
-            if index is not None:
-                region = db.Region(self.top.begin_shapes_rec(index))
-            self.cache[key] = region.merged()
-        return self.cache[key]
+class Flat(FlatLayers):
+    layers = LAYERS
 
     def texts(self, key):
         index = self.layout.find_layer(*LAYERS[key])

@@ -49,6 +49,9 @@ The table below repeats the first review's findings.
        the voltage-weighted value.
      - ``extract-1.2`` (no LA–LB capacitor remains), ``extract-2.*`` (each
        half within 1.5× of Cox/2), Cw hand check in ``spiral_model.test``.
+       Magic finds only 5.8 fF between the halves where the facing length
+       gives about 50 fF (``extract-2.*.hand``, a listed miss), so the
+       removed value is not yet the one the review expected.
    * - R3
      - agauss draws a geometry in every run.
      - high

@@ -7,6 +7,8 @@
 # TopMetal1 top plate sits 0.2 um inside it, joined to MIM by the Vmim
 # array that Magic writes for mimcc (0.42 um cuts at 0.84 um spacing).
 
+source [file join [file dirname [info script]] grid.tcl]
+
 namespace eval cmim_unit {
     # plate margins, um
     variable bottom_over 0.6
@@ -23,26 +25,15 @@ namespace eval cmim_unit {
 proc cmim_unit::side {value} {
     variable side_min
     variable side_max
-    if {![string is double -strict $value]} {
-        error "cmim_unit: A must be a number in um, got \"$value\""
-    }
-    set steps [expr {$value*200.0}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "cmim_unit: A = $value um is off the 5 nm grid"
-    }
-    if {$value < $side_min - 1e-9 || $value > $side_max + 1e-9} {
-        error "cmim_unit: A = $value um is outside $side_min to $side_max um"
-    }
-    expr {round($steps)/200.0}
+    leaf::grid_value cmim_unit A $value $side_min $side_max
 }
 
 proc cmim_unit::snap {args} {
     lmap value $args {expr {round($value*200.0)/200.0}}
 }
 
-proc cmim_unit::rect {type x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    paint $type
+proc cmim_unit::rect {args} {
+    leaf::rect {*}$args
 }
 
 # ---------------------------------------------------------------- public

@@ -6,6 +6,8 @@
 # a GatPoly head, one row of contacts and a Metal1 terminal at each end.
 # Magic derives pSD, SalBlock, PolyRes and HeatRes from pres on GDS output.
 
+source [file join [file dirname [info script]] grid.tcl]
+
 namespace eval rppd_seg {
     # head geometry, um
     variable head        0.43
@@ -26,17 +28,7 @@ namespace eval rppd_seg {
 # ---------------------------------------------------------------- helpers
 
 proc rppd_seg::grid_value {name value low high} {
-    if {![string is double -strict $value]} {
-        error "rppd_seg: $name must be a number in um, got \"$value\""
-    }
-    set steps [expr {$value*200.0}]
-    if {abs($steps - round($steps)) > 1e-6} {
-        error "rppd_seg: $name = $value um is off the 5 nm grid"
-    }
-    if {$value < $low - 1e-9 || $value > $high + 1e-9} {
-        error "rppd_seg: $name = $value um is outside $low to $high um"
-    }
-    expr {round($steps)/200.0}
+    leaf::grid_value rppd_seg $name $value $low $high
 }
 
 proc rppd_seg::tag {value} {
@@ -47,9 +39,8 @@ proc rppd_seg::snap {args} {
     lmap value $args {expr {round($value*200.0)/200.0}}
 }
 
-proc rppd_seg::rect {type x1 y1 x2 y2} {
-    box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-    paint $type
+proc rppd_seg::rect {args} {
+    leaf::rect {*}$args
 }
 
 # ---------------------------------------------------------------- public

@@ -55,16 +55,18 @@ closed loop runs round a spiral.
 
 ## 4. First figures
 
-The figures below come from `signoff run signoff/rx_5g8.toml` on the
-extracted netlist (`build/pex/cps_5g8_n67.spice`) at the five corners, as
-committed with this README. The worst corner of each row is named.
+The figures below come from `signoff run signoff/rx_5g8.toml` (signoff
+1.6c) on the extracted netlist (`build/pex/cps_5g8_n67.spice`) at the five
+corners, run by `make test` on the commit that brought this table; its
+report is `build/signoff/rx_5g8/report.json`. The worst corner of each row is
+named.
 
 | Row        | Limit            | Worst value | Corner            | Status |
 |------------|------------------|-------------|-------------------|--------|
 | phase_fn   | −70 to −64 deg   | −69.78 deg  | res_wcs_cap_bcs   | met    |
 | phase_flat | ≤ 4 deg          | 4.08 deg    | fast              | open   |
 | s21_fn     | ≥ −8 dB          | −6.86 dB    | fast              | met    |
-| s21_ripple | ≤ 1.5 dB         | see report  |                   | met    |
+| s21_ripple | ≤ 1.5 dB         | 1.12 dB     | fast              | met    |
 | s11_band   | ≤ −10 dB         | −9.19 dB    | res_bcs_cap_wcs   | open   |
 | s22_band   | ≤ −10 dB         | −9.17 dB    | res_bcs_cap_wcs   | open   |
 | area       | ≤ 450 000 um²    | 227 700 um² |                   | met    |
