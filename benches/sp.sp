@@ -1,4 +1,4 @@
-* sp.sp    S-parameters of cps_5g8_n67, 4.93 to 6.67 GHz
+* cps_5g8_n67 S-parameter bench, 4.93 to 6.67 GHz
 * ============================================================================
 * sp.sp    S-parameters of cps_5g8_n67 between 50 ohm ports
 * ============================================================================

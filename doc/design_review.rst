@@ -192,7 +192,7 @@ where it stands in this release.
      - high
      - The loop test of ``checks/shield.py`` merges ground metal of every
        layer in plan view (it can give a false fail, never a false pass).
-     - ``shield-2.*`` strap cases; no case with a Metal3 bridge yet
+     - ``shield-2.9`` (two straps), ``shield-2.13`` (Metal3 bridge)
    * - N4
      - The real spirals' lower loss moves the lumped set's phase from
        −66.5° to −69.2°; the cascade's worst corner is past −70°.
@@ -223,9 +223,9 @@ where it stands in this release.
    * - N8
      - A crossover shorted on TopMetal2 (an X short) keeps the length.
      - high
-     - ``checks/spiral.py`` fails a path piece that closes a loop; no planted
-       case yet.
-     - none yet
+     - ``checks/spiral.py`` fails a path piece that closes a loop, a turn
+       count other than nr_r and a length off the closed form.
+     - ``spiral-1.10`` (outer underpass shorted on TopMetal2)
    * - N9
      - The kit deck never compares nr_r and holds w, s, d to 5 %.
      - medium

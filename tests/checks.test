@@ -116,6 +116,10 @@ test spiral-1.5 {crossover drawn straight through leaves a floating ring} -const
     verdict spiral cross_straight.gds {TopMetal2 off the LA-LB path} {*}[schematic one_a]
 } -result {1 FAIL 1}
 
+test spiral-1.10 {outer underpass shorted on TopMetal2 (an X short) fails} -constraints cases -body {
+    verdict spiral x_short.gds {the path makes 3 turns but the deck counts nr_r 1} {*}[schematic one_a]
+} -result {1 FAIL 1}
+
 test spiral-1.6 {underpass without its TopVia2 landing is open} -constraints cases -body {
     verdict spiral via_open.gds {LA does not reach LB} {*}[schematic one_a]
 } -result {1 FAIL 1}
@@ -290,6 +294,10 @@ foreach {index gds pattern} {
         verdict shield $gds $pattern
     } -result {1 FAIL 1}
 }
+
+test shield-2.13 {a Metal3 strap across the ring gap closes a ground loop} -constraints cases -body {
+    verdict shield ring_m3_bridge.gds {ground metal closes a loop round spiral ring_m3_bridge}
+} -result {1 FAIL 1}
 
 test shield-2.12 {ring without gap also shows as a ground loop} -constraints cases -body {
     verdict shield ring_closed.gds {ground metal closes a loop round spiral ring_closed}

@@ -18,7 +18,7 @@ TAN_22_5 = math.tan(math.radians(22.5))
 
 L = {
     "activ": (1, 0), "psd": (14, 0), "cont": (6, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
     "ind": (27, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
 }
 
@@ -109,6 +109,21 @@ def cross_straight(flat):
         flat.remove(key, window)
     for low, high in left:
         flat.add("topmetal2", db.Region(db.Box(under.left - step, low, under.right + step, high)))
+
+
+def x_short(flat):
+    """Outer underpass copied onto TopMetal2, so the crossing tracks short."""
+    flat.add("topmetal2", db.Region(outer_crossover(flat)))
+
+
+def ring_m3_bridge(flat):
+    """Metal3 strap across the ring gap, on Via2 to the Metal2 ring at each side."""
+    gap = flat.facts["ring_gap"]
+    y0, y1 = gap["y0"] + 1.0, gap["y1"] - 1.0
+    left, right = gap["x0"] - 3.0, gap["x1"] + 3.0
+    flat.add("metal3", flat.box(left, y0, right, y1))
+    for x in (left, right - 2.0):
+        flat.add("via2", flat.box(x + 0.9, y0 + 0.9, x + 1.09, y0 + 1.09))
 
 
 def via_open(flat):
@@ -334,6 +349,8 @@ def main(argv):
     case("intact")
     case("cross_straight", cross_straight)
     case("via_open", via_open)
+    case("x_short", x_short)
+    case("ring_m3_bridge", ring_m3_bridge)
     for length in (49.5, 50.0, 50.5):
         case(f"feed_{length:.1f}".replace(".", "p"), feed, length)
     case("feed_bent", feed_bent, 25.0, 20.0)
