@@ -6,6 +6,41 @@ import argparse
 
 import klayout.db as db
 
+# SG13G2 GDS layers the checks read
+LAYERS = {
+    "activ":     (1, 0),
+    "cont":      (6, 0),
+    "metal1":    (8, 0),
+    "metal2":    (10, 0),
+    "psd":       (14, 0),
+    "via1":      (19, 0),
+    "ind":       (27, 0),
+    "ind_pin":   (27, 2),
+    "ind_text":  (27, 25),
+    "via2":      (29, 0),
+    "metal3":    (30, 0),
+    "mim":       (36, 0),
+    "via3":      (49, 0),
+    "metal4":    (50, 0),
+    "text":      (63, 0),
+    "via4":      (66, 0),
+    "metal5":    (67, 0),
+    "topvia1":   (125, 0),
+    "topmetal1": (126, 0),
+    "topvia2":   (133, 0),
+    "topmetal2": (134, 0),
+}
+
+# metal, via above it, metal above that
+STACK = [
+    ("metal1", "via1", "metal2"),
+    ("metal2", "via2", "metal3"),
+    ("metal3", "via3", "metal4"),
+    ("metal4", "via4", "metal5"),
+    ("metal5", "topvia1", "topmetal1"),
+    ("topmetal1", "topvia2", "topmetal2"),
+]
+
 
 class CheckError(Exception):
     pass
@@ -39,7 +74,7 @@ def load_layout(path, top_name):
 class FlatLayers:
     """Flattened, merged layers of one top cell, in database units."""
 
-    layers = {}
+    layers = LAYERS
 
     def __init__(self, layout, top):
         self.layout = layout

@@ -12,7 +12,7 @@ except ImportError as error:
     print(f"shield check FAIL: cannot import klayout.db ({error})")
     sys.exit(1)
 
-from gds_input import CheckError, FlatLayers, Parser, load_layout  # noqa: E402
+from gds_input import LAYERS, STACK, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
 
 TAN_22_5 = math.tan(math.radians(22.5))
 
@@ -23,40 +23,8 @@ MIN_COVER       = 0.5
 
 COMPASS = ["E", "NE", "N", "NW", "W", "SW", "S", "SE"]
 
-LAYERS = {
-    "ind":     (27, 0),
-    "text":    (63, 0),
-    "activ":   (1, 0),
-    "psd":     (14, 0),
-    "cont":    (6, 0),
-    "metal1":  (8, 0),
-    "via1":    (19, 0),
-    "metal2":  (10, 0),
-    "via2":    (29, 0),
-    "metal3":  (30, 0),
-    "via3":    (49, 0),
-    "metal4":  (50, 0),
-    "via4":    (66, 0),
-    "metal5":  (67, 0),
-    "topvia1": (125, 0),
-    "topmetal1": (126, 0),
-    "topvia2": (133, 0),
-    "topmetal2": (134, 0),
-}
-
-STACK = [
-    ("metal1", "via1", "metal2"),
-    ("metal2", "via2", "metal3"),
-    ("metal3", "via3", "metal4"),
-    ("metal4", "via4", "metal5"),
-    ("metal5", "topvia1", "topmetal1"),
-    ("topmetal1", "topvia2", "topmetal2"),
-]
-
 
 class Flat(FlatLayers):
-    layers = LAYERS
-
     def owner(self, boundary):
         labels = self.layout.find_layer(*LAYERS["text"])
         if labels is not None:

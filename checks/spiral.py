@@ -13,7 +13,7 @@ except ImportError as error:
     print(f"spiral check FAIL: cannot import klayout.db ({error})")
     sys.exit(1)
 
-from gds_input import CheckError, FlatLayers, Parser, load_layout  # noqa: E402
+from gds_input import LAYERS, STACK, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
 
 TAN_22_5 = math.tan(math.radians(22.5))
 
@@ -21,36 +21,6 @@ LENGTH_TOLERANCE = 0.03
 SIZE_TOLERANCE   = 0.01
 FEED_LIMIT_UM    = 50.0
 
-LAYERS = {
-    "ind":      (27, 0),
-    "ind_pin":  (27, 2),
-    "ind_text": (27, 25),
-    "text":     (63, 0),
-    "mim":      (36, 0),
-    "metal1":   (8, 0),
-    "via1":     (19, 0),
-    "metal2":   (10, 0),
-    "via2":     (29, 0),
-    "metal3":   (30, 0),
-    "via3":     (49, 0),
-    "metal4":   (50, 0),
-    "via4":     (66, 0),
-    "metal5":   (67, 0),
-    "topvia1":  (125, 0),
-    "topmetal1": (126, 0),
-    "topvia2":  (133, 0),
-    "topmetal2": (134, 0),
-}
-
-# metal, via above it, metal above that
-STACK = [
-    ("metal1", "via1", "metal2"),
-    ("metal2", "via2", "metal3"),
-    ("metal3", "via3", "metal4"),
-    ("metal4", "via4", "metal5"),
-    ("metal5", "topvia1", "topmetal1"),
-    ("topmetal1", "topvia2", "topmetal2"),
-]
 
 LAYER_KEYS = {"TopMetal2": "topmetal2", "TopMetal1": "topmetal1"}
 
@@ -59,8 +29,6 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 
 
 class Flat(FlatLayers):
-    layers = LAYERS
-
     def texts(self, key):
         index = self.layout.find_layer(*LAYERS[key])
         if index is None:

@@ -124,6 +124,8 @@ gds write build/gds/${block}_ext.gds
 
 # Every cell is saved, leaves included, because the extraction reads the
 # Magic view: rppd does not survive a round trip through GDS.
+# The empty startup cell (UNNAMED) has no file name and is not saved.
+catch {cellname delete (UNNAMED)}
 cd [file join $root build mag]
 writeall force
 cd $root
