@@ -90,3 +90,51 @@ class FlatLayers:
                 region = db.Region(self.top.begin_shapes_rec(index))
             self.cache[key] = region.merged()
         return self.cache[key]
+
+    def ground_layers(self, boundaries):
+        """Metal joined through vias to the Metal1 and Metal2 at the IND
+        boundaries, one region a layer. TopMetal1 and TopMetal2 inside a
+        boundary belong to the spiral and are left out."""
+        near = boundaries.sized(int(round(2.0 / self.dbu)))
+        chosen = {key: db.Region() for key in self.layers}
+        chosen["metal1"] = self.region("metal1").interacting(near)
+        chosen["metal2"] = self.region("metal2").interacting(near)
+        outside = {key: self.region(key) - boundaries for key in ("topmetal1", "topmetal2")}
+
+        def metal(key):
+            return outside.get(key, self.region(key))
+
+        changed = True
+        while changed:
+            changed = False
+            for lower, via, upper in STACK:
+                cuts = self.region(via)
+                for source, target in ((lower, upper), (upper, lower)):
+                    found = metal(target).interacting(cuts.interacting(chosen[source]))
+                    grown = (chosen[target] + found).merged()
+                    if grown.count() != chosen[target].count() or grown.area() != chosen[target].area():
+                        chosen[target] = grown
+                        changed = True
+        return chosen
+
+
+def report(check, failures):
+    for failure in failures:
+        print(f"fail: {failure}")
+    if failures:
+        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
+        raise CheckError(failures[0] + more)
+    print(f"{check} check PASS")
+
+
+def main(check, run, arguments):
+    try:
+        run(arguments)
+    except CheckError as error:
+        print(f"{check} check FAIL: {error}")
+        return 1
+    except Exception as error:
+        text = str(error).splitlines()
+        print(f"{check} check FAIL: internal error {type(error).__name__}: {text[0] if text else ''}")
+        return 2
+    return 0

@@ -12,7 +12,8 @@ except ImportError as error:
     print(f"shield check FAIL: cannot import klayout.db ({error})")
     sys.exit(1)
 
-from gds_input import LAYERS, STACK, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
+import gds_input  # noqa: E402
+from gds_input import LAYERS, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
 
 TAN_22_5 = math.tan(math.radians(22.5))
 
@@ -262,30 +263,9 @@ def check_shield(octagon, shield, free_slots, where, failures):
 # ---------------------------------------------------------------- ground loops
 
 def ground_metal(flat, boundaries):
-    near = boundaries.sized(flat.dbu_of(2.0))
-    chosen = {key: db.Region() for key in LAYERS}
-    chosen["metal1"] = flat.region("metal1").interacting(near)
-    chosen["metal2"] = flat.region("metal2").interacting(near)
-    outside = {key: flat.region(key) - boundaries for key in ("topmetal1", "topmetal2")}
-
-    def metal(key):
-        return outside.get(key, flat.region(key))
-
-    changed = True
-    while changed:
-        changed = False
-        for lower, via, upper in STACK:
-            cuts = flat.region(via)
-            for source, target in ((lower, upper), (upper, lower)):
-                found = metal(target).interacting(cuts.interacting(chosen[source]))
-                grown = (chosen[target] + found).merged()
-                if grown.area() != chosen[target].area():
-                    chosen[target] = grown
-                    changed = True
     union = db.Region()
-    for lower, _, upper in STACK:
-        union += chosen[lower]
-    union += chosen["topmetal2"]
+    for region in flat.ground_layers(boundaries).values():
+        union += region
     return union.merged()
 
 
@@ -409,26 +389,8 @@ def run(arguments):
     for name in loops_round(ground_metal(flat, boundaries), centres):
         failures.append(f"ground metal closes a loop round spiral {name}")
 
-    for failure in failures:
-        print(f"fail: {failure}")
-    if failures:
-        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
-        raise CheckError(failures[0] + more)
-    print("shield check PASS")
-
-
-def main():
-    try:
-        run(sys.argv[1:])
-    except CheckError as error:
-        print(f"shield check FAIL: {error}")
-        return 1
-    except Exception as error:
-        text = str(error).splitlines()
-        print(f"shield check FAIL: internal error {type(error).__name__}: {text[0] if text else ''}")
-        return 2
-    return 0
+    gds_input.report("shield", failures)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(gds_input.main("shield", run, sys.argv[1:]))

@@ -13,7 +13,8 @@ except ImportError as error:
     print(f"spiral check FAIL: cannot import klayout.db ({error})")
     sys.exit(1)
 
-from gds_input import LAYERS, STACK, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
+import gds_input  # noqa: E402
+from gds_input import LAYERS, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
 
 TAN_22_5 = math.tan(math.radians(22.5))
 
@@ -358,35 +359,8 @@ def match_schematic(spirals, instances):
 
 # ---------------------------------------------------------------- RF feeds
 
-def ground_metal(flat, boundaries):
-    near = boundaries.sized(int(round(2.0 / flat.dbu)))
-    chosen = {key: db.Region() for key in LAYERS}
-    outside = {}
-    for key in ("topmetal1", "topmetal2"):
-        outside[key] = flat.region(key) - boundaries
-    chosen["metal1"] = flat.region("metal1").interacting(near)
-    chosen["metal2"] = flat.region("metal2").interacting(near)
-
-    def metal(key):
-        return outside.get(key, flat.region(key))
-
-    changed = True
-    while changed:
-        changed = False
-        for lower, via, upper in STACK:
-            cuts = flat.region(via)
-            up = metal(upper).interacting(cuts.interacting(chosen[lower]))
-            down = metal(lower).interacting(cuts.interacting(chosen[upper]))
-            for key, found in ((upper, up), (lower, down)):
-                grown = (chosen[key] + found).merged()
-                if grown.count() != chosen[key].count() or grown.area() != chosen[key].area():
-                    chosen[key] = grown
-                    changed = True
-    return chosen
-
-
 def check_feeds(flat, boundaries, pins, failures):
-    ground = ground_metal(flat, boundaries)
+    ground = flat.ground_layers(boundaries)
 
     # TopMetal1 over MIM is a cap_cmim top plate, so a feed ends at the plate edge.
     plates = flat.region("mim")
@@ -504,25 +478,8 @@ def run(arguments):
                        "pass": not failures}, channel, indent=2)
             channel.write("\n")
 
-    for failure in failures:
-        print(f"fail: {failure}")
-    if failures:
-        more = f" (and {len(failures) - 1} more)" if len(failures) > 1 else ""
-        raise CheckError(failures[0] + more)
-    print("spiral check PASS")
-
-
-def main():
-    try:
-        run(sys.argv[1:])
-    except CheckError as error:
-        print(f"spiral check FAIL: {error}")
-        return 1
-    except Exception as error:
-        print(f"spiral check FAIL: internal error {type(error).__name__}: {str(error).splitlines()[0] if str(error) else ''}")
-        return 2
-    return 0
+    gds_input.report("spiral", failures)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(gds_input.main("spiral", run, sys.argv[1:]))
