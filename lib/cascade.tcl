@@ -64,12 +64,16 @@ proc cascade::block_s {f design} {
 
 # ---------------------------------------------------------------- band
 
-proc cascade::band {{start 4.93e9} {stop 6.67e9} {points 175}} {
+proc cascade::points {start stop count} {
     set fs {}
-    for {set i 0} {$i < $points} {incr i} {
-        lappend fs [expr {$start + ($stop - $start)*$i/($points - 1)}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend fs [expr {$start + ($stop - $start)*$i/($count - 1)}]
     }
     return $fs
+}
+
+proc cascade::band {{start 4.93e9} {stop 6.67e9} {count 175}} {
+    points $start $stop $count
 }
 
 # sweep: list of {f s11 s21 s22}, complex pairs
@@ -85,32 +89,43 @@ proc cascade::sweep {design {fs {}}} {
     return $rows
 }
 
-# band figures as the sp bench prints them, from a sweep
-proc cascade::figures {rows fn} {
-    if {[llength $rows] < 3} {
-        error "band figures need at least three points, got [llength $rows]"
-    }
+# Unwrapped S21 phase of a sweep, radians. Checks that every point has
+# four fields and that the frequencies rise.
+proc cascade::phases {rows} {
     set pi [expr {acos(-1.0)}]
     set previous ""
-    set phases {}
     set offset 0.0
     set fprev ""
+    set phases {}
     foreach row $rows {
         if {[llength $row] != 4} {
             error "band figures: malformed point '$row'"
         }
-        lassign $row f s11 s21 s22
+        set f [lindex $row 0]
         if {![string is double -strict $f] || ($fprev ne "" && $f <= $fprev)} {
             error "band figures: frequencies must rise, got '$f'"
         }
         set fprev $f
-        set p [complex::arg $s21]
+        set p [complex::arg [lindex $row 2]]
         if {$previous ne ""} {
             while {$p + $offset - $previous > $pi}  { set offset [expr {$offset - 2*$pi}] }
             while {$p + $offset - $previous < -$pi} { set offset [expr {$offset + 2*$pi}] }
         }
         set previous [expr {$p + $offset}]
         lappend phases $previous
+    }
+    return $phases
+}
+
+# band figures as the sp bench prints them, from a sweep
+proc cascade::figures {rows fn} {
+    if {[llength $rows] < 3} {
+        error "band figures need at least three points, got [llength $rows]"
+    }
+    set pi [expr {acos(-1.0)}]
+    set phases [phases $rows]
+    foreach row $rows {
+        lassign $row f s11 s21 s22
         lappend s21db [complex::db $s21]
         lappend s11db [complex::db $s11]
         lappend s22db [complex::db $s22]
@@ -149,4 +164,140 @@ proc cascade::figures {rows fn} {
         s21_ripple_db [expr {[tcl::mathfunc::max {*}$s21db] - [tcl::mathfunc::min {*}$s21db]}] \
         s11_max_db    [tcl::mathfunc::max {*}$s11db] \
         s22_max_db    [tcl::mathfunc::max {*}$s22db]
+}
+
+# ---------------------------------------------------------------- ideal cells, eq. (18) to (21)
+
+# elements: dict lp cp r l c
+proc cascade::ideal_pgd {f elements} {
+    set w [expr {2.0*acos(-1.0)*$f}]
+    set y [twoport::shunt [twoport::yc $w [dict get $elements cp]]]
+    twoport::cascade $y [twoport::series [twoport::zl $w [dict get $elements lp]]] $y
+}
+
+proc cascade::ideal_ngd {f elements} {
+    set w [expr {2.0*acos(-1.0)*$f}]
+    set x [expr {$w*[dict get $elements l] - 1.0/($w*[dict get $elements c])}]
+    twoport::shunt [complex::inv [list [dict get $elements r] $x]]
+}
+
+# part: cps (NGD, PGD, NGD), pgd or ngd
+proc cascade::ideal_s {f elements {part cps}} {
+    variable z0
+    switch -- $part {
+        cps {
+            set ngd [ideal_ngd $f $elements]
+            set m [twoport::cascade $ngd [ideal_pgd $f $elements] $ngd]
+        }
+        pgd     { set m [ideal_pgd $f $elements] }
+        ngd     { set m [ideal_ngd $f $elements] }
+        default { error "part '$part' must be cps, pgd or ngd" }
+    }
+    twoport::to_s $m $z0
+}
+
+proc cascade::ideal_sweep {elements fs {part cps}} {
+    set rows {}
+    foreach f $fs {
+        set s [ideal_s $f $elements $part]
+        lappend rows [list $f [dict get $s s11] [dict get $s s21] [dict get $s s22]]
+    }
+    return $rows
+}
+
+proc cascade::ideal_s21 {elements part f} {
+    dict get [ideal_s $f $elements $part] s21
+}
+
+# group delay of S21 at f, central difference over f/1e4 each side
+proc cascade::ideal_delay {elements f {part cps}} {
+    twoport::group_delay [list cascade::ideal_s21 $elements $part] $f [expr {$f*1e-4}]
+}
+
+# ---------------------------------------------------------------- flat band
+
+# Widest band round fn where the S21 phase stays within tol_deg of its
+# value at fn. An edge falls between the last point inside and the first
+# outside; where the phase stays inside up to the end of the sweep, the
+# edge is the sweep end and is marked open.
+proc cascade::flat_band {rows fn tol_deg} {
+    if {[llength $rows] < 3} {
+        error "flat band needs at least three points, got [llength $rows]"
+    }
+    if {![string is double -strict $tol_deg] || $tol_deg <= 0.0} {
+        error "flat band: tolerance '$tol_deg' must be a number above zero"
+    }
+    set phases [lmap p [phases $rows] {expr {$p*180.0/acos(-1.0)}}]
+    set fs [lmap row $rows {lindex $row 0}]
+    if {$fn < [lindex $fs 0] || $fn > [lindex $fs end]} {
+        error "flat band: fn $fn outside the sweep [lindex $fs 0] to [lindex $fs end]"
+    }
+    set k 0
+    while {$k < [llength $fs] - 2 && [lindex $fs $k+1] < $fn} {
+        incr k
+    }
+    set t [expr {($fn - [lindex $fs $k])/([lindex $fs $k+1] - [lindex $fs $k])}]
+    set centre [expr {(1 - $t)*[lindex $phases $k] + $t*[lindex $phases $k+1]}]
+    set dev [lmap p $phases {expr {abs($p - $centre) - $tol_deg}}]
+
+    set edges {}
+    foreach {start step stop} [list $k -1 -1 [expr {$k + 1}] 1 [llength $fs]] {
+        if {[lindex $dev $start] > 0.0} {
+            error "flat band: the phase leaves the tolerance between the two points round fn, refine the sweep"
+        }
+        set i $start
+        while {$i + $step != $stop && [lindex $dev $i+$step] <= 0.0} {
+            incr i $step
+        }
+        if {$i + $step == $stop} {
+            lappend edges [lindex $fs $i] 1
+        } else {
+            set j [expr {$i + $step}]
+            set a [lindex $dev $i]
+            set b [lindex $dev $j]
+            set u [expr {$a/($a - $b)}]
+            lappend edges [expr {[lindex $fs $i] + $u*([lindex $fs $j] - [lindex $fs $i])}] 0
+        }
+    }
+    lassign $edges f1 low_open f2 high_open
+    dict create f1 $f1 f2 $f2 low_open $low_open high_open $high_open \
+        phase_fn_deg $centre tol_deg $tol_deg
+}
+
+# points of a sweep from f1 to f2, both included
+proc cascade::within {rows f1 f2} {
+    set inside {}
+    foreach row $rows {
+        set f [lindex $row 0]
+        if {$f >= $f1 && $f <= $f2} {
+            lappend inside $row
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "band $f1 to $f2 holds [llength $inside] points, at least two are needed"
+    }
+    return $inside
+}
+
+# one column of the points from f1 to f2 in dB: 1 S11, 2 S21, 3 S22
+proc cascade::column_db {rows f1 f2 column} {
+    set values {}
+    foreach row [within $rows $f1 $f2] {
+        if {[llength $row] != 4} {
+            error "band figures: malformed point '$row'"
+        }
+        lappend values [complex::db [lindex $row $column]]
+    }
+    return $values
+}
+
+# worst reflection over f1 to f2, dB; port s11 or s22
+proc cascade::band_worst {rows f1 f2 {port s11}} {
+    tcl::mathfunc::max {*}[column_db $rows $f1 $f2 [dict get {s11 1 s22 3} $port]]
+}
+
+# largest less smallest |S21| over f1 to f2, dB
+proc cascade::band_ripple {rows f1 f2} {
+    set values [column_db $rows $f1 $f2 2]
+    expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}
 }

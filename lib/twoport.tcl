@@ -59,3 +59,19 @@ proc twoport::group_delay {s21_of_f f {df 1e6}} {
     while {$dp < -$pi} { set dp [expr {$dp + 2*$pi}] }
     expr {-$dp/(2*$pi*2*$df)}
 }
+
+# Touchstone 1.0 text of a two-port, real and imaginary parts
+#   points: list of {f s11 s21 s12 s22}; comments: lines without the "!"
+proc twoport::touchstone {points z0 comments} {
+    set lines [lmap line $comments {string cat "! " $line}]
+    lappend lines "# Hz S RI R [format %g $z0]"
+    foreach point $points {
+        lassign $point f s11 s21 s12 s22
+        set line [format %.9e $f]
+        foreach s [list $s11 $s21 $s12 $s22] {
+            append line [format " % .12e % .12e" {*}$s]
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}

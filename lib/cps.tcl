@@ -1,0 +1,496 @@
+# ============================================================================
+# cps.tcl    closed forms of the constant phase shifter
+# ============================================================================
+
+namespace eval cps {
+    variable pi [expr {acos(-1.0)}]
+
+    # 850 MHz example of the reference, section 4, tables 1 and 2
+    variable published {
+        fn       850e6
+        phase    -67.0
+        match_db -20.0
+        lp       7.6e-9
+        cp       2.33e-12
+        r        77.0
+        l        25.8e-9
+        c        1.04e-12
+        tp       0.224e-9
+        f1       730e6
+        f2       984e6
+        flatness 0.25
+    }
+}
+
+# ---------------------------------------------------------------- inputs
+
+# Checks one specification value; returns it as a double or raises an
+# error that names the value.
+proc cps::number {name value} {
+    if {![string is double -strict $value]} {
+        error "$name '$value' is not a number"
+    }
+    if {$value ne [string trim $value] || [regexp -nocase {nan|inf} $value]} {
+        error "$name '$value' is not a finite number"
+    }
+    expr {double($value)}
+}
+
+# spec: dict fn phase match_db (and r0); returns the dict with b added
+proc cps::spec {fn phase match_db {r0 50.0}} {
+    variable pi
+    set fn       [number "f_n" $fn]
+    set phase    [number "phase" $phase]
+    set match_db [number "match" $match_db]
+    set r0       [number "R0" $r0]
+    if {$fn <= 0.0} {
+        error "f_n $fn Hz must be above zero"
+    }
+    if {$r0 <= 0.0} {
+        error "R0 $r0 ohm must be above zero"
+    }
+    set b [expr {pow(10.0, $match_db/20.0)}]
+    if {$b <= 0.0 || $b >= 1.0} {
+        error "match $match_db dB gives B = [format %.4g $b], which must lie between 0 and 1"
+    }
+    # tan(-60 deg) rounds just below sqrt(3), so the limit has a margin
+    set t [expr {tan($phase*$pi/180.0)}]
+    if {$t*$t - 3.0 < -1e-12} {
+        error "phase $phase deg gives |tan| = [format %.4f [expr {abs($t)}]] below sqrt(3), so eq. (24) has no real root"
+    }
+    dict create fn $fn phase $phase match_db $match_db b $b r0 $r0
+}
+
+# ---------------------------------------------------------------- closed forms
+
+# eq. (24) with |tan phi0|; returns {large small}
+proc cps::lp_roots {fn phase r0} {
+    variable pi
+    set t [expr {abs(tan($phase*$pi/180.0))}]
+    set root [expr {sqrt(max(0.0, $t*$t - 3.0))}]
+    set k [expr {$r0/(4.0*$pi*$fn)}]
+    list [expr {$k*($t + $root)}] [expr {$k*($t - $root)}]
+}
+
+# eq. (24) as printed, with the signed tan phi0; returns {plus minus}
+proc cps::lp_printed {fn phase r0} {
+    variable pi
+    set t [expr {tan($phase*$pi/180.0)}]
+    set root [expr {sqrt(max(0.0, $t*$t - 3.0))}]
+    set k [expr {$r0/(4.0*$pi*$fn)}]
+    list [expr {$k*($t + $root)}] [expr {$k*($t - $root)}]
+}
+
+# eq. (25)
+proc cps::cp {fn lp} {
+    variable pi
+    expr {1.0/(8.0*$pi*$pi*$fn*$fn*$lp)}
+}
+
+# eq. (22)
+proc cps::fn_pi {lp cp} {
+    variable pi
+    expr {1.0/(2.0*$pi*sqrt(2.0*$lp*$cp))}
+}
+
+# eq. (23), degrees
+proc cps::pi_phase {fn lp r0} {
+    variable pi
+    set num [expr {3.0*$r0*$r0 + 16.0*$pi*$pi*$lp*$lp*$fn*$fn}]
+    set den [expr {8.0*$pi*$r0*$fn*$lp}]
+    expr {atan(-$num/$den)*180.0/$pi}
+}
+
+# eq. (28)
+proc cps::tp {fn lp r0} {
+    variable pi
+    set x [expr {$pi*$lp*$fn}]
+    set num [expr {4.0*$r0*$lp*(7.0*$r0*$r0 + 48.0*$x*$x)}]
+    set den [expr {9.0*pow($r0, 4) + 256.0*pow($x, 4) + 160.0*$r0*$r0*$x*$x}]
+    expr {$num/$den}
+}
+
+# eq. (29)
+proc cps::r_ngd {b r0} {
+    expr {$r0*(1.0 + $b)/(2.0*$b)}
+}
+
+# eq. (30)
+proc cps::l_ngd {tp b r0} {
+    expr {$r0*$tp*(1.0 + $b)/(4.0*$b*$b)}
+}
+
+# eq. (31)
+proc cps::c_ngd {fn l} {
+    variable pi
+    expr {1.0/(4.0*$pi*$pi*$fn*$fn*$l)}
+}
+
+# Every closed form for one specification. root picks the eq. (24)
+# root that the element set uses: large or small.
+proc cps::closed_forms {spec {root large}} {
+    dict with spec {}
+    lassign [lp_roots $fn $phase $r0] lp_large lp_small
+    switch -- $root {
+        large   { set lp $lp_large }
+        small   { set lp $lp_small }
+        default { error "root '$root' must be large or small" }
+    }
+    set cp [cp $fn $lp]
+    set tp [tp $fn $lp $r0]
+    set r [r_ngd $b $r0]
+    set l [l_ngd $tp $b $r0]
+    set c [c_ngd $fn $l]
+    lassign [lp_printed $fn $phase $r0] lp_plus lp_minus
+    dict create \
+        lp_large $lp_large lp_small $lp_small lp_plus $lp_plus lp_minus $lp_minus \
+        root $root lp $lp cp $cp tp $tp r $r l $l c $c \
+        phase_pi [pi_phase $fn $lp $r0] fn_pi [fn_pi $lp $cp]
+}
+
+# ---------------------------------------------------------------- cascade checks
+
+# Bisection of a monotonic function on a log scale, a fixed 200 steps.
+# fn_of_x is a command prefix; returns x where it meets target.
+proc cps::solve {fn_of_x lo hi target} {
+    set a [expr {[{*}$fn_of_x $lo] - $target}]
+    set b [expr {[{*}$fn_of_x $hi] - $target}]
+    if {$a*$b > 0.0} {
+        error "no solution between $lo and $hi"
+    }
+    for {set i 0} {$i < 200} {incr i} {
+        set mid [expr {sqrt($lo*$hi)}]
+        set m [expr {[{*}$fn_of_x $mid] - $target}]
+        if {$m*$a <= 0.0} {
+            set hi $mid
+        } else {
+            set lo $mid
+            set a $m
+        }
+    }
+    expr {sqrt($lo*$hi)}
+}
+
+proc cps::s11_ngd_db {elements fn r} {
+    dict set elements r $r
+    complex::db [dict get [cascade::ideal_s $fn $elements ngd] s11]
+}
+
+# NGD delay at fn with C kept resonant at fn by eq. (31)
+proc cps::delay_ngd {elements fn l} {
+    dict set elements l $l
+    dict set elements c [c_ngd $fn $l]
+    cascade::ideal_delay $elements $fn ngd
+}
+
+# eq. (18) with eq. (20) as printed, S21 of the pi-cell
+proc cps::s21_printed {f elements r0} {
+    variable pi
+    set zl [list 0.0 [expr {2.0*$pi*$f*[dict get $elements lp]}]]
+    set yc [list 0.0 [expr {2.0*$pi*$f*[dict get $elements cp]}]]
+    set inner [complex::add [list $r0 0.0] [complex::mul $zl [complex::add {2.0 0.0} [complex::scale $yc $r0]]]]
+    set d [complex::add [list [expr {2.0*$r0}] 0.0] [complex::add $zl [complex::mul [complex::scale $yc $r0] $inner]]]
+    complex::div [list [expr {2.0*$r0}] 0.0] $d
+}
+
+# One row a comparison: element set, equation, item, what the closed
+# form (or the published value) says and what the cascade shows. kind
+# equal counts a difference over tol as a disagreement, kind most counts
+# a cascade value over the closed one by more than tol.
+proc cps::row {set eq item closed cascade unit tol {kind equal}} {
+    switch -- $kind {
+        equal   { set differ [expr {abs($closed - $cascade) > $tol}] }
+        most    { set differ [expr {$cascade - $closed > $tol}] }
+        default { error "comparison kind '$kind' must be equal or most" }
+    }
+    dict create set $set eq $eq item $item closed $closed cascade $cascade unit $unit \
+        tol $tol kind $kind differ $differ
+}
+
+proc cps::pgd_phase {fn lp} {
+    set cell [dict create lp $lp cp [cp $fn $lp]]
+    complex::deg [dict get [cascade::ideal_s $fn $cell pgd] s21]
+}
+
+# Comparisons of closed forms and cascade for one element set
+proc cps::compare {spec cf elements name} {
+    dict with spec {}
+    set rows {}
+    set pgd [cascade::ideal_s $fn $elements pgd]
+    set ngd [cascade::ideal_s $fn $elements ngd]
+    set cps [cascade::ideal_s $fn $elements cps]
+    set tp_cascade [cascade::ideal_delay $elements $fn pgd]
+    set tn_cascade [cascade::ideal_delay $elements $fn ngd]
+    set ns_tol [expr {abs($tp_cascade)*1e9*0.01}]
+    dict with elements {}
+
+    # eq. (24): printed roots, then both roots with |tan phi0|
+    if {$name eq "equations"} {
+        foreach key {lp_plus lp_minus lp_large lp_small} {
+            set value [dict get $cf $key]
+            set how [expr {$key in {lp_plus lp_minus} ? "as printed" : "with |tan phi0|"}]
+            lappend rows [row $name "eq. (24)" \
+                [format "pi-cell phase at f_n, L_p %.3f nH %s" [expr {$value*1e9}] $how] \
+                $phase [pgd_phase $fn $value] deg 0.05]
+        }
+    }
+
+    lappend rows [row $name "eq. (22)" "f_n of L_p and C_p against the specified f_n" \
+        [expr {$fn/1e6}] [expr {[fn_pi $lp $cp]/1e6}] MHz [expr {$fn/1e6*0.005}]]
+    lappend rows [row $name "eq. (23)" "pi-cell phase at f_n" \
+        [pi_phase $fn $lp $r0] [complex::deg [dict get $pgd s21]] deg 0.05]
+    lappend rows [row $name "eq. (20)" "pi-cell |S21| at f_n, eq. (18) with eq. (20) as printed" \
+        [complex::db [s21_printed $fn $elements $r0]] [complex::db [dict get $pgd s21]] dB 0.01]
+    lappend rows [row $name "eq. (7)" "pi-cell |S11| at f_n, at most B" \
+        $match_db [complex::db [dict get $pgd s11]] dB 0.1 most]
+    if {$name eq "equations"} {
+        set lp_matched [expr {sqrt(3.0)*$r0/(4.0*acos(-1.0)*$fn)}]
+        lappend rows [row $name "eq. (7)" \
+            [format "pi-cell phase at f_n where the cascade finds it matched (L_p %.3f nH)" [expr {$lp_matched*1e9}]] \
+            $phase [pgd_phase $fn $lp_matched] deg 0.05]
+    }
+    lappend rows [row $name "eq. (28)" "t_p against the pi-cell group delay at f_n" \
+        [expr {[tp $fn $lp $r0]*1e9}] [expr {$tp_cascade*1e9}] ns $ns_tol]
+    lappend rows [row $name "eq. (13)" "NGD group delay at f_n against -t_p/2" \
+        [expr {-$tp_cascade/2.0*1e9}] [expr {$tn_cascade*1e9}] ns $ns_tol]
+    lappend rows [row $name "eq. (27)" "NGD group delay at f_n against -t_p" \
+        [expr {-$tp_cascade*1e9}] [expr {$tn_cascade*1e9}] ns $ns_tol]
+    lappend rows [row $name "eq. (12)" "shifter group delay at f_n" \
+        0.0 [expr {[cascade::ideal_delay $elements $fn cps]*1e9}] ns $ns_tol]
+    lappend rows [row $name "eq. (29)" "NGD |S11| at f_n against B" \
+        $match_db [complex::db [dict get $ngd s11]] dB 0.1]
+    set r_needed [solve [list cps::s11_ngd_db $elements $fn] 1e-3 1e7 $match_db]
+    lappend rows [row $name "eq. (29)" "R against the R that gives NGD |S11| = B" $r $r_needed ohm [expr {$r*0.01}]]
+    set l_tp [solve [list cps::delay_ngd $elements $fn] 1e-15 1e-3 [expr {-$tp_cascade}]]
+    set l_half [solve [list cps::delay_ngd $elements $fn] 1e-15 1e-3 [expr {-$tp_cascade/2.0}]]
+    lappend rows [row $name "eq. (30)" "L against the L that gives NGD delay -t_p at this R" \
+        [expr {$l*1e9}] [expr {$l_tp*1e9}] nH [expr {$l*1e9*0.01}]]
+    lappend rows [row $name "eq. (13)" "L against the L that gives NGD delay -t_p/2 at this R" \
+        [expr {$l*1e9}] [expr {$l_half*1e9}] nH [expr {$l*1e9*0.01}]]
+    lappend rows [row $name "eq. (31)" "NGD resonance of L and C against the specified f_n" \
+        [expr {$fn/1e6}] [expr {1.0/(2.0*acos(-1.0)*sqrt($l*$c))/1e6}] MHz [expr {$fn/1e6*0.005}]]
+    set phase_sum [expr {2.0*[complex::deg [dict get $ngd s21]] + [complex::deg [dict get $pgd s21]]}]
+    lappend rows [row $name "eq. (17)" "2 phi_n + phi_p of the cells alone against the shifter phase" \
+        $phase_sum [complex::deg [dict get $cps s21]] deg 0.5]
+    lappend rows [row $name "eq. (16)" "shifter phase at f_n against phi0" $phase [complex::deg [dict get $cps s21]] deg 0.5]
+    return $rows
+}
+
+# ---------------------------------------------------------------- study
+
+# Everything the size report prints for one specification.
+#   elements: dict lp cp r l c to evaluate, or {} for the closed forms
+proc cps::study {spec {root large} {elements {}} {flatness 0.25} {sweep {}}} {
+    variable published
+    dict with spec {}
+    set cf [closed_forms $spec $root]
+    set given [expr {[llength $elements] > 0}]
+    if {!$given} {
+        set elements [dict filter $cf key lp cp r l c]
+    }
+    if {![llength $sweep]} {
+        set sweep [list [expr {$fn*14.0/17.0}] [expr {$fn*20.0/17.0}] 301]
+    }
+    set fs [cascade::points {*}$sweep]
+    set sets [list [expr {$given ? "given" : "equations"}] $elements]
+    set example [expr {$fn == [dict get $published fn] && $phase == [dict get $published phase]
+                       && $match_db == [dict get $published match_db] && $r0 == 50.0}]
+    if {$example && !$given} {
+        lappend sets published [dict filter $published key lp cp r l c]
+    }
+
+    set tol [expr {$flatness/100.0*abs($phase)}]
+    set results {}
+    set comparisons {}
+    foreach {name values} $sets {
+        set rows [cascade::ideal_sweep $values $fs]
+        set band [cascade::flat_band $rows $fn $tol]
+        set f1 [dict get $band f1]
+        set f2 [dict get $band f2]
+        set s [cascade::ideal_s $fn $values]
+        set figures [dict create \
+            phase_fn_deg [dict get $band phase_fn_deg] \
+            s21_fn_db [complex::db [dict get $s s21]] \
+            s11_fn_db [complex::db [dict get $s s11]] \
+            delay_fn_s [cascade::ideal_delay $values $fn] \
+            band $band]
+        if {[catch {cascade::band_worst $rows $f1 $f2 s11} worst]} {
+            set worst ""
+        }
+        dict set figures s11_band_db $worst
+        if {[catch {cascade::band_ripple $rows $f1 $f2} ripple]} {
+            set ripple ""
+        }
+        dict set figures ripple_band_db $ripple
+        dict set results $name [dict create elements $values figures $figures rows $rows]
+        lappend comparisons {*}[compare $spec $cf $values $name]
+        if {$name eq "published"} {
+            foreach edge {f1 f2} {
+                lappend comparisons [row $name "section 4.3.2" "flat band edge $edge, published against cascade" \
+                    [expr {[dict get $published $edge]/1e6}] [expr {[dict get $band $edge]/1e6}] MHz 5.0]
+            }
+            set over [cascade::within $rows [dict get $published f1] [dict get $published f2]]
+            set deviation 0.0
+            foreach p [cascade::phases $over] {
+                set deviation [expr {max($deviation, abs($p*180.0/acos(-1.0) - [dict get $band phase_fn_deg]))}]
+            }
+            lappend comparisons [row $name "section 4.3.2" "phase departure from its value at f_n over the published band" \
+                $tol $deviation deg 0.0 most]
+        }
+    }
+    dict create spec $spec closed $cf sets $results comparisons $comparisons \
+        example $example flatness $flatness tol_deg $tol fs $fs own [lindex $sets 0]
+}
+
+# ---------------------------------------------------------------- report
+
+proc cps::name {fn phase} {
+    foreach {scale unit} {1e9 g 1e6 m 1e3 k 1.0 h} {
+        if {$fn >= $scale} {
+            break
+        }
+    }
+    set value [format %g [expr {$fn/$scale}]]
+    if {[string first . $value] >= 0} {
+        set value [string map [list . $unit] $value]
+    } else {
+        append value $unit
+    }
+    set sense [expr {$phase < 0 ? "n" : "p"}]
+    string map {. d} "cps_${value}_$sense[format %g [expr {abs($phase)}]]"
+}
+
+proc cps::edge {band key} {
+    set text [format %.3f [expr {[dict get $band $key]/1e6}]]
+    set open [dict get $band [expr {$key eq "f1" ? "low_open" : "high_open"}]]
+    expr {$open ? "$text*" : $text}
+}
+
+proc cps::report {study name} {
+    variable published
+    set spec [dict get $study spec]
+    set cf [dict get $study closed]
+    set sets [dict get $study sets]
+    set names [dict keys $sets]
+    set lines {}
+    lappend lines "Constant phase shifter $name"
+    lappend lines [format "  f_n %g MHz, phi0 %g deg, match %g dB (B %.4f), R0 %g ohm, L_p root %s" \
+        [expr {[dict get $spec fn]/1e6}] [dict get $spec phase] [dict get $spec match_db] \
+        [dict get $spec b] [dict get $spec r0] [dict get $cf root]]
+    lappend lines ""
+
+    # element values
+    set example [dict get $study example]
+    lappend lines "1. Element values"
+    set header [format "  %-6s %-4s %-6s %12s" value unit eq. "equations"]
+    foreach set $names {
+        if {$set ni {"equations" published}} {
+            append header [format " %12s" $set]
+        }
+    }
+    if {$example} {
+        append header [format " %12s" "published"]
+    }
+    lappend lines $header
+    foreach {key label unit scale eq} {
+        lp L_p nH 1e9 (24)  cp C_p pF 1e12 (25)  tp t_p ns 1e9 (28)
+        r R ohm 1.0 (29)  l L nH 1e9 (30)  c C pF 1e12 (31)
+    } {
+        set line [format "  %-6s %-4s %-6s %12.4f" $label $unit $eq [expr {[dict get $cf $key]*$scale}]]
+        foreach set $names {
+            if {$set ne "equations" && $set ne "published"} {
+                set elements [dict get $sets $set elements]
+                if {[dict exists $elements $key]} {
+                    append line [format " %12.4f" [expr {[dict get $elements $key]*$scale}]]
+                } else {
+                    append line [format " %12s" -]
+                }
+            }
+        }
+        if {$example} {
+            append line [format " %12.4f" [expr {[dict get $published $key]*$scale}]]
+        }
+        lappend lines $line
+    }
+    set own [lindex $names 0]
+    foreach key {f1 f2} {
+        set line [format "  %-6s %-4s %-6s %12s" $key MHz band -]
+        if {$own eq "equations"} {
+            set line [format "  %-6s %-4s %-6s %12s" $key MHz band [edge [dict get $sets $own figures band] $key]]
+        }
+        if {$own ne "equations"} {
+            append line [format " %12s" [edge [dict get $sets $own figures band] $key]]
+        }
+        if {$example} {
+            append line [format " %12.3f" [expr {[dict get $published $key]/1e6}]]
+        }
+        lappend lines $line
+    }
+    lappend lines [format "  The eq. (24) roots are %.4f and %.4f nH. The band is where the cascade's phase stays" \
+        [expr {[dict get $cf lp_large]*1e9}] [expr {[dict get $cf lp_small]*1e9}]]
+    lappend lines [format "  within %.4f deg (%g %% of |phi0|) of its value at f_n; * marks an edge at the sweep end." \
+        [dict get $study tol_deg] [dict get $study flatness]]
+    lappend lines ""
+
+    # cascade figures
+    lassign [dict get $study fs] first
+    lappend lines [format "2. Cascade figures, %g to %g MHz, %d points" \
+        [expr {$first/1e6}] [expr {[lindex [dict get $study fs] end]/1e6}] [llength [dict get $study fs]]]
+    set header [format "  %-32s %-4s" figure unit]
+    foreach set $names {
+        append header [format " %12s" $set]
+    }
+    lappend lines $header
+    foreach {key label unit scale} {
+        phase_fn_deg   "phase at f_n"                deg 1.0
+        s21_fn_db      "|S21| at f_n"                dB  1.0
+        s11_fn_db      "|S11| at f_n"                dB  1.0
+        delay_fn_s     "group delay at f_n"          ns  1e9
+        s11_band_db    "worst |S11| over the band"   dB  1.0
+        ripple_band_db "|S21| ripple over the band"  dB  1.0
+    } {
+        set line [format "  %-32s %-4s" $label $unit]
+        foreach set $names {
+            set value [dict get $sets $set figures $key]
+            if {$value eq ""} {
+                append line [format " %12s" "too narrow"]
+            } else {
+                append line [format " %12.4f" [expr {$value*$scale}]]
+            }
+        }
+        lappend lines $line
+    }
+    foreach key {f1 f2} {
+        set line [format "  %-32s %-4s" "flat band $key" MHz]
+        foreach set $names {
+            append line [format " %12s" [edge [dict get $sets $set figures band] $key]]
+        }
+        lappend lines $line
+    }
+    lappend lines ""
+
+    # comparisons
+    lappend lines "3. Closed forms against the cascade"
+    lappend lines [format "  %-11s %-13s %-72s %12s %12s %-4s %s" set source item stated found unit ""]
+    set found {}
+    foreach row [dict get $study comparisons] {
+        dict with row {
+            lappend lines [format "  %-11s %-13s %-72s %12.4f %12.4f %-4s %s" $set $eq $item $closed $cascade $unit \
+                [expr {$differ ? "differ" : "agree"}]]
+            if {$differ} {
+                lappend found $row
+            }
+        }
+    }
+    lappend lines ""
+    lappend lines "4. Disagreements found by computation: [llength $found]"
+    set n 0
+    foreach row $found {
+        dict with row {
+            lappend lines [format "  %2d. %s, %s, %s: %.4f %s stated, %.4f %s found" \
+                [incr n] $set $eq $item $closed $unit $cascade $unit]
+        }
+    }
+    lappend lines "  These are printed for the designer and are no pass marks."
+    join $lines \n
+}

@@ -23,6 +23,13 @@ The two commands are listed below.
 `make schematic` copies the freshly written schematic over the committed
 `cells/cps_5g8_n67.spice`; sign-off fails while the two differ.
 
+`tclsh bin/ferngd size --fn 850e6 --phase -67 --match-db -20` sizes an ideal
+shifter from the closed forms of the reference, puts it through the exact
+cascade, and reports the values beside the reference's published 850 MHz
+example with every disagreement it finds. It writes a Touchstone file and an
+ngspice deck of the same netlist to `build/size`. `doc/sizing.rst` gives the
+method and the report of that run.
+
 ## 2. Tools
 
 The tools below must be on the path. CI (`.ci/run`) installs the Debian
@@ -35,6 +42,7 @@ packages it needs and runs `make test` with an empty HOME.
 | KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks, kit LVS in tests |
 | ngspice 45      | sp bench and model tests                                     |
 | python3 with numpy | spiral resistance field study                             |
+| python3 venv with scikit-rf and pytest (`build/venv`, made by `make venv`) | three-way agreement test of the ideal cascade |
 | signoff         | sign-off: DRC, LVS, extraction check and the specification   |
 | IHP SG13G2 PDK in `$PDK_ROOT` (default /opt/pdk) | devices, models, rule decks   |
 
