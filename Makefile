@@ -4,6 +4,7 @@
 
 PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
+VENV_BASE  ?= /usr/bin/python3
 MAGIC      ?= magic
 MAGICRC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCK       = cps_5g8_n67
@@ -21,7 +22,7 @@ CHECKS    = build/checks/spiral.json build/checks/shield.txt
 LIB_TCL   = $(wildcard lib/*.tcl)
 LEAF_TCL  = $(wildcard layout/leaf/*.tcl)
 
-.PHONY: all schematic layout pex checks test clean
+.PHONY: all schematic layout pex checks venv test clean
 
 all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW)
 
@@ -75,7 +76,16 @@ pex: $(PEX)
 
 # ---------------------------------------------------------------- test
 
-test: all
+# The stamp is written last, so an install that stops half way is redone.
+build/venv/installed: tests/requirements.txt
+	rm -rf build/venv
+	$(VENV_BASE) -m venv build/venv
+	build/venv/bin/python -m pip install --disable-pip-version-check -r tests/requirements.txt
+	touch $@
+
+venv: build/venv/installed
+
+test: all venv
 	tclsh tests/all.tcl --block
 
 clean:

@@ -140,4 +140,23 @@ inside the 1 % tolerance.
 The Tcl cascade, ngspice's sp analysis of the written deck and scikit-rf,
 built from the same lumped values, are compared at every point from 0.7 to
 1 GHz in ``tests/test_agreement.py``, for the closed-form set and for the
-published set. The limits are 0.2° and 0.05 dB.
+published set. The limits are 0.2° and 0.05 dB on the magnitude and phase of
+S11, S21, S12 and S22. The table below gives the largest gaps that
+``make test`` printed to ``build/tests/test_agreement.out`` on the commit
+that brought this document.
+
+============  ==================  ============  ============
+Element set   Pair                Worst gap dB  Worst gap °
+============  ==================  ============  ============
+closed form   Tcl and ngspice     7.9e-9        8.1e-8
+closed form   Tcl and scikit-rf   1.1e-12       7.3e-12
+closed form   ngspice, scikit-rf  7.9e-9        8.1e-8
+published     Tcl and ngspice     1.3e-12       6.5e-12
+published     Tcl and scikit-rf   2.3e-12       1.1e-11
+published     ngspice, scikit-rf  2.3e-12       1.1e-11
+============  ==================  ============  ============
+
+The gaps of about 1e-8 on the closed-form set come from the deck, which
+gives element values to nine digits. In a probe run by hand and not kept as
+a test, a 1 % change of any one element in the scikit-rf circuit opened gaps
+of 0.055 to 0.23 dB or 0.24° to 1.2°, all outside the limits.

@@ -65,7 +65,7 @@ if {$block} {
 
 set patterns [lsearch -all -inline -not $argv --*]
 if {![llength $patterns]} {
-    set patterns {*.test}
+    set patterns {*.test test_*.py}
 }
 
 set files {}
@@ -75,8 +75,11 @@ foreach pattern $patterns {
 if {![llength $files]} {
     fail "no test file matches $patterns"
 }
+set files [lsort -unique $files]
+set scripts [lsearch -all -inline -glob $files *.py]
+set files [lsearch -all -inline -not -glob $files *.py]
 
-foreach file [lsort -unique $files] {
+foreach file $files {
     set tail [file tail $file]
     set log [file join $root build tests [file rootname $tail].out]
     file mkdir [file dirname $log]
@@ -101,6 +104,73 @@ foreach file [lsort -unique $files] {
         fail "$tail gave no tcltest summary, see $log"
         continue
     }
+    incr passed $pass
+    if {$skip > 0} {
+        fail "$tail skipped $skip tests, and a skip counts as a failure"
+    }
+    if {$status && $fails == 0} {
+        fail "$tail ended with an error: [lindex [split $message \n] 0]"
+    }
+    puts [format "%-28s %3d passed %3d failed %3d of them listed misses" $tail $pass $fails $listed]
+}
+
+# ---------------------------------------------------------------- pytest files
+
+set python [file join $root build venv bin python]
+foreach file $scripts {
+    set tail [file tail $file]
+    set log [file join $root build tests [file rootname $tail].out]
+    file mkdir [file dirname $log]
+    if {![file executable $python]} {
+        fail "$tail: $python is missing, run make venv"
+        continue
+    }
+    set status [catch {exec $python -m pytest [file join tests $tail] -p no:cacheprovider -rA >& $log} message]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+
+    # closing line, such as "=== 1 failed, 26 passed in 0.52s ==="
+    set closing [regexp -all -inline -line {^=+ (.+) in [0-9.]+s( \([0-9:]+\))? =+$} $text]
+    if {![llength $closing]} {
+        fail "$tail gave no pytest summary, see $log"
+        continue
+    }
+    set summary [lindex $closing end-1]
+    set pass 0
+    set fails 0
+    set skip 0
+    foreach {- count outcome} [regexp -all -inline {(\d+) (\w+)} $summary] {
+        switch -- $outcome {
+            passed                          {incr pass $count}
+            failed - error - errors         {incr fails $count}
+            skipped - xfailed - xpassed     {incr skip $count}
+            deselected - warning - warnings {}
+            default {fail "$tail gave an unknown outcome: $count $outcome"}
+        }
+    }
+    if {$pass + $fails + $skip == 0} {
+        fail "$tail ran no test, see $log"
+        continue
+    }
+
+    # a listed miss matches the whole node name or the part after the file
+    set listed 0
+    set names [regexp -all -inline -line {^(?:FAILED|ERROR) (\S+)} $text]
+    foreach {- name} $names {
+        set short [regsub {^.*?::} $name ""]
+        if {$name in $misses || $short in $misses} {
+            incr missed
+            incr listed
+            puts "miss  $name (listed in tests/misses)"
+        } else {
+            fail "$name ($tail)"
+        }
+    }
+    if {[llength $names] / 2 != $fails} {
+        fail "$tail lists [expr {[llength $names] / 2}] failures where its summary gives $fails, see $log"
+    }
+
     incr passed $pass
     if {$skip > 0} {
         fail "$tail skipped $skip tests, and a skip counts as a failure"
