@@ -61,6 +61,19 @@ if {$block} {
     step extraction {tclsh scripts/extract.tcl} {^extract: .* written to }
 }
 
+# counts of one test file, and its line
+proc close_file {tail pass fails skip listed status message} {
+    global passed
+    incr passed $pass
+    if {$skip > 0} {
+        fail "$tail skipped $skip tests, and a skip counts as a failure"
+    }
+    if {$status && $fails == 0} {
+        fail "$tail ended with an error: [lindex [split $message \n] 0]"
+    }
+    puts [format "%-28s %3d passed %3d failed %3d of them listed misses" $tail $pass $fails $listed]
+}
+
 # ---------------------------------------------------------------- tcltest files
 
 set patterns [lsearch -all -inline -not $argv --*]
@@ -104,14 +117,7 @@ foreach file $files {
         fail "$tail gave no tcltest summary, see $log"
         continue
     }
-    incr passed $pass
-    if {$skip > 0} {
-        fail "$tail skipped $skip tests, and a skip counts as a failure"
-    }
-    if {$status && $fails == 0} {
-        fail "$tail ended with an error: [lindex [split $message \n] 0]"
-    }
-    puts [format "%-28s %3d passed %3d failed %3d of them listed misses" $tail $pass $fails $listed]
+    close_file $tail $pass $fails $skip $listed $status $message
 }
 
 # ---------------------------------------------------------------- pytest files
@@ -171,14 +177,7 @@ foreach file $scripts {
         fail "$tail lists [expr {[llength $names] / 2}] failures where its summary gives $fails, see $log"
     }
 
-    incr passed $pass
-    if {$skip > 0} {
-        fail "$tail skipped $skip tests, and a skip counts as a failure"
-    }
-    if {$status && $fails == 0} {
-        fail "$tail ended with an error: [lindex [split $message \n] 0]"
-    }
-    puts [format "%-28s %3d passed %3d failed %3d of them listed misses" $tail $pass $fails $listed]
+    close_file $tail $pass $fails $skip $listed $status $message
 }
 
 # ---------------------------------------------------------------- sign-off
