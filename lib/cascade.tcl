@@ -117,6 +117,29 @@ proc cascade::phases {rows} {
     return $phases
 }
 
+# index of the last point below fn, so fn lies from it to the next
+proc cascade::below_fn {fs fn} {
+    set k 0
+    while {$k < [llength $fs] - 2 && [lindex $fs $k+1] < $fn} {
+        incr k
+    }
+    return $k
+}
+
+# value at fn, exact or between two points; what names the caller
+proc cascade::at_fn {fs values fn what} {
+    set first [lindex $fs 0]
+    set last [lindex $fs end]
+    if {$fn < $first || $fn > $last} {
+        error "$what: fn $fn outside the sweep $first to $last"
+    }
+    set k [below_fn $fs $fn]
+    set fa [lindex $fs $k]
+    set fb [lindex $fs $k+1]
+    set t [expr {($fn - $fa)/($fb - $fa)}]
+    expr {(1 - $t)*[lindex $values $k] + $t*[lindex $values $k+1]}
+}
+
 # band figures as the sp bench prints them, from a sweep
 proc cascade::figures {rows fn} {
     if {[llength $rows] < 3} {
@@ -132,21 +155,8 @@ proc cascade::figures {rows fn} {
         lappend fs $f
     }
 
-    # point at fn, exact or between two points
-    set first [lindex $fs 0]
-    set last [lindex $fs end]
-    if {$fn < $first || $fn > $last} {
-        error "band figures: fn $fn outside the sweep $first to $last"
-    }
-    set k 0
-    while {$k < [llength $fs] - 2 && [lindex $fs [expr {$k + 1}]] < $fn} {
-        incr k
-    }
-    set fa [lindex $fs $k]
-    set fb [lindex $fs [expr {$k + 1}]]
-    set t [expr {($fn - $fa)/($fb - $fa)}]
-    set phase_fn [expr {(1 - $t)*[lindex $phases $k] + $t*[lindex $phases $k+1]}]
-    set s21_fn [expr {(1 - $t)*[lindex $s21db $k] + $t*[lindex $s21db $k+1]}]
+    set phase_fn [at_fn $fs $phases $fn "band figures"]
+    set s21_fn [at_fn $fs $s21db $fn "band figures"]
 
     # principal value of the phase at fn
     set phase_fn_deg [expr {$phase_fn*180.0/$pi}]
@@ -229,15 +239,8 @@ proc cascade::flat_band {rows fn tol_deg} {
     }
     set phases [lmap p [phases $rows] {expr {$p*180.0/acos(-1.0)}}]
     set fs [lmap row $rows {lindex $row 0}]
-    if {$fn < [lindex $fs 0] || $fn > [lindex $fs end]} {
-        error "flat band: fn $fn outside the sweep [lindex $fs 0] to [lindex $fs end]"
-    }
-    set k 0
-    while {$k < [llength $fs] - 2 && [lindex $fs $k+1] < $fn} {
-        incr k
-    }
-    set t [expr {($fn - [lindex $fs $k])/([lindex $fs $k+1] - [lindex $fs $k])}]
-    set centre [expr {(1 - $t)*[lindex $phases $k] + $t*[lindex $phases $k+1]}]
+    set centre [at_fn $fs $phases $fn "flat band"]
+    set k [below_fn $fs $fn]
     set dev [lmap p $phases {expr {abs($p - $centre) - $tol_deg}}]
 
     set edges {}

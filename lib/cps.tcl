@@ -63,22 +63,24 @@ proc cps::spec {fn phase match_db {r0 50.0}} {
 
 # ---------------------------------------------------------------- closed forms
 
-# eq. (24) with |tan phi0|; returns {large small}
-proc cps::lp_roots {fn phase r0} {
+# eq. (24) for a given tan phi0; returns the + and - roots
+proc cps::eq24 {fn t r0} {
     variable pi
-    set t [expr {abs(tan($phase*$pi/180.0))}]
     set root [expr {sqrt(max(0.0, $t*$t - 3.0))}]
     set k [expr {$r0/(4.0*$pi*$fn)}]
     list [expr {$k*($t + $root)}] [expr {$k*($t - $root)}]
 }
 
+# eq. (24) with |tan phi0|; returns {large small}
+proc cps::lp_roots {fn phase r0} {
+    variable pi
+    eq24 $fn [expr {abs(tan($phase*$pi/180.0))}] $r0
+}
+
 # eq. (24) as printed, with the signed tan phi0; returns {plus minus}
 proc cps::lp_printed {fn phase r0} {
     variable pi
-    set t [expr {tan($phase*$pi/180.0)}]
-    set root [expr {sqrt(max(0.0, $t*$t - 3.0))}]
-    set k [expr {$r0/(4.0*$pi*$fn)}]
-    list [expr {$k*($t + $root)}] [expr {$k*($t - $root)}]
+    eq24 $fn [expr {tan($phase*$pi/180.0)}] $r0
 }
 
 # eq. (25)
