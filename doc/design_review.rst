@@ -9,12 +9,11 @@ cps_5g8_n67 design review
 1. Scope
 ========
 
-The plan of ferngd was reviewed three times before and during the first
-layout of cps_5g8_n67. The first review gave findings R1 to R11. A second
-review gave four cases, S1 to S4, which were then checked against the plan by
-calculation. A third review, made for this release by a reviewer who saw only
-the specification, the plan and the project's proposed changes, gave N1 to
-N13. Each row below gives the failing case, its severity, the fix or the
+Three sets of findings on the plan of ferngd are answered here. R1 to R11
+come from the project's design review. S1 to S4 are cases found by reading
+the plan and the specification. N1 to N13 were worked out, for this release,
+by a helper that saw only the specification, the plan and the project's
+proposed changes. Each row below gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. Test names are tcltest
 names under ``tests/``; "sign-off" means ``signoff run signoff/rx_5g8.toml``
 as run by ``make test``.
