@@ -6,7 +6,9 @@ namespace eval limits {}
 
 # Reads the flat subset of TOML that the specification uses: tables,
 # arrays of tables, and key = value with strings, numbers, booleans and
-# lists of strings. Anything else is an error.
+# lists of strings. Anything else is an error, and so is a key given
+# twice in one table or a plain table opened twice, because TOML allows
+# neither and keeping one of the values would move a limit.
 proc limits::read_file {path} {
     if {![file readable $path]} {
         error "limits: cannot read $path"
@@ -18,6 +20,7 @@ proc limits::read_file {path} {
     set tables {}
     set current {}
     set kind top
+    set opened {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -32,6 +35,10 @@ proc limits::read_file {path} {
             continue
         }
         if {[regexp {^\[(\w+)\]$} $line -> name]} {
+            if {$name in $opened} {
+                error "limits: $path line $number: table \[$name\] opened twice"
+            }
+            lappend opened $name
             lappend tables [list $kind $current]
             set kind $name
             set current {}
@@ -39,6 +46,9 @@ proc limits::read_file {path} {
         }
         if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
             error "limits: $path line $number not understood: $line"
+        }
+        if {[dict exists $current $key]} {
+            error "limits: $path line $number: key $key given twice in one table"
         }
         dict set current $key [parse_value $value $path $number]
     }

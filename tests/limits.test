@@ -51,6 +51,20 @@ test limits-2.2 {a garbled line fails with its number} -body {
     limits::read_file [file join $root tests cases limits_garbled.toml]
 } -returnCodes error -match glob -result {*line 7*}
 
+test limits-2.4 {a key given twice in one row fails, naming the second line} -body {
+    limits::read_file [file join $root tests cases limits_duplicate.toml]
+} -returnCodes error -match glob -result {*limits_duplicate.toml line 9: key max given twice in one table}
+
+test limits-2.5 {a plain table opened twice fails} -body {
+    limits::read_file [file join $root tests cases limits_table_twice.toml]
+} -returnCodes error -match glob -result {*limits_table_twice.toml line 7: table \[vars\] opened twice}
+
+test limits-2.6 {the same key in two rows is no repeat} -body {
+    lmap row [limits::binding [file join $root tests cases limits_two_rows.toml] cps_5g8_n67 sp] {
+        list [dict get $row name] [dict get $row max]
+    }
+} -result {{phase_flat 4}}
+
 test limits-2.3 {no rows for an unknown cell fails} -body {
     limits::binding $spec no_such_cell sp
 } -returnCodes error -match glob -result {limits: no binding sp rows*}
