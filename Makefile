@@ -11,6 +11,10 @@ BLOCK       = cps_5g8_n67
 
 export PDK_ROOT PYTHON_EXE
 
+# Every tool run is stopped past its time-out, far above its normal time,
+# so a hang fails the build instead of stalling it.
+TIMEOUT     = timeout --kill-after=10
+
 SIZE      = build/size/$(BLOCK).json
 SCHEMATIC = cells/$(BLOCK).spice
 SPIRALS   = build/gds/$(BLOCK)_lp.gds build/gds/$(BLOCK)_ln.gds
@@ -23,8 +27,10 @@ LIB_TCL   = $(wildcard lib/*.tcl)
 LEAF_TCL  = $(wildcard layout/leaf/*.tcl)
 
 .PHONY: all schematic layout pex checks venv test clean
+.DELETE_ON_ERROR:
 
-all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW)
+# everything that `signoff run signoff/rx_5g8.toml` reads
+all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW) $(PEX)
 
 # ---------------------------------------------------------------- sizing
 
@@ -32,7 +38,7 @@ all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW)
 # ([[rebuilt]]); `make schematic` renews the committed copy.
 build/size/$(BLOCK).mk build/size/$(BLOCK).spice $(SIZE) &: bin/ferngd $(LIB_TCL) signoff/rx_5g8.limits.toml
 	mkdir -p build/size
-	tclsh bin/ferngd build $(BLOCK) --schematic build/size/$(BLOCK).spice > build/size/$(BLOCK).log
+	$(TIMEOUT) 300 tclsh bin/ferngd build $(BLOCK) --schematic build/size/$(BLOCK).spice > build/size/$(BLOCK).log
 
 schematic: build/size/$(BLOCK).spice
 	cp build/size/$(BLOCK).spice $(SCHEMATIC)
@@ -43,15 +49,15 @@ schematic: build/size/$(BLOCK).spice
 
 build/gds/$(BLOCK)_lp.gds: layout/spiral.py build/size/$(BLOCK).mk
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/spiral.py --name $(BLOCK)_lp $(LP_ARGS) --out $@
+	$(TIMEOUT) 300 $(PYTHON_EXE) layout/spiral.py --name $(BLOCK)_lp $(LP_ARGS) --out $@
 
 build/gds/$(BLOCK)_ln.gds: layout/spiral.py build/size/$(BLOCK).mk
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/spiral.py --name $(BLOCK)_ln $(LN_ARGS) --ground-lb --out $@
+	$(TIMEOUT) 300 $(PYTHON_EXE) layout/spiral.py --name $(BLOCK)_ln $(LN_ARGS) --ground-lb --out $@
 
-$(LAYOUT) $(EXTVIEW) &: layout/tile.tcl $(LEAF_TCL) $(SPIRALS) $(SIZE)
+$(LAYOUT) $(EXTVIEW) &: layout/tile.tcl layout/gds_stamp.tcl lib/floorplan.tcl $(LEAF_TCL) $(SPIRALS) $(SIZE)
 	mkdir -p build/gds build/mag
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
+	$(TIMEOUT) 600 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
 
 layout: $(LAYOUT) $(EXTVIEW)
 
@@ -59,18 +65,18 @@ layout: $(LAYOUT) $(EXTVIEW)
 
 build/checks/spiral.json: checks/spiral.py $(LAYOUT) $(SCHEMATIC)
 	mkdir -p build/checks
-	$(PYTHON_EXE) checks/spiral.py $(LAYOUT) --top $(BLOCK) --schematic $(SCHEMATIC) --json $@
+	$(TIMEOUT) 300 $(PYTHON_EXE) checks/spiral.py $(LAYOUT) --top $(BLOCK) --schematic $(SCHEMATIC) --json $@
 
 build/checks/shield.txt: checks/shield.py $(LAYOUT)
 	mkdir -p build/checks
-	$(PYTHON_EXE) checks/shield.py $(LAYOUT) --top $(BLOCK) > $@.part
+	$(TIMEOUT) 300 $(PYTHON_EXE) checks/shield.py $(LAYOUT) --top $(BLOCK) > $@.part
 	mv $@.part $@
 
 checks: $(CHECKS)
 
 $(PEX): scripts/extract.tcl $(EXTVIEW) build/checks/spiral.json
 	mkdir -p build/pex
-	tclsh scripts/extract.tcl --block $(BLOCK)
+	$(TIMEOUT) 900 tclsh scripts/extract.tcl --block $(BLOCK)
 
 pex: $(PEX)
 
@@ -80,7 +86,7 @@ pex: $(PEX)
 build/venv/installed: tests/requirements.txt
 	rm -rf build/venv
 	$(VENV_BASE) -m venv build/venv
-	build/venv/bin/python -m pip install --disable-pip-version-check -r tests/requirements.txt
+	$(TIMEOUT) 900 build/venv/bin/python -m pip install --disable-pip-version-check -r tests/requirements.txt
 	touch $@
 
 venv: build/venv/installed

@@ -571,7 +571,10 @@ def main(argv):
     out = os.path.abspath(args.out)
     os.makedirs(os.path.dirname(out), exist_ok=True)
     stem = os.path.splitext(out)[0]
-    layout.write(out)
+    # no timestamps, so the same geometry always gives the same bytes
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(out, options)
     with open(stem + ".json", "w") as channel:
         json.dump(facts, channel, indent=2)
         channel.write("\n")
