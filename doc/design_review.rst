@@ -6,22 +6,46 @@
 cps_5g8_n67 design review
 ==========================
 
-1. Scope
-========
+1. Design
+=========
 
-Three sets of findings on the plan of ferngd are answered here. R1 to R11
-come from the project's design review. S1 to S4 are cases found by reading
-the plan and the specification. N1 to N13 were worked out, for this release,
-by a helper that saw only the specification, the plan and the project's
-proposed changes. Each row below gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Test names are tcltest
-names under ``tests/``; "sign-off" means ``signoff run signoff/rx_5g8.toml``
-as run by ``make test``.
+``cps_5g8_n67`` is a passive constant phase shifter for 5.8 GHz and −67° in
+a 50 Ω system. A CLC π-cell sits between two shunt series-RLC cells that give
+a bandpass negative group delay, so the phase of S21 stays near −67° over
+4.93 to 6.67 GHz. The block holds three ``inductor2`` spirals drawn in
+KLayout Python, four ``cap_cmim`` capacitors and two ``rppd`` resistors,
+tiled in Magic from the project's own leaf cells. Each spiral sits over its
+own shield fingers inside a ground ring that is cut once.
 
-2. First review
-===============
+The findings below are failing cases worked through the plan of this block
+and through the built block. Each row gives the case, its severity, the fix
+or the reason for none, and the test or run that covers it. Test names are
+tcltest names under ``tests/``, and "sign-off" means ``signoff run
+signoff/rx_5g8.toml`` as run by ``make test``.
 
-The table below repeats the first review's findings.
+The findings come from four reviews, listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Findings
+     - Source
+   * - R1 to R11
+     - a review of the plan, before any design work
+   * - S1 to S4
+     - a review of the plan and the specification
+   * - N1 to N13
+     - a review of the plan as changed for the first release
+   * - R12 to R15
+     - a review of the built block
+   * - R16 to R22
+     - a review of the plan as changed after the review of the built block
+
+2. Review of the plan
+=====================
+
+The table below gives the findings of the review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -107,10 +131,10 @@ The table below repeats the first review's findings.
      - Not covered by this release (LNA not built).
      - none yet
 
-3. Second review
-================
+3. Review of the plan and the specification
+===========================================
 
-The four cases below held for the plan as written; each was fixed.
+The four cases below held for the plan as written, and each was fixed.
 
 .. list-table::
    :header-rows: 1
@@ -153,13 +177,13 @@ The four cases below held for the plan as written; each was fixed.
        nr_r and a path more than 3 % off the closed form.
      - ``spiral-1.5``, ``spiral-2.1``, ``spiral-2.2``.
 
-4. Third review
-===============
+4. Review of the changed plan
+=============================
 
-The reviewer worked the project's changes (R at 5.8 GHz, the feed
-parameter, cut rings, the path trace and the first sizing) through the plan
-with small numpy and ngspice runs. The table below gives each finding and
-where it stands in this release.
+This review took the changes made for the first release (R at 5.8 GHz, the
+feed parameter, cut rings, the path trace and the first sizing) and worked
+them through the plan with small numpy and ngspice runs. The table below
+gives each finding and where it stands in this release.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +199,7 @@ where it stands in this release.
        NGD2 gives opposite signs and moves φ(f_n) by about +1°.
      - high
      - The NGD spirals are rotated, not mirrored, with the RF node on LA of
-       both, which the reviewer's cascade puts at equal signs (−0.06°). The
+       both, which the review's cascade puts at equal signs (−0.06°). The
        coupling itself is in no model or extraction; it stays open.
      - none; open
    * - N2
@@ -254,3 +278,95 @@ where it stands in this release.
      - The extraction is capacitance only (``parasitics`` left at "c"), so
        the feed R comes from the model alone.
      - sign-off pex note
+
+5. Review of the built block and the plan changed after it
+==========================================================
+
+The review of the built block found R12 to R15, and the review of the plan
+as changed after it found R16 to R22. None of their fixes is built in this
+release. The table below names the open item of ``signoff/pending`` that
+holds each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Open item
+   * - R12
+     - The only GND pin sits about 220 um from RF_IN and RF_OUT, and each
+       side's returns run round half the π-cell ring. With that pin as the
+       reference the phase at f_n moves by +6.3 to +7.8°.
+     - high
+     - A GND pin beside each RF pin, and short ground straps from every
+       shunt return that never run round a ring.
+     - ``ferngd:extract:ground``
+   * - R13
+     - The extracted netlist holds no resistor. Each NGD branch has about
+       3.0 Ω of wire and via resistance and 1.2 Ω of return, which puts the
+       phase at f_n outside its row at two corners.
+     - high
+     - R-C extraction of everything outside the spiral cores, and via arrays
+       on the RF and ground paths.
+     - ``ferngd:extract:rc``
+   * - R14
+     - The current-sheet L is 5.7 % above a partial-inductance sum over the
+       drawn path.
+     - high
+     - L from the drawn path, written as ``lsp`` by the sizing and the
+       extraction.
+     - ``ferngd:spiral:drawn_l``
+   * - R15
+     - The spirals couple with k of −0.020, −0.014 and −0.002, which moves
+       the phase at f_n by about +0.2°. ngspice 45 refuses K across
+       subcircuit instances.
+     - medium
+     - Coupling inside the spiral model through global nodes.
+     - ``ferngd:spiral:coupling``
+   * - R16
+     - GND pins on both sides of a ring's cut, joined by the integrator's
+       ground, close a loop round the π-cell spiral (L_p −11 %).
+     - high
+     - One tie per ring, placed so that nothing spans the cut with every GND
+       pin joined.
+     - ``ferngd:extract:ground``
+   * - R17
+     - Magic's resistance extraction adds every coupling capacitor to both
+       nodes' ground capacitance.
+     - high
+     - Resistors from the resistance extraction, capacitors from the C-only
+       extraction of the same view.
+     - ``ferngd:extract:rc``
+   * - R18
+     - signoff refuses an inductor in the project's netlist, so a long
+       return's inductance has nowhere to go.
+     - high
+     - No RF or ground run longer than 50 um outside the ``inductor2``
+       feeds, measured for the shunt returns as for the feeds.
+     - ``ferngd:extract:ground``
+   * - R19
+     - Two GND pins but one GND port leave one side's returns on a strap
+       that the bench does not see.
+     - medium
+     - Each pin's piece of the ground net tied to the port node by 1 mΩ.
+     - ``ferngd:extract:ground``
+   * - R20
+     - With ``lsp`` fixed, the geometry spread no longer moves L.
+     - medium
+     - ``lsp`` scaled by the current-sheet ratio under the draw.
+     - ``ferngd:spiral:drawn_l``
+   * - R21
+     - The partial-inductance sum is a DC value, and crowding at 5.8 GHz
+       lowers L by about 2 % and raises R about 1.7 times.
+     - medium
+     - The filament currents solved at f_n, giving L and R together.
+     - ``ferngd:spiral:drawn_l``
+   * - R22
+     - The faults of the parts already built are not planted, so the ground
+       rework would land with no fault guarding it.
+     - medium
+     - The faults of built parts are planted before the rework.
+     - ``ferngd:fault:*`` rows of ``cps_5g8_n67``

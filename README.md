@@ -17,8 +17,13 @@ The two commands are listed below.
 
 | Command     | Does                                                                 |
 |-------------|----------------------------------------------------------------------|
-| `make`      | sizes the block, writes its schematic and both layout views (drawn and extraction) |
+| `make`      | sizes the block, writes its schematic, both layout views (drawn and extraction) and the extracted netlist |
 | `make test` | runs the Tcl and KLayout tests, the layout checks, the project's extraction and `signoff run signoff/rx_5g8.toml`, and closes on a line `N passed, N failed` |
+
+`make` builds everything that sign-off reads, so `signoff run
+signoff/rx_5g8.toml` can follow it on a fresh clone. Every tool run of the
+Makefile and of `make test` has a time-out well above its normal time, so a
+hung step fails with its name instead of stopping the run.
 
 `make schematic` copies the freshly written schematic over the committed
 `cells/cps_5g8_n67.spice`; sign-off fails while the two differ.
@@ -39,7 +44,7 @@ packages it needs and runs `make test` with an empty HOME.
 |-----------------|--------------------------------------------------------------|
 | tclsh 8.6, tcllib | ferngd, tests, extraction post-processing                  |
 | magic 8.3       | tiler and extraction                                          |
-| KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks, kit LVS in tests |
+| KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks |
 | ngspice 45      | sp bench and model tests                                     |
 | python3 with numpy | spiral resistance field study                             |
 | python3 venv with scikit-rf and pytest (`build/venv`, made by `make venv`) | three-way agreement test of the ideal cascade |
