@@ -10,24 +10,32 @@ Sizing from the equations: the 850 MHz example
 =========
 
 ``ferngd size`` takes a constant phase shifter specification (f_n, φ0, the
-match in dB that sets B, and R0 = 50 Ω) and evaluates the closed forms of
-"Bi-CMOS Design of a·exp(−j·φ0) Phase Shifter as Miniature Microwave Passive
-Circuit using Bandpass NGD Resonant Circuit", section 3: L_p from eq. (24),
-C_p from eq. (25), t_p from eq. (28), R from eq. (29), L from eq. (30) and C
-from eq. (31). Eq. (24) is taken with |tan φ0|, and both of its roots are
-printed; ``--root large`` (the default) or ``--root small`` picks the one the
-element set uses. ``--elements LP,CP,R,L,C`` evaluates a given set instead.
+match in dB that sets B, and the port resistance R0) and evaluates the
+closed forms of "Bi-CMOS Design of a·exp(−j·φ0) Phase Shifter as Miniature
+Microwave Passive Circuit using Bandpass NGD Resonant Circuit", section 3:
+L_p from eq. (24), C_p from eq. (25), t_p from eq. (28), R from eq. (29), L
+from eq. (30) and C from eq. (31). Eq. (24) is taken with \|tan φ0\|, and both
+of its roots are printed. ``--root large`` (the default) or ``--root small``
+picks the one the element set uses. ``--elements LP,CP,R,L,C`` evaluates a
+given set instead, and three more values (R2, L2, C2) give the output NGD
+cell elements of its own.
 
 The element set is then put through the exact cascade of ideal elements
-(``lib/cascade.tcl``): each NGD cell is a shunt series RLC, the π-cell a
+(``lib/cascade.tcl``). Each NGD cell is a shunt series RLC, the π-cell a
 shunt C_p, series L_p, shunt C_p, and the three are multiplied as ABCD
-matrices and turned into S-parameters for 50 Ω ports. Group delays come from
-a central difference of the S21 phase over ±f/10⁴. The flat band is the
-widest band round f_n in which the cascade's S21 phase stays within 0.25 %
-of |φ0| of its value at f_n, the flatness the reference states for its
-computed model in section 4.3.2. Its edges are interpolated between the last
-point inside and the first outside. The worst |S11| and the |S21| ripple are
-taken over that band.
+matrices and turned into S-parameters for two ports of R0. Group delays come
+from a central difference of the S21 phase over ±f/10⁴. The sweep runs from
+14/17 to 20/17 of f_n in 301 points, which is 0.7 to 1 GHz at f_n = 850 MHz,
+the range of the reference's section 4.3.
+
+Two flat bands are given, each with its edges interpolated between the last
+point inside and the first outside. The first is the widest band round f_n
+in which the cascade's S21 phase stays within 0.25 % of \|φ0\| of its own
+value at f_n. The second is the band the reference defines in section 4.3.2
+(φ0 ± 0.25 %), in which the phase stays within the same tolerance of φ0
+itself. It exists only where the phase at f_n is already that close to φ0.
+``--flatness`` changes the 0.25 %. The worst \|S11\| and the \|S21\| ripple are
+taken over the first band.
 
 The command writes four files to ``build/size`` (``--out`` changes the
 folder), listed in the table below.
@@ -35,23 +43,46 @@ folder), listed in the table below.
 ==================  ===========================================================
 File                Contents
 ==================  ===========================================================
-``NAME.txt``        the report of section 2
-``NAME.s2p``        Touchstone, the Tcl cascade, 0.7 to 1 GHz, 301 points
+``NAME.txt``        the report of section 3
+``NAME.s2p``        Touchstone of the Tcl cascade over the sweep, for ports of R0
 ``NAME.sp``         ngspice deck of the same ideal netlist, sp analysis
 ``NAME.json``       specification, element set, closed forms and sweep
 ==================  ===========================================================
 
-A bad input (|tan φ0| below √3, f_n at or below zero, B at or above 1 or at
-zero, a missing or non-numeric value) stops the command with a one-line
-message that names the value, exit status 1 and no files.
+The files are written under hidden names in the output folder and renamed
+once all four are written, so a run that fails leaves none of them.
 
-2. The published example
+2. Inputs
+=========
+
+The options and the values they accept are listed below.
+
+==============  ==============================  ========================================
+Option          Value                           Accepted
+==============  ==============================  ========================================
+``--fn``        f_n, Hz                         1 MHz to 1 THz
+``--phase``     φ0, degrees                     above −90 up to −60
+``--match-db``  match that sets B, dB           −60 up to but not including 0
+``--r0``        R0, Ω                           1 to 1000, 50 by default
+``--root``      root of eq. (24)                large (default) or small
+``--elements``  element set                     five or eight values above zero
+``--flatness``  band tolerance, % of \|φ0\|     above zero, 0.25 by default
+``--name``      stem of the file names          a word, made from f_n and φ0 by default
+``--out``       output folder                   ``build/size`` by default
+==============  ==============================  ========================================
+
+A value outside its range, a missing, repeated or non-numeric option, or an
+output folder that cannot be written (an existing file, a path under a
+file, a read-only folder) stops the command with a one-line message that
+names the option and the value, exit status 1 and no files.
+
+3. The published example
 ========================
 
 The figures below come from ``tclsh bin/ferngd size --fn 850e6 --phase -67
 --match-db -20`` on the commit that brought this document. The table sets
 the closed-form values beside the values of the reference's table 2 and the
-band of its section 4.3.2.
+band of its section 4.3.2, which is a band about φ0.
 
 =====  ====  ========  ===========  =========
 Value  Unit  Eq.       Closed form  Published
@@ -62,8 +93,10 @@ t_p    ns    (28)      0.1948       0.224
 R      Ω     (29)      275.0        77
 L      nH    (30)      267.85       25.8
 C      pF    (31)      0.1309       1.04
-f1     MHz   cascade   848.53       730
-f2     MHz   cascade   851.46       984
+f1     MHz   at f_n    848.53
+f2     MHz   at f_n    851.46
+f1     MHz   about φ0  none         730
+f2     MHz   about φ0  none         984
 =====  ====  ========  ===========  =========
 
 The other root of eq. (24) is 3.5527 nH. Both element sets were put through
@@ -78,85 +111,104 @@ Phase at f_n                deg   −69.374      −74.587
 Group delay at f_n          ns    −0.3185      0.0863
 Worst \|S11\| in the band   dB    −6.735       −14.179
 \|S21\| ripple in the band  dB    0.020        0.164
-Flat band                   MHz   848.5–851.5  845.0–855.9
+Flat band at f_n            MHz   848.5–851.5  845.0–855.9
+Flat band about φ0          MHz   none         none
 ==========================  ====  ===========  =========
 
-3. Disagreements
+Neither set has a band about φ0, because the phase of each at f_n is
+already further from −67° than the tolerance of 0.1675°.
+
+4. Disagreements
 ================
 
 The report compares each closed form with the cascade and lists every pair
 that differs by more than a set tolerance. The tolerance is 0.05° for a
-π-cell phase and 0.5° for a shifter phase, 0.01 dB for |S21| and 0.1 dB for
-|S11|, 0.5 % for a frequency, 1 % for an element value or a delay, and 5 MHz
+π-cell phase and 0.5° for a shifter phase, 0.01 dB for \|S21\| and 0.1 dB for
+\|S11\|, 0.5 % for a frequency, 1 % for an element value or a delay, and 5 MHz
 for a band edge. The comparisons are printed for
 the designer and are never pass marks. The disagreements of the run above
 are the following.
 
 1. Eq. (24) as printed, with tan(−67°) = −2.356, gives two negative values
    of L_p (−3.553 and −18.503 nH). A π-cell built from them shows +67° in
-   the cascade. With |tan φ0| both roots (18.503 and 3.553 nH) give exactly
+   the cascade. With \|tan φ0\| both roots (18.503 and 3.553 nH) give exactly
    −67°, so the magnitude must be used and there are two designs.
 2. Eq. (20) disagrees with the ABCD product of the π-cell. The product gives
    the denominator 2R0 + Z_l + R0·Y_c·[2R0 + Z_l·(2 + R0·Y_c)], where the
    printed form has R0 in place of 2R0 inside the bracket. With the printed
-   form, eq. (18) gives |S21| = −1.32 dB where the cascade gives −2.14 dB for
+   form, eq. (18) gives \|S21\| = −1.32 dB where the cascade gives −2.14 dB for
    the closed-form set, and a gain of 2.53 dB for the published set.
 3. Eq. (7) takes the π-cell as matched. At −67° the π-cell of eq. (24) and
-   eq. (25) has |S11| = −4.10 dB for either root. The cascade finds it
+   eq. (25) has \|S11\| = −4.10 dB for either root. The cascade finds it
    matched only at L_p = √3·R0/(4π·f_n) = 8.108 nH, where its phase is −60°.
 4. Eq. (13) asks each NGD cell for t_n = −t_p/2, which is what makes the
    shifter's delay zero, while eq. (27), from which eq. (29) and (30) are
    derived, asks for −t_p. With the closed-form set the NGD cell gives
    −0.162 ns, against −0.097 ns for eq. (13) and −0.195 ns for eq. (27).
-5. Eq. (29) gives R = R0·(1 + B)/2B = 275 Ω, for which the NGD cell's |S11|
-   is −21.58 dB, not B (−20 dB). The cascade reaches |S11| = B at 225 Ω,
+5. Eq. (29) gives R = R0·(1 + B)/2B = 275 Ω, for which the NGD cell's \|S11\|
+   is −21.58 dB, not B (−20 dB). The cascade reaches \|S11\| = B at 225 Ω,
    which is R0·(1 − B)/2B.
-6. At that R, the cascade needs 321.4 nH for an NGD delay of −t_p, which is
-   eq. (30) times (1 + 2B) = 1.2, and 160.7 nH for −t_p/2.
+6. At the R of eq. (29), 275 Ω, the cascade needs 321.4 nH for an NGD
+   delay of −t_p, which is eq. (30) times (1 + 2B) = 1.2, and 160.7 nH for
+   −t_p/2.
 7. As a result the closed-form shifter has a group delay of −0.318 ns at f_n
    instead of zero (eq. (12)) and a phase of −69.37° instead of −67°
    (eq. (16)). The sum 2φ_n + φ_p of the cells taken alone is −67.0°, but
    the cells load each other because none is matched, so eq. (17) does not
-   hold in the cascade. Its flat band is 3 MHz wide.
+   hold in the cascade. Its flat band about its own phase at f_n is 3 MHz
+   wide.
 8. For the published set, L_p and C_p resonate by eq. (22) at 845.7 MHz
    rather than 850 MHz, and the π-cell's phase is −60.4°. The published π-cell
-   therefore sits at the matched point (|S11| = −24.6 dB) and not at −67°.
+   therefore sits at the matched point (\|S11\| = −24.6 dB) and not at −67°.
 9. The published L and C resonate at 971.6 MHz, not at f_n, and R = 77 Ω
-   gives an NGD |S11| of −12.9 dB. The NGD delay at f_n is −0.096 ns, against
+   gives an NGD \|S11\| of −12.9 dB. The NGD delay at f_n is −0.096 ns, against
    −0.108 ns for −t_p/2, and the shifter keeps 0.086 ns of delay.
 10. The published set gives −74.59° at 850 MHz, not −67°. Over the published
-    band of 730 to 984 MHz its phase departs by up to 8.43° from that value,
-    where the reference states ±0.25 %, and the band in which it stays
-    within 0.1675° is 845.0 to 855.9 MHz.
+    band of 730 to 984 MHz its phase departs by up to 8.43° from that value
+    and by up to 8.10° from φ0, where the reference states ±0.25 %
+    (0.1675°). The band in which it stays within 0.1675° of its own value
+    at 850 MHz is 845.0 to 855.9 MHz.
 
 Eq. (23) and eq. (28) agree with the cascade for the closed-form set. The
 π-cell phase is −67.00° both ways and t_p is 0.1948 ns both ways. For the
 published set t_p of eq. (28) is 0.2142 ns against 0.2156 ns in the cascade,
 inside the 1 % tolerance.
 
-4. Agreement of three simulations
+5. Agreement of three simulations
 =================================
 
 The Tcl cascade, ngspice's sp analysis of the written deck and scikit-rf,
 built from the same lumped values, are compared at every point from 0.7 to
-1 GHz in ``tests/test_agreement.py``, for the closed-form set and for the
-published set. The limits are 0.2° and 0.05 dB on the magnitude and phase of
-S11, S21, S12 and S22. The table below gives the largest gaps that
-``make test`` printed to ``build/tests/test_agreement.out`` on the commit
-that brought this document.
+1 GHz in ``tests/test_agreement.py`` for four element sets. These are the
+closed-form set at 50 Ω and at 75 Ω, the published set, and an asymmetric
+set whose output NGD cell (120 Ω, 18 nH, 1.6 pF) differs from the input
+cell, which is the published one. The limits are 0.2° and 0.05 dB on the
+magnitude and phase of S11, S21, S12 and S22. The table below gives the
+largest gaps that ``tclsh tests/all.tcl test_agreement.py`` printed to
+``build/tests/test_agreement.out`` on the commit that brought this document.
 
-============  ==================  ============  ============
-Element set   Pair                Worst gap dB  Worst gap °
-============  ==================  ============  ============
-closed form   Tcl and ngspice     7.9e-9        8.1e-8
-closed form   Tcl and scikit-rf   1.1e-12       7.3e-12
-closed form   ngspice, scikit-rf  7.9e-9        8.1e-8
-published     Tcl and ngspice     1.3e-12       6.5e-12
-published     Tcl and scikit-rf   2.3e-12       1.1e-11
-published     ngspice, scikit-rf  2.3e-12       1.1e-11
-============  ==================  ============  ============
+=====================  ==================  ============  ============
+Element set            Pair                Worst gap dB  Worst gap °
+=====================  ==================  ============  ============
+closed form, 50 Ω      Tcl and ngspice     7.9e-9        8.1e-8
+closed form, 50 Ω      Tcl and scikit-rf   1.1e-12       7.3e-12
+closed form, 50 Ω      ngspice, scikit-rf  7.9e-9        8.1e-8
+closed form, 75 Ω      Tcl and ngspice     1.5e-8        8.8e-8
+closed form, 75 Ω      Tcl and scikit-rf   1.1e-12       7.3e-12
+closed form, 75 Ω      ngspice, scikit-rf  1.5e-8        8.8e-8
+published              Tcl and ngspice     1.3e-12       6.5e-12
+published              Tcl and scikit-rf   2.3e-12       1.1e-11
+published              ngspice, scikit-rf  2.3e-12       1.1e-11
+asymmetric             Tcl and ngspice     5.4e-13       6.4e-12
+asymmetric             Tcl and scikit-rf   3.8e-12       2.2e-11
+asymmetric             ngspice, scikit-rf  3.8e-12       2.2e-11
+=====================  ==================  ============  ============
 
-The gaps of about 1e-8 on the closed-form set come from the deck, which
-gives element values to nine digits. In a probe run by hand and not kept as
-a test, a 1 % change of any one element in the scikit-rf circuit opened gaps
-of 0.055 to 0.23 dB or 0.24° to 1.2°, all outside the limits.
+The gaps of about 1e-8 on the closed-form sets come from the deck, which
+gives element values to nine digits. The symmetric sets are the same with
+their ports swapped, so only the asymmetric set can show a swap. Its own
+response with the ports swapped lies 4.6 dB and 48° from the unswapped one
+(S11 at 1 GHz), and the test requires a gap past the limits there for each
+of the three simulations. In a probe run by hand and not kept as a test, a
+1 % change of any one element in the scikit-rf circuit opened gaps of 0.055
+to 0.23 dB or 0.24° to 1.2°, all outside the limits.

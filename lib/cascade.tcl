@@ -178,7 +178,7 @@ proc cascade::figures {rows fn} {
 
 # ---------------------------------------------------------------- ideal cells, eq. (18) to (21)
 
-# elements: dict lp cp r l c
+# elements: dict lp cp r l c, with r2 l2 c2 where the output NGD cell differs
 proc cascade::ideal_pgd {f elements} {
     set w [expr {2.0*acos(-1.0)*$f}]
     set y [twoport::shunt [twoport::yc $w [dict get $elements cp]]]
@@ -191,46 +191,64 @@ proc cascade::ideal_ngd {f elements} {
     twoport::shunt [complex::inv [list [dict get $elements r] $x]]
 }
 
-# part: cps (NGD, PGD, NGD), pgd or ngd
-proc cascade::ideal_s {f elements {part cps}} {
-    variable z0
+# elements of the output NGD cell, as r l c
+proc cascade::output_cell {elements} {
+    set given 0
+    foreach key {r2 l2 c2} {
+        incr given [dict exists $elements $key]
+    }
+    switch -- $given {
+        0       { return $elements }
+        3       { return [dict create r [dict get $elements r2] l [dict get $elements l2] c [dict get $elements c2]] }
+        default { error "output NGD cell needs all of r2, l2 and c2" }
+    }
+}
+
+# part: cps (NGD, PGD, NGD), pgd, ngd (input cell) or ngd2 (output cell);
+# r0 is the resistance of both ports
+proc cascade::ideal_s {f elements r0 {part cps}} {
     switch -- $part {
         cps {
-            set ngd [ideal_ngd $f $elements]
-            set m [twoport::cascade $ngd [ideal_pgd $f $elements] $ngd]
+            set m [twoport::cascade [ideal_ngd $f $elements] [ideal_pgd $f $elements] \
+                [ideal_ngd $f [output_cell $elements]]]
         }
         pgd     { set m [ideal_pgd $f $elements] }
         ngd     { set m [ideal_ngd $f $elements] }
-        default { error "part '$part' must be cps, pgd or ngd" }
+        ngd2    { set m [ideal_ngd $f [output_cell $elements]] }
+        default { error "part '$part' must be cps, pgd, ngd or ngd2" }
     }
-    twoport::to_s $m $z0
+    twoport::to_s $m $r0
 }
 
-proc cascade::ideal_sweep {elements fs {part cps}} {
+proc cascade::ideal_sweep {elements fs r0 {part cps}} {
     set rows {}
     foreach f $fs {
-        set s [ideal_s $f $elements $part]
+        set s [ideal_s $f $elements $r0 $part]
         lappend rows [list $f [dict get $s s11] [dict get $s s21] [dict get $s s22]]
     }
     return $rows
 }
 
-proc cascade::ideal_s21 {elements part f} {
-    dict get [ideal_s $f $elements $part] s21
+proc cascade::ideal_s21 {elements r0 part f} {
+    dict get [ideal_s $f $elements $r0 $part] s21
 }
 
 # group delay of S21 at f, central difference over f/1e4 each side
-proc cascade::ideal_delay {elements f {part cps}} {
-    twoport::group_delay [list cascade::ideal_s21 $elements $part] $f [expr {$f*1e-4}]
+proc cascade::ideal_delay {elements f r0 {part cps}} {
+    twoport::group_delay [list cascade::ideal_s21 $elements $r0 $part] $f [expr {$f*1e-4}]
 }
 
 # ---------------------------------------------------------------- flat band
 
-# Widest band round fn where the S21 phase stays within tol_deg of its
-# value at fn. An edge falls between the last point inside and the first
-# outside; where the phase stays inside up to the end of the sweep, the
-# edge is the sweep end and is marked open.
-proc cascade::flat_band {rows fn tol_deg} {
+# Widest band round fn where the S21 phase stays within tol_deg of a
+# centre phase, by default its own value at fn. An edge falls between the
+# last point inside and the first outside; where the phase stays inside up
+# to the end of the sweep, the edge is the sweep end and is marked open.
+# About its own value, a band narrower than the step round fn is an
+# error. About a given centre such a band has no edges and the status
+# narrow, and a phase at fn already past the tolerance gives the status
+# outside.
+proc cascade::flat_band {rows fn tol_deg {centre ""}} {
     if {[llength $rows] < 3} {
         error "flat band needs at least three points, got [llength $rows]"
     }
@@ -239,13 +257,32 @@ proc cascade::flat_band {rows fn tol_deg} {
     }
     set phases [lmap p [phases $rows] {expr {$p*180.0/acos(-1.0)}}]
     set fs [lmap row $rows {lindex $row 0}]
-    set centre [at_fn $fs $phases $fn "flat band"]
+    set at [at_fn $fs $phases $fn "flat band"]
+    set given [expr {$centre ne ""}]
+    if {!$given} {
+        set centre $at
+    } elseif {![string is double -strict $centre]} {
+        error "flat band: centre phase '$centre' is not a number"
+    }
+
+    # centre on the unwrapped branch of the phase at fn
+    set centre [expr {$centre + 360.0*round(($at - $centre)/360.0)}]
+    set band [dict create status band f1 "" f2 "" low_open 0 high_open 0 \
+        phase_fn_deg $at centre_deg $centre tol_deg $tol_deg]
+    if {abs($at - $centre) > $tol_deg} {
+        dict set band status outside
+        return $band
+    }
+
     set k [below_fn $fs $fn]
     set dev [lmap p $phases {expr {abs($p - $centre) - $tol_deg}}]
-
     set edges {}
     foreach {start step stop} [list $k -1 -1 [expr {$k + 1}] 1 [llength $fs]] {
         if {[lindex $dev $start] > 0.0} {
+            if {$given} {
+                dict set band status narrow
+                return $band
+            }
             error "flat band: the phase leaves the tolerance between the two points round fn, refine the sweep"
         }
         set i $start
@@ -263,8 +300,7 @@ proc cascade::flat_band {rows fn tol_deg} {
         }
     }
     lassign $edges f1 low_open f2 high_open
-    dict create f1 $f1 f2 $f2 low_open $low_open high_open $high_open \
-        phase_fn_deg $centre tol_deg $tol_deg
+    dict merge $band [dict create f1 $f1 f2 $f2 low_open $low_open high_open $high_open]
 }
 
 # points of a sweep from f1 to f2, both included

@@ -24,41 +24,50 @@ namespace eval cps {
 
 # ---------------------------------------------------------------- inputs
 
-# Checks one specification value; returns it as a double or raises an
-# error that names the value.
-proc cps::number {name value} {
-    if {![string is double -strict $value]} {
-        error "$name '$value' is not a number"
+# Checks one value as given; returns it as a double or raises an error
+# that names the option and the value.
+proc cps::number {option value} {
+    if {[regexp -nocase {^[-+]?(inf(inity)?|nan)$} $value]} {
+        error "$option '$value' is not a finite number"
     }
-    if {$value ne [string trim $value] || [regexp -nocase {nan|inf} $value]} {
-        error "$name '$value' is not a finite number"
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$option '$value' is not a number"
     }
-    expr {double($value)}
+    set number [expr {double($value)}]
+    if {abs($number) > 1.7976931348623157e308} {
+        error "$option '$value' is out of the range of a double"
+    }
+    return $number
 }
 
-# spec: dict fn phase match_db (and r0); returns the dict with b added
-proc cps::spec {fn phase match_db {r0 50.0}} {
-    variable pi
-    set fn       [number "f_n" $fn]
-    set phase    [number "phase" $phase]
-    set match_db [number "match" $match_db]
-    set r0       [number "R0" $r0]
-    if {$fn <= 0.0} {
-        error "f_n $fn Hz must be above zero"
+# Checks a specification as given on the command line; returns the dict
+# fn phase match_db b r0. Every error names the option and its value.
+proc cps::spec {fn phase match_db {r0 50}} {
+    set f [number --fn $fn]
+    if {$f < 1e6 || $f > 1e12} {
+        error "--fn $fn Hz lies outside 1 MHz to 1 THz"
     }
-    if {$r0 <= 0.0} {
-        error "R0 $r0 ohm must be above zero"
+
+    # eq. (23) gives -60 deg for the matched pi-cell and nears -90 deg as
+    # L_p grows or shrinks, so no other phase can be sized.
+    set p [number --phase $phase]
+    if {$p <= -90.0 || $p > -60.0} {
+        error "--phase $phase deg lies outside (-90, -60\] deg, the pi-cell phase range at f_n"
     }
-    set b [expr {pow(10.0, $match_db/20.0)}]
-    if {$b <= 0.0 || $b >= 1.0} {
-        error "match $match_db dB gives B = [format %.4g $b], which must lie between 0 and 1"
+
+    # Refuse a match below -60 dB: the NGD cell's Q (w L/R) grows as 1/B
+    # and is near 530 at -60 dB, while the delay found by central
+    # difference stops rising with L near Q = 5000.
+    set m [number --match-db $match_db]
+    if {$m < -60.0 || $m >= 0.0} {
+        error "--match-db $match_db dB lies outside \[-60, 0) dB"
     }
-    # tan(-60 deg) rounds just below sqrt(3), so the limit has a margin
-    set t [expr {tan($phase*$pi/180.0)}]
-    if {$t*$t - 3.0 < -1e-12} {
-        error "phase $phase deg gives |tan| = [format %.4f [expr {abs($t)}]] below sqrt(3), so eq. (24) has no real root"
+
+    set r [number --r0 $r0]
+    if {$r < 1.0 || $r > 1000.0} {
+        error "--r0 $r0 ohm lies outside 1 to 1000 ohm"
     }
-    dict create fn $fn phase $phase match_db $match_db b $b r0 $r0
+    dict create fn $f phase $p match_db $m b [expr {pow(10.0, $m/20.0)}] r0 $r
 }
 
 # ---------------------------------------------------------------- closed forms
@@ -173,16 +182,16 @@ proc cps::solve {fn_of_x lo hi target} {
     expr {sqrt($lo*$hi)}
 }
 
-proc cps::s11_ngd_db {elements fn r} {
+proc cps::s11_ngd_db {elements fn r0 r} {
     dict set elements r $r
-    complex::db [dict get [cascade::ideal_s $fn $elements ngd] s11]
+    complex::db [dict get [cascade::ideal_s $fn $elements $r0 ngd] s11]
 }
 
 # NGD delay at fn with C kept resonant at fn by eq. (31)
-proc cps::delay_ngd {elements fn l} {
+proc cps::delay_ngd {elements fn r0 l} {
     dict set elements l $l
     dict set elements c [c_ngd $fn $l]
-    cascade::ideal_delay $elements $fn ngd
+    cascade::ideal_delay $elements $fn $r0 ngd
 }
 
 # eq. (18) with eq. (20) as printed, S21 of the pi-cell
@@ -209,20 +218,21 @@ proc cps::row {set eq item closed cascade unit tol {kind equal}} {
         tol $tol kind $kind differ $differ
 }
 
-proc cps::pgd_phase {fn lp} {
+proc cps::pgd_phase {fn lp r0} {
     set cell [dict create lp $lp cp [cp $fn $lp]]
-    complex::deg [dict get [cascade::ideal_s $fn $cell pgd] s21]
+    complex::deg [dict get [cascade::ideal_s $fn $cell $r0 pgd] s21]
 }
 
 # Comparisons of closed forms and cascade for one element set
 proc cps::compare {spec cf elements name} {
     dict with spec {}
     set rows {}
-    set pgd [cascade::ideal_s $fn $elements pgd]
-    set ngd [cascade::ideal_s $fn $elements ngd]
-    set cps [cascade::ideal_s $fn $elements cps]
-    set tp_cascade [cascade::ideal_delay $elements $fn pgd]
-    set tn_cascade [cascade::ideal_delay $elements $fn ngd]
+    set pgd [cascade::ideal_s $fn $elements $r0 pgd]
+    set ngd [cascade::ideal_s $fn $elements $r0 ngd]
+    set ngd2 [cascade::ideal_s $fn $elements $r0 ngd2]
+    set cps [cascade::ideal_s $fn $elements $r0 cps]
+    set tp_cascade [cascade::ideal_delay $elements $fn $r0 pgd]
+    set tn_cascade [cascade::ideal_delay $elements $fn $r0 ngd]
     set ns_tol [expr {abs($tp_cascade)*1e9*0.01}]
     dict with elements {}
 
@@ -233,7 +243,7 @@ proc cps::compare {spec cf elements name} {
             set how [expr {$key in {lp_plus lp_minus} ? "as printed" : "with |tan phi0|"}]
             lappend rows [row $name "eq. (24)" \
                 [format "pi-cell phase at f_n, L_p %.3f nH %s" [expr {$value*1e9}] $how] \
-                $phase [pgd_phase $fn $value] deg 0.05]
+                $phase [pgd_phase $fn $value $r0] deg 0.05]
         }
     }
 
@@ -249,7 +259,7 @@ proc cps::compare {spec cf elements name} {
         set lp_matched [expr {sqrt(3.0)*$r0/(4.0*acos(-1.0)*$fn)}]
         lappend rows [row $name "eq. (7)" \
             [format "pi-cell phase at f_n where the cascade finds it matched (L_p %.3f nH)" [expr {$lp_matched*1e9}]] \
-            $phase [pgd_phase $fn $lp_matched] deg 0.05]
+            $phase [pgd_phase $fn $lp_matched $r0] deg 0.05]
     }
     lappend rows [row $name "eq. (28)" "t_p against the pi-cell group delay at f_n" \
         [expr {[tp $fn $lp $r0]*1e9}] [expr {$tp_cascade*1e9}] ns $ns_tol]
@@ -258,21 +268,28 @@ proc cps::compare {spec cf elements name} {
     lappend rows [row $name "eq. (27)" "NGD group delay at f_n against -t_p" \
         [expr {-$tp_cascade*1e9}] [expr {$tn_cascade*1e9}] ns $ns_tol]
     lappend rows [row $name "eq. (12)" "shifter group delay at f_n" \
-        0.0 [expr {[cascade::ideal_delay $elements $fn cps]*1e9}] ns $ns_tol]
+        0.0 [expr {[cascade::ideal_delay $elements $fn $r0 cps]*1e9}] ns $ns_tol]
     lappend rows [row $name "eq. (29)" "NGD |S11| at f_n against B" \
         $match_db [complex::db [dict get $ngd s11]] dB 0.1]
-    set r_needed [solve [list cps::s11_ngd_db $elements $fn] 1e-3 1e7 $match_db]
+
+    set r_needed [solve [list cps::s11_ngd_db $elements $fn $r0] [expr {$r0*1e-12}] [expr {$r0*1e12}] $match_db]
     lappend rows [row $name "eq. (29)" "R against the R that gives NGD |S11| = B" $r $r_needed ohm [expr {$r*0.01}]]
-    set l_tp [solve [list cps::delay_ngd $elements $fn] 1e-15 1e-3 [expr {-$tp_cascade}]]
-    set l_half [solve [list cps::delay_ngd $elements $fn] 1e-15 1e-3 [expr {-$tp_cascade/2.0}]]
+
+    # The central-difference delay of the NGD cell rises with L only while
+    # its Q (w L/R) stays below about 5000, so L is sought up to Q = 2000.
+    set l_low [expr {$r*1e-6/(2.0*acos(-1.0)*$fn)}]
+    set l_high [expr {$r*2000.0/(2.0*acos(-1.0)*$fn)}]
+    set l_tp [solve [list cps::delay_ngd $elements $fn $r0] $l_low $l_high [expr {-$tp_cascade}]]
+    set l_half [solve [list cps::delay_ngd $elements $fn $r0] $l_low $l_high [expr {-$tp_cascade/2.0}]]
     lappend rows [row $name "eq. (30)" "L against the L that gives NGD delay -t_p at this R" \
         [expr {$l*1e9}] [expr {$l_tp*1e9}] nH [expr {$l*1e9*0.01}]]
     lappend rows [row $name "eq. (13)" "L against the L that gives NGD delay -t_p/2 at this R" \
         [expr {$l*1e9}] [expr {$l_half*1e9}] nH [expr {$l*1e9*0.01}]]
     lappend rows [row $name "eq. (31)" "NGD resonance of L and C against the specified f_n" \
         [expr {$fn/1e6}] [expr {1.0/(2.0*acos(-1.0)*sqrt($l*$c))/1e6}] MHz [expr {$fn/1e6*0.005}]]
-    set phase_sum [expr {2.0*[complex::deg [dict get $ngd s21]] + [complex::deg [dict get $pgd s21]]}]
-    lappend rows [row $name "eq. (17)" "2 phi_n + phi_p of the cells alone against the shifter phase" \
+    set phase_sum [expr {[complex::deg [dict get $ngd s21]] + [complex::deg [dict get $pgd s21]]
+                         + [complex::deg [dict get $ngd2 s21]]}]
+    lappend rows [row $name "eq. (17)" "sum of the three cell phases taken alone against the shifter phase" \
         $phase_sum [complex::deg [dict get $cps s21]] deg 0.5]
     lappend rows [row $name "eq. (16)" "shifter phase at f_n against phi0" $phase [complex::deg [dict get $cps s21]] deg 0.5]
     return $rows
@@ -305,17 +322,18 @@ proc cps::study {spec {root large} {elements {}} {flatness 0.25} {sweep {}}} {
     set results {}
     set comparisons {}
     foreach {name values} $sets {
-        set rows [cascade::ideal_sweep $values $fs]
+        set rows [cascade::ideal_sweep $values $fs $r0]
         set band [cascade::flat_band $rows $fn $tol]
         set f1 [dict get $band f1]
         set f2 [dict get $band f2]
-        set s [cascade::ideal_s $fn $values]
+        set s [cascade::ideal_s $fn $values $r0]
         set figures [dict create \
             phase_fn_deg [dict get $band phase_fn_deg] \
             s21_fn_db [complex::db [dict get $s s21]] \
             s11_fn_db [complex::db [dict get $s s11]] \
-            delay_fn_s [cascade::ideal_delay $values $fn] \
-            band $band]
+            delay_fn_s [cascade::ideal_delay $values $fn $r0] \
+            band $band \
+            band_phi0 [cascade::flat_band $rows $fn $tol $phase]]
         if {[catch {cascade::band_worst $rows $f1 $f2 s11} worst]} {
             set worst ""
         }
@@ -328,16 +346,27 @@ proc cps::study {spec {root large} {elements {}} {flatness 0.25} {sweep {}}} {
         lappend comparisons {*}[compare $spec $cf $values $name]
         if {$name eq "published"} {
             foreach edge {f1 f2} {
-                lappend comparisons [row $name "section 4.3.2" "flat band edge $edge, published against cascade" \
+                lappend comparisons [row $name "section 4.3.2" "flat band edge $edge about the phase at f_n, published against cascade" \
                     [expr {[dict get $published $edge]/1e6}] [expr {[dict get $band $edge]/1e6}] MHz 5.0]
             }
-            set over [cascade::within $rows [dict get $published f1] [dict get $published f2]]
-            set deviation 0.0
-            foreach p [cascade::phases $over] {
-                set deviation [expr {max($deviation, abs($p*180.0/acos(-1.0) - [dict get $band phase_fn_deg]))}]
+
+            # departures on the branch the sweep unwraps from its start
+            set inside {}
+            foreach row $rows p [cascade::phases $rows] {
+                set f [lindex $row 0]
+                if {$f >= [dict get $published f1] && $f <= [dict get $published f2]} {
+                    lappend inside [expr {$p*180.0/acos(-1.0)}]
+                }
             }
-            lappend comparisons [row $name "section 4.3.2" "phase departure from its value at f_n over the published band" \
-                $tol $deviation deg 0.0 most]
+            foreach {label centre} [list "its value at f_n" [dict get $band phase_fn_deg] \
+                                        phi0 [dict get $figures band_phi0 centre_deg]] {
+                set deviation 0.0
+                foreach p $inside {
+                    set deviation [expr {max($deviation, abs($p - $centre))}]
+                }
+                lappend comparisons [row $name "section 4.3.2" "phase departure from $label over the published band" \
+                    $tol $deviation deg 0.0 most]
+            }
         }
     }
     dict create spec $spec closed $cf sets $results comparisons $comparisons \
@@ -362,7 +391,11 @@ proc cps::name {fn phase} {
     string map {. d} "cps_${value}_$sense[format %g [expr {abs($phase)}]]"
 }
 
+# one band edge in MHz, or the band's status where it has no edges
 proc cps::edge {band key} {
+    if {[dict get $band status] ne "band"} {
+        return [dict get $band status]
+    }
     set text [format %.3f [expr {[dict get $band $key]/1e6}]]
     set open [dict get $band [expr {$key eq "f1" ? "low_open" : "high_open"}]]
     expr {$open ? "$text*" : $text}
@@ -394,11 +427,22 @@ proc cps::report {study name} {
         append header [format " %12s" "published"]
     }
     lappend lines $header
-    foreach {key label unit scale eq} {
+    set keys {
         lp L_p nH 1e9 (24)  cp C_p pF 1e12 (25)  tp t_p ns 1e9 (28)
         r R ohm 1.0 (29)  l L nH 1e9 (30)  c C pF 1e12 (31)
-    } {
-        set line [format "  %-6s %-4s %-6s %12.4f" $label $unit $eq [expr {[dict get $cf $key]*$scale}]]
+    }
+    foreach set $names {
+        if {[dict exists $sets $set elements r2]} {
+            lappend keys r2 R2 ohm 1.0 - l2 L2 nH 1e9 - c2 C2 pF 1e12 -
+            break
+        }
+    }
+    foreach {key label unit scale eq} $keys {
+        if {[dict exists $cf $key]} {
+            set line [format "  %-6s %-4s %-6s %12.4f" $label $unit $eq [expr {[dict get $cf $key]*$scale}]]
+        } else {
+            set line [format "  %-6s %-4s %-6s %12s" $label $unit $eq -]
+        }
         foreach set $names {
             if {$set ne "equations" && $set ne "published"} {
                 set elements [dict get $sets $set elements]
@@ -409,29 +453,43 @@ proc cps::report {study name} {
                 }
             }
         }
-        if {$example} {
+        if {$example && [dict exists $published $key]} {
             append line [format " %12.4f" [expr {[dict get $published $key]*$scale}]]
+        } elseif {$example} {
+            append line [format " %12s" -]
         }
         lappend lines $line
     }
-    set own [lindex $names 0]
-    foreach key {f1 f2} {
-        set line [format "  %-6s %-4s %-6s %12s" $key MHz band -]
-        if {$own eq "equations"} {
-            set line [format "  %-6s %-4s %-6s %12s" $key MHz band [edge [dict get $sets $own figures band] $key]]
+
+    # bands about the phase at f_n and about phi0
+    foreach {key band about} {f1 band "at f_n" f2 band "at f_n" f1 band_phi0 phi0 f2 band_phi0 phi0} {
+        set line [format "  %-6s %-4s %-6s" $key MHz $about]
+        if {"equations" in $names} {
+            append line [format " %12s" [edge [dict get $sets equations figures $band] $key]]
+        } else {
+            append line [format " %12s" -]
         }
-        if {$own ne "equations"} {
-            append line [format " %12s" [edge [dict get $sets $own figures band] $key]]
+        foreach set $names {
+            if {$set ne "equations" && $set ne "published"} {
+                append line [format " %12s" [edge [dict get $sets $set figures $band] $key]]
+            }
         }
         if {$example} {
-            append line [format " %12.3f" [expr {[dict get $published $key]/1e6}]]
+            if {$band eq "band_phi0"} {
+                append line [format " %12.3f" [expr {[dict get $published $key]/1e6}]]
+            } else {
+                append line [format " %12s" -]
+            }
         }
         lappend lines $line
     }
-    lappend lines [format "  The eq. (24) roots are %.4f and %.4f nH. The band is where the cascade's phase stays" \
+    lappend lines [format "  The eq. (24) roots are %.4f and %.4f nH. A band is where the cascade's phase stays" \
         [expr {[dict get $cf lp_large]*1e9}] [expr {[dict get $cf lp_small]*1e9}]]
-    lappend lines [format "  within %.4f deg (%g %% of |phi0|) of its value at f_n; * marks an edge at the sweep end." \
+    lappend lines [format "  within %.4f deg (%g %% of |phi0|) of its own value at f_n (at f_n) or of phi0 itself," \
         [dict get $study tol_deg] [dict get $study flatness]]
+    lappend lines "  as the reference defines it (phi0). An edge marked * lies at the sweep end. No band is"
+    lappend lines "  given where the phase at f_n is already outside the tolerance (outside) or where the"
+    lappend lines "  band is narrower than the sweep step round f_n (narrow)."
     lappend lines ""
 
     # cascade figures
@@ -462,10 +520,11 @@ proc cps::report {study name} {
         }
         lappend lines $line
     }
-    foreach key {f1 f2} {
-        set line [format "  %-32s %-4s" "flat band $key" MHz]
+    foreach {key band label} {f1 band "flat band f1 at f_n" f2 band "flat band f2 at f_n"
+                              f1 band_phi0 "flat band f1 about phi0" f2 band_phi0 "flat band f2 about phi0"} {
+        set line [format "  %-32s %-4s" $label MHz]
         foreach set $names {
-            append line [format " %12s" [edge [dict get $sets $set figures band] $key]]
+            append line [format " %12s" [edge [dict get $sets $set figures $band] $key]]
         }
         lappend lines $line
     }

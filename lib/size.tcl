@@ -37,7 +37,7 @@ namespace eval size {
 
 # Spiral whose inductance seen at fn, with its own winding and end
 # capacitance, plus the feed equals the target.
-#   shunt: capacitance across the core at fn besides Cw (Cox/2 for a grounded spiral)
+#   grounded: 1 where LB is grounded, so Cox/2 adds to Cw across the core
 proc size::spiral_for {target w n feed grounded} {
     variable plan
     variable space
@@ -151,6 +151,30 @@ proc size::design {sized corner {oxide 1} {cnode 0.0}} {
     set r [rppd_total [dict get $sized rppd] $corner]
     dict create cp $cp cnode $cnode pi [dict get $parts pi] \
         ngd [dict create c $cn r $r spiral [dict get $parts ngd]]
+}
+
+# Least margin of each limits row over the corners, and the corner that
+# gives it; the first corner is kept where two tie.
+#   figures: dict corner -> dict figure -> value
+proc size::worst_margins {rows figures} {
+    if {![dict size $figures]} {
+        error "size: no corner figures to take a worst margin over"
+    }
+    set worst {}
+    foreach row $rows {
+        set name [dict get $row name]
+        set key [lindex [split [dict get $row figure] .] 1]
+        dict for {corner values} $figures {
+            if {![dict exists $values $key]} {
+                error "size: corner $corner has no figure $key for row $name"
+            }
+            set margin [limits::margin $row [dict get $values $key]]
+            if {![dict exists $worst $name] || $margin < [lindex [dict get $worst $name] 0]} {
+                dict set worst $name [list $margin $corner]
+            }
+        }
+    }
+    return $worst
 }
 
 # figures at every corner: dict corner -> figures

@@ -11,6 +11,7 @@ source [file join $root lib cps.tcl]
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 proc rel {a b tol} { expr {abs($a - $b) <= $tol*abs($b)} }
+proc cnear {a b tol} { expr {[complex::abs [complex::sub $a $b]] <= $tol} }
 set pi [expr {acos(-1.0)}]
 
 # ---------------------------------------------------------------- specification
@@ -26,49 +27,92 @@ test spec-1.2 {-60 deg has one double root and is accepted} -body {
     list [rel $large $small 1e-6] [rel $large [expr {sqrt(3.0)*50/(4*$pi*850e6)}] 1e-6]
 } -result {1 1}
 
-test spec-2.1 {-59.9 deg is just past the limit: no real root} -body {
-    cps::spec 850e6 -59.9 -20
-} -returnCodes error -match glob -result {phase -59.9 deg gives |tan| = * below sqrt(3)*}
+test spec-1.3 {-89.999 deg is just inside the pi-cell range} -body {
+    dict get [cps::spec 850e6 -89.999 -20] phase
+} -result -89.999
 
-test spec-2.2 {+30 deg has no real root either} -body {
-    cps::spec 850e6 30 -20
-} -returnCodes error -match glob -result {phase 30.0 deg*no real root}
+test spec-2.1 {-59.999 deg is just past the pi-cell range} -body {
+    cps::spec 850e6 -59.999 -20
+} -returnCodes error -result {--phase -59.999 deg lies outside (-90, -60] deg, the pi-cell phase range at f_n}
 
-test spec-2.3 {f_n of zero fails} -body {
-    cps::spec 0 -67 -20
-} -returnCodes error -result {f_n 0.0 Hz must be above zero}
+test spec-2.2 {-90 deg is refused by name, not by a domain error} -body {
+    cps::spec 850e6 -90 -20
+} -returnCodes error -result {--phase -90 deg lies outside (-90, -60] deg, the pi-cell phase range at f_n}
 
-test spec-2.4 {a negative f_n fails} -body {
-    cps::spec -850e6 -67 -20
-} -returnCodes error -match glob -result {f_n -850000000.0 Hz must be above zero}
+# tan phi0 of 67, -113 and 120 deg squares to 3 or more, which eq. (24)
+# alone does not refuse
+test spec-2.3 {phases with |tan| of sqrt(3) or more outside the range fail} -body {
+    lmap phase {67 -113 120 -240} {
+        list [catch {cps::spec 850e6 $phase -20} message] $message
+    }
+} -result [list \
+    {1 {--phase 67 deg lies outside (-90, -60] deg, the pi-cell phase range at f_n}} \
+    {1 {--phase -113 deg lies outside (-90, -60] deg, the pi-cell phase range at f_n}} \
+    {1 {--phase 120 deg lies outside (-90, -60] deg, the pi-cell phase range at f_n}} \
+    {1 {--phase -240 deg lies outside (-90, -60] deg, the pi-cell phase range at f_n}}]
 
-test spec-2.5 {0 dB match gives B = 1 and fails} -body {
-    cps::spec 850e6 -67 0
-} -returnCodes error -match glob -result {match 0.0 dB gives B = 1,*between 0 and 1}
+test spec-3.1 {f_n of 1 MHz and 1 THz are accepted} -body {
+    list [dict get [cps::spec 1e6 -67 -20] fn] [dict get [cps::spec 1e12 -67 -20] fn]
+} -result {1000000.0 1000000000000.0}
 
-test spec-2.6 {a positive match in dB gives B above 1 and fails} -body {
-    cps::spec 850e6 -67 3
-} -returnCodes error -match glob -result {match 3.0 dB gives B = 1.41*}
+test spec-3.2 {f_n just outside 1 MHz to 1 THz, zero or negative fails} -body {
+    lmap fn {999999 1.000001e12 0 -850e6 1e-300} {
+        list [catch {cps::spec $fn -67 -20} message] $message
+    }
+} -result [list \
+    {1 {--fn 999999 Hz lies outside 1 MHz to 1 THz}} \
+    {1 {--fn 1.000001e12 Hz lies outside 1 MHz to 1 THz}} \
+    {1 {--fn 0 Hz lies outside 1 MHz to 1 THz}} \
+    {1 {--fn -850e6 Hz lies outside 1 MHz to 1 THz}} \
+    {1 {--fn 1e-300 Hz lies outside 1 MHz to 1 THz}}]
 
-test spec-2.7 {-0.01 dB is just inside the match limit} -body {
-    near [dict get [cps::spec 850e6 -67 -0.01] b] [expr {pow(10, -0.0005)}] 1e-12
-} -result 1
+test spec-3.3 {f_n past the range of a double is named} -body {
+    cps::spec 1e400 -67 -20
+} -returnCodes error -result {--fn '1e400' is out of the range of a double}
 
-test spec-2.8 {B of zero (match -1e6 dB) fails} -body {
-    cps::spec 850e6 -67 -1e6
-} -returnCodes error -match glob -result {match -1000000.0 dB gives B = 0,*}
+test spec-4.1 {match of -60 dB and -0.01 dB are accepted} -body {
+    list [near [dict get [cps::spec 850e6 -67 -60] b] 0.001 1e-15] \
+        [near [dict get [cps::spec 850e6 -67 -0.01] b] [expr {pow(10, -0.0005)}] 1e-12]
+} -result {1 1}
 
-test spec-2.9 {a non-numeric value fails and is named} -body {
+test spec-4.2 {match just past -60 dB, at 0 dB or above fails} -body {
+    lmap match {-60.001 0 3 -1e6} {
+        list [catch {cps::spec 850e6 -67 $match} message] $message
+    }
+} -result [list \
+    {1 {--match-db -60.001 dB lies outside [-60, 0) dB}} \
+    {1 {--match-db 0 dB lies outside [-60, 0) dB}} \
+    {1 {--match-db 3 dB lies outside [-60, 0) dB}} \
+    {1 {--match-db -1e6 dB lies outside [-60, 0) dB}}]
+
+test spec-5.1 {R0 of 1, 75 and 1000 ohm is accepted} -body {
+    lmap r0 {1 75 1000} { dict get [cps::spec 850e6 -67 -20 $r0] r0 }
+} -result {1.0 75.0 1000.0}
+
+test spec-5.2 {R0 just outside 1 to 1000 ohm fails} -body {
+    lmap r0 {0.99 1000.01 0} {
+        list [catch {cps::spec 850e6 -67 -20 $r0} message] $message
+    }
+} -result [list \
+    {1 {--r0 0.99 ohm lies outside 1 to 1000 ohm}} \
+    {1 {--r0 1000.01 ohm lies outside 1 to 1000 ohm}} \
+    {1 {--r0 0 ohm lies outside 1 to 1000 ohm}}]
+
+test spec-6.1 {a non-numeric value fails and is named with its option} -body {
     cps::spec 850MHz -67 -20
-} -returnCodes error -result {f_n '850MHz' is not a number}
+} -returnCodes error -result {--fn '850MHz' is not a number}
 
-test spec-2.10 {an empty value fails} -body {
+test spec-6.2 {an empty value fails} -body {
     cps::spec 850e6 "" -20
-} -returnCodes error -result {phase '' is not a number}
+} -returnCodes error -result {--phase '' is not a number}
 
-test spec-2.11 {infinity is no number here} -body {
+test spec-6.3 {infinity is no number here} -body {
     cps::spec 850e6 -67 -Inf
-} -returnCodes error -result {match '-Inf' is not a finite number}
+} -returnCodes error -result {--match-db '-Inf' is not a finite number}
+
+test spec-6.4 {hexadecimal and padded values fail} -body {
+    list [catch {cps::spec 0x10 -67 -20} a] $a [catch {cps::spec 850e6 -67 -20 " 50"} b] $b
+} -result {1 {--fn '0x10' is not a number} 1 {--r0 ' 50' is not a number}}
 
 # ---------------------------------------------------------------- closed forms
 
@@ -131,7 +175,7 @@ test ideal-1.1 {NGD cell against eq. (19) at 800 MHz} -body {
     set w [expr {2*$pi*800e6}]
     set z [list 77.0 [expr {$w*25.8e-9 - 1/($w*1.04e-12)}]]
     set den [complex::add {50.0 0.0} [complex::scale $z 2.0]]
-    set s [cascade::ideal_s 800e6 $published ngd]
+    set s [cascade::ideal_s 800e6 $published 50.0 ngd]
     list [near [complex::abs [complex::sub [dict get $s s11] [complex::div {-50.0 0.0} $den]]] 0 1e-12] \
         [near [complex::abs [complex::sub [dict get $s s21] [complex::div [complex::scale $z 2.0] $den]]] 0 1e-12]
 } -result {1 1}
@@ -145,19 +189,19 @@ test ideal-1.2 {pi-cell against eq. (18) with the corrected denominator} -body {
     set inner [complex::add {100.0 0.0} [complex::mul $zl [complex::add {2.0 0.0} [complex::scale $yc 50.0]]]]
     set d [complex::add {100.0 0.0} [complex::add $zl [complex::mul [complex::scale $yc 50.0] $inner]]]
     set s21 [complex::div {100.0 0.0} $d]
-    set s [cascade::ideal_s 800e6 $published pgd]
+    set s [cascade::ideal_s 800e6 $published 50.0 pgd]
     near [complex::abs [complex::sub [dict get $s s21] $s21]] 0 1e-12
 } -result 1
 
 test ideal-1.3 {the printed eq. (20) differs from the ABCD product} -body {
     set printed [cps::s21_printed 800e6 $published 50.0]
-    set s [cascade::ideal_s 800e6 $published pgd]
+    set s [cascade::ideal_s 800e6 $published 50.0 pgd]
     expr {[complex::abs [complex::sub [dict get $s s21] $printed]] > 0.01}
 } -result 1
 
 test ideal-1.4 {the matched pi-cell at -60 deg reflects nothing} -body {
     set lp [expr {sqrt(3.0)*50/(4*$pi*850e6)}]
-    set s [cascade::ideal_s 850e6 [dict create lp $lp cp [cps::cp 850e6 $lp]] pgd]
+    set s [cascade::ideal_s 850e6 [dict create lp $lp cp [cps::cp 850e6 $lp]] 50.0 pgd]
     list [expr {[complex::abs [dict get $s s11]] < 1e-9}] [near [complex::deg [dict get $s s21]] -60 1e-9]
 } -result {1 1}
 
@@ -165,29 +209,66 @@ test ideal-1.4 {the matched pi-cell at -60 deg reflects nothing} -body {
 # L 100 nH: -2*100e-9*50/(225*500) = -88.89 ps. The sign is negative.
 test ideal-2.1 {NGD group delay at resonance by hand} -body {
     set cell [dict create r 225.0 l 100e-9 c [cps::c_ngd 850e6 100e-9]]
-    rel [cascade::ideal_delay $cell 850e6 ngd] -88.889e-12 1e-4
+    rel [cascade::ideal_delay $cell 850e6 50.0 ngd] -88.889e-12 1e-4
 } -result 1
 
 test ideal-2.2 {pi-cell group delay at f_n equals eq. (28)} -body {
     set lp 18.5029e-9
     set cell [dict create lp $lp cp [cps::cp 850e6 $lp]]
-    rel [cascade::ideal_delay $cell 850e6 pgd] [cps::tp 850e6 $lp 50.0] 1e-5
+    rel [cascade::ideal_delay $cell 850e6 50.0 pgd] [cps::tp 850e6 $lp 50.0] 1e-5
 } -result 1
 
 test ideal-2.3 {an unknown part fails} -body {
-    cascade::ideal_s 850e6 $published lna
-} -returnCodes error -result {part 'lna' must be cps, pgd or ngd}
+    cascade::ideal_s 850e6 $published 50.0 lna
+} -returnCodes error -result {part 'lna' must be cps, pgd, ngd or ngd2}
 
 test ideal-3.1 {solve finds R0(1 - B)/2B for NGD |S11| = B} -body {
-    set r [cps::solve [list cps::s11_ngd_db $published 850e6] 1e-3 1e7 -20.0]
+    set r [cps::solve [list cps::s11_ngd_db $published 850e6 50.0] 1e-3 1e7 -20.0]
     set cell [dict replace $published c [cps::c_ngd 850e6 25.8e-9]]
-    set r [cps::solve [list cps::s11_ngd_db $cell 850e6] 1e-3 1e7 -20.0]
+    set r [cps::solve [list cps::s11_ngd_db $cell 850e6 50.0] 1e-3 1e7 -20.0]
     rel $r 225.0 1e-6
 } -result 1
 
 test ideal-3.2 {solve without a root in the bracket fails} -body {
-    cps::solve [list cps::s11_ngd_db $published 850e6] 1e-3 1e-2 -20.0
+    cps::solve [list cps::s11_ngd_db $published 850e6 50.0] 1e-3 1e-2 -20.0
 } -returnCodes error -match glob -result {no solution between*}
+
+# The matched pi-cell of eq. (7) scales with R0: at 75 ohm ports L_p is
+# sqrt(3) 75/(4 pi f_n) and the cell reflects nothing at -60 deg.
+test ideal-4.1 {the ports take the given R0} -body {
+    set lp [expr {sqrt(3.0)*75/(4*$pi*850e6)}]
+    set cell [dict create lp $lp cp [cps::cp 850e6 $lp]]
+    set at75 [cascade::ideal_s 850e6 $cell 75.0 pgd]
+    set at50 [cascade::ideal_s 850e6 $cell 50.0 pgd]
+    list [expr {[complex::abs [dict get $at75 s11]] < 1e-9}] [near [complex::deg [dict get $at75 s21]] -60 1e-9] \
+        [expr {[complex::abs [dict get $at50 s11]] > 0.1}]
+} -result {1 1 1}
+
+set asymmetric [dict merge $published {r2 120.0 l2 18e-9 c2 1.6e-12}]
+set swapped [dict merge $published {r 120.0 l 18e-9 c 1.6e-12 r2 77.0 l2 25.8e-9 c2 1.04e-12}]
+
+test ideal-5.1 {a different output NGD cell makes S11 and S22 differ} -body {
+    set s [cascade::ideal_s 850e6 $asymmetric 50.0]
+    set d [expr {abs([complex::db [dict get $s s11]] - [complex::db [dict get $s s22]])}]
+    list [expr {$d > 1.0}] [cnear [dict get $s s21] [dict get $s s12] 1e-12]
+} -result {1 1}
+
+test ideal-5.2 {swapping the two NGD cells swaps S11 and S22 only} -body {
+    set a [cascade::ideal_s 850e6 $asymmetric 50.0]
+    set b [cascade::ideal_s 850e6 $swapped 50.0]
+    list [cnear [dict get $a s11] [dict get $b s22] 1e-12] [cnear [dict get $a s22] [dict get $b s11] 1e-12] \
+        [cnear [dict get $a s21] [dict get $b s21] 1e-12]
+} -result {1 1 1}
+
+test ideal-5.3 {the output cell alone is the second cell} -body {
+    set a [cascade::ideal_s 850e6 $asymmetric 50.0 ngd2]
+    set b [cascade::ideal_s 850e6 [dict create r 120.0 l 18e-9 c 1.6e-12] 50.0 ngd]
+    cnear [dict get $a s21] [dict get $b s21] 1e-15
+} -result 1
+
+test ideal-5.4 {an output cell given in part fails} -body {
+    cascade::ideal_s 850e6 [dict merge $published {r2 120.0 l2 18e-9}] 50.0
+} -returnCodes error -result {output NGD cell needs all of r2, l2 and c2}
 
 # ---------------------------------------------------------------- flat band
 
@@ -264,6 +345,44 @@ test flat-2.4 {too few points fail} -body {
 test flat-2.5 {a sweep too coarse round f_n fails} -body {
     cascade::flat_band [rows {700e6 800e6 900e6} {-60 -66 -72}] 850e6 1.0
 } -returnCodes error -match glob -result {*refine the sweep}
+
+# About a centre of -66.9 deg the departures less the 1 deg tolerance
+# are 1.9 -0.6 -0.9 -0.9 -0.7 -0.3 1.1: edges at 738 and 960.714 MHz.
+# About -67.1 deg they are 2.1 -0.4 -0.7 -0.9 -0.9 -0.5 0.9: edges at
+# 742 and 967.857 MHz.
+test flat-3.1 {a band about a given centre, above and below the phase at f_n} -body {
+    set r [rows $fs {-64 -66.5 -66.8 -67 -67.2 -67.6 -69}]
+    set a [cascade::flat_band $r 850e6 1.0 -66.9]
+    set b [cascade::flat_band $r 850e6 1.0 -67.1]
+    list [dict get $a status] [near [dict get $a f1] 738e6 1e3] [near [dict get $a f2] 960.714e6 1e3] \
+        [dict get $b status] [near [dict get $b f1] 742e6 1e3] [near [dict get $b f2] 967.857e6 1e3] \
+        [near [dict get $a phase_fn_deg] -67 1e-9]
+} -result {band 1 1 band 1 1 1}
+
+test flat-3.2 {a phase at f_n just past the tolerance of the centre has no band} -body {
+    set r [rows $fs {-67 -67 -67 -67 -67 -67 -67}]
+    lmap centre {-68.001 -67.999 -65.999 -66.001} {
+        set b [cascade::flat_band $r 850e6 1.0 $centre]
+        list [dict get $b status] [dict get $b f1] [dict get $b f2]
+    }
+} -result {{outside {} {}} {band 700e6 1000e6} {outside {} {}} {band 700e6 1000e6}}
+
+test flat-3.3 {a band about a centre narrower than the step round f_n} -body {
+    set b [cascade::flat_band [rows $fs {-64 -66.5 -66.8 -67 -67.2 -67.6 -69}] 850e6 1.0 -67.999]
+    list [dict get $b status] [dict get $b f1] [dict get $b f2]
+} -result {narrow {} {}}
+
+# 180.4 deg (given as -179.6) against 178 179 179.5 180.2 180.5 181 190:
+# departures less 1 deg are 1.4 0.4 -0.1 -0.8 -0.9 -0.4 8.6, so the edges
+# lie at 790 and 952.222 MHz.
+test flat-3.4 {the centre is taken on the branch of the phase at f_n} -body {
+    set b [cascade::flat_band [rows $fs {178 179 179.5 -179.8 -179.5 -179 -170}] 850e6 1.0 -179.6]
+    list [near [dict get $b centre_deg] 180.4 1e-9] [near [dict get $b f1] 790e6 1e3] [near [dict get $b f2] 952.222e6 1e3]
+} -result {1 1 1}
+
+test flat-3.5 {a garbled centre fails} -body {
+    cascade::flat_band [rows $fs {0 0 0 0 0 0 0}] 850e6 1.0 -67x
+} -returnCodes error -result {flat band: centre phase '-67x' is not a number}
 
 # ---------------------------------------------------------------- band worst and ripple
 
@@ -357,6 +476,30 @@ test study-2.2 {an unknown comparison kind fails} -body {
     cps::row a b c 1 1 ns 0.1 least
 } -returnCodes error -match glob -result {comparison kind 'least'*}
 
+test study-3.1 {at R0 = 75 ohm eq. (23) and eq. (28) agree with the cascade} -body {
+    set s [cps::study [cps::spec 850e6 -67 -20 75]]
+    list [finding $s equations "eq. (23)" "*"] [finding $s equations "eq. (28)" "*"] \
+        [finding $s equations "eq. (24)" "*with |tan phi0|"] \
+        [near [dict get $s sets equations figures phase_fn_deg] [dict get $study sets equations figures phase_fn_deg] 1e-6]
+} -result {0 0 0 1}
+
+test study-3.2 {the published set has no band about phi0, as its phase at f_n is -74.6 deg} -body {
+    dict get $study sets published figures band_phi0 status
+} -result outside
+
+test study-3.3 {a set at its own phase has a band about phi0 equal to its own band} -body {
+    set phase [dict get $study sets published figures phase_fn_deg]
+    set s [cps::study [cps::spec 850e6 $phase -20] large $published]
+    set own [dict get $s sets given figures band]
+    set about [dict get $s sets given figures band_phi0]
+    list [dict get $about status] [near [dict get $about f1] [dict get $own f1] 1e3] \
+        [near [dict get $about f2] [dict get $own f2] 1e3]
+} -result {band 1 1}
+
+test study-3.4 {the published set's departure from phi0 over the published band is compared} -body {
+    finding $study published "section 4.3.2" "phase departure from phi0*"
+} -result 1
+
 test name-1.1 {names from f_n and phase} -body {
     list [cps::name 850e6 -67] [cps::name 5.8e9 -67] [cps::name 2.4e9 45] [cps::name 1e9 -67.5]
 } -result {cps_850m_n67 cps_5g8_n67 cps_2g4_p45 cps_1g_n67d5}
@@ -366,6 +509,7 @@ test name-1.1 {names from f_n and phase} -body {
 set ferngd [file join $root bin ferngd]
 set scratch [file join $root build tests cps]
 file delete -force $scratch
+file mkdir $scratch
 
 proc size {out args} {
     global ferngd
@@ -375,18 +519,29 @@ proc size {out args} {
 }
 
 foreach {id arguments pattern} {
-    1 {--fn 850e6 --phase -50 --match-db -20}  {*phase -50*no real root*}
-    2 {--fn 0 --phase -67 --match-db -20}      {*f_n 0.0 Hz must be above zero*}
-    3 {--fn 850e6 --phase -67 --match-db 0}    {*match 0.0 dB gives B = 1,*}
+    1 {--fn 850e6 --phase -50 --match-db -20}  {ferngd: --phase -50 deg lies outside (-90, -60] deg, *}
+    2 {--fn 0 --phase -67 --match-db -20}      {ferngd: --fn 0 Hz lies outside 1 MHz to 1 THz}
+    3 {--fn 850e6 --phase -67 --match-db 0}    {ferngd: --match-db 0 dB lies outside *}
     4 {--fn 850e6 --phase -67}                 {*--match-db is missing*}
-    5 {--fn 850e6 --phase x --match-db -20}    {*phase 'x' is not a number*}
+    5 {--fn 850e6 --phase x --match-db -20}    {ferngd: --phase 'x' is not a number}
     6 {--fn 850e6 --phase -67 --match-db}      {*option --match-db needs a value*}
     7 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3}      {*must be five values*}
-    8 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3,4,-5} {*c -5 must be above zero*}
+    8 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3,4,-5} {ferngd: --elements C -5 must be above zero}
     9 {--fn 850e6 --phase -67 --match-db -20 --root middle}         {*--root 'middle'*}
     10 {--fn 850e6 --phase -67 --match-db -20 --flatness 0}         {*--flatness '0' must be*}
     11 {--fn 850e6 --phase -67 --match-db -20 --name 9x/y}          {*--name '9x/y'*}
     12 {--fn 850e6 --phase -67 --match-db -20 --width 3}            {*unknown option --width*}
+    13 {--fn 850e6 --phase -90 --match-db -20}  {ferngd: --phase -90 deg lies outside (-90, -60] deg, *}
+    14 {--fn 1e400 --phase -67 --match-db -20}  {ferngd: --fn '1e400' is out of the range of a double}
+    15 {--fn 1e-300 --phase -67 --match-db -20} {ferngd: --fn 1e-300 Hz lies outside 1 MHz to 1 THz}
+    16 {--fn 850e6 --phase 67 --match-db -20}   {ferngd: --phase 67 deg lies outside (-90, -60] deg, *}
+    17 {--fn 850e6 --phase -113 --match-db -20} {ferngd: --phase -113 deg lies outside (-90, -60] deg, *}
+    18 {--fn 850e6 --phase 120 --match-db -20}  {ferngd: --phase 120 deg lies outside (-90, -60] deg, *}
+    19 {--fn 850e6 --phase -67 --match-db -20 --r0 75 --r0 50}      {ferngd: option --r0 is given twice}
+    20 {--fn 850e6 --phase -67 --phase -67 --match-db -20}          {ferngd: option --phase is given twice}
+    21 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3,4,5,6,7}          {*or eight with R2,L2,C2*}
+    22 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3,4,5,6,0,8}        {ferngd: --elements L2 0 must be above zero}
+    23 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3,,5}               {ferngd: --elements L '' is not a number}
 } {
     test cli-1.$id "bad input fails in one line and writes nothing: $arguments" -body {
         lassign [size [file join $scratch bad$id] {*}$arguments] status lines text exists
@@ -406,5 +561,144 @@ test cli-2.2 {the s2p holds 301 points from 0.7 to 1 GHz} -body {
     close $channel
     list [llength $data] [expr {[lindex $data 0 0] == 700e6}] [expr {[lindex $data end 0] == 1e9}] [llength [lindex $data 0]]
 } -result {301 1 1 9}
+
+test cli-2.3 {a repeated --out is refused} -body {
+    lassign [size [file join $scratch twice] --fn 850e6 --phase -67 --match-db -20 --out [file join $scratch twice2]] \
+        status lines text
+    list $status $lines $text [file exists [file join $scratch twice]] [file exists [file join $scratch twice2]]
+} -result {1 1 {ferngd: option --out is given twice} 0 0}
+
+test cli-2.4 {the usage lists only commands that exist} -body {
+    set status [catch {exec tclsh $ferngd report x.json 2>@1} text]
+    list $status [string match "usage: ferngd size*" $text] [regexp {ferngd report} $text] \
+        [regexp -all -line {^\s+ferngd (\w+)} $text]
+} -result {1 1 0 1}
+
+# ---------------------------------------------------------------- reference resistance
+
+# S-parameters of the written files against the cascade at 75 ohm, at
+# the first and the last point
+test cli-3.1 {--r0 75 reaches the Touchstone data, the deck and the report} -body {
+    set out [file join $scratch r75]
+    lassign [size $out --fn 850e6 --phase -67 --match-db -20 --r0 75] status lines text
+    package require json
+    set channel [open [file join $out cps_850m_n67.json]]
+    set elements [dict get [json::json2dict [read $channel]] elements]
+    close $channel
+    set channel [open [file join $out cps_850m_n67.s2p]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set data [lsearch -all -inline -regexp $lines {^[0-9]}]
+    set gaps {}
+    foreach point [list [lindex $data 0] [lindex $data end]] {
+        lassign $point f a b c d e g h k
+        set s [cascade::ideal_s $f $elements 75.0]
+        foreach key {s11 s21 s12 s22} re [list $a $c $e $h] im [list $b $d $g $k] {
+            lappend gaps [complex::abs [complex::sub [dict get $s $key] [list $re $im]]]
+        }
+    }
+    set channel [open [file join $out cps_850m_n67.sp]]
+    set deck [read $channel]
+    close $channel
+    list $status [lsearch -inline $lines "#*"] [expr {[tcl::mathfunc::max {*}$gaps] < 1e-9}] \
+        [regexp -all -line {^vp[12] .* z0 75$} $deck] [regexp {R0 75 ohm} $text] \
+        [regexp {eq. \(23\)\s+pi-cell phase at f_n\s+\S+\s+\S+ deg\s+agree} $text]
+} -result {0 {# Hz S RI R 75} 1 2 1 1}
+
+# ---------------------------------------------------------------- output cell and band about phi0
+
+test cli-3.2 {eight elements write a different output NGD cell to the deck} -body {
+    set out [file join $scratch asymmetric]
+    lassign [size $out --fn 850e6 --phase -67 --match-db -20 --name asymmetric \
+        --elements 7.6e-9,2.33e-12,77,25.8e-9,1.04e-12,120,18e-9,1.6e-12] status lines text
+    set channel [open [file join $out asymmetric.sp]]
+    set deck [read $channel]
+    close $channel
+    list $status [regexp -all -line {^(rn1 in n1r 77|ln1 n1r n1l 2.58e-08|cn1 n1l 0 1.04e-12)$} $deck] \
+        [regexp -all -line {^(rn2 out n2r 120|ln2 n2r n2l 1.8e-08|cn2 n2l 0 1.6e-12)$} $deck] \
+        [regexp -line {^\s+R2\s+ohm\s+-\s+-\s+120.0000} $text]
+} -result {0 3 3 1}
+
+test cli-3.3 {the report gives the band about phi0 beside the band about the phase at f_n} -body {
+    set phase [format %.4f [dict get $study sets published figures phase_fn_deg]]
+    lassign [size [file join $scratch phi0] --fn 850e6 --phase $phase --match-db -20 --name phi0 \
+        --elements 7.6e-9,2.33e-12,77,25.8e-9,1.04e-12] status lines text
+    regexp -line {flat band f1 at f_n\s+MHz\s+(\S+)} $text -> own
+    regexp -line {flat band f1 about phi0\s+MHz\s+(\S+)} $text -> about
+    list $status [string is double -strict $own] [string is double -strict $about] [near $own $about 0.01]
+} -result {0 1 1 1}
+
+test cli-3.4 {the example prints no band about phi0, with its reason} -body {
+    set channel [open [file join $scratch good cps_850m_n67.txt]]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^  f1\s+MHz\s+phi0\s+outside\s+730.000$} $text] \
+        [regexp -line {^  f1\s+MHz\s+at f_n\s+848.532\s+-$} $text]
+} -result {1 1}
+
+# ---------------------------------------------------------------- output folder
+
+# every name in a folder, hidden ones included
+proc left {folder} {
+    set names [glob -nocomplain -tails -directory $folder * .*]
+    lsort [lsearch -all -inline -not -regexp $names {^\.\.?$}]
+}
+
+test cli-4.1 {an --out that is a file fails in one line and writes nothing} -body {
+    set file [file join $scratch plain]
+    close [open $file w]
+    lassign [size $file --fn 850e6 --phase -67 --match-db -20] status lines text
+    list $status $lines [string match "ferngd: --out: cannot write */plain/cps_850m_n67.txt: */plain is a file, not a folder" $text] \
+        [file size $file]
+} -result {1 1 1 0}
+
+test cli-4.2 {an --out under a file fails in one line and makes no folder} -body {
+    set file [file join $scratch plain2]
+    close [open $file w]
+    lassign [size [file join $file sub] --fn 850e6 --phase -67 --match-db -20] status lines text
+    list $status $lines [string match "ferngd: --out: cannot write */plain2/sub/cps_850m_n67.txt: */plain2 is a file, not a folder" $text] \
+        [file size $file]
+} -result {1 1 1 0}
+
+test cli-4.3 {a failure at the third file leaves neither the first two nor a hidden part} -body {
+    set out [file join $scratch third]
+    file mkdir [file join $out cps_850m_n67.sp]
+    lassign [size $out --fn 850e6 --phase -67 --match-db -20] status lines text
+    list $status $lines [string match "ferngd: --out: cannot write */third/cps_850m_n67.sp: a folder of that name exists" $text] \
+        [left $out]
+} -result {1 1 1 cps_850m_n67.sp}
+
+test cli-4.4 {a folder made for a build that fails at its last file is removed} -body {
+    set file [file join $scratch plain3]
+    close [open $file w]
+    set status [catch {exec tclsh $ferngd build cps_5g8_n67 --out [file join $scratch made a] \
+        --schematic [file join $file s.spice] 2>@1} text]
+    regsub {\n?child process exited abnormally$} $text "" text
+    list $status [llength [split [string trim $text] \n]] \
+        [string match "ferngd: --out or --schematic: cannot write */plain3/s.spice: */plain3 is a file, not a folder" $text] \
+        [file exists [file join $scratch made]]
+} -result {1 1 1 0}
+
+# A read-only folder does not stop root, so the command runs as nobody
+# where the tests run as root.
+test cli-4.5 {a read-only --out, or a folder to make in one, fails in one line and writes nothing} -body {
+    set out [file join $scratch readonly]
+    file mkdir $out
+    file attributes $out -permissions 0555
+    set result {}
+    foreach target [list $out [file join $out sub]] {
+        set command [list tclsh $ferngd size --fn 850e6 --phase -67 --match-db -20 --out $target]
+        if {[exec id -u] == 0} {
+            set command [list setpriv --reuid=65534 --regid=65534 --clear-groups {*}$command]
+        }
+        set status [catch {exec {*}$command 2>@1} text]
+        regsub {\n?child process exited abnormally$} $text "" text
+        lappend result $status [llength [split [string trim $text] \n]] \
+            [string match "ferngd: --out: cannot write $target/cps_850m_n67.txt: permission denied" $text]
+    }
+    lappend result [left $out]
+} -cleanup {
+    file attributes $out -permissions 0755
+} -result {1 1 1 1 1 1 {}}
 
 cleanupTests

@@ -29,11 +29,20 @@ SPEC = ["--fn", "850e6", "--phase", "-67", "--match-db", "-20"]
 
 PUBLISHED = {"lp": 7.6e-9, "cp": 2.33e-12, "r": 77.0, "l": 25.8e-9, "c": 1.04e-12}
 
+# The output NGD cell of the asymmetric set differs from the input cell,
+# so a swap of the ports or a reversed cascade shows as a gap.
+ASYMMETRIC = {"r2": 120.0, "l2": 18e-9, "c2": 1.6e-12}
+
 SETS = {
-    "cps_850m_n67":           [],
-    "cps_850m_n67_published": ["--name", "cps_850m_n67_published",
-                               "--elements", "7.6e-9,2.33e-12,77,25.8e-9,1.04e-12"],
+    "cps_850m_n67":            [],
+    "cps_850m_n67_published":  ["--name", "cps_850m_n67_published",
+                                "--elements", "7.6e-9,2.33e-12,77,25.8e-9,1.04e-12"],
+    "cps_850m_n67_r75":        ["--name", "cps_850m_n67_r75", "--r0", "75"],
+    "cps_850m_n67_asymmetric": ["--name", "cps_850m_n67_asymmetric",
+                                "--elements", "7.6e-9,2.33e-12,77,25.8e-9,1.04e-12,120,18e-9,1.6e-12"],
 }
+
+R0 = {"cps_850m_n67_r75": 75.0}
 
 PARAMETERS = {
     "S11": (0, 0),
@@ -94,14 +103,18 @@ def lumped_network(elements, sweep, r0):
     media = DefinedGammaZ0(skrf.Frequency(start, stop, int(count), unit="Hz"),
                            z0_port=r0, z0=r0)
 
-    ngd = media.shunt(media.resistor(elements["r"])
-                      ** media.inductor(elements["l"])
-                      ** media.capacitor(elements["c"])
-                      ** media.short())
+    def ngd(r, l, c):
+        return media.shunt(media.resistor(r) ** media.inductor(l) ** media.capacitor(c) ** media.short())
+
+    first = ngd(elements["r"], elements["l"], elements["c"])
+    if "r2" in elements:
+        second = ngd(elements["r2"], elements["l2"], elements["c2"])
+    else:
+        second = first
     pi_cell = (media.shunt_capacitor(elements["cp"])
                ** media.inductor(elements["lp"])
                ** media.shunt_capacitor(elements["cp"]))
-    return ngd ** pi_cell ** ngd
+    return first ** pi_cell ** second
 
 
 # ---------------------------------------------------------------- comparison
@@ -218,6 +231,35 @@ def test_published_elements(shifter):
     name, report, networks = shifter
     for key, value in PUBLISHED.items():
         assert report["elements"][key] == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("shifter", ["cps_850m_n67_asymmetric"], indirect=True)
+def test_asymmetric_elements(shifter):
+    name, report, networks = shifter
+    for key, value in {**PUBLISHED, **ASYMMETRIC}.items():
+        assert report["elements"][key] == pytest.approx(value, rel=1e-9)
+
+
+@pytest.mark.parametrize("shifter", SETS, indirect=True)
+def test_reference_resistance(shifter):
+    name, report, networks = shifter
+    r0 = R0.get(name, 50.0)
+    assert float(report["spec"]["r0"]) == r0
+    deck = (OUT / name / f"{name}.sp").read_text()
+    assert len(re.findall(rf"^vp[12] .* z0 {r0:g}$", deck, re.MULTILINE)) == 2
+    for network in networks.values():
+        assert np.all(network.z0 == r0)
+
+
+# A swap of the ports, as a reversed cascade or a deck with its ports
+# exchanged would give, must open a gap past the limits here.
+@pytest.mark.parametrize("tool", ["tcl", "ngspice", "skrf"])
+@pytest.mark.parametrize("shifter", ["cps_850m_n67_asymmetric"], indirect=True)
+def test_port_swap_shows(shifter, tool):
+    name, report, networks = shifter
+    for other in networks:
+        gap = worst_gap(networks[other], networks[tool].flipped())
+        assert not within(gap), f"{other} against {tool} with its ports swapped: {describe(gap)}"
 
 
 @pytest.mark.parametrize("first, second", PAIRS, ids=[f"{a}-{b}" for a, b in PAIRS])
