@@ -222,7 +222,7 @@ gives each finding and where it stands in this release.
      - high
      - Seen here too: the cascade's worst phase is −70.69° (res_wcs_cap_bcs).
        Re-centring at five corners is the corner-aware sizing, not built.
-     - ferngd report ``build/size/cps_5g8_n67.txt``; pending
+     - the sizing report ``build/size/cps_5g8_n67.txt``; pending
        ``ferngd:size:corner_sizing``
    * - N5
      - The Q = 8 study's quoted 9 % margin is not reproduced from its values.
