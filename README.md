@@ -25,6 +25,12 @@ signoff/rx_5g8.toml` can follow it on a fresh clone. Every tool run of the
 Makefile and of `make test` has a time-out well above its normal time, so a
 hung step fails with its name instead of stopping the run.
 
+`tclsh tests/all.tcl PATTERN` runs the test files that match, and
+`--timeout SECONDS` sets one time-out for every step (600 s for a test
+file and 1800 s for sign-off unless given). A test that fails and is kept in is listed in `tests/misses` with its
+reason (a name holding a space goes in braces). It does not fail the run, but
+a listed miss that passes or runs in no file does, so the list is mended.
+
 `make schematic` copies the freshly written schematic over the committed
 `cells/cps_5g8_n67.spice`; sign-off fails while the two differ.
 
