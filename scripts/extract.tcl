@@ -75,12 +75,22 @@ quit -noprompt
         fail "PDK_ROOT is not set"
     }
     set rc $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-    if {[catch {exec sh -c "cd '$work' && magic -dnull -noconsole -rcfile '$rc' extract.tcl < /dev/null > magic.log 2>&1"} message]} {
-        fail "magic failed, see [file join $work magic.log]: $message"
+
+    # The time-out is some fifty times Magic's normal run and below the make
+    # step's own, so a hang fails here, with its name.
+    set limit 600
+    set log [file join $work magic.log]
+    set command "cd '$work' && exec timeout --kill-after=10 $limit magic -dnull -noconsole -rcfile '$rc' extract.tcl"
+    if {[catch {exec sh -c "$command < /dev/null > magic.log 2>&1"} message options]} {
+        lassign [dict get $options -errorcode] failure process code
+        if {$failure eq "CHILDSTATUS" && $code in {124 137}} {
+            fail "magic ran past its $limit s time-out, see $log"
+        }
+        fail "magic failed, see $log: $message"
     }
     set raw [file join $work $cell.spice]
     if {![file readable $raw]} {
-        fail "magic wrote no netlist, see [file join $work magic.log]"
+        fail "magic wrote no netlist, see $log"
     }
     return $raw
 }
