@@ -8,6 +8,11 @@ import sys
 
 import klayout.db as db
 
+IND       = (27, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2   = (133, 0)
+TOPMETAL2 = (134, 0)
+
 
 def fail(message):
     sys.stderr.write("spiral_facts.py: error: %s\n" % message)
@@ -26,26 +31,28 @@ def region(layout, cell, layer):
     return result
 
 
-def nets(tm2, tm1, vias):
-    """Connected TopMetal2/TopMetal1 groups joined through TopVia2."""
-    shapes = [("tm2", p) for p in tm2.each()] + [("tm1", p) for p in tm1.each()]
-    parent = list(range(len(shapes)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    for via in vias.each():
-        touched = [i for i, (_, p) in enumerate(shapes)
-                   if db.Region(p).interacting(db.Region(via)).count()]
-        for i in touched[1:]:
-            parent[find(i)] = find(touched[0])
-    groups = {}
-    for i, (layer, p) in enumerate(shapes):
-        groups.setdefault(find(i), db.Region()).insert(p)
-    return list(groups.values())
+def nets(layout, cell, ind):
+    """TopMetal2 and TopMetal1 inside IND of each net, from KLayout's own extractor."""
+    # A copy clipped to IND keeps the ring and shield out of the netlist.
+    clipped = db.Layout()
+    clipped.dbu = layout.dbu
+    top = clipped.create_cell("clipped")
+    for layer in (TOPMETAL2, TOPVIA2, TOPMETAL1):
+        top.shapes(clipped.layer(*layer)).insert(region(layout, cell, layer) & ind)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(clipped, top, []))
+    upper = extractor.make_layer(clipped.layer(*TOPMETAL2), "topmetal2")
+    via = extractor.make_layer(clipped.layer(*TOPVIA2), "topvia2")
+    lower = extractor.make_layer(clipped.layer(*TOPMETAL1), "topmetal1")
+    for layer in (upper, via, lower):
+        extractor.connect(layer)
+    extractor.connect(upper, via)
+    extractor.connect(via, lower)
+    extractor.extract_netlist()
+    found = []
+    for net in extractor.netlist().circuit_by_name("clipped").each_net():
+        metal = extractor.shapes_of_net(net, upper, True) + extractor.shapes_of_net(net, lower, True)
+        found.append(metal.merged())
+    return found
 
 
 def main(argv):
@@ -63,7 +70,7 @@ def main(argv):
     cell = layout.cell(args.cell)
     if cell is None:
         fail("%s holds no cell %s" % (args.gds, args.cell))
-    ind = region(layout, cell, (27, 0)).merged()
+    ind = region(layout, cell, IND).merged()
     if ind.count() != 1:
         fail("%s has %d IND shapes, expected 1" % (args.cell, ind.count()))
 
@@ -78,12 +85,11 @@ def main(argv):
                 offgrid += sum(1 for p in polygon.each_point_hull() if p.x % 5 or p.y % 5)
             shapes.next()
 
-    tm2 = (region(layout, cell, (134, 0)) & ind).merged()
-    tm1 = (region(layout, cell, (126, 0)) & ind).merged()
-    vias = region(layout, cell, (133, 0))
-    groups = nets(tm2, tm1, vias & ind)
+    tm2 = (region(layout, cell, TOPMETAL2) & ind).merged()
+    vias = region(layout, cell, TOPVIA2)
+    groups = nets(layout, cell, ind)
     width = int(round(args.w * 1000))
-    lengths = sorted(g.merged().area() / width / 1000.0 for g in groups)
+    lengths = sorted(group.area() / width / 1000.0 for group in groups)
 
     print("offgrid %d" % offgrid)
     print("topvia2 %d" % len(list(vias.each())))
