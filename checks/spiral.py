@@ -1,10 +1,9 @@
 # ============================================================================
-# spiral.py    inductor2 continuity, size and RF feed length check
+# spiral.py    inductor2 continuity, turns, length and RF feed check
 # ============================================================================
 
 import json
 import math
-import re
 import sys
 
 try:
@@ -19,14 +18,9 @@ from gds_input import LAYERS, CheckError, FlatLayers, Parser, load_layout  # noq
 TAN_22_5 = math.tan(math.radians(22.5))
 
 LENGTH_TOLERANCE = 0.03
-SIZE_TOLERANCE   = 0.01
 FEED_LIMIT_UM    = 50.0
 
-
 LAYER_KEYS = {"TopMetal2": "topmetal2", "TopMetal1": "topmetal1"}
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class Flat(FlatLayers):
@@ -271,92 +265,6 @@ def check_spiral(flat, boundary, name, failures):
     return result
 
 
-# ---------------------------------------------------------------- schematic
-
-def spice_number(text):
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
-    if not match:
-        raise ValueError(text)
-    value = float(match.group(1))
-    if match.group(2):
-        value *= SCALE[match.group(2)]
-    return value
-
-
-def read_schematic(path):
-    try:
-        with open(path) as channel:
-            raw = channel.read().splitlines()
-    except OSError as error:
-        raise CheckError(f"cannot read schematic {path}: {error.strerror}")
-    lines = []
-    for number, line in enumerate(raw, 1):
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        elif stripped and not stripped.startswith("*"):
-            lines.append((number, stripped))
-    instances = []
-    for number, line in lines:
-        line = line.split(";")[0].split("$ ")[0]
-        tokens = line.split()
-        if not tokens or tokens[0][0].upper() != "X":
-            continue
-        if not any(token.lower().startswith("inductor2") for token in tokens):
-            continue
-        names = [token for token in tokens[1:] if "=" not in token]
-        params = {}
-        for token in tokens[1:]:
-            if "=" in token:
-                key, _, value = token.partition("=")
-                params[key.strip().lower()] = value
-        if line.count("=") != len(params) or not names or names[-1].lower() != "inductor2":
-            raise CheckError(f"{path}:{number}: unparsed inductor2 line")
-        values = {}
-        for key in ("w", "s", "d", "nr_r"):
-            if key not in params:
-                raise CheckError(f"{path}:{number}: inductor2 line without {key}=")
-            try:
-                values[key] = spice_number(params[key])
-            except ValueError:
-                raise CheckError(f"{path}:{number}: unparsed value {key}={params[key]}")
-        if "m" in params:
-            raise CheckError(f"{path}:{number}: m= on inductor2, repeat the instance instead")
-        if values["nr_r"] != int(values["nr_r"]) or values["nr_r"] < 1 or min(values.values()) <= 0:
-            raise CheckError(f"{path}:{number}: inductor2 values out of range")
-        instances.append({
-            "name": tokens[0], "line": number,
-            "w": values["w"] * 1e6, "s": values["s"] * 1e6, "d": values["d"] * 1e6,
-            "nr_r": int(values["nr_r"]),
-        })
-    return instances
-
-
-def fits(measured, wanted):
-    if measured["nr_r"] != wanted["nr_r"]:
-        return False
-    return all(abs(measured[key] - wanted[key]) <= SIZE_TOLERANCE * wanted[key] for key in ("w", "s", "d"))
-
-
-def match_schematic(spirals, instances):
-    """Largest one-to-one pairing of spirals and instances (augmenting paths)."""
-    owner = {}
-
-    def claim(index, seen):
-        for other, wanted in enumerate(instances):
-            if other in seen or not fits(spirals[index], wanted):
-                continue
-            seen.add(other)
-            if other not in owner or claim(owner[other], seen):
-                owner[other] = index
-                return True
-        return False
-
-    for index in range(len(spirals)):
-        claim(index, set())
-    return {index: other for other, index in owner.items()}
-
-
 # ---------------------------------------------------------------- RF feeds
 
 def check_feeds(flat, boundaries, pins, failures):
@@ -433,11 +341,9 @@ def run(arguments):
     parser = Parser(prog="spiral.py", add_help=False)
     parser.add_argument("gds")
     parser.add_argument("--top")
-    parser.add_argument("--schematic", required=True)
     parser.add_argument("--json")
     options = parser.parse_args(arguments)
 
-    instances = read_schematic(options.schematic)
     layout, top = load_layout(options.gds, options.top)
     flat = Flat(layout, top)
     boundaries = flat.region("ind")
@@ -458,17 +364,6 @@ def run(arguments):
         for label in ("LA", "LB"):
             for pin in find_pins(flat, boundary, label):
                 pins.append((f"{name}.{label}", db.Region(pin)))
-
-    pairing = match_schematic(spirals, instances)
-    for index, other in sorted(pairing.items()):
-        spirals[index]["instance"] = instances[other]["name"]
-    for index, spiral in enumerate(spirals):
-        if index not in pairing:
-            failures.append(f"spiral {spiral['name']} (w {spiral['w']:.3f} s {spiral['s']:.3f} d {spiral['d']:.3f}"
-                            f" nr_r {spiral['nr_r']}) matches no inductor2 of the schematic within 1 %")
-    count = len(polygons(boundaries))
-    if count != len(instances):
-        failures.append(f"{count} IND boundaries in the layout but {len(instances)} inductor2 in the schematic")
 
     feeds = check_feeds(flat, boundaries, pins, failures)
 

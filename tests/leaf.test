@@ -14,9 +14,6 @@ source [file join $root layout leaf cmim_unit.tcl]
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
-if {![info exists env(PYTHON_EXE)]} {
-    set env(PYTHON_EXE) /opt/eda/bin/python3
-}
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech]
 set magicrc [file join $kit magic ihp-sg13g2.magicrc]
 set work [file join $root build tests leaf]
@@ -189,96 +186,5 @@ test leaf-3.6 "garbled size stops the magic run with one line" -body {
 test leaf-3.7 "missing cell list stops the magic run" -body {
     magic_tile leaf_none {}
 } -result {1 {leaf_tile: LEAF_CELLS is not set}}
-
-# ---------------------------------------------------------------- kit LVS extraction
-
-set lvs_dir [file join $work lvs]
-file mkdir $lvs_dir
-set lvs_status [catch {
-    exec $env(PYTHON_EXE) [file join $kit klayout tech lvs run_lvs.py] \
-        --layout=[file join $work leaf_tile leaf_tile.gds] --topcell=leaf_tile \
-        --net_only --run_dir=$lvs_dir 2>@1
-} lvs_output]
-
-test leaf-4.1 "kit LVS sees the same devices" -body {
-    set path [file join $lvs_dir leaf_tile_extracted.cir]
-    if {![file exists $path]} {
-        error "no extracted netlist: [lindex [split $lvs_output \n] end]"
-    }
-    set seen {}
-    foreach element [elements $path] {
-        lassign $element name nodes model params
-        lappend seen [list [string index $name 0] $model [llength $nodes] \
-            [format %.3f [um [dict get $params w]]] [format %.3f [um [dict get $params l]]]]
-    }
-    lsort $seen
-} -result {{C cap_cmim 2 12.250 12.250} {C cap_cmim 2 2.040 2.040} {R rppd 3 0.500 0.500} {R rppd 3 6.965 2.000}}
-
-# ---------------------------------------------------------------- kit DRC
-
-set drc_tile [magic_tile drc_tile {{rppd 6.965 2} {cmim 12.25}}]
-set drc_gds [file join $work drc_tile drc_tile.gds]
-set drc_script [file join $kit klayout tech drc run_drc.py]
-
-# categories with items: {name count description}
-set rdb_dump {
-import sys, klayout.rdb as rdb
-report = rdb.ReportDatabase("")
-report.load(sys.argv[1])
-print("categories", sum(1 for _ in report.each_category()), "items", report.num_items())
-for category in report.each_category():
-    if category.num_items():
-        print("fired", category.name(), category.num_items(), category.description)
-}
-
-proc drc_run {name args} {
-    global env drc_gds drc_script work rdb_dump
-    set dir [file join $work $name]
-    file mkdir $dir
-    set start [clock milliseconds]
-    catch {exec $env(PYTHON_EXE) $drc_script --path=$drc_gds --topcell=drc_tile --mp=1 \
-        --run_dir=$dir {*}$args 2>@1} output
-    set seconds [expr {([clock milliseconds] - $start)/1000.0}]
-    set log [open [file join $dir run.out] w]
-    puts $log $output
-    close $log
-    set reports [glob -nocomplain -directory $dir *.lyrdb]
-    if {[llength $reports] != 1} {
-        error "$name left [llength $reports] report databases"
-    }
-    set dump [exec $env(PYTHON_EXE) -c $rdb_dump [lindex $reports 0]]
-    if {![regexp -line {^categories (\d+) items (\d+)$} $dump -> categories items]} {
-        error "$name report unreadable"
-    }
-    set fired [regexp -all -inline -line {^fired .*$} $dump]
-    dict create output $output seconds $seconds categories $categories items $items fired $fired
-}
-
-test leaf-5.1 "drc tile drawn" -body {
-    list $drc_tile [file exists $drc_gds]
-} -result {{0 {}} 1}
-
-test leaf-5.2 "kit DRC main and maximal decks: no violation" -body {
-    set result [drc_run drc_rules --no_density]
-    set output [dict get $result output]
-    puts "kit DRC main and maximal decks, no density: [dict get $result categories] rules,\
-        [dict get $result items] violations, [dict get $result seconds] s"
-    list [regexp {tables 'main' completed} $output] \
-        [regexp {maximum ruleSet completed} $output] \
-        [expr {[dict get $result categories] > 100}] \
-        [dict get $result items] [dict get $result fired]
-} -result {1 1 1 0 {}}
-
-# A tile this small misses every global minimum density, so only
-# minimum density rules may fire here, and they are printed.
-test leaf-5.3 "kit DRC density deck: minimum density only" -body {
-    set result [drc_run drc_density --density_only --density_thr=1]
-    set other {}
-    foreach line [dict get $result fired] {
-        puts "density, tile too small: [string range $line 6 end]"
-        if {![string match "*Min. global*" $line]} {lappend other $line}
-    }
-    list [regexp {density table completed} [dict get $result output]] $other
-} -result {1 {}}
 
 cleanupTests

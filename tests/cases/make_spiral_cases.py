@@ -3,8 +3,7 @@
 # make_spiral_cases.py    spiral and shield check cases from real cells
 # ============================================================================
 # Generates the test inputs at test time into --out (build/tests/checks):
-# modified flat copies of spiral A, wrappers of A and B, schematics and
-# garbled files.
+# modified flat copies of spiral A, wrappers of A and B, and garbled files.
 
 import argparse
 import json
@@ -258,6 +257,17 @@ def ring_closed(flat, layers=("metal1", "metal2")):
         flat.add(key, bridge)
 
 
+def ring_cover(flat, present, layers=RING_LAYERS):
+    """Ring gap widened to a wedge that leaves present of the bottom segment."""
+    # The gap's sides are rays from the centre, so the fraction left is the
+    # same at every radius across the ring band.
+    reach = flat.facts["ring_outer_apothem"] + 5.0
+    half = (1 - present) * reach * TAN_22_5
+    wedge = db.DPolygon([db.DPoint(0, 0), db.DPoint(-half, -reach), db.DPoint(half, -reach)])
+    for key in layers:
+        flat.remove(key, db.Region(wedge.to_itype(flat.dbu)))
+
+
 def ties_missing(flat):
     flat.remove("cont", top_wedge(flat, flat.facts["ring_outer_apothem"] + 5.0))
 
@@ -309,16 +319,7 @@ class Wrapper:
         layout.delete_cell(top.cell_index())
 
 
-# ---------------------------------------------------------------- schematics
-
-def schematic(folder, case, sizes):
-    lines = [f"* {case}: schematic for the spiral check test", ".subckt case RF1 RF2 GND"]
-    for index, (w, s, d, n) in enumerate(sizes, 1):
-        lines.append(f"XL{index} RF{index} RF{index + 1} GND inductor2 w={w:g}u s={s:g}u d={d:g}u nr_r={n}")
-    lines += [".ends", ""]
-    with open(os.path.join(folder, case + ".spice"), "w") as channel:
-        channel.write("\n".join(lines))
-
+# ---------------------------------------------------------------- garbled files
 
 def raw(folder, name, text):
     with open(os.path.join(folder, name), "w") as channel:
@@ -370,6 +371,10 @@ def main(argv):
     case("ring_segment", ring_segment)
     case("ring_closed", ring_closed)
     case("ring_m2_closed", ring_closed, ("metal2",))
+    case("ring_cover_49", ring_cover, 0.49)
+    case("ring_cover_51", ring_cover, 0.51)
+    case("ring_m2_cover_49", ring_cover, 0.49, ("metal2", "via1"))
+    case("ring_m2_cover_51", ring_cover, 0.51, ("metal2", "via1"))
     case("ties_missing", ties_missing)
     case("ties_45", ties_short, 0.45)
     case("ties_55", ties_short, 0.55)
@@ -389,27 +394,6 @@ def main(argv):
     placed = [(a, db.Trans.R0, 0, 0), (b, db.Trans.R0, 0, -apart)]
     wrapper.write(out, "strap_one", placed, [strap_left])
     wrapper.write(out, "strap_two", placed, [strap_left, strap_right])
-
-    # schematics
-    size_a = (facts_a["w"], facts_a["s"], facts_a["d"], facts_a["turns"])
-    size_b = (facts_b["w"], facts_b["s"], facts_b["d"], facts_b["turns"])
-    schematic(out, "one_a", [size_a])
-    for label, factor in (("p0p5", 1.005), ("p1p5", 1.015), ("m0p5", 0.995), ("m1p5", 0.985)):
-        for place, key in enumerate("wsd"):
-            size = list(size_a)
-            size[place] *= factor
-            schematic(out, f"{key}_{label}", [tuple(size)])
-    schematic(out, "two_a", [size_a, size_a])
-    schematic(out, "pair_ab", [size_a, size_b])
-    schematic(out, "pair_ba", [size_b, size_a])
-    schematic(out, "pair_swapped", [(size_a[0], size_a[1], size_b[2], size_a[3]),
-                                    (size_b[0], size_b[1], size_a[2], size_b[3])])
-    wrong_b = (size_b[0], size_b[1], size_b[2] * 1.015, size_b[3])
-    schematic(out, "pair_wrong_ab", [size_a, wrong_b])
-    schematic(out, "pair_wrong_ba", [wrong_b, size_a])
-    raw(out, "bad_value.spice", ".subckt case RF1 RF2 GND\nXL1 RF1 RF2 GND inductor2 w=8u s=2.1u d=1x50u nr_r=3\n.ends\n")
-    raw(out, "bad_missing.spice", ".subckt case RF1 RF2 GND\nXL1 RF1 RF2 GND inductor2 w=8u s=2.1u d=150u\n.ends\n")
-    raw(out, "bad_m.spice", ".subckt case RF1 RF2 GND\nXL1 RF1 RF2 GND inductor2 w=8u s=2.1u d=150u nr_r=3 m=2\n.ends\n")
 
     # garbled layouts
     raw(out, "empty.gds", "")
