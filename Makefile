@@ -63,9 +63,9 @@ layout: $(LAYOUT) $(EXTVIEW)
 
 # ---------------------------------------------------------------- checks and extraction
 
-build/checks/spiral.json: checks/spiral.py $(LAYOUT) $(SCHEMATIC)
+build/checks/spiral.json: checks/spiral.py $(LAYOUT)
 	mkdir -p build/checks
-	$(TIMEOUT) 300 $(PYTHON_EXE) checks/spiral.py $(LAYOUT) --top $(BLOCK) --schematic $(SCHEMATIC) --json $@
+	$(TIMEOUT) 300 $(PYTHON_EXE) checks/spiral.py $(LAYOUT) --top $(BLOCK) --json $@
 
 build/checks/shield.txt: checks/shield.py $(LAYOUT)
 	mkdir -p build/checks

@@ -62,8 +62,10 @@ The table below gives the findings of the review of the plan.
      - high
      - Spirals drawn by ``layout/spiral.py`` with 27/0, 27/2, 27/25 and 63/0,
        read into the tiler after ``gds readonly true``.
-     - ``spiral_cell.test`` (kit LVS deck measures w, s, d, nr_r within 1 %,
-       also turned by 90°); sign-off lvs matches 9 devices.
+     - Sign-off lvs matches the nine devices of the block, the three
+       ``inductor2`` among them (two turned by 90°). ``spiral-1.9`` (missing
+       LA text), ``spiral-1.1`` and ``spiral-1.11`` to ``spiral-1.14`` (pins
+       found and path traced on flat, two-turn, mirrored and rotated spirals).
    * - R2
      - The cut extraction view puts the half-to-half sidewall capacitance
        across LA and LB at full voltage.
@@ -252,9 +254,11 @@ gives each finding and where it stands in this release.
    * - N9
      - The kit deck never compares nr_r and holds w, s, d to 5 %.
      - medium
-     - ``checks/spiral.py`` compares all four with the schematic within 1 %
-       on every spiral.
-     - ``spiral-4.*``
+     - ``checks/spiral.py`` fails a path whose traced turns differ from the
+       nr_r that the deck counts. The drawn w, s and d are matched with the
+       schematic only by sign-off lvs, to the kit deck's tolerance, so the
+       rest of the finding stays open.
+     - ``spiral-1.5``, ``spiral-1.10``; sign-off lvs
    * - N10
      - Nothing checks the current-sheet inductance against the drawn turns
        (7 % in one Neumann sum).

@@ -380,7 +380,7 @@ proc runner::main {argv} {
         set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
         file mkdir [file join $root build checks]
         step spiral_check check [list $python checks/spiral.py build/gds/cps_5g8_n67.gds --top cps_5g8_n67 \
-            --schematic cells/cps_5g8_n67.spice --json build/checks/spiral.json] {^spiral check PASS$}
+            --json build/checks/spiral.json] {^spiral check PASS$}
         step shield_check check [list $python checks/shield.py build/gds/cps_5g8_n67.gds --top cps_5g8_n67] \
             {^shield check PASS$}
         step extraction extraction {tclsh scripts/extract.tcl} {^extract: .* written to }
