@@ -680,14 +680,19 @@ test cli-4.4 {a folder made for a build that fails at its last file is removed} 
 } -result {1 1 1 0}
 
 # A read-only folder does not stop root, so the command runs as nobody
-# where the tests run as root.
-test cli-4.5 {a read-only --out, or a folder to make in one, fails in one line and writes nothing} -body {
-    set out [file join $scratch readonly]
+# where the tests run as root. Nobody may not reach a checkout under a
+# private folder, so the command and its library are copied to an open one.
+test cli-4.5 {a read-only --out, or a folder to make in one, fails in one line and writes nothing} -setup {
+    set open [exec mktemp -d]
+    file attributes $open -permissions 0755
+    file copy [file join $root bin] [file join $root lib] $open
+    set out [file join $open readonly]
     file mkdir $out
     file attributes $out -permissions 0555
+} -body {
     set result {}
     foreach target [list $out [file join $out sub]] {
-        set command [list tclsh $ferngd size --fn 850e6 --phase -67 --match-db -20 --out $target]
+        set command [list tclsh [file join $open bin ferngd] size --fn 850e6 --phase -67 --match-db -20 --out $target]
         if {[exec id -u] == 0} {
             set command [list setpriv --reuid=65534 --regid=65534 --clear-groups {*}$command]
         }
@@ -699,6 +704,7 @@ test cli-4.5 {a read-only --out, or a folder to make in one, fails in one line a
     lappend result [left $out]
 } -cleanup {
     file attributes $out -permissions 0755
+    file delete -force $open
 } -result {1 1 1 1 1 1 {}}
 
 cleanupTests
