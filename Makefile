@@ -85,7 +85,7 @@ pex: $(PEX)
 # The stamp is written last, so an install that stops half way is redone.
 build/venv/installed: tests/requirements.txt
 	rm -rf build/venv
-	$(VENV_BASE) -m venv build/venv
+	$(TIMEOUT) 300 $(VENV_BASE) -m venv build/venv
 	$(TIMEOUT) 900 build/venv/bin/python -m pip install --disable-pip-version-check -r tests/requirements.txt
 	touch $@
 

@@ -1,0 +1,134 @@
+# ============================================================================
+# make.test    make builds what sign-off reads, under time-outs
+# ============================================================================
+
+package require Tcl 8.6
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set work [file join $root build tests make]
+file delete -force $work
+file mkdir $work
+
+# the dry runs below must not join the flags of a make that runs the tests
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain env($name)
+}
+
+# ---------------------------------------------------------------- helpers
+
+# build/ paths named by the sign-off configuration
+proc built_inputs {config} {
+    set channel [open $config]
+    set text [read $channel]
+    close $channel
+    set paths {}
+    foreach {- path} [regexp -all -inline -line {^\s*\w+\s*=\s*"(build/[^"]+)"\s*$} $text] {
+        lappend paths $path
+    }
+    if {![llength $paths]} {
+        error "$config names no build/ path"
+    }
+    return [lsort -unique $paths]
+}
+
+# targets that a forced dry run of `make all` would make
+proc made_by_all {makefile} {
+    global root
+    set text [exec make -C $root -f $makefile -n -B --debug=b all 2>@1]
+    set targets {}
+    foreach {- target} [regexp -all -inline -line {Must remake target '([^']+)'} $text] {
+        lappend targets $target
+    }
+    if {"all" ni $targets} {
+        error "make -n all shows no remade target all"
+    }
+    return $targets
+}
+
+proc missing {makefile config} {
+    set made [made_by_all $makefile]
+    set result {}
+    foreach path [built_inputs $config] {
+        if {$path ni $made} {
+            lappend result $path
+        }
+    }
+    return $result
+}
+
+# tool runs of a forced dry run that carry no time-out
+proc unguarded {makefile targets} {
+    global root
+    set result {}
+    foreach line [split [exec make -C $root -f $makefile -n -B {*}$targets] \n] {
+        if {[regexp {^(mkdir|rm|touch|cp)\s} $line]} {
+            continue
+        }
+        if {[regexp {python|tclsh|magic|klayout|ngspice} $line]
+                && ![regexp {^timeout --kill-after=\d+ \d+ } $line]} {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+proc write {name text} {
+    global work
+    set path [file join $work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set makefile [file join $root Makefile]
+set config   [file join $root signoff rx_5g8.toml]
+
+# ---------------------------------------------------------------- what sign-off reads
+
+test make-1.1 {make all remakes every build/ file the sign-off configuration reads} -body {
+    missing $makefile $config
+} -result {}
+
+test make-1.2 {the configuration names the layout, the extracted netlist and the built schematic} -body {
+    built_inputs $config
+} -result {build/gds/cps_5g8_n67.gds build/pex/cps_5g8_n67.spice build/size/cps_5g8_n67.spice}
+
+# The extraction left out of `all`, as the Makefile had it before.
+test make-1.3 {a Makefile whose all leaves out the extraction is caught} -body {
+    set text [slurp $makefile]
+    set changed [regsub -line {^(all:.*) \$\(PEX\)$} $text {\1} text]
+    list $changed [missing [write Makefile.no_pex $text] $config]
+} -result {1 build/pex/cps_5g8_n67.spice}
+
+test make-1.4 {a configuration with no build/ path fails} -body {
+    built_inputs [write empty.toml "\[design\]\nname = \"x\"\n"]
+} -returnCodes error -match glob -result {*names no build/ path}
+
+test make-1.5 {a missing configuration fails} -body {
+    built_inputs [file join $work none.toml]
+} -returnCodes error -match glob -result {*no such file*}
+
+# ---------------------------------------------------------------- time-outs
+
+test make-2.1 {every tool run of make all and make venv has a time-out} -body {
+    unguarded $makefile {all build/venv/installed}
+} -result {}
+
+test make-2.2 {a tool run without a time-out is named} -body {
+    set text [slurp $makefile]
+    set changed [regsub -line {^\t\$\(TIMEOUT\) 900 (tclsh scripts/extract.tcl.*)$} $text "\t\\1" text]
+    list $changed [unguarded [write Makefile.no_timeout $text] all]
+} -result {1 {{tclsh scripts/extract.tcl --block cps_5g8_n67}}}
+
+cleanupTests
