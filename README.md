@@ -78,7 +78,10 @@ The figures below come from `signoff run signoff/rx_5g8.toml` (signoff
 1.6c) on the extracted netlist (`build/pex/cps_5g8_n67.spice`) at the five
 corners, run by `make test` on the commit that brought this table; its
 report is `build/signoff/rx_5g8/report.json`. The worst corner of each row is
-named.
+named. The run used the IHP SG13G2 kit installed in `/opt/pdk` (its changelog
+heads an unreleased entry of 2024-10-14), ngspice 45, Magic 8.3.629 and
+KLayout 0.30.8, and the same figures came again from `make test` on the
+commit that closed the repairs of the test runner and the sizing command.
 
 | Row        | Limit            | Worst value | Corner            | Status |
 |------------|------------------|-------------|-------------------|--------|
