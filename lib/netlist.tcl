@@ -79,14 +79,9 @@ proc netlist::value {value} {
 # r0. The deck writes S11, S21, S12 and S22 as real and imaginary columns
 # to data, a path taken from ngspice's working folder.
 #   elements: dict lp cp r l c, and r2 l2 c2 for a different output NGD
-#   cell; sweep: {start stop points}
+#   cell (read by cascade::output_cell); sweep: {start stop points}
 proc netlist::ideal_deck {name elements r0 sweep data command} {
-    set cells [list 1 in [dict filter $elements key r l c]]
-    if {[dict exists $elements r2]} {
-        lappend cells 2 out [dict create r [dict get $elements r2] l [dict get $elements l2] c [dict get $elements c2]]
-    } else {
-        lappend cells 2 out [dict filter $elements key r l c]
-    }
+    set cells [list 1 in $elements 2 out [cascade::output_cell $elements]]
     lassign $sweep start stop count
     set lines {}
     lappend lines "* $name ideal constant phase shifter, S-parameters"
