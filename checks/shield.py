@@ -174,7 +174,9 @@ def arc_in_frames(start, end, side):
     pieces = []
     position = start
     while position < end - 1e-9:
-        index = int(position // side)
+        # (k + 1) * side // side gives k for some k, which would repeat the
+        # same piece for ever
+        index = int(math.floor(position / side + 1e-9))
         limit = min(end, (index + 1) * side)
         offset = index * side + side / 2
         pieces.append((index % 8, position - offset, limit - offset))
@@ -291,9 +293,11 @@ def check_one(flat, boundary, failures):
     outside = {key: flat.region(key) - region for key in ("metal1", "metal2")}
 
     # ring segments and gaps
-    band = ring_band(octagon, outside["metal1"])
+    # The shield fingers run into the ring on Metal1, so its edges are read
+    # on Metal2, which holds the ring alone.
+    band = ring_band(octagon, outside["metal2"])
     if band is None:
-        failures.append(f"{where}: no Metal1 ground ring found round the IND boundary")
+        failures.append(f"{where}: no Metal2 ground ring found round the IND boundary")
         return None
     inner, outer = band
     radius = (inner + outer) / 2
@@ -342,10 +346,13 @@ def check_one(flat, boundary, failures):
             failures.append(f"{where}: no substrate tie (Activ, pSD, Cont under ring Metal1) on ring segment {octagon.sides[index]}")
         elif cover < MIN_COVER:
             failures.append(f"{where}: substrate ties run along {100 * cover:.0f} % of ring segment {octagon.sides[index]}")
+    # The gap is taken as the ring band less its Metal1, so a gap whose
+    # sides are not parallel is followed at every radius.
     activ = flat.region("activ") - region
     for index, low, high in arc_in_frames(*first[0], side) if len(first) == 1 else []:
-        window = octagon.region_um(db.DBox(low + GRID_SLACK_UM, -(outer + 0.5), high - GRID_SLACK_UM, -(inner - 0.01)))
-        if not (octagon.to_frame(activ, index) & window).is_empty():
+        band_box = octagon.region_um(db.DBox(low - 1.0, -outer, high + 1.0, -inner))
+        gap = (band_box - octagon.to_frame(outside["metal1"], index)).sized(-int(round(GRID_SLACK_UM / flat.dbu)))
+        if not (octagon.to_frame(activ, index) & gap).is_empty():
             failures.append(f"{where}: Activ of the substrate ties bridges the ring gap")
 
     # shield fingers and merged Metal1

@@ -239,6 +239,7 @@ foreach {index gds options} {
     8 ties_55.gds    {}
     9 ring_cover_51.gds    {}
    10 ring_m2_cover_51.gds {}
+   11 ties_gap_0p00.gds    {}
 } {
     test shield-1.$index "$gds passes" -constraints cases -body {
         set start [clock milliseconds]
@@ -255,6 +256,10 @@ foreach {index gds pattern} {
    11 finger_by_gap.gds      {sector S: slot of 21.6.. um}
     4 ring_cut.gds           {Metal1 ring has 2 gaps}
     5 ring_segment.gds       {Metal1 ring segment N missing}
+   16 ring_metal_segment.gds {Metal1 ring segment N missing \(0 % present\)}
+   17 ring_m2_missing.gds    {no Metal2 ground ring found}
+   18 ties_gap_0p10.gds      {Activ of the substrate ties bridges the ring gap}
+   19 ties_bridge.gds        {Activ of the substrate ties bridges the ring gap}
    14 ring_cover_49.gds      {Metal1 ring segment S missing \(49 % present\)}
    15 ring_m2_cover_49.gds   {Metal2 ring segment S missing \(49 % present\)}
     6 ring_closed.gds        {Metal1 ring is closed}
@@ -275,6 +280,27 @@ test shield-2.13 {a Metal3 strap across the ring gap closes a ground loop} -cons
 test shield-2.12 {ring without gap also shows as a ground loop} -constraints cases -body {
     verdict shield ring_closed.gds {ground metal closes a loop round spiral ring_closed}
 } -result {1 FAIL 1}
+
+test shield-4.1 {the ring band read equals the drawn one, though the fingers run into it} -constraints cases -body {
+    check shield intact.gds
+    set facts [figures cells/sp_a.json]
+    regexp {ring +intact +apothem +([-0-9.]+) to +([-0-9.]+)} $::output -> inner outer
+    list [format %.2f [expr {$inner - [dict get $facts ring_inner_apothem]}]] \
+         [format %.2f [expr {$outer - [dict get $facts ring_outer_apothem]}]]
+} -result {0.00 0.00}
+
+test shield-5.1 {an arc across the segment 4 to 5 corner splits in two pieces} -body {
+    set script {
+import math, resource, sys
+resource.setrlimit(resource.RLIMIT_AS, (1 << 31, 1 << 31))
+sys.path.insert(0, sys.argv[1])
+import shield
+side = 2 * 121.7 * math.tan(math.radians(22.5))
+pieces = shield.arc_in_frames(4.5 * side, 5.5 * side, side)
+print(len(pieces), *(f"{index} {low / side:.2f} {high / side:.2f}" for index, low, high in pieces))
+}
+    run timeout 60 $python -c $script [file join $root checks]
+} -result {0 {2 4 0.00 0.50 5 -0.50 0.00}}
 
 test shield-3.6 {python without the klayout module fails on one line} -body {
     lassign [run $python -S [file join $root checks shield.py] x.gds] status output

@@ -250,6 +250,35 @@ def ring_segment(flat):
         flat.remove(key, wedge)
 
 
+def ring_metal_segment(flat):
+    """Ring metal of the top segment removed, shield finger ends kept."""
+    facts = flat.facts
+    ind_top = max(y for x, y in facts["ind"])
+    stubs = db.Region()
+    for polygon in top_fingers(flat):
+        box = polygon.bbox()
+        if um(flat, box.top) > ind_top - 0.01:
+            # fingers run 2 um into the ring, as layout/spiral.py draws them
+            stubs += flat.box(um(flat, box.left), ind_top, um(flat, box.right), facts["ring_inner_apothem"] + 2.0)
+    wedge = top_wedge(flat, facts["ring_outer_apothem"] + 5.0)
+    for key in ("metal1", "via1", "metal2"):
+        flat.remove(key, wedge)
+    flat.add("metal1", stubs)
+
+
+def ring_m2_missing(flat):
+    for key in ("metal2", "via1"):
+        flat.remove(key, flat.region(key))
+
+
+def ties_into_gap(flat, reach):
+    """Activ of the bottom tie strip drawn from the gap's left Metal1 edge reach um into the gap."""
+    gap = flat.facts["ring_gap"]
+    inner = flat.facts["ring_inner_apothem"]
+    # tie strip 2 to 3 um outside the ring's inner edge, as layout/spiral.py draws it
+    flat.add("activ", flat.box(gap["x0"] - 1.0, -(inner + 3.0), gap["x0"] + reach, -(inner + 2.0)))
+
+
 def ring_closed(flat, layers=("metal1", "metal2")):
     gap = flat.facts["ring_gap"]
     bridge = flat.box(gap["x0"] - 0.5, gap["y0"], gap["x1"] + 0.5, gap["y1"])
@@ -369,6 +398,8 @@ def main(argv):
     case("slot_0p10", finger_narrow, 0.10)
     case("ring_cut", ring_cut)
     case("ring_segment", ring_segment)
+    case("ring_metal_segment", ring_metal_segment)
+    case("ring_m2_missing", ring_m2_missing)
     case("ring_closed", ring_closed)
     case("ring_m2_closed", ring_closed, ("metal2",))
     case("ring_cover_49", ring_cover, 0.49)
@@ -377,6 +408,9 @@ def main(argv):
     case("ring_m2_cover_51", ring_cover, 0.51, ("metal2", "via1"))
     case("ties_missing", ties_missing)
     case("ties_45", ties_short, 0.45)
+    case("ties_gap_0p00", ties_into_gap, 0.0)
+    case("ties_gap_0p10", ties_into_gap, 0.10)
+    case("ties_bridge", ties_into_gap, 25.0)
     case("ties_55", ties_short, 0.55)
 
     # wrappers
