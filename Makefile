@@ -69,7 +69,8 @@ build/checks/spiral.json: checks/spiral.py $(LAYOUT)
 
 build/checks/shield.txt: checks/shield.py $(LAYOUT)
 	mkdir -p build/checks
-	$(TIMEOUT) 300 $(PYTHON_EXE) checks/shield.py $(LAYOUT) --top $(BLOCK) > $@.part
+	$(TIMEOUT) 300 $(PYTHON_EXE) checks/shield.py $(LAYOUT) --top $(BLOCK) > $@.part; \
+	    status=$$?; cat $@.part; exit $$status
 	mv $@.part $@
 
 checks: $(CHECKS)

@@ -106,9 +106,11 @@ The table below gives the findings of the review of the plan.
        LVS.
      - high
      - ``checks/spiral.py`` traces LA to LB through TopMetal2, TopVia2 and
-       TopMetal1 and fails off-path metal. The planted fault is not built
-       (pending ``ferngd:fault:underpass_open``).
-     - ``spiral-1.5``, ``spiral-1.6``; the spiral check step of ``make test``.
+       TopMetal1 and fails off-path metal.
+     - The planted fault ``underpass_open`` (section 6), which removes the
+       TopVia2 array of one landing of the π-cell spiral and is caught by
+       the spiral check with "LA does not reach LB"; ``spiral-1.5``,
+       ``spiral-1.6``; the spiral check step of ``make test``.
    * - R8
      - R-C extraction sees no feed inductance; long feeds move the phase.
      - high
@@ -170,7 +172,8 @@ The four cases below held for the plan as written, and each was fixed.
        ``checks/shield.py`` requires exactly one gap and no ground loop round
        any spiral.
      - ``shield-2.*`` (ring_closed, ring_m2_closed, ring_segment, strap_two),
-       the shield check step.
+       the shield check step; the planted fault ``ground_ring``
+       (section 6).
    * - S4
      - A crossover drawn straight through leaves a floating inner turn that
        the continuity trace passes.
@@ -287,9 +290,10 @@ gives each finding and where it stands in this release.
 ==========================================================
 
 The review of the built block found R12 to R15, and the review of the plan
-as changed after it found R16 to R22. None of their fixes is built in this
-release. The table below names the open item of ``signoff/pending`` that
-holds each one.
+as changed after it found R16 to R22. Of their fixes only that of R22 is
+built in this release. The table below names the open item of
+``signoff/pending`` that holds each other one, and for R22 the check that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -373,4 +377,67 @@ holds each one.
        rework would land with no fault guarding it.
      - medium
      - The faults of built parts are planted before the rework.
-     - ``ferngd:fault:*`` rows of ``cps_5g8_n67``
+     - Built: the eight faults of section 6, run by sign-off's faults check
+       on every ``make test``.
+
+6. Planted faults
+=================
+
+Each fault that the specification names for the parts already built is a
+``[[fault]]`` entry of ``signoff/rx_5g8.toml``. Sign-off applies its patch
+from ``tests/faults/`` to a copy of the project, runs the entry's build and
+requires the named check to fail where it passes on the clean copy. The
+three faults whose check is the project's own run ``make checks`` as a
+command and name the line it must print. The table below gives each fault,
+the check that catches it and the finding it covers, where there is one.
+Together they are the fix of R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 22 26
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Findings covered
+   * - ``ngd_cap_small``
+     - The sizing asks for 70 % of the planned NGD capacitance, so both NGD
+       plates come out about 30 % small in schematic and layout.
+     - spec row ``phase_fn`` (−81.5° at fast)
+     - none
+   * - ``ngd_res_short``
+     - A Metal1 strip joins the two terminals of one NGD ``rppd`` in the
+       layout.
+     - lvs
+     - none
+   * - ``underpass_open``
+     - The TopVia2 array of the inner landing of the π-cell spiral's first
+       crossover is removed.
+     - ``checks/spiral.py``
+     - R7, whose opened underpass passes lvs.
+   * - ``mim_space_cut``
+     - The two π-cell capacitor plates move to 0.5 um apart, under the
+       0.6 um MIM spacing.
+     - drc rule MIM.b (TM1.b fails too)
+     - none
+   * - ``cmim_w_tolerance``
+     - One NGD plate grows by 0.145 um along one side, 1.02 % against the
+       1 % size tolerance of lvs. With 0.140 um (0.98 %) lvs passes.
+     - lvs
+     - none
+   * - ``rf_in_gnd_swap``
+     - The RF_IN and GND port labels of the layout change places.
+     - lvs
+     - none
+   * - ``shield_finger``
+     - One finger of the π-cell spiral's south shield sector is left out.
+     - ``checks/shield.py``
+     - none
+   * - ``ground_ring``
+     - The north segment of the π-cell spiral's ring loses its Metal1 and
+       Metal2.
+     - ``checks/shield.py``
+     - S3, whose check requires exactly one gap in each ring
+
+The LNA's fault (emitter count halved, R4 and R10) is not planted, because
+the LNA is not built.

@@ -54,7 +54,7 @@ packages it needs and runs `make test` with an empty HOME.
 | ngspice 45      | sp bench and model tests                                     |
 | python3 with numpy | spiral resistance field study                             |
 | python3 venv with scikit-rf and pytest (`build/venv`, made by `make venv`) | three-way agreement test of the ideal cascade |
-| signoff         | sign-off: DRC, LVS, extraction check and the specification   |
+| signoff         | sign-off: DRC, LVS, extraction check, the specification and the planted faults |
 | IHP SG13G2 PDK in `$PDK_ROOT` (default /opt/pdk) | devices, models, rule decks   |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run
@@ -96,3 +96,26 @@ commit that closed the repairs of the test runner and the sizing command.
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
 `inductor2` spirals among them. The open rows are listed in `signoff/pending`
 with their measured worst figures.
+
+## 5. Planted faults
+
+Each fault that the specification names for the parts built so far is a
+`[[fault]]` entry of `signoff/rx_5g8.toml`, with its patch in
+`tests/faults/`. Sign-off plants each patch in a copy of the project,
+rebuilds, and requires the named check to fail where it passes on the clean
+copy. The eight faults are listed below.
+
+| Fault              | Planted in the copy                                   | Caught by          |
+|--------------------|-------------------------------------------------------|--------------------|
+| `ngd_cap_small`    | both NGD capacitors sized 30 % small                  | spec row phase_fn  |
+| `ngd_res_short`    | one NGD resistor shorted by Metal1 in the layout      | lvs                |
+| `underpass_open`   | one crossover landing of the π-cell spiral without TopVia2 | `checks/spiral.py` |
+| `mim_space_cut`    | the π-cell capacitor plates 0.5 um apart              | drc (MIM.b)        |
+| `cmim_w_tolerance` | one NGD plate 1.02 % wide of the schematic            | lvs                |
+| `rf_in_gnd_swap`   | the RF_IN and GND labels exchanged                    | lvs                |
+| `shield_finger`    | one shield finger of the π-cell spiral left out       | `checks/shield.py` |
+| `ground_ring`      | one ring segment of the π-cell spiral removed         | `checks/shield.py` |
+
+In the sign-off run of `make test` on the commit that brought them, the
+faults check took 34 s and the whole `make test` 2 min 33 s on two cores.
+The fault of the LNA waits for the LNA and stays in `signoff/pending`.
