@@ -116,6 +116,7 @@ copy. The eight faults are listed below.
 | `shield_finger`    | one shield finger of the π-cell spiral left out       | `checks/shield.py` |
 | `ground_ring`      | one ring segment of the π-cell spiral removed         | `checks/shield.py` |
 
-In the sign-off run of `make test` on the commit that brought them, the
-faults check took 34 s and the whole `make test` 2 min 33 s on two cores.
+In `.ci/run` on a clean clone of the commit that brought them, the faults
+check took 33 s and the whole run 2 min 48 s on two cores, within the CI
+budget of 60 minutes.
 The fault of the LNA waits for the LNA and stays in `signoff/pending`.
