@@ -10,10 +10,14 @@ namespace eval floorplan {
     # ring to ring clearance along the diagonal, um
     variable ring_gap    4.0
 
-    # via stack box side and clearances, um
-    variable stack       3.5
+    # Via stack box side and clearances, um. A 5.9 um box holds 3 x 3
+    # TopVia2 (0.9 um cuts at 1.06 um, 0.5 um border) and 14 x 14 Via1.
+    variable stack       5.9
     variable clear       2.0
     variable bar_width   5.0
+
+    # TopMetal1 spacing, um
+    variable tm1_space   1.64
 
     # longest RF wire piece outside a spiral, um
     variable feed_limit  50.0
@@ -73,6 +77,7 @@ proc floorplan::place {lp ln cp cn rppd} {
     variable stack
     variable clear
     variable bar_width
+    variable tm1_space
     variable feed_limit
 
     set rr1 [dict get $lp ring_outer_apothem]
@@ -106,6 +111,7 @@ proc floorplan::place {lp ln cp cn rppd} {
     set labels {}
     set ext_labels {}
     set runs {}
+    set returns {}
     foreach side {left right} sign {-1 1} index {1 2} orient {270 90} \
             origin [list [list [expr {-$c_left}] [expr {-$h_left}]] [list $c_right [expr {-$h_right}]]] {
         lassign [dict get $nodes $side] nx ny
@@ -144,7 +150,8 @@ proc floorplan::place {lp ln cp cn rppd} {
         }
         lappend labels [list $port m7 $nx [expr {$ny - 1.0}]]
 
-        # pi capacitor ground: Metal5 pad on the outer side, tied to the ring beside its gap
+        # pi capacitor ground: Metal5 pad on the outer side, up to TopMetal1,
+        # where the GND pin of this side sits beside the RF node
         set gx1 [expr {$sign < 0 ? [lindex $cp_box 0] - 0.6 : [lindex $cp_box 2] + 0.6}]
         set gx_far [expr {$gx1 + $sign*(2*$clear + $stack + 2.0)}]
         set gy [expr {($cp_top - $cp/2.0)}]
@@ -156,9 +163,14 @@ proc floorplan::place {lp ln cp cn rppd} {
         foreach via {via2 via3 via4 via5} {
             lappend shapes [list $via GND $tower]
         }
-        lappend shapes [list m6 GND [grow $tower 0.6]]
         lassign $tower tx0 ty0 tx1 ty1
-        lappend shapes [list m2 GND [list $tx0 $ty0 $tx1 [expr {-$rr1 + 2.5}]]]
+        lappend labels [list GND m6 $tower_x $gy]
+
+        # The pi-cell ring is tied to ground on the left of its cut only, so
+        # no ground path spans the cut when the integrator joins both pins.
+        if {$side eq "left"} {
+            lappend shapes [list m2 GND [list $tx0 $ty0 $tx1 [expr {-$rr1 + 2.5}]]]
+        }
 
         # NGD capacitor bottom to the resistor, resistor to the spiral lead
         lassign $rppd count rw rl mode
@@ -192,33 +204,29 @@ proc floorplan::place {lp ln cp cn rppd} {
             [expr {$lay - $wn/2.0}] [expr {$lay + $wn/2.0}]]]
         lappend labels [list $rnet m7 [expr {($up_x + $lax)/2.0}] $lay]
 
-        # ground bar from the NGD's LB tie to the pi capacitor's ground, TopMetal1
-        set bx0 [expr {$tower_x - $bar_width/2.0}]
-        set bx1 [expr {$tower_x + $bar_width/2.0}]
-        if {$side eq "left"} {
-            # LB lies above the feed: straight across, then up
-            lappend shapes [list m6 GND [list [expr {$lbx - 1.0}] [expr {$lby - $bar_width/2.0}] $bx1 [expr {$lby + $bar_width/2.0}]]]
-            lappend shapes [list m6 GND [list $bx0 [expr {$lby - $bar_width/2.0}] $bx1 [expr {$gy + $stack/2.0}]]]
-        } else {
-            # LB lies below the feed: the bar crosses under the TopMetal2 leg
-            # clear of the NGD ring, which the bar must not overlap past its gap
-            set cross [expr {[lindex $origin 0] - $sign*($rr2 + $clear + $bar_width/2.0)}]
-            set above [expr {$lay + $wn/2.0 + $clear + $bar_width/2.0 + 4.0}]
-            lappend shapes [list m6 GND [list [expr {$cross - $bar_width/2.0}] [expr {$lby - $bar_width/2.0}] [expr {$lbx + 1.0}] [expr {$lby + $bar_width/2.0}]]]
-            lappend shapes [list m6 GND [list [expr {$cross - $bar_width/2.0}] [expr {$lby - $bar_width/2.0}] [expr {$cross + $bar_width/2.0}] [expr {$above + $bar_width/2.0}]]]
-            lappend shapes [list m6 GND [list $bx0 [expr {$above - $bar_width/2.0}] [expr {$cross + $bar_width/2.0}] [expr {$above + $bar_width/2.0}]]]
-            lappend shapes [list m6 GND [list $bx0 [expr {$above - $bar_width/2.0}] $bx1 [expr {$gy + $stack/2.0}]]]
-        }
+        # Ground spine, TopMetal1, from the pin down past the feed to the
+        # channel between the NGD spirals, where the integrator lands. It
+        # crosses the feed where only the resistor and the lower metals lie.
+        set spine_inner [expr {$sign < 0 ? [lindex $cn_box 0] + 0.2 - $tm1_space - 0.05 : [lindex $cn_box 2] - 0.2 + $tm1_space + 0.05}]
+        set up_pad [grow $up 0.6]
+        set spine_outer [expr {$sign < 0 ? [lindex $up_pad 2] + $tm1_space + 0.05 : [lindex $up_pad 0] - $tm1_space - 0.05}]
+        set bottom [expr {min($lay - $cn/2.0 - 0.6, $lby - $bar_width/2.0) - $clear - $bar_width}]
+        lappend shapes [list m6 GND [xbox $spine_inner $spine_outer $bottom [expr {$ty1 + 0.6}]]]
+
+        # NGD return: one TopMetal1 bar from the LB tie to the spine
+        lappend shapes [list m6 GND [xbox [expr {$lbx - $sign*1.0}] $spine_outer \
+            [expr {$lby - $bar_width/2.0}] [expr {$lby + $bar_width/2.0}]]]
+        dict set returns xln$index [expr {abs($lbx - $spine_outer) + 1.0}]
+        dict set returns xcp$index [expr {abs($gy - $bottom)}]
         lappend ext_labels [list xln${index}_lb m7 $lbx $lby]
 
         # run from the node to the NGD turns: both legs, the resistor and the lead
         dict set runs xln$index [expr {($ny - $lay) + abs($nx - $lax) + [dict get $ln ind_margin] + 2.0}]
     }
     dict set runs xlp [expr {2*([dict get $lp ind_margin] + 2.0)}]
-    lappend labels [list GND m2 0.0 [expr {$rr1 - 2.5}]]
 
     set outline [list [expr {-$c_left - $rr2}] [expr {-max($h_left, $h_right) - $rr2}] \
                       [expr {$c_right + $rr2}] $rr1]
     dict create instances $instances shapes $shapes labels $labels ext_labels $ext_labels runs $runs \
-        outline $outline run $run
+        returns $returns outline $outline run $run
 }
