@@ -210,7 +210,7 @@ proc floorplan::place {lp ln cp cn rppd} {
         set spine_inner [expr {$sign < 0 ? [lindex $cn_box 0] + 0.2 - $tm1_space - 0.05 : [lindex $cn_box 2] - 0.2 + $tm1_space + 0.05}]
         set up_pad [grow $up 0.6]
         set spine_outer [expr {$sign < 0 ? [lindex $up_pad 2] + $tm1_space + 0.05 : [lindex $up_pad 0] - $tm1_space - 0.05}]
-        set bottom [expr {min($lay - $cn/2.0 - 0.6, $lby - $bar_width/2.0) - $clear - $bar_width}]
+        set bottom [expr {min($lay - $cn/2.0 - 0.6 - $clear - $bar_width, $lby - $bar_width/2.0)}]
         lappend shapes [list m6 GND [xbox $spine_inner $spine_outer $bottom [expr {$ty1 + 0.6}]]]
 
         # NGD return: one TopMetal1 bar from the LB tie to the spine
