@@ -67,10 +67,20 @@ The π-cell spiral sits at the top with its leads down; the two lead ends are
 the RF nodes. The NGD spirals sit below on each side, turned by 90° so their
 leads face the nodes. Each RF node carries its π-cell capacitor and a down
 leg to the NGD capacitor; the NGD capacitor's bottom plate feeds the rppd
-segment, which feeds the NGD spiral's LA lead. Each NGD spiral's LB is tied
-to its own ground ring beside the ring's gap and returned to the π-cell
-capacitor's ground by a TopMetal1 bar. Every ground ring is cut once, so no
-closed loop runs round a spiral.
+segment, which feeds the NGD spiral's LA lead. Every via stack on the RF
+path holds at least 3 × 3 TopVia2 cuts.
+
+The ports are ground-signal pairs. A GND pin on TopMetal1 sits beside RF_IN
+and another beside RF_OUT, on the π-cell capacitor's ground tower. From
+each GND pin a TopMetal1 spine runs down past the NGD feed into the channel
+between the NGD spirals, where the RF legs also end, so an integrator
+reaches both pins of a pair without crossing a spiral. Each NGD spiral's LB
+is tied to its own ground ring beside the ring's gap and returned to the
+spine of its side by one TopMetal1 bar, and no ground piece is longer than
+50 um. The π-cell ring is tied to ground on the left of its cut only, and
+the two sides' grounds meet only in the integrator's ground plane, which
+must join both GND pins. Every ground ring is cut once, so no closed loop
+runs round a spiral, with the GND pins joined or not.
 
 ## 4. First figures
 
