@@ -290,10 +290,10 @@ gives each finding and where it stands in this release.
 ==========================================================
 
 The review of the built block found R12 to R15, and the review of the plan
-as changed after it found R16 to R22. Of their fixes only that of R22 is
-built in this release. The table below names the open item of
-``signoff/pending`` that holds each other one, and for R22 the check that
-covers it.
+as changed after it found R16 to R22. The fix of R22 is built, and the
+layout parts of the fixes of R12, R13, R16 and R18. The table below names
+the test that covers what is built and the open item of ``signoff/pending``
+that holds the rest.
 
 .. list-table::
    :header-rows: 1
@@ -311,7 +311,9 @@ covers it.
      - high
      - A GND pin beside each RF pin, and short ground straps from every
        shunt return that never run round a ring.
-     - ``ferngd:extract:ground``
+     - Built in the layout: ``floorplan-2.1`` (a GND pin within 60 um of
+       each RF pin, one on each side). Open: the R-C extraction of the
+       ground net (``ferngd:extract:rc``, ``ferngd:extract:ground``).
    * - R13
      - The extracted netlist holds no resistor. Each NGD branch has about
        3.0 Ω of wire and via resistance and 1.2 Ω of return, which puts the
@@ -319,7 +321,9 @@ covers it.
      - high
      - R-C extraction of everything outside the spiral cores, and via arrays
        on the RF and ground paths.
-     - ``ferngd:extract:rc``
+     - Built: 3 × 3 TopVia2 or more in every RF via stack
+       (``floorplan-2.3``). Open: the resistance extraction
+       (``ferngd:extract:rc``).
    * - R14
      - The current-sheet L is 5.7 % above a partial-inductance sum over the
        drawn path.
@@ -340,7 +344,10 @@ covers it.
      - high
      - One tie per ring, placed so that nothing spans the cut with every GND
        pin joined.
-     - ``ferngd:extract:ground``
+     - Built: one tie on the π-cell ring, left of its cut
+       (``floorplan-2.2``), and no block metal joins the two sides' grounds.
+       Open: the loop check with every GND pin joined
+       (``ferngd:extract:ground``).
    * - R17
      - Magic's resistance extraction adds every coupling capacitor to both
        nodes' ground capacitance.
@@ -354,7 +361,9 @@ covers it.
      - high
      - No RF or ground run longer than 50 um outside the ``inductor2``
        feeds, measured for the shunt returns as for the feeds.
-     - ``ferngd:extract:ground``
+     - Built in the floorplan: ``floorplan-2.4`` (every ground piece within
+       50 um). Open: the measurement on the drawn layout
+       (``ferngd:extract:ground``).
    * - R19
      - Two GND pins but one GND port leave one side's returns on a strap
        that the bench does not see.

@@ -10,13 +10,17 @@ source [file join $here limits.tcl]
 source [file join $here floorplan.tcl]
 
 namespace eval size {
-    # lumped five-corner study, both spirals at Q = 8
+    # Lumped targets. The first set came from a five-corner study of the
+    # lumped shifter with both spirals at Q = 8 (lp 2.21 nH, cp 0.227 pF,
+    # rn 84.6 ohm, ln 2.95 nH, cn 0.306 pF). lp, cp and rn are re-centred by
+    # studies/recentre.py on the extracted netlist at the five corners, in
+    # two passes with a new layout and extraction between them.
     variable plan {
         fn    5.8e9
-        lp    2.21e-9
-        cp    0.227e-12
-        rn    84.6
-        ln    2.95e-9
+        lp    1.9143e-9
+        cp    0.22719e-12
+        rn    86.292
+        ln    2.7187e-9
         cn    0.306e-12
         q     8.0
     }

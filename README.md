@@ -82,30 +82,42 @@ the two sides' grounds meet only in the integrator's ground plane, which
 must join both GND pins. Every ground ring is cut once, so no closed loop
 runs round a spiral, with the GND pins joined or not.
 
-## 4. First figures
+## 4. Figures
 
 The figures below come from `signoff run signoff/rx_5g8.toml` (signoff
 1.6c) on the extracted netlist (`build/pex/cps_5g8_n67.spice`) at the five
-corners, run by `make test` on the commit that brought this table; its
-report is `build/signoff/rx_5g8/report.json`. The worst corner of each row is
-named. The run used the IHP SG13G2 kit installed in `/opt/pdk` (its changelog
-heads an unreleased entry of 2024-10-14), ngspice 45, Magic 8.3.629 and
-KLayout 0.30.8, and the same figures came again from `make test` on the
-commit that closed the repairs of the test runner and the sizing command.
+corners; the worst corner of each row is named. The first column is the
+first layout, run by `make test` on the commit that brought the first
+table. The second is the layout with ground-signal port pairs and 3 × 3
+TopVia2 stacks, sized with the lumped targets re-centred by
+`studies/recentre.py`, run by `.ci/run` on a clean clone of the commit that
+brought it. Both extractions hold capacitance only, with every GND pin in
+one ideal node, so wire and via resistance are not in these figures
+(pending `ferngd:extract:rc`). The runs used the IHP SG13G2 kit installed
+in `/opt/pdk` (its changelog heads an unreleased entry of 2024-10-14),
+ngspice 45, Magic 8.3.629 and KLayout 0.30.8.
 
-| Row        | Limit            | Worst value | Corner            | Status |
-|------------|------------------|-------------|-------------------|--------|
-| phase_fn   | −70 to −64 deg   | −69.78 deg  | res_wcs_cap_bcs   | met    |
-| phase_flat | ≤ 4 deg          | 4.08 deg    | fast              | open   |
-| s21_fn     | ≥ −8 dB          | −6.86 dB    | fast              | met    |
-| s21_ripple | ≤ 1.5 dB         | 1.12 dB     | fast              | met    |
-| s11_band   | ≤ −10 dB         | −9.19 dB    | res_bcs_cap_wcs   | open   |
-| s22_band   | ≤ −10 dB         | −9.17 dB    | res_bcs_cap_wcs   | open   |
-| area       | ≤ 450 000 um²    | 227 700 um² |                   | met    |
+| Row        | Limit            | First layout                  | RF-ground layout              | Status |
+|------------|------------------|-------------------------------|-------------------------------|--------|
+| phase_fn   | −70 to −64 deg   | −69.78 deg, res_wcs_cap_bcs   | −64.50 deg, res_bcs_cap_wcs   | met    |
+| phase_flat | ≤ 4 deg          | 4.08 deg, fast                | 3.66 deg, slow                | met    |
+| s21_fn     | ≥ −8 dB          | −6.86 dB, fast                | −6.01 dB, fast                | met    |
+| s21_ripple | ≤ 1.5 dB         | 1.12 dB, fast                 | 1.14 dB, fast                 | met    |
+| s11_band   | ≤ −10 dB         | −9.19 dB, res_bcs_cap_wcs     | −10.85 dB, res_bcs_cap_wcs    | met    |
+| s22_band   | ≤ −10 dB         | −9.17 dB, res_bcs_cap_wcs     | −10.76 dB, res_bcs_cap_wcs    | met    |
+| area       | ≤ 450 000 um²    | 227 700 um²                   | 210 900 um²                   | met    |
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
-`inductor2` spirals among them. The open rows are listed in `signoff/pending`
-with their measured worst figures.
+`inductor2` spirals among them. The rows still open are listed in
+`signoff/pending`.
+
+`studies/recentre.py` sizes the block from trial lumped targets with the
+sizing of `lib/size.tcl`, puts the new spiral diameters, plate sides and
+resistor width into the extracted netlist, and runs the sp bench at the five
+corners with its own decks. A pattern search raises the least margin of the
+binding rows. The last pass started from the targets in `lib/size.tcl` and
+gave a least margin of 0.34 deg (phase_flat); its figures at the start equal
+those of sign-off on the same netlist to the printed digit.
 
 ## 5. Planted faults
 
