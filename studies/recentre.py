@@ -108,10 +108,12 @@ def apply(netlist, shape):
     seen = {"xlp": 0, "xln": 0, "cp": 0, "cn": 0, "rppd": 0}
     for line in netlist.splitlines():
         words = line.split()
-        if words and words[0] == "xlp":
+        if not words or words[0].startswith("*"):
+            pass
+        elif words[0] == "xlp":
             line = set_value(line, "d", shape["pi_d"])
             seen["xlp"] += 1
-        elif words and words[0].startswith("xln"):
+        elif words[0].startswith("xln"):
             line = set_value(line, "d", shape["ngd_d"])
             seen["xln"] += 1
         elif "cap_cmim" in words:
@@ -162,15 +164,21 @@ def figures(root, pdk, work, netlist):
         path = os.path.join(work, corner + ".sp")
         with open(path, "w") as channel:
             channel.write(deck(root, pdk, corner, cell))
-        output = run(["ngspice", "-b", path], cwd=work)
-        values = {}
-        for name in FIGURES:
-            match = re.search(r"^\s*%s\s*=\s*([-+0-9.eE]+)" % name, output, re.M)
-            if not match:
-                raise StudyError(f"{corner}: ngspice printed no {name}")
-            values[name] = float(match.group(1))
-        found[corner] = values
+        found[corner] = parse_figures(run(["ngspice", "-b", path], cwd=work), corner)
     return found
+
+
+def parse_figures(output, corner):
+    values = {}
+    for name in FIGURES:
+        match = re.search(r"^\s*%s\s*=\s*([-+0-9.eE]+)" % name, output, re.M)
+        if not match:
+            raise StudyError(f"{corner}: ngspice printed no {name}")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise StudyError(f"{corner}: {name} is not a number: {match.group(1)}")
+    return values
 
 
 def margins(found):
