@@ -412,7 +412,7 @@ Together they are the fix of R22.
    * - ``ngd_cap_small``
      - The sizing asks for 70 % of the planned NGD capacitance, so both NGD
        plates come out about 30 % small in schematic and layout.
-     - spec row ``phase_fn`` (−81.5° at fast)
+     - spec row ``phase_fn``
      - none
    * - ``ngd_res_short``
      - A Metal1 strip joins the two terminals of one NGD ``rppd`` in the
