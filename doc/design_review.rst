@@ -386,7 +386,7 @@ that holds the rest.
        rework would land with no fault guarding it.
      - medium
      - The faults of built parts are planted before the rework.
-     - Built: the eight faults of section 6, run by sign-off's faults check
+     - Built: the faults of section 6, run by sign-off's faults check
        on every ``make test``.
 
 6. Planted faults
@@ -447,6 +447,10 @@ Together they are the fix of R22.
        Metal2.
      - ``checks/shield.py``
      - S3, whose check requires exactly one gap in each ring
+   * - ``ring_cut_bridged``
+     - A Metal2 ground bar spans the cut of the π-cell spiral's ring.
+     - ``checks/shield.py``
+     - R16, a bridged cut that no extraction sees
 
 The LNA's fault (emitter count halved, R4 and R10) is not planted, because
 the LNA is not built.

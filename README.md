@@ -125,7 +125,7 @@ Each fault that the specification names for the parts built so far is a
 `[[fault]]` entry of `signoff/rx_5g8.toml`, with its patch in
 `tests/faults/`. Sign-off plants each patch in a copy of the project,
 rebuilds, and requires the named check to fail where it passes on the clean
-copy. The eight faults are listed below.
+copy. The faults are listed below.
 
 | Fault              | Planted in the copy                                   | Caught by          |
 |--------------------|-------------------------------------------------------|--------------------|
@@ -137,6 +137,7 @@ copy. The eight faults are listed below.
 | `rf_in_gnd_swap`   | the RF_IN and GND labels exchanged                    | lvs                |
 | `shield_finger`    | one shield finger of the π-cell spiral left out       | `checks/shield.py` |
 | `ground_ring`      | one ring segment of the π-cell spiral removed         | `checks/shield.py` |
+| `ring_cut_bridged` | a Metal2 ground bar across the π-cell ring's cut      | `checks/shield.py` |
 
 In `.ci/run` on a clean clone of the commit that brought them, the faults
 check took 33 s and the whole run 2 min 48 s on two cores, within the CI
