@@ -345,7 +345,8 @@ that holds the rest.
      - One tie per ring, placed so that nothing spans the cut with every GND
        pin joined.
      - Built: one tie on the π-cell ring, left of its cut
-       (``floorplan-2.2``), and no block metal joins the two sides' grounds.
+       (``floorplan-2.2``), no block metal joining the two sides' grounds,
+       and the planted fault ``ring_cut_bridged`` (section 6).
        Open: the loop check with every GND pin joined
        (``ferngd:extract:ground``).
    * - R17
