@@ -31,6 +31,21 @@ LAYERS = {
     "topmetal2": (134, 0),
 }
 
+# metals in stack order, with their names in messages
+METALS = [
+    ("metal1",    "Metal1"),
+    ("metal2",    "Metal2"),
+    ("metal3",    "Metal3"),
+    ("metal4",    "Metal4"),
+    ("metal5",    "Metal5"),
+    ("topmetal1", "TopMetal1"),
+    ("topmetal2", "TopMetal2"),
+]
+
+# Label texts of a metal are read on its drawing and text datatypes.
+LABEL_DATATYPES = (0, 25)
+GROUND_LABEL    = "GND"
+
 # metal, via above it, metal above that
 STACK = [
     ("metal1", "via1", "metal2"),
@@ -91,15 +106,45 @@ class FlatLayers:
             self.cache[key] = region.merged()
         return self.cache[key]
 
-    def ground_layers(self, boundaries):
+    def ground_pins(self):
+        """GND labels of the metals, one per labelled polygon, as
+        (metal key, label position, polygon)."""
+        found = []
+        for key, name in METALS:
+            layer = LAYERS[key][0]
+            seen = []
+            for datatype in LABEL_DATATYPES:
+                index = self.layout.find_layer(layer, datatype)
+                if index is None:
+                    continue
+                for text in db.Texts(self.top.begin_shapes_rec(index)).each():
+                    if text.string.strip().upper() != GROUND_LABEL:
+                        continue
+                    point = text.position()
+                    under = [polygon for polygon in self.region(key).each_merged() if polygon.inside(point)]
+                    if not under:
+                        raise CheckError(f"GND label at ({point.x * self.dbu:.2f}, {point.y * self.dbu:.2f})"
+                                         f" lies on no {name}")
+                    if not any(under[0] == other for other in seen):
+                        seen.append(under[0])
+                        found.append((key, point, under[0]))
+        order = [key for key, _ in METALS]
+        return sorted(found, key=lambda pin: (order.index(pin[0]), pin[1].x, pin[1].y))
+
+    def ground_layers(self, boundaries, pins=()):
         """Metal joined through vias to the Metal1 and Metal2 at the IND
-        boundaries, one region a layer. TopMetal1 and TopMetal2 inside a
-        boundary belong to the spiral and are left out."""
+        boundaries and to the GND pins, one region a layer. TopMetal1 and
+        TopMetal2 inside a boundary belong to the spiral and are left out."""
         near = boundaries.sized(int(round(2.0 / self.dbu)))
         chosen = {key: db.Region() for key in self.layers}
         chosen["metal1"] = self.region("metal1").interacting(near)
         chosen["metal2"] = self.region("metal2").interacting(near)
         outside = {key: self.region(key) - boundaries for key in ("topmetal1", "topmetal2")}
+        for key, _, polygon in pins:
+            seed = db.Region(polygon)
+            if key in outside:
+                seed -= boundaries
+            chosen[key] = (chosen[key] + seed).merged()
 
         def metal(key):
             return outside.get(key, self.region(key))

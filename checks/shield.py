@@ -13,11 +13,14 @@ except ImportError as error:
     sys.exit(1)
 
 import gds_input  # noqa: E402
-from gds_input import LAYERS, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
+from gds_input import LAYERS, METALS, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
 
 TAN_22_5 = math.tan(math.radians(22.5))
 
 RING_PROBE_UM   = 40.0
+JOIN_MARGIN_UM  = 5.0
+JOIN_WIDTH_UM   = 1.0
+CHANNEL_UM      = 0.1
 RING_START_UM   = 10.0
 GRID_SLACK_UM   = 0.05
 MIN_COVER       = 0.5
@@ -264,11 +267,92 @@ def check_shield(octagon, shield, free_slots, where, failures):
 
 # ---------------------------------------------------------------- ground loops
 
-def ground_metal(flat, boundaries):
+def ground_metal(flat, boundaries, pins):
     union = db.Region()
-    for region in flat.ground_layers(boundaries).values():
+    for region in flat.ground_layers(boundaries, pins).values():
         union += region
     return union.merged()
+
+
+def perimeter_position(outline, point):
+    """Distance along the outline, anticlockwise from its lower left corner."""
+    width, height = outline.width(), outline.height()
+    if point.y == outline.bottom:
+        return point.x - outline.left
+    if point.x == outline.right:
+        return width + point.y - outline.bottom
+    if point.y == outline.top:
+        return width + height + outline.right - point.x
+    return 2 * width + height + outline.top - point.y
+
+
+def perimeter_point(outline, position):
+    width, height = outline.width(), outline.height()
+    position %= 2 * (width + height)
+    if position < width:
+        return db.Point(outline.left + position, outline.bottom)
+    if position < width + height:
+        return db.Point(outline.right, outline.bottom + position - width)
+    if position < 2 * width + height:
+        return db.Point(outline.right - (position - width - height), outline.top)
+    return db.Point(outline.left, outline.top - (position - 2 * width - height))
+
+
+def frame_opening(exits, total):
+    """Middle of the longest stretch of the perimeter between two exits."""
+    exits = sorted(exits)
+    stretches = [(exits[(index + 1) % len(exits)] - exits[index]) % total or total for index in range(len(exits))]
+    longest = max(range(len(exits)), key=lambda index: stretches[index])
+    return (exits[longest] + stretches[longest] // 2) % total
+
+
+def pin_joins(flat, ground, boundaries, pins, failures):
+    # The integrator's ground plane is modelled outside the block outline
+    # (the top cell's bounding box). Each GND pin runs straight from its label
+    # to the nearest edge whose channel crosses no IND boundary and no ground
+    # metal but the pin's own polygon. A frame just outside the outline joins
+    # the exits and is opened in the longest stretch between two of them, so
+    # the plane itself closes no loop round the block.
+    outline = flat.top.bbox()
+    margin = flat.dbu_of(JOIN_MARGIN_UM)
+    reach = margin + flat.dbu_of(JOIN_WIDTH_UM)
+    half = max(1, flat.dbu_of(CHANNEL_UM) // 2)
+    joins = db.Region()
+    exits = []
+    for key, point, polygon in pins:
+        own = db.Region(polygon)
+        name = dict(METALS)[key]
+        where = f"({point.x * flat.dbu:.2f}, {point.y * flat.dbu:.2f})"
+        ways = [
+            ("left",   point.x - outline.left,   db.Point(outline.left, point.y),
+             db.Box(outline.left - reach, point.y - half, point.x, point.y + half)),
+            ("right",  outline.right - point.x,  db.Point(outline.right, point.y),
+             db.Box(point.x, point.y - half, outline.right + reach, point.y + half)),
+            ("bottom", point.y - outline.bottom, db.Point(point.x, outline.bottom),
+             db.Box(point.x - half, outline.bottom - reach, point.x + half, point.y)),
+            ("top",    outline.top - point.y,    db.Point(point.x, outline.top),
+             db.Box(point.x - half, point.y, point.x + half, outline.top + reach)),
+        ]
+        chosen = None
+        for side, distance, landing, channel in sorted(ways, key=lambda way: way[1]):
+            beyond = db.Region(channel) - own
+            if (beyond & (ground - own)).is_empty() and (beyond & boundaries).is_empty():
+                chosen = side
+                break
+        if chosen is None:
+            failures.append(f"GND pin on {name} at {where} reaches no edge of the block through a free channel")
+            print(f"pin    GND {name:<12} at {where}  no free channel")
+            continue
+        print(f"pin    GND {name:<12} at {where}  to the {chosen} edge, {distance * flat.dbu:.2f} um")
+        joins.insert(channel)
+        exits.append(perimeter_position(outline, landing))
+    if not exits:
+        return joins
+
+    frame = db.Region(outline.enlarged(reach, reach)) - db.Region(outline.enlarged(margin, margin))
+    cut = perimeter_point(outline, frame_opening(exits, 2 * (outline.width() + outline.height())))
+    frame -= db.Region(db.Box(cut.x - reach - 1, cut.y - reach - 1, cut.x + reach + 1, cut.y + reach + 1))
+    return (joins + frame).merged()
 
 
 def loops_round(region, centres):
@@ -393,8 +477,17 @@ def run(arguments):
         if found:
             centres.append(found)
 
-    for name in loops_round(ground_metal(flat, boundaries), centres):
+    # ground loops, then the same with every GND pin joined outside the block
+    pins = flat.ground_pins()
+    ground = ground_metal(flat, boundaries, pins)
+    plain = loops_round(ground, centres)
+    for name in plain:
         failures.append(f"ground metal closes a loop round spiral {name}")
+    joined = loops_round((ground + pin_joins(flat, ground, boundaries, pins, failures)).merged(), centres)
+    for name in joined:
+        if joined.count(name) > plain.count(name):
+            failures.append(f"ground metal closes a loop round spiral {name} with the {len(pins)} GND pins joined")
+            plain.append(name)
 
     gds_input.report("shield", failures)
 

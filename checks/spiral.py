@@ -1,5 +1,5 @@
 # ============================================================================
-# spiral.py    inductor2 continuity, turns, length and RF feed check
+# spiral.py    inductor2 path, RF feed and ground return check
 # ============================================================================
 
 import json
@@ -13,12 +13,20 @@ except ImportError as error:
     sys.exit(1)
 
 import gds_input  # noqa: E402
-from gds_input import LAYERS, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
+from gds_input import LAYERS, METALS, CheckError, FlatLayers, Parser, load_layout  # noqa: E402
 
 TAN_22_5 = math.tan(math.radians(22.5))
 
 LENGTH_TOLERANCE = 0.03
 FEED_LIMIT_UM    = 50.0
+RETURN_LIMIT_UM  = 50.0
+
+# cap_cmim bottom plate overlap of MIM, as layout/leaf/cmim_unit.tcl draws it
+PLATE_OVER_UM    = 0.6
+
+# ring band grown past the ring's outer edge, so that no sliver of ring
+# metal is left where its diagonal edges sit off the sized boundary
+RING_SLACK_UM    = 0.5
 
 LAYER_KEYS = {"TopMetal2": "topmetal2", "TopMetal1": "topmetal1"}
 
@@ -267,9 +275,7 @@ def check_spiral(flat, boundary, name, failures):
 
 # ---------------------------------------------------------------- RF feeds
 
-def check_feeds(flat, boundaries, pins, failures):
-    ground = flat.ground_layers(boundaries)
-
+def check_feeds(flat, boundaries, ground, pins, failures):
     # TopMetal1 over MIM is a cap_cmim top plate, so a feed ends at the plate edge.
     plates = flat.region("mim")
     upper = flat.region("topmetal2") - boundaries
@@ -335,6 +341,125 @@ def check_feeds(flat, boundaries, pins, failures):
     return feeds
 
 
+# ---------------------------------------------------------------- ground returns
+
+def ring_bands(flat, boundaries, ground):
+    """Band from each IND boundary out to its ground ring's outer edge."""
+    rings = (ground["metal1"] + ground["metal2"]).merged()
+    slack = int(round(RING_SLACK_UM / flat.dbu))
+    bands = db.Region()
+    for boundary in polygons(boundaries):
+        region = db.Region(boundary)
+        box = boundary.bbox()
+        centre = box.center()
+        apothem = box.height() / 2
+
+        # The ring's outer edge is the line that holds the most edge length
+        # of the ring metal, parallel to an octagon side and past the boundary.
+        lengths = {}
+        for ring in rings.interacting(region.sized(int(round(2.0 / flat.dbu)))).each_merged():
+            for edge in ring.each_edge():
+                dx, dy = edge.dx(), edge.dy()
+                if not (dx == 0 or dy == 0 or abs(dx) == abs(dy)) or edge.length() == 0:
+                    continue
+                distance = abs((edge.p1.x - centre.x) * dy - (edge.p1.y - centre.y) * dx) / edge.length()
+                if distance > apothem:
+                    step = int(round(distance))
+                    lengths[step] = lengths.get(step, 0) + edge.length()
+        if lengths:
+            outer = max(lengths, key=lambda step: (lengths[step], step))
+            bands += region.sized(int(round(outer - apothem)) + slack) - region
+    return bands.merged()
+
+
+def rectilinear(polygon):
+    return all(edge.dx() == 0 or edge.dy() == 0 for edge in polygon.each_edge())
+
+
+def largest_box(cells, xs, ys):
+    """Largest box of whole cells, by area, as (area, i0, i1, j0, j1)."""
+    columns = len(xs) - 1
+    runs = [0] * columns
+    best = None
+    for j in range(len(ys) - 1):
+        for i in range(columns):
+            runs[i] = runs[i] + 1 if cells[i][j] else 0
+        stack = []
+        for i in range(columns + 1):
+            height = runs[i] if i < columns else 0
+            left = i
+            while stack and stack[-1][1] >= height:
+                start, rows = stack.pop()
+                if rows:
+                    area = (xs[i] - xs[start]) * (ys[j + 1] - ys[j + 1 - rows])
+                    if best is None or area > best[0]:
+                        best = (area, start, i, j + 1 - rows, j + 1)
+                left = start
+            stack.append((left, height))
+    return best
+
+
+def straight_pieces(polygon):
+    """Boxes of a Manhattan polygon, largest first, each cut out before the next."""
+    xs = sorted({point.x for point in polygon.each_point_hull()}
+                | {point.x for hole in range(polygon.holes()) for point in polygon.each_point_hole(hole)})
+    ys = sorted({point.y for point in polygon.each_point_hull()}
+                | {point.y for hole in range(polygon.holes()) for point in polygon.each_point_hole(hole)})
+    shape = db.DPolygon(polygon)
+    cells = [[shape.inside(db.DPoint((xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2))
+              for j in range(len(ys) - 1)] for i in range(len(xs) - 1)]
+    boxes = []
+    while True:
+        best = largest_box(cells, xs, ys)
+        if best is None:
+            return boxes
+        _, i0, i1, j0, j1 = best
+        for i in range(i0, i1):
+            for j in range(j0, j1):
+                cells[i][j] = False
+        boxes.append(db.Box(xs[i0], ys[j0], xs[i1], ys[j1]))
+
+
+def check_returns(flat, boundaries, ground, failures):
+    bands = ring_bands(flat, boundaries, ground)
+    plates = flat.region("mim").sized(int(round(PLATE_OVER_UM / flat.dbu)))
+    returns = []
+    for key, name in METALS:
+        metal = ground[key] - boundaries
+        if key in ("metal1", "metal2"):
+            metal -= bands
+        if key in ("metal5", "topmetal1"):
+            metal -= plates
+
+        # A Manhattan piece is split into boxes and each box is measured
+        # along its long side. Any other piece is measured whole, as a feed is.
+        for polygon in polygons(metal):
+            if rectilinear(polygon):
+                for box in straight_pieces(polygon):
+                    returns.append((key, name, box, max(box.width(), box.height()), min(box.width(), box.height())))
+            else:
+                region = db.Region(polygon)
+                box = region.bbox()
+                width = inscribed_width(region)
+                run = max(box.width() + box.height() - width, region.area() / width)
+                returns.append((key, name, box, run, width))
+
+    order = [key for key, _ in METALS]
+    returns.sort(key=lambda item: (order.index(item[0]), item[2].left, item[2].bottom))
+    found = []
+    for key, name, box, run, width in returns:
+        bounds = [round(flat.um(value), 3) for value in (box.left, box.bottom, box.right, box.top)]
+        length = round(flat.um(run), 3)
+        found.append({"layer": name, "length": length, "width": round(flat.um(width), 3), "bbox": bounds})
+        x0, y0, x1, y1 = bounds
+        print(f"return {name:<16} bbox {x0:9.2f} {y0:9.2f} {x1:9.2f} {y1:9.2f}"
+              f"  width {flat.um(width):6.2f}  length {length:7.2f} um")
+        if length > RETURN_LIMIT_UM:
+            failures.append(f"ground return on {name} at ({x0:.2f}, {y0:.2f}) is {length:.2f} um long,"
+                            f" limit {RETURN_LIMIT_UM:.1f} um")
+    return found
+
+
 # ---------------------------------------------------------------- main
 
 def run(arguments):
@@ -365,11 +490,13 @@ def run(arguments):
             for pin in find_pins(flat, boundary, label):
                 pins.append((f"{name}.{label}", db.Region(pin)))
 
-    feeds = check_feeds(flat, boundaries, pins, failures)
+    ground = flat.ground_layers(boundaries, flat.ground_pins())
+    feeds = check_feeds(flat, boundaries, ground, pins, failures)
+    returns = check_returns(flat, boundaries, ground, failures)
 
     if options.json:
         with open(options.json, "w") as channel:
-            json.dump({"top": top.name, "spirals": spirals, "feeds": feeds,
+            json.dump({"top": top.name, "spirals": spirals, "feeds": feeds, "returns": returns,
                        "pass": not failures}, channel, indent=2)
             channel.write("\n")
 

@@ -76,10 +76,22 @@ lassign [run $python [file join $here cases make_spiral_cases.py] --a [file join
 lappend timing cases [expr {[clock milliseconds] - $start}]
 if {$status} {lappend setup "make_spiral_cases.py: [lindex [split $output \n] end]"}
 testConstraint cases [expr {$setup eq ""}]
+
+# copies of the built block, which make all writes
+set block [file join $root build gds cps_5g8_n67.gds]
+set start [clock milliseconds]
+lassign [run $python [file join $here cases make_spiral_cases.py] --block $block --out $work] status output
+lappend timing block [expr {[clock milliseconds] - $start}]
+set block_setup [expr {$status ? "make_spiral_cases.py --block: [lindex [split $output \n] end]" : ""}]
+testConstraint blockcases [expr {$block_setup eq ""}]
 puts "setup runtimes (ms): $timing"
 
 test checks-0.1 {spiral cells and cases are generated} -body {
     set setup
+} -result {}
+
+test checks-0.2 {copies of the built block are generated} -body {
+    set block_setup
 } -result {}
 
 # ---------------------------------------------------------------- spiral, continuity
@@ -202,6 +214,50 @@ test spiral-3.6 {a text inside the boundary names the spiral, else its cell does
     lsort $names
 } -result {l_pi sp_b}
 
+# ---------------------------------------------------------------- spiral, ground returns
+
+foreach {index name expected} {1 49p5 {0 PASS 1} 2 50p0 {0 PASS 1} 3 50p5 {1 FAIL 1}} {
+    set length [format %.2f [string map {p .} $name]]
+    test spiral-6.$index "TopMetal1 return of $length um" -constraints cases -body {
+        verdict spiral return_$name.gds "return TopMetal1 .* length +$length um"
+    } -result $expected
+}
+
+test spiral-6.4 {the return past the limit is named with its length} -constraints cases -body {
+    verdict spiral return_50p5.gds {ground return on TopMetal1 at \(-18.55, -170.20\) is 50.50 um long, limit 50.0 um}
+} -result {1 FAIL 1}
+
+# The longer arm of an L is taken whole and the shorter one up to it.
+foreach {index name} {5 across 6 down} {
+    test spiral-6.$index "L-shaped return, longer arm $name, in the JSON" -constraints cases -body {
+        set result [check spiral return_bent_$name.gds --json [file join $work return_bent_$name.json]]
+        set lengths {}
+        foreach piece [dict get [figures return_bent_$name.json] returns] {
+            if {[dict get $piece layer] eq "TopMetal1"} {
+                lappend lengths [format %.2f [dict get $piece length]]
+            }
+        }
+        lappend result [lsort -real $lengths]
+    } -result {0 {spiral check PASS} {25.00 45.00}}
+}
+
+test spiral-6.7 {the LB tie of a cell with a grounded LB is a return, the ring is not} -constraints cases -body {
+    check spiral cells/sp_b.gds --top sp_b --json [file join $work sp_b_returns.json]
+    set found {}
+    foreach piece [dict get [figures sp_b_returns.json] returns] {
+        lappend found [dict get $piece layer] [format %.2f [dict get $piece length]]
+    }
+    set found
+} -result {Metal3 4.00 Metal4 4.00 Metal5 4.00 TopMetal1 11.50 TopMetal2 6.00}
+
+test spiral-6.8 {a GND text on no metal fails} -constraints cases -body {
+    verdict spiral gnd_text_alone.gds {GND label at \(0.00, -134.20\) lies on no TopMetal1}
+} -result {1 FAIL 1}
+
+test spiral-6.9 {every ground return of the built block is at most 50 um} -constraints blockcases -body {
+    verdict spiral $block {return TopMetal1 } --top cps_5g8_n67
+} -result {0 PASS 1}
+
 # ---------------------------------------------------------------- spiral, garbled input
 
 foreach {index gds pattern} {
@@ -280,6 +336,61 @@ test shield-2.13 {a Metal3 strap across the ring gap closes a ground loop} -cons
 test shield-2.12 {ring without gap also shows as a ground loop} -constraints cases -body {
     verdict shield ring_closed.gds {ground metal closes a loop round spiral ring_closed}
 } -result {1 FAIL 1}
+
+# ---------------------------------------------------------------- shield, GND pins joined
+
+test shield-6.1 {two GND pins and a ring tied at one of them pass} -constraints cases -body {
+    verdict shield gnd_one_tie.gds {pin +GND TopMetal1 +at \(16.05, -133.20\) +to the bottom edge, 2.95 um}
+} -result {0 PASS 1}
+
+# Without the pins joined the ring is open, so the loop is only the joined one.
+test shield-6.2 {a ring tied on both sides of its cut to two GND pins fails} -constraints cases -body {
+    set result [verdict shield gnd_two_ties.gds {closes a loop round spiral gnd_two_ties with the 2 GND pins joined}]
+    lappend result [regexp -line {round spiral gnd_two_ties$} $::output]
+} -result {1 FAIL 1 0}
+
+foreach {index turn side} {3 r90 right 4 r180 top 5 r270 left} {
+    test shield-6.$index "the same turned $turn leaves by the $side edge and fails" -constraints cases -body {
+        set result [verdict shield gnd_two_ties_$turn.gds "round spiral gnd_two_ties_$turn with the 2 GND pins joined"]
+        lappend result [regexp -all -line "^pin .* to the $side edge, 2.95 um\$" $::output]
+    } -result {1 FAIL 1 2}
+}
+
+test shield-6.6 {TopMetal1 under the cut joining ties on both sides fails with one pin} -constraints cases -body {
+    verdict shield gnd_bridge.gds {ground metal closes a loop round spiral gnd_bridge}
+} -result {1 FAIL 1}
+
+test shield-6.7 {a pin whose nearest edge is behind ground metal leaves by the next} -constraints cases -body {
+    verdict shield gnd_blocked.gds {pin +GND TopMetal1 +at \(139.20, 40.00\) +to the bottom edge, 164.20 um}
+} -result {0 PASS 1}
+
+test shield-6.8 {a pin with ground metal or a spiral on every way out fails} -constraints cases -body {
+    verdict shield gnd_on_ring.gds {GND pin on TopMetal1 at \(0.00, 121.70\) reaches no edge of the block through a free channel}
+} -result {1 FAIL 1}
+
+test shield-6.9 {a GND text on no metal fails} -constraints cases -body {
+    verdict shield gnd_text_alone.gds {GND label at \(0.00, -134.20\) lies on no TopMetal1}
+} -result {1 FAIL 1}
+
+test shield-6.10 {the built block passes with both GND pins leaving by the bottom edge} -constraints blockcases -body {
+    set result [verdict shield $block {shield check PASS} --top cps_5g8_n67]
+    lappend result [regexp -all -line {^pin +GND TopMetal1 .* to the bottom edge, 147.80 um$} $::output]
+} -result {0 PASS 1 2}
+
+test shield-6.11 {the built block with its pi-cell ring tied at both GND pins fails} -constraints blockcases -body {
+    verdict shield block_two_ties.gds {closes a loop round spiral cps_5g8_n67_lp with the 2 GND pins joined}
+} -result {1 FAIL 1}
+
+test shield-6.12 {the frame opens in the longest stretch, exits given in either order} -body {
+    set script {
+import resource, sys
+resource.setrlimit(resource.RLIMIT_AS, (1 << 31, 1 << 31))
+sys.path.insert(0, sys.argv[1])
+import shield
+print(*(shield.frame_opening(exits, 1000) for exits in ([400, 600], [600, 400], [10, 990], [990, 10], [250])))
+}
+    run timeout 60 $python -c $script [file join $root checks]
+} -result {0 {0 0 500 500 750}}
 
 test shield-4.1 {the ring band read equals the drawn one, though the fingers run into it} -constraints cases -body {
     check shield intact.gds

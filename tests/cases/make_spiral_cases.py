@@ -3,7 +3,8 @@
 # make_spiral_cases.py    spiral and shield check cases from real cells
 # ============================================================================
 # Generates the test inputs at test time into --out (build/tests/checks):
-# modified flat copies of spiral A, wrappers of A and B, and garbled files.
+# modified flat copies of spiral A, wrappers of A and B, and garbled files,
+# or with --block, modified copies of the built block.
 
 import argparse
 import json
@@ -18,8 +19,13 @@ TAN_22_5 = math.tan(math.radians(22.5))
 L = {
     "activ": (1, 0), "psd": (14, 0), "cont": (6, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0),
     "ind": (27, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
+    "topmetal1_text": (126, 25),
 }
+
+# via cut sides, um
+CUTS = {"via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
 
 LENGTH_LIMIT = 0.03
 LENGTH_STEP  = 0.0005
@@ -69,6 +75,9 @@ class Flat:
 
     def remove(self, key, region):
         self.edit(key, self.region(key) - region)
+
+    def label(self, key, text, x, y):
+        self.top.shapes(self.index(key)).insert(db.DText(text, x, y))
 
     def write(self, folder, case):
         self.top.name = case
@@ -311,6 +320,122 @@ def ties_short(flat, fraction):
     flat.remove("cont", cut)
 
 
+# ---------------------------------------------------------------- ground pins and returns
+
+def tower(flat, x, y, side):
+    """Via stack from Metal2 to TopMetal1 on a square of side um centred at (x, y)."""
+    half = side / 2
+    for key in ("metal3", "metal4", "metal5"):
+        flat.add(key, flat.box(x - half, y - half, x + half, y + half))
+    for key, cut in CUTS.items():
+        flat.add(key, flat.box(x - cut / 2, y - cut / 2, x + cut / 2, y + cut / 2))
+
+
+def ground_tab(flat, x, tied, pin=True):
+    """Metal2 tab below the ring at x, tied into the ring band or stopped 4 um
+    short of it, with a via stack to a TopMetal1 pad and a GND pin on the pad."""
+    outer = -flat.facts["ring_gap"]["y0"]
+    inner = -flat.facts["ring_gap"]["y1"]
+    y, half = -outer - 9.0, 2.95
+    top = -inner - 1.5 if tied else -outer - 4.0
+    flat.add("metal2", flat.box(x - half, y - half, x + half, top))
+    tower(flat, x, y, 2 * half)
+    flat.add("topmetal1", flat.box(x - half, y - half, x + half, y + half))
+    if pin:
+        flat.label("topmetal1_text", "GND", x, y)
+    return y, half
+
+
+def ground_pins(flat, ties, code=None):
+    """GND pins left and right of the ring gap, the ring tied at the left one
+    and, with ties 2, at the right one too; the cell turned by code."""
+    gap = flat.facts["ring_gap"]
+    ground_tab(flat, gap["x0"] - 6.0, True)
+    ground_tab(flat, gap["x1"] + 6.0, ties == 2)
+    if code is not None:
+        flat.top.transform(db.Trans(code))
+
+
+def ground_bridge(flat):
+    """Ties on both sides of the ring gap joined by TopMetal1 under it, one GND pin."""
+    gap = flat.facts["ring_gap"]
+    left, right = gap["x0"] - 6.0, gap["x1"] + 6.0
+    y, half = ground_tab(flat, left, True)
+    ground_tab(flat, right, True, pin=False)
+    flat.add("topmetal1", flat.box(left - half, y - half, right + half, y + half))
+
+
+def ground_on_ring(flat):
+    """GND pin on a small TopMetal1 pad over the top ring segment, with no via,
+    so that every straight way out crosses the ring or the IND boundary."""
+    radius = (flat.facts["ring_inner_apothem"] + flat.facts["ring_outer_apothem"]) / 2
+    flat.add("topmetal1", flat.box(-0.5, radius - 0.5, 0.5, radius + 0.5))
+    flat.label("topmetal1_text", "GND", 0.0, radius)
+
+
+def ground_text_alone(flat):
+    """GND text on the TopMetal1 text layer where no TopMetal1 is drawn."""
+    gap = flat.facts["ring_gap"]
+    flat.label("topmetal1_text", "GND", 0.0, gap["y0"] - 10.0)
+
+
+def return_run(flat, down, across=0.0):
+    """TopMetal1 return from a 4 um via stack on the ring band left of the gap:
+    5 um wide, down um long from the stack's top edge, then across um to the
+    left along its lower end, with a GND pin at the far end."""
+    gap = flat.facts["ring_gap"]
+    outer, inner = -gap["y0"], -gap["y1"]
+    x, width = gap["x0"] - 6.0, 5.0
+    top = -inner - 0.5
+    tower(flat, x, -(inner + outer) / 2, 4.0)
+    flat.add("topmetal1", flat.box(x - width / 2, top - down, x + width / 2, top))
+    end = (x, top - down + width / 2)
+    if across:
+        flat.add("topmetal1", flat.box(x + width / 2 - across, top - down, x + width / 2, top - down + width))
+        end = (x + width / 2 - across + width / 2, top - down + width / 2)
+    flat.label("topmetal1_text", "GND", *end)
+
+
+# ---------------------------------------------------------------- block copies
+
+def block_cases(gds, out):
+    """The built block with its pi-cell ring tied on the right of its cut as
+    well, through the tower under the right GND pin."""
+    place = os.path.splitext(gds)[0] + ".place.json"
+    facts_path = os.path.splitext(gds)[0] + "_lp.json"
+    for path in (gds, place, facts_path):
+        if not os.path.exists(path):
+            fail(f"{path} is missing, run make all")
+    layout = db.Layout()
+    layout.read(gds)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        fail(f"{gds} holds {len(tops)} top cells")
+    top = tops[0]
+    with open(place) as channel:
+        origin = json.load(channel)["instances"]["xlp"]
+    with open(facts_path) as channel:
+        outer = json.load(channel)["ring_outer_apothem"]
+
+    labels = layout.find_layer(*L["topmetal1_text"])
+    metal2 = layout.find_layer(*L["metal2"])
+    if labels is None or metal2 is None:
+        fail(f"{gds} holds no TopMetal1 text or no Metal2")
+    pins = [text for text in db.Texts(top.begin_shapes_rec(labels)).each()
+            if text.string == "GND" and text.position().x > origin[0] / layout.dbu]
+    if len(pins) != 1:
+        fail(f"{len(pins)} GND pins right of the pi-cell spiral, expected 1")
+    towers = [polygon for polygon in db.Region(top.begin_shapes_rec(metal2)).merged().each()
+              if polygon.inside(pins[0].position())]
+    if not towers:
+        fail("no Metal2 under the right GND pin")
+    box = towers[0].bbox().to_dtype(layout.dbu)
+    # 2.5 um into the ring band, as the left tie of lib/floorplan.tcl
+    top.shapes(metal2).insert(db.DBox(box.left, box.bottom, box.right, origin[1] - outer + 2.5))
+    top.name = "block_two_ties"
+    layout.write(os.path.join(out, "block_two_ties.gds"))
+
+
 # ---------------------------------------------------------------- wrapper layouts
 
 class Wrapper:
@@ -330,7 +455,7 @@ class Wrapper:
             self.cells[name] = cell
             self.facts[name] = facts
 
-    def write(self, folder, case, placements, straps=(), labels=()):
+    def write(self, folder, case, placements, straps=(), labels=(), pins=()):
         layout = self.layout
         top = layout.create_cell(case)
         for name, code, x, y in placements:
@@ -341,6 +466,10 @@ class Wrapper:
                 top.shapes(layout.layer(*L[key])).insert(db.DBox(x0, y0, x1, y1))
         for text, x, y in labels:
             top.shapes(layout.layer(63, 0)).insert(db.DText(text, x, y))
+        # GND pins on 1 um TopMetal1 pads
+        for x, y in pins:
+            top.shapes(layout.layer(*L["topmetal1"])).insert(db.DBox(x - 0.5, y - 0.5, x + 0.5, y + 0.5))
+            top.shapes(layout.layer(*L["topmetal1_text"])).insert(db.DText("GND", x, y))
         saved = db.SaveLayoutOptions()
         saved.clear_cells()
         saved.add_cell(top.cell_index())
@@ -359,12 +488,18 @@ def raw(folder, name, text):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="make_spiral_cases.py")
-    parser.add_argument("--a", required=True, help="GDS of spiral A (JSON beside it)")
-    parser.add_argument("--b", required=True, help="GDS of spiral B (JSON beside it)")
+    parser.add_argument("--a", help="GDS of spiral A (JSON beside it)")
+    parser.add_argument("--b", help="GDS of spiral B (JSON beside it)")
+    parser.add_argument("--block", help="GDS of the built block, instead of --a and --b")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(argv)
     os.makedirs(options.out, exist_ok=True)
     out = options.out
+    if options.block:
+        block_cases(options.block, out)
+        return 0
+    if not (options.a and options.b):
+        parser.error("--a and --b are required without --block")
     with open(os.path.splitext(options.a)[0] + ".json") as channel:
         a = json.load(channel)["name"]
     made = {}
@@ -413,6 +548,19 @@ def main(argv):
     case("ties_bridge", ties_into_gap, 25.0)
     case("ties_55", ties_short, 0.55)
 
+    # ground pins and returns
+    case("gnd_two_ties", ground_pins, 2)
+    for code, turn in ((db.Trans.R90, "r90"), (db.Trans.R180, "r180"), (db.Trans.R270, "r270")):
+        case(f"gnd_two_ties_{turn}", ground_pins, 2, code)
+    case("gnd_one_tie", ground_pins, 1)
+    case("gnd_bridge", ground_bridge)
+    case("gnd_on_ring", ground_on_ring)
+    case("gnd_text_alone", ground_text_alone)
+    for length in (49.5, 50.0, 50.5):
+        case(f"return_{length:.1f}".replace(".", "p"), return_run, length)
+    case("return_bent_across", return_run, 30.0, 45.0)
+    case("return_bent_down", return_run, 45.0, 30.0)
+
     # wrappers
     wrapper = Wrapper([options.a, options.b])
     facts_a, facts_b = wrapper.facts[a], [facts for name, facts in wrapper.facts.items() if name != a][0]
@@ -428,6 +576,12 @@ def main(argv):
     placed = [(a, db.Trans.R0, 0, 0), (b, db.Trans.R0, 0, -apart)]
     wrapper.write(out, "strap_one", placed, [strap_left])
     wrapper.write(out, "strap_two", placed, [strap_left, strap_right])
+
+    # The strap between A and B blocks the way up from the pin, the
+    # nearest edge, so the pin leaves through the bottom edge.
+    side = [(a, db.Trans.R0, 0, 0), (b, db.Trans.R0, apart, 0)]
+    strap = (reach_a - 8.0, 58.0, apart - reach_b + 8.0, 62.0)
+    wrapper.write(out, "gnd_blocked", side, [strap], pins=[(reach_a + 15.0, 40.0)])
 
     # garbled layouts
     raw(out, "empty.gds", "")
