@@ -347,8 +347,9 @@ that holds the rest.
      - Built: one tie on the π-cell ring, left of its cut
        (``floorplan-2.2``), no block metal joining the two sides' grounds,
        and the planted fault ``ring_cut_bridged`` (section 6).
-       Open: the loop check with every GND pin joined
-       (``ferngd:extract:ground``).
+       ``checks/shield.py`` joins every GND pin outside the block and fails
+       a loop round a spiral centre (``shield-6.1`` to ``shield-6.12``, the
+       built block with its π-cell ring tied at both pins among them).
    * - R17
      - Magic's resistance extraction adds every coupling capacitor to both
        nodes' ground capacitance.
@@ -362,9 +363,10 @@ that holds the rest.
      - high
      - No RF or ground run longer than 50 um outside the ``inductor2``
        feeds, measured for the shunt returns as for the feeds.
-     - Built in the floorplan: ``floorplan-2.4`` (every ground piece within
-       50 um). Open: the measurement on the drawn layout
-       (``ferngd:extract:ground``).
+     - Built: ``floorplan-2.4`` (every ground piece of the floorplan within
+       50 um), and ``checks/spiral.py`` measures every ground piece of the
+       drawn layout (``spiral-6.1`` to ``spiral-6.9``, with returns of 49.5,
+       50.0 and 50.5 um). It measures pieces, not whole paths.
    * - R19
      - Two GND pins but one GND port leave one side's returns on a strap
        that the bench does not see.
