@@ -330,7 +330,12 @@ that holds the rest.
      - high
      - L from the drawn path, written as ``lsp`` by the sizing and the
        extraction.
-     - ``ferngd:spiral:drawn_l``
+     - Built: ``lib/inductance.tcl`` against Grover's bar, parallel bars and
+       square loop (``bar-self``, ``bars-mutual``, ``square-loop``), a hand
+       calculation (``bars-hand``) and the current sheet (``path-sheet``);
+       the drawn path of ``spiral::path`` against the generator's length
+       (``path-built``, ``path-generated``). Open: the sizing and the
+       extraction writing ``lsp`` (``ferngd:spiral:drawn_l``).
    * - R15
      - The spirals couple with k of −0.020, −0.014 and −0.002, which moves
        the phase at f_n by about +0.2°. ngspice 45 refuses K across
@@ -377,13 +382,18 @@ that holds the rest.
      - With ``lsp`` fixed, the geometry spread no longer moves L.
      - medium
      - ``lsp`` scaled by the current-sheet ratio under the draw.
-     - ``ferngd:spiral:drawn_l``
+     - Built in ``models/spiral.lib``: ``spice-lsp-spread`` and
+       ``spice-lsp-nominal``. Open: ``ferngd:spiral:drawn_l``.
    * - R21
      - The partial-inductance sum is a DC value, and crowding at 5.8 GHz
        lowers L by about 2 % and raises R about 1.7 times.
      - medium
      - The filament currents solved at f_n, giving L and R together.
-     - ``ferngd:spiral:drawn_l``
+     - Built: ``solve-low``, ``solve-fn`` and ``solve-study`` (three bars
+       against ``studies/spiral_rac.py``). The 3-D solve of the landed
+       π-cell spiral lowers L by 5.4 % and raises R 2.1 times, more than the
+       2-D figures of this row (``doc/inductance.rst`` section 5). Open:
+       ``ferngd:spiral:drawn_l``.
    * - R22
      - The faults of the parts already built are not planted, so the ground
        rework would land with no fault guarding it.

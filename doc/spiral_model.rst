@@ -30,12 +30,24 @@ nr_r      2          turns, 1 to 5
 oxide     1          1 places Cox/2 at each end, 0 leaves it out
 spread    0          1 draws w and d with 5 % sigma each
 feed      0          length of the LA feed bar (m)
+lsp       0          L of the drawn path at 5.8 GHz (H), 0 for the
+                     current sheet
+rsp       0          R of the drawn path at 5.8 GHz (ohm), 0 for the
+                     fitted kac
 ========  =========  ================================================
 
 With ``spread=1`` the width and the diameter are each multiplied by
 (1 + agauss(0, 0.05, 1)) from their own draw, so ``spread=0`` gives the
 nominal spiral exactly. The draws follow the simulator seed
 (``.options seed=N``).
+
+A given ``lsp`` is the inductance of the nominal drawn path. It is
+multiplied by the ratio of the current-sheet values of the drawn and the
+nominal geometry, so the draw moves L as it does without ``lsp``, and the
+ratio is exactly 1 at ``spread=0``. A given ``rsp`` is multiplied in the
+same way by the ratio of the fitted resistances of section 2.3. With both
+at 0 the model is the one of section 2. ``spiral::drawn`` (section 8)
+gives the values for ``lsp`` and ``rsp``.
 
 The Tcl model is called as ``spiral::model w s d n ?oxide? ?feed? ?f?`` and
 returns a dict with keys L R Cox Cw length dout davg rho kac rdc rvia lfeed
@@ -255,9 +267,47 @@ w (um)     L (nH)      d (um)      R (ohm)    Q       Cox (fF)    Cw (fF)
 7. Limits
 =========
 
+The current-sheet L and the fitted kac are the values of the model only
+where ``lsp`` and ``rsp`` are 0. Section 8 gives the drawn-path values of
+the landed spirals, which are 11 % lower in L and 20 % higher in R.
+
 The model covers nr_r from 1 to 5. In the SPICE library kac is fixed at
 5.8 GHz, so R does not follow frequency, while the Tcl model takes f as an
 argument. Cw and rvia follow ``layout/spiral.py``, whose TopMetal2 leads
 leave the outer turn directly, so rvia holds the n - 1 crossovers only. A
 spiral with the kit inductor2 path order, with the leads on the inner turn,
 has a different Cw and needs the lead underpasses added to rvia.
+
+8. Drawn path
+=============
+
+``spiral::path w s d n`` returns the centreline of the cell that
+``layout/spiral.py`` draws, from the LA pin round to the LB pin, as the
+segments of ``lib/inductance.tcl`` (``doc/inductance.rst``). It follows the
+generator's snapped nm coordinates: the leads from the pins at the IND
+boundary, the octagonal turns and the crossover jogs. The TopMetal2 arm of
+each crossover joins the outer turn on the left to the inner turn on the
+right. The other arm is on TopMetal1 and runs along both flats to the
+centres of its two TopVia2 landings, where the TopMetal2 turns stop. A
+3-turn spiral has 39 segments, 6 of them on TopMetal1, and the length of
+every path tried (1 to 5 turns, and both landed cells) equals the
+generator's ``path_length`` to 1e-4 um.
+
+``spiral::drawn w s d n ?f? ?filaments?`` solves that path at f (default
+5.8 GHz, 7 filaments) and adds 2 x 1.1 ohm/vias for the two landings of
+each of the n - 1 crossovers. Unlike ``spiral::model`` it counts the
+leads, and the TopMetal1 arm is its drawn length between the landings
+instead of the underpass length of section 2.3. The landed spirals are
+listed in the following table (w = 10 um, s = 2.1 um, n = 3).
+
+======  =========  ============  ============  ==========  ============
+Cell    d (um)     L (nH)        L current     R (ohm)     R fitted
+                   drawn path    sheet                     (ohm)
+======  =========  ============  ============  ==========  ============
+lp      102.41     1.6284        1.8395        3.511       2.936
+ln      111.77     1.7991        2.0227        3.678       3.117
+======  =========  ============  ============  ==========  ============
+
+The DC sums of the same paths are 1.7207 and 1.8947 nH, 6.4 % and 6.3 %
+below the current sheet.
+

@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [info script]] inductance.tcl]
+
 namespace eval spiral {
     # constants
     variable pi       3.14159265358979323846
@@ -39,6 +41,13 @@ namespace eval spiral {
     variable fringe   32.318
     variable side_cap 227.323
     variable side_off 1.893
+
+    # drawn cell of layout/spiral.py, nm
+    variable grid       5
+    variable ind_margin 15000
+    variable tv2_size   900
+    variable tv2_space  1060
+    variable tv2_edge   500
 
     # synthesis range
     variable d_min    20.0e-6
@@ -275,4 +284,158 @@ proc spiral::synth {L w s n {f 5.8e9}} {
         }
     }
     expr {($low + $high)/2.0}
+}
+
+# ---------------------------------------------------------------- drawn path
+
+# snapped up to the layout grid, nm
+proc spiral::snap_up {value} {
+    variable grid
+    expr {int(ceil($value/$grid - 1.0e-9))*$grid}
+}
+
+# Centreline of the cell that layout/spiral.py draws, from the LA pin round
+# to the LB pin, as inductance segments {x0 y0 x1 y1 width layer} in metres.
+# The coordinates follow the generator's snapped nm values, so the length
+# equals its path_length. Each TopMetal1 arm runs between the centres of its
+# two TopVia2 landings and the TopMetal2 turn stops there.
+proc spiral::path {w s d n} {
+    variable ind_margin
+    variable grid
+    positive w $w
+    positive s $s
+    positive d $d
+    turns $n
+
+    set wn [expr {int(round($w*1.0e9))}]
+    set sn [expr {int(round($s*1.0e9))}]
+    set dn [expr {int(round($d*1.0e9))}]
+    set pitch [expr {$wn + $sn}]
+    set root2 [expr {sqrt(2.0)}]
+
+    # turn radii and octagon corners, k = 1 innermost
+    set diagonal [snap_up [expr {($dn/2)*$root2}]]
+    for {set k 1} {$k <= $n} {incr k} {
+        set inner [expr {$dn/2 + ($k - 1)*$pitch}]
+        set radius($k) [expr {double($inner + $wn/2)}]
+        set outer [expr {$diagonal + [snap_up [expr {$wn*$root2}]]}]
+        set corner($k) [expr {($diagonal + $outer)/2.0 - $radius($k)}]
+        set diagonal [expr {$outer + [snap_up [expr {$sn*$root2}]]}]
+    }
+    set apothem [expr {double($dn/2 + ($n - 1)*$pitch + $wn + $ind_margin)}]
+    set lead [expr {double($sn/2 + $wn/2)}]
+    set half [expr {$pitch/2.0}]
+
+    # landing centre of the crossover, as the generator places it
+    set offset [snap_up [expr {$wn/$root2}]]
+    set x_end [expr {[snap_up [expr {$sn*$root2 + $wn/2.0 + $offset - $pitch/2.0}]] + 2*$grid}]
+    set landing [expr {$x_end + $wn/2.0}]
+
+    # LA half
+    set points [list [list [expr {-$lead}] [expr {-$apothem}]] [list [expr {-$lead}] [expr {-$radius($n)}]]]
+    set side -1
+    set entry -1
+    for {set k $n} {$k >= 1} {incr k -1} {
+        lappend points [list [expr {$side*$corner($k)}] [expr {$entry*$radius($k)}]] \
+            [list [expr {$side*$radius($k)}] [expr {$entry*$corner($k)}]] \
+            [list [expr {$side*$radius($k)}] [expr {-$entry*$corner($k)}]] \
+            [list [expr {$side*$corner($k)}] [expr {-$entry*$radius($k)}]]
+        if {$k > 1} {
+            lappend points [list [expr {$side*$half}] [expr {-$entry*$radius($k)}]] \
+                [list [expr {-$side*$half}] [expr {-$entry*$radius([expr {$k - 1}])}]]
+            set side [expr {-$side}]
+            set entry [expr {-$entry}]
+        } else {
+            lappend points [list 0.0 [expr {-$entry*$radius($k)}]]
+        }
+    }
+
+    # LB half is the mirror image, run outwards
+    set whole $points
+    for {set i [expr {[llength $points] - 2}]} {$i >= 0} {incr i -1} {
+        lassign [lindex $points $i] x y
+        lappend whole [list [expr {-$x}] $y]
+    }
+
+    # Jogs join turns of different radius. The TopMetal2 arm joins the
+    # outer turn on the left to the inner turn on the right, the TopMetal1
+    # arm the other pair, and the TopMetal1 arm reaches on along both flats
+    # to the landing centres.
+    set pieces {}
+    for {set i 0} {$i < [llength $whole] - 1} {incr i} {
+        lassign [lindex $whole $i] x0 y0
+        lassign [lindex $whole $i+1] x1 y1
+        lappend pieces [list $x0 $y0 $x1 $y1 TopMetal2]
+    }
+    set count [llength $pieces]
+    for {set i 1} {$i < $count - 1} {incr i} {
+        lassign [lindex $pieces $i] x0 y0 x1 y1
+        if {abs(abs($x0) - $half) > 0.5 || abs($x0 + $x1) > 0.5} continue
+        set outer_x [expr {abs($y0) > abs($y1) ? $x0 : $x1}]
+        if {$outer_x > 0.0} {
+            lset pieces $i 4 TopMetal1
+            set cut([expr {$i - 1}]) [list end [expr {$x0 > 0.0 ? $landing : -$landing}]]
+            set cut([expr {$i + 1}]) [list start [expr {$x1 > 0.0 ? $landing : -$landing}]]
+        }
+    }
+
+    # split the flats at the landings
+    set split {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $pieces $i] x0 y0 x1 y1 layer
+        if {![info exists cut($i)]} {
+            lappend split [list $x0 $y0 $x1 $y1 $layer]
+            continue
+        }
+        lassign $cut($i) where x
+        if {$where eq "end"} {
+            lappend split [list $x0 $y0 $x $y1 TopMetal2] [list $x $y0 $x1 $y1 TopMetal1]
+        } else {
+            lappend split [list $x0 $y0 $x $y1 TopMetal1] [list $x $y0 $x1 $y1 TopMetal2]
+        }
+    }
+
+    # straight runs on one layer merged, to metres
+    set merged {}
+    foreach piece $split {
+        lassign $piece x0 y0 x1 y1 layer
+        if {[llength $merged]} {
+            lassign [lindex $merged end] a0 b0 a1 b1 last
+            set cross [expr {($a1 - $a0)*($y1 - $y0) - ($b1 - $b0)*($x1 - $x0)}]
+            set along [expr {($a1 - $a0)*($x1 - $x0) + ($b1 - $b0)*($y1 - $y0)}]
+            if {$last eq $layer && abs($cross) < 1.0e-6 && $along > 0.0} {
+                lset merged end [list $a0 $b0 $x1 $y1 $layer]
+                continue
+            }
+        }
+        lappend merged $piece
+    }
+    set result {}
+    foreach piece $merged {
+        lassign $piece x0 y0 x1 y1 layer
+        lappend result [list [expr {$x0*1.0e-9}] [expr {$y0*1.0e-9}] [expr {$x1*1.0e-9}] \
+            [expr {$y1*1.0e-9}] $w $layer]
+    }
+    return $result
+}
+
+# L and R of the drawn path at f from the filament solve, with the TopVia2
+# landings of the crossovers added to R
+proc spiral::drawn {w s d n {f 5.8e9} {filaments 7}} {
+    variable rvia
+    frequency $f
+    set segments [path $w $s $d $n]
+    set solved [inductance::solve $segments $f -filaments $filaments]
+    set r_via 0.0
+    if {$n > 1} {
+        set vias [via_count $w]
+        if {$vias < 1} {
+            error "spiral: w = $w leaves no room for a TopVia2 array"
+        }
+        set r_via [expr {($n - 1)*2.0*$rvia/$vias}]
+    }
+    dict create L [dict get $solved L] R [expr {[dict get $solved R] + $r_via}] \
+        Ldc [dict get $solved Ldc] Rdc [expr {[dict get $solved Rdc] + $r_via}] rvia $r_via \
+        length [inductance::length $segments] segments [llength $segments] \
+        filaments $filaments f $f
 }

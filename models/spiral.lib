@@ -2,9 +2,10 @@
 * spiral.lib    inductor2 spiral pi-model at 5.8 GHz
 * ============================================================================
 * Plain subcircuit file, read with .include models/spiral.lib. Values match
-* lib/spiral.tcl (spiral::model at f = 5.8 GHz) for nr_r from 1 to 5.
+* lib/spiral.tcl (spiral::model at f = 5.8 GHz) for nr_r from 1 to 5, and
+* lsp and rsp take spiral::drawn's L and R of the drawn path.
 
-.subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0
+.subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0 lsp=0 rsp=0
 
 * ---------------------------------------------------------------- geometry
 
@@ -19,9 +20,20 @@
 .param rho    = {(dout - dd)/(dout + dd)}
 .param len    = {8*t8*(n*(dout - ww) - n*(n - 1)*pitch)}
 
+* nominal geometry, for the ratios that carry the draw onto lsp and rsp
+.param dout0  = {d + 2*n*w + 2*(n - 1)*s}
+.param davg0  = {(dout0 + d)/2}
+.param rho0   = {(dout0 - d)/(dout0 + d)}
+.param len0   = {8*t8*(n*(dout0 - w) - n*(n - 1)*(w + s))}
+
 * ---------------------------------------------------------------- inductance
 
-.param lsp    = {4e-7*3.14159265358979323846*n*n*davg*1.07/2*(ln(2.29/rho) + 0*rho + 0.19*rho*rho)}
+* Current sheet of the drawn and the nominal geometry. A given lsp is the
+* drawn path's L at the nominal geometry, moved by their ratio, which is
+* exactly 1 at spread=0.
+.param lsheet = {4e-7*3.14159265358979323846*n*n*davg*1.07/2*(ln(2.29/rho) + 0*rho + 0.19*rho*rho)}
+.param lsheet0 = {4e-7*3.14159265358979323846*n*n*davg0*1.07/2*(ln(2.29/rho0) + 0*rho0 + 0.19*rho0*rho0)}
+.param lcore  = {lsp > 0 ? lsp*(lsheet/lsheet0) : lsheet}
 
 * ---------------------------------------------------------------- resistance
 
@@ -30,7 +42,16 @@
 .param vias   = {pwr(floor((ww - 1u + 1.06u)/1.96u + 1e-9), 2)}
 .param under  = {2*sqrt(2)*ww + (3*sqrt(2) - 2)*s}
 .param rvia   = {n > 1 ? (n - 1)*(2*1.1/vias + 0.018*under/ww) : 0}
-.param rsp    = {kac*rdc + rvia}
+.param rfit   = {kac*rdc + rvia}
+
+* the same sum at the nominal geometry, for a given rsp
+.param kac0   = {1 + 0.3702*pwr(w/8u, 0.8584)*(1 + 0.3897*pwr(n - 1, 0.8713))}
+.param vias0  = {pwr(floor((w - 1u + 1.06u)/1.96u + 1e-9), 2)}
+.param under0 = {2*sqrt(2)*w + (3*sqrt(2) - 2)*s}
+.param rvia0  = {n > 1 ? (n - 1)*(2*1.1/vias0 + 0.018*under0/w) : 0}
+.param rdc0   = {0.011*len0/w}
+.param rfit0  = {kac0*rdc0 + rvia0}
+.param rcore  = {rsp > 0 ? rsp*(rfit/rfit0) : rfit}
 
 * ---------------------------------------------------------------- capacitance
 
@@ -82,8 +103,8 @@ lfeed feed_a end_a {lfeed}
 lfeed LA   end_a   0
 .endif
 cox_a end_a SUB    {oxide == 1 ? cox/2 : 0}
-rsp   end_a mid    {rsp}
-lsp   mid   LB     {lsp}
+rcore end_a mid    {rcore}
+lcore mid   LB     {lcore}
 cw    end_a LB     {cwind}
 cox_b LB    SUB    {oxide == 1 ? cox/2 : 0}
 

@@ -332,6 +332,88 @@ test spice-missing-section {a missing value fails} -body {
     fails {value $printed ac_nothing}
 } -result 1
 
+# ---------------------------------------------------------------- lsp and rsp
+
+# one instance driven at DC and at 1 GHz, so R, L and Cw come out
+proc single {name params} {
+    set deck "spiral lib, $name\n.include models/spiral.lib\n.options seed=11\n"
+    append deck "x1 a 0 0 inductor2 $params\nv1 a 0 dc 1 ac 1\n"
+    append deck ".control\nset num_threads=1\nset numdgt=15\nop\nlet dc_one = -i(v1)\nprint dc_one\n"
+    append deck "ac lin 1 1e9 1e9\nlet ac_one = -i(v1)\nprint ac_one\n.endc\n.end"
+    set values [ngspice $name $deck]
+    global omega
+    extract [value $values dc_one] [value $values ac_one] $omega
+}
+
+set landed {w=10u s=2.1u d=102.41u nr_r=3 oxide=0}
+set landed_model [spiral::model [um 10] [um 2.1] [um 102.41] 3 0]
+
+test spice-lsp-nominal {lsp and rsp are taken exactly at spread=0} -body {
+    lassign [single lsp_nominal "$landed lsp=1.7e-9 rsp=3.5"] r l cw
+    list [near $l 1.7e-9 1e-6] [near $r 3.5 1e-6] [near $cw [dict get $landed_model Cw] 1e-6]
+} -result {1 1 1}
+
+test spice-lsp-spread {spread=1 moves lsp and rsp by the ratio of the drawn geometry} -body {
+    # Both runs draw the same w and d from seed 11, so the run without lsp
+    # gives the drawn current sheet and fitted R.
+    lassign [single lsp_drawn "$landed spread=1"] r_drawn l_drawn
+    lassign [single lsp_given "$landed spread=1 lsp=1.7e-9 rsp=3.5"] r l
+    set l_ratio [expr {$l_drawn/[dict get $landed_model L]}]
+    set r_ratio [expr {$r_drawn/[dict get $landed_model R]}]
+    puts [format "spread=1: current sheet ratio %.5f, R ratio %.5f, L %.5f nH, R %.5f ohm" \
+        $l_ratio $r_ratio [expr {$l*1e9}] $r]
+    list [expr {abs($l_ratio - 1.0) > 1e-3}] [near $l [expr {1.7e-9*$l_ratio}] 1e-6] \
+        [near $r [expr {3.5*$r_ratio}] 1e-6]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- drawn path
+
+test drawn-landed {path L and R of the landed spirals at 5.8 GHz} -body {
+    set misses {}
+    foreach {name d} {lp 102.41 ln 111.77} {
+        set drawn [spiral::drawn [um 10] [um 2.1] [um $d] 3]
+        set model [spiral::model [um 10] [um 2.1] [um $d] 3]
+        puts [format "%s: L %.4f nH (DC %.4f), R %.3f ohm (DC %.3f); current sheet %.4f nH, fitted R %.3f ohm" \
+            $name [expr {[dict get $drawn L]*1e9}] [expr {[dict get $drawn Ldc]*1e9}] \
+            [dict get $drawn R] [dict get $drawn Rdc] [expr {[dict get $model L]*1e9}] [dict get $model R]]
+        if {!([dict get $drawn L] < [dict get $drawn Ldc]) || !([dict get $drawn R] > [dict get $drawn Rdc])} {
+            lappend misses "$name L or R does not move with frequency"
+        }
+        if {![near [dict get $drawn Ldc] [dict get $model L] 0.10]} {
+            lappend misses "$name DC sum [dict get $drawn Ldc] against [dict get $model L]"
+        }
+    }
+    set misses
+} -result {}
+
+test drawn-vias {TopVia2 landings add 2 (n - 1) 1.1/vias to R} -body {
+    # w 10 um: 5 x 5 vias per landing, 2*2*1.1/25 = 0.176 ohm at n = 3
+    set three [spiral::drawn [um 10] [um 2.1] [um 102.41] 3 5.8e9 3]
+    set one [spiral::drawn [um 10] [um 2.1] [um 102.41] 1 5.8e9 3]
+    list [near [dict get $three rvia] 0.176 1e-9] [dict get $one rvia] \
+        [near [dict get $three Rdc] [expr {0.176 + [dict get [inductance::dc \
+            [spiral::path [um 10] [um 2.1] [um 102.41] 3] -filaments 3] R]}] 1e-9]
+} -result {1 0.0 1}
+
+test drawn-path-layers {the 3-turn path has 39 segments, 6 on TopMetal1} -body {
+    set path [spiral::path [um 10] [um 2.1] [um 102.41] 3]
+    set lower 0
+    foreach segment $path {
+        if {[lindex $segment 5] eq "TopMetal1"} {
+            incr lower
+        }
+    }
+    list [llength $path] $lower
+} -result {39 6}
+
+test drawn-garbled {bad geometry and frequency fail in one line} -body {
+    list [fails {spiral::drawn 0 [um 2.1] [um 100] 3}] \
+        [fails {spiral::drawn [um 10] [um 2.1] [um 100] 0}] \
+        [fails {spiral::drawn [um 10] [um 2.1] [um 100] 3 -5}] \
+        [fails {spiral::drawn [um 10] [um 2.1] [um 100] 3 5.8e9 0}] \
+        [fails {spiral::path [um 10] two [um 100] 3}]
+} -result {1 1 1 1 1}
+
 # ---------------------------------------------------------------- field study
 
 test study-point {filament solution at w 8 um, n 3 within 10 % of kac} -body {
