@@ -186,7 +186,7 @@ test solve-fn {at 5.8 GHz the spiral's L falls and its R rises} -body {
 test solve-study {three bars in series against studies/spiral_rac.py within 3 %} -body {
     # the 2-D cross-section of the study: w 8 um, s 2.1 um, three turns
     # carrying one current the same way, here 2 mm long
-    set output [exec python3 [file join $root studies spiral_rac.py] --w 8 --n 3]
+    set output [exec timeout --kill-after=10 300 python3 [file join $root studies spiral_rac.py] --w 8 --n 3]
     if {![regexp {kac_field ([0-9.]+)} $output -> field]} {
         error "spiral_rac printed no kac_field: $output"
     }
