@@ -45,9 +45,6 @@ namespace eval spiral {
     # drawn cell of layout/spiral.py, nm
     variable grid       5
     variable ind_margin 15000
-    variable tv2_size   900
-    variable tv2_space  1060
-    variable tv2_edge   500
 
     # synthesis range
     variable d_min    20.0e-6
