@@ -1,27 +1,39 @@
 # ============================================================================
-# extract.test    own extraction of cps_5g8_n67
+# extract.test    own R-C extraction of cps_5g8_n67
 # ============================================================================
 
 package require tcltest 2
 namespace import ::tcltest::*
+package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib spiral.tcl]
 set script [file join $root scripts extract.tcl]
 set pex [file join $root build pex cps_5g8_n67.spice]
+set pexwork [file join $root build pex work_cps_5g8_n67]
 set work [file join $root build tests extract]
 file mkdir $work
 
-proc read_text {path} {
+# the script's procedures, without its run
+set ::extract_library 1
+source $script
+
+proc slurp {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     return $text
 }
 
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc spice_value {text} {
-    set scales {u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    if {![regexp {^([-+0-9.eE]+)([unpf]?)$} $text -> value suffix] || ![string is double -strict $value]} {
+    set scales {k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp {^([-+0-9.eE]+)([kmunpf]?)$} $text -> value suffix] || ![string is double -strict $value]} {
         error "unparsed value \"$text\""
     }
     expr {$value*($suffix eq "" ? 1.0 : [dict get $scales $suffix])}
@@ -67,60 +79,145 @@ proc spirals_of {text} {
     return $result
 }
 
-set text [read_text $pex]
+# dict caps ({a b farad}), resistors ({name a b ohm}) of a netlist text
+proc elements_of {text} {
+    set caps {}
+    set resistors {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^c\S* (\S+) (\S+) (\S+)$} $line -> a b value]} {
+            lappend caps [list $a $b [spice_value $value]]
+        } elseif {[regexp -nocase {^(r\S*) (\S+) (\S+) (\S+)$} $line -> name a b value]} {
+            lappend resistors [list $name $a $b [spice_value $value]]
+        }
+    }
+    dict create caps $caps resistors $resistors
+}
+
+# net of a written node: the longest net name it starts with
+proc net_of {node nets} {
+    set best ""
+    foreach net $nets {
+        if {($node eq $net || [string match ${net}_* $node]) && [string length $net] > [string length $best]} {
+            set best $net
+        }
+    }
+    if {$best eq ""} {
+        error "node $node belongs to none of $nets"
+    }
+    return $best
+}
+
+# capacitance between two sets of names: caps with one end in each
+proc between {caps in_a in_b} {
+    set total 0.0
+    foreach cap $caps {
+        lassign $cap a b c
+        if {([{*}$in_a $a] && [{*}$in_b $b]) || ([{*}$in_a $b] && [{*}$in_b $a])} {
+            set total [expr {$total + $c}]
+        }
+    }
+    return $total
+}
+
+proc relative {a b} {
+    expr {abs($a - $b)/max(abs($b), 1e-30)}
+}
+
+set nets {RF_IN RF_OUT GND ngd1_r ngd1_c ngd2_r ngd2_c}
+set text [slurp $pex]
+set written [elements_of $text]
+set reference_caps [dict get [parse_raw [file join $pexwork reference cps_5g8_n67_ext.spice]] caps]
+set split_caps [dict get [parse_raw [file join $pexwork split cps_5g8_n67_ext.spice] 1] caps]
+
+# ground in the C-only extraction: GND, the substrate, shield fingers and
+# the open LB halves (labels of the extraction view only)
+set ext_labels [lmap label [dict get [read_mag [file join $root build mag cps_5g8_n67_ext.mag]] labels] {lindex $label 0}]
+set drawn_labels [lmap label [dict get [read_mag [file join $root build mag cps_5g8_n67.mag]] labels] {lindex $label 0}]
+set open_halves [lmap name $ext_labels {if {$name in $drawn_labels} continue; set name}]
+proc c_only_ground {name} {
+    expr {$name in [list GND sub {*}$::open_halves] || [string match *_shield_sector_* $name]}
+}
+# A C-only capacitor counts only where its other end is a net of the block
+# or ground; the rest (rppd bodies, floating pieces) the extraction drops.
+proc c_only_other {net name} {
+    expr {$name ne $net && ($name in $::nets || [c_only_ground $name])}
+}
+proc is_name {wanted name} {
+    expr {$name eq $wanted}
+}
+proc written_in {net node} {
+    expr {[net_of $node $::nets] eq $net}
+}
+proc written_other {net node} {
+    expr {![written_in $net $node]}
+}
+proc c_only_ground_other {name} {
+    expr {$name in $::nets && ![c_only_ground $name]}
+}
+proc written_ground {node} {
+    written_in GND $node
+}
+
+# half-to-half capacitance of each spiral in the split view
+proc half_to_half {instance} {
+    set total 0.0
+    foreach cap $::split_caps {
+        lassign $cap a b c
+        if {[string match $instance/*/cut_* $a] && [string match $instance/*/cut_* $b]} {
+            set total [expr {$total + $c}]
+        }
+    }
+    return $total
+}
+
+# ---------------------------------------------------------------- spirals and capacitance
 
 test extract-1.1 {three spirals, each with oxide=0} -body {
     lmap s [spirals_of $text] {dict get $s oxide}
 } -result {0 0 0}
 
-# caps as {a b farad} from a netlist text
-proc caps_of {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^c\S* (\S+) (\S+) (\S+)} $line -> a b value]} {
-            regsub {f$} $value {e-15} value
-            lappend result [list $a $b $value]
-        }
-    }
-    return $result
-}
+test extract-1.2 {the RF_IN to RF_OUT capacitance outside the pi-cell spiral's core stays} -body {
+    set c_only [between $reference_caps {is_name RF_IN} {is_name RF_OUT}]
+    set core [half_to_half xlp]
+    set kept [between [dict get $written caps] {written_in RF_IN} {written_in RF_OUT}]
+    list [expr {$core > 1e-15 && $core < $c_only}] [expr {$kept > 1e-15}] \
+        [expr {[relative $kept [expr {$c_only - $core}]] < 0.02}]
+} -result {1 1 1}
 
-proc total_on {caps net {except ""}} {
-    set total 0.0
-    foreach cap $caps {
-        lassign $cap a b c
-        if {$net ni [list $a $b] || ($except ne "" && $except in [list $a $b])} continue
-        set total [expr {$total + $c}]
-    }
-    return $total
-}
-
-test extract-1.2 {no capacitor joins the two terminals of the pi-cell spiral} -body {
-    set caps [caps_of $text]
-    set joined [lmap cap $caps {
-        if {[lsort [lrange $cap 0 1]] ne {RF_IN RF_OUT}} continue
-        set cap
-    }]
-    list [expr {[llength $caps] > 0}] $joined
-} -result {1 {}}
-
-# An NGD spiral's LB is GND, so its half-to-half capacitance is checked
-# against the raw extraction, where the LB half is a net of its own.
-set raw [read_text [file join $root build pex work_cps_5g8_n67 cps_5g8_n67_ext.spice]]
 foreach index {1 2} {
     test extract-1.2.$index "NGD spiral $index loses exactly its half-to-half capacitance" -body {
-        set rawcaps [caps_of $raw]
-        set pair [total_on $rawcaps ngd${index}_r]
-        set half [expr {$pair - [total_on $rawcaps ngd${index}_r xln${index}_lb]}]
-        set kept [total_on [caps_of $text] ngd${index}_r]
-        # capacitors to floating nets (under 0.5 fF here) are dropped too
-        list [expr {$half > 1e-15}] [expr {abs($kept - ($pair - $half)) < 0.5e-15}]
+        set net ngd${index}_r
+        set c_only [between $reference_caps [list is_name $net] [list c_only_other $net]]
+        set kept [between [dict get $written caps] [list written_in $net] [list written_other $net]]
+        set core [half_to_half xln$index]
+        list [expr {$core > 1e-15}] [expr {[relative $kept [expr {$c_only - $core}]] < 0.02}]
     } -result {1 1}
 }
 
+test extract-1.3 {every net's capacitance equals the C-only total within 2 %} -body {
+    set bad {}
+    foreach net $nets {
+        if {$net eq "GND"} {
+            set c_only [between $reference_caps c_only_ground c_only_ground_other]
+            set c_only [expr {$c_only - [half_to_half xln1] - [half_to_half xln2]}]
+        } else {
+            set c_only [between $reference_caps [list is_name $net] [list c_only_other $net]]
+            foreach {instance pair} {xlp {RF_IN RF_OUT} xln1 {ngd1_r} xln2 {ngd2_r}} {
+                if {$net in $pair} {
+                    set c_only [expr {$c_only - [half_to_half $instance]}]
+                }
+            }
+        }
+        set kept [between [dict get $written caps] [list written_in $net] [list written_other $net]]
+        if {[relative $kept $c_only] > 0.02} {
+            lappend bad [format "%s %.3f %.3f" $net [expr {$kept*1e15}] [expr {$c_only*1e15}]]
+        }
+    }
+    set bad
+} -result {}
+
 test extract-1.4 {every spiral's feed is its placed run} -body {
-    package require json
-    set place [json::json2dict [read_text [file join $root build gds cps_5g8_n67.place.json]]]
+    set place [json::json2dict [slurp [file join $root build gds cps_5g8_n67.place.json]]]
     set spirals [spirals_of $text]
     set bad {}
     foreach s $spirals {
@@ -132,13 +229,361 @@ test extract-1.4 {every spiral's feed is its placed run} -body {
     list [llength $spirals] $bad
 } -result {3 {}}
 
+test extract-1.5 {no spiral terminal's net gains grounded capacitance} -body {
+    set bad {}
+    foreach {net instance} {RF_IN "" RF_OUT "" ngd1_r xln1 ngd2_r xln2} {
+        set c_only [between $reference_caps [list is_name $net] c_only_ground]
+        if {$instance ne ""} {
+            set c_only [expr {$c_only - [half_to_half $instance]}]
+        }
+        set kept [between [dict get $written caps] [list written_in $net] written_ground]
+        if {[relative $kept $c_only] > 0.02} {
+            lappend bad [format "%s %.3f %.3f" $net [expr {$kept*1e15}] [expr {$c_only*1e15}]]
+        }
+    }
+    set bad
+} -result {}
+
+test extract-1.6 {the GND port reaches every GND pin through its own 1 mOhm tie} -body {
+    set resistors [dict get $written resistors]
+    set pins [llength [lsearch -all -exact $ext_labels GND]]
+    set ties {}
+    set other_on_port 0
+    foreach r $resistors {
+        lassign $r name a b value
+        if {[string match rpin* $name]} {
+            if {$a eq "GND" && abs($value - 1e-3) < 1e-9} {
+                lappend ties $b
+            }
+        } elseif {"GND" in [list $a $b]} {
+            incr other_on_port
+        }
+    }
+    set ends [concat {*}[lmap r $resistors {if {[string match rpin* [lindex $r 0]]} continue; lrange $r 1 2}]]
+    set joined [lmap node $ties {llength [lsearch -all -exact $ends $node]}]
+    list [expr {$pins >= 1 && [llength $ties] == $pins}] [expr {[llength [lsort -unique $ties]] == $pins}] \
+        $other_on_port [expr {0 ni $joined}]
+} -result {1 1 0 1}
+
+# ---------------------------------------------------------------- resistance against hand values
+
+# resistance between two written nodes through the written resistors
+proc written_resistance {a b} {
+    set pairs [lmap r [dict get $::written resistors] {
+        lassign $r name p q value
+        list $p $q [expr {1.0/$value}]
+    }]
+    effective_resistance $pairs $a $b
+}
+
+# node on one net of the device with the given model and length that also
+# touches the other net
+proc device_node {model size net other} {
+    foreach line [split $::text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match X* [lindex $words 0]] || $model ni $words || "l=$size" ni $words} continue
+        set terminals [lrange $words 1 [expr {[lsearch -exact $words $model] - 1}]]
+        set mine [lsearch -inline -all -regexp $terminals "^${net}(_|\$)"]
+        set theirs [lsearch -inline -all -regexp $terminals "^${other}(_|\$)"]
+        if {[llength $mine] == 1 && [llength $theirs]} {
+            return [lindex $mine 0]
+        }
+    }
+    error "no $model with l=$size between $net and $other in the netlist"
+}
+
+# Kit values: SG13G2 process specification rev. 1.2 sections 2.13 and 2.14
+# (also ihp-sg13g2-extract.tech), cut rules from the kit's Magic cifoutput.
+set kit {
+    tm2_sheet  0.011    m1_sheet  0.110    m2_sheet  0.088
+    tv2        1.1      tv1       2.2      via       9.0     cont_poly 15.0
+}
+proc cuts {side border size space} {
+    expr {int(floor(($side - 2*$border + $space)/($size + $space)))}
+}
+
+set size [json::json2dict [slurp [file join $root build size cps_5g8_n67.json]]]
+set lp [json::json2dict [slurp [file join $root build gds cps_5g8_n67_lp.json]]]
+
+test extract-6.1 {TopVia2 array onto the pi capacitor against the hand value} -body {
+    # via box: plate inset 1 um; TopVia2 0.9 um cuts at 1.06 um in a 0.5 um border
+    set cp [expr {[dict get $size cp_plates side]*1e6}]
+    set n [cuts [expr {$cp - 2.0}] 0.5 0.9 1.06]
+    set array [expr {[dict get $kit tv2]/($n*$n)}]
+    # TopMetal2 leg, 10 um wide, from the RF_IN label 1 um below the lead end
+    # to the plate centre 2 um below the ring
+    set leg [expr {([dict get $lp la_end y] - 1.0 + [dict get $lp ring_outer_apothem] + 2.0 + $cp/2.0)/10.0*[dict get $kit tm2_sheet]}]
+    set hand [expr {$array + $leg}]
+    set value [written_resistance RF_IN [device_node cap_cmim 10.02u RF_IN GND]]
+    list $n [expr {$value > 0.75*$hand && $value < 1.33*$hand}]
+} -result {4 1}
+
+test extract-6.2 {ngd_r via stack, wires and rppd head against the hand value} -body {
+    # 3.5 um stack: one TopVia2, 4 x 4 TopVia1 (0.42 um at 0.42 um, 0.1 um
+    # border), 9 x 9 of Via1 to Via4 (0.19 um at 0.22 um); one row of poly
+    # contacts (0.16 um at 0.18 um) across the rppd head
+    set stack [expr {[dict get $kit tv2]/[cuts 3.5 0.5 0.9 1.06]**2 + [dict get $kit tv1]/[cuts 3.5 0.1 0.42 0.42]**2
+        + 4*[dict get $kit via]/[cuts 3.5 0.005 0.19 0.22]**2}]
+    set w [expr {[dict get $size rppd w]*1e6}]
+    set head [expr {[dict get $kit cont_poly]/[cuts [expr {$w - 0.14}] 0 0.16 0.18]}]
+    # Metal1 strip 3.5 um wide and 2.3 um from stack edge to head, TopMetal2
+    # bar of about 2.5 squares
+    set wires [expr {2.3/3.5*[dict get $kit m1_sheet] + 2.5*[dict get $kit tm2_sheet]}]
+    set hand [expr {$stack + $head + $wires}]
+    set la [dict get [lindex [lmap s [spirals_of $text] {if {[dict get $s name] ne "xln1"} continue; set s}] 0] la]
+    set value [written_resistance $la [device_node rppd 2u ngd1_r ngd1_c]]
+    expr {$value > 0.75*$hand && $value < 1.33*$hand}
+} -result 1
+
+test extract-6.3 {pi ring from the GND pin to the RF_IN capacitor's ground against the hand value} -body {
+    # half the ring's centreline, 5 um of Metal1 and Metal2 in parallel,
+    # then the Metal2 strap, three 9 x 9 via levels and the Metal5 pad
+    set a [expr {([dict get $lp ring_inner_apothem] + [dict get $lp ring_outer_apothem])/2.0}]
+    set side [expr {2*$a*tan(acos(-1)/8)}]
+    # the strap meets the ring about 20 um west of its centre
+    set tower_x 19.9
+    set path [expr {$side/2 + 3*$side + ($side/2 - $tower_x)}]
+    set sheet [expr {1.0/(1.0/[dict get $kit m1_sheet] + 1.0/[dict get $kit m2_sheet])}]
+    set ring [expr {$path/5.0*$sheet}]
+    set tail [expr {11.3/3.5*[dict get $kit m2_sheet] + 3*[dict get $kit via]/81.0 + [dict get $kit m2_sheet]}]
+    set hand [expr {$ring + $tail}]
+    set pin [lindex [lsearch -inline -glob [dict get $written resistors] rpin*] 2]
+    set value [written_resistance $pin [device_node cap_cmim 10.02u GND RF_IN]]
+    expr {$value > 0.75*$hand && $value < 1.33*$hand}
+} -result 1
+
+# ---------------------------------------------------------------- procedures
+
+test extract-7.1 {a garbled line of extresist's patch file fails} -body {
+    parse_resext [file join $root tests cases extract_resext_garbled.resext]
+} -returnCodes error -result {extract: resistance extraction line not understood: resistor RF_IN RF_IN.t0 0.0774915}
+
+test extract-7.2 {a resistor value that is no number fails} -body {
+    parse_resext [file join $root tests cases extract_resext_badvalue.resext]
+} -returnCodes error -result {extract: resistance extraction resistor not understood: resist "RF_IN" "RF_IN.t1" 0.0687.5}
+
+test extract-7.3 {a patch file without its scale line fails} -body {
+    parse_resext [file join $root tests cases extract_resext_noscale.resext]
+} -returnCodes error -match glob -result {extract: *holds 0 scale lines, expected one}
+
+test extract-7.4 {a missing patch file fails} -body {
+    parse_resext [file join $work none.res.ext]
+} -returnCodes error -match glob -result {extract: cannot read *none.res.ext}
+
+test extract-7.5 {a resistor in a C-only netlist fails} -body {
+    parse_raw [file join $root tests cases extract_raw_resistor.spice]
+} -returnCodes error -result {extract: resistor in a C-only netlist: R1 RF_IN RF_OUT 1}
+
+test extract-7.6 {a resistor line without its value fails} -body {
+    parse_raw [file join $root tests cases extract_split_badresistor.spice] 1
+} -returnCodes error -result {extract: resistor line not understood: R1 xlp/cps_5g8_n67_lp_lead_0/cut_LA RF_IN}
+
+# two drive nodes of one name, a resistor end between them
+proc drive_case {x} {
+    set resext [dict create nodes [dict create N {{1.0 0 0} {1.0 1000 0}} N.n0 [list [list 1.0 $x 0]]] \
+        resistors {{N N.n0 1.0}}]
+    name_network $resext {N.a {N 0 0} N.b {N 1000 0}} 10
+}
+
+test extract-7.7 {a resistor end nearer one drive node goes to that node} -body {
+    dict get [drive_case 100] edges
+} -result {{N.a N.n0 1.0}}
+
+test extract-7.8 {a resistor end as near to two drive nodes fails} -body {
+    drive_case 400
+} -returnCodes error -result {extract: resistor end N next to N.n0 lies as near to two of its drive nodes}
+
+test extract-7.9 {a drive node that matches no port label fails} -body {
+    set resext [dict create nodes [dict create N {{1.0 0 0} {1.0 5000 0}}] resistors {{N N 1.0}}]
+    name_network $resext {N.a {N 0 0} N.b {N 1000 0}} 10
+} -returnCodes error -result {extract: drive node N at (5000, 0) matches no port label placed on it}
+
+test extract-7.10 {reduction keeps series and parallel resistance and hands weight on by conductance} -body {
+    # a -1- m -2- b, and a -4- b beside it; m weighs 3
+    set network [dict create nodes [dict create a {n 0 0 0.0} m {n 0 0 3.0} b {n 0 0 0.0}] \
+        edges {{a m 1.0} {m b 2.0} {a b 4.0}}]
+    set reduced [reduce_network $network {a b}]
+    set pairs [dict get $reduced pairs]
+    list [format %.6f [effective_resistance $pairs a b]] \
+        [format %.3f [dict get $reduced weights a]] [format %.3f [dict get $reduced weights b]]
+} -result {1.714286 2.000 1.000}
+
+test extract-7.11 {resistance between unjoined nodes fails} -body {
+    effective_resistance {{a b 1.0} {c d 1.0}} a c
+} -returnCodes error -result {nodes a and c are not joined}
+
+# a net of 100 fF, 40 fF of it grounded, against written values
+proc totals_case {total grounded} {
+    check_totals [dict create N [list [expr {$total*1e-15}] [expr {$grounded*1e-15}]]] \
+        [dict create N {100e-15 40e-15}] {N}
+}
+
+test extract-7.12 {a net's capacitance 1.9 % above the C-only total passes} -body {
+    llength [totals_case 101.9 40.0]
+} -result 1
+
+test extract-7.13 {a net's capacitance 2.1 % above the C-only total fails} -body {
+    totals_case 102.1 40.0
+} -returnCodes error -result {extract: net N: total capacitance 102.100 fF against 100.000 fF in the C-only extraction (2.10 %, limit 2 %)}
+
+test extract-7.14 {a net's capacitance 2.1 % below the C-only total fails} -body {
+    totals_case 97.9 40.0
+} -returnCodes error -match glob -result {extract: net N: total capacitance 97.900 fF against 100.000 fF*}
+
+test extract-7.15 {grounded capacitance 2.5 % above the C-only figure fails at an unchanged total} -body {
+    totals_case 100.0 41.0
+} -returnCodes error -match glob -result {extract: net N: grounded capacitance 41.000 fF against 40.000 fF*}
+
+test extract-7.16 {a net missing from the netlist fails} -body {
+    check_totals {} [dict create N {100e-15 40e-15}] {}
+} -returnCodes error -result {extract: net N holds 100.000 fF in the C-only extraction but none in the netlist}
+
+# ---------------------------------------------------------------- runs on changed Magic output
+
+# The Magic outputs of the block's last run, copied so that one can be changed.
+proc case_copy {name} {
+    set dir [file join $::work cases $name]
+    file delete -force $dir
+    foreach {sub files} {
+        reference {cps_5g8_n67_ext.spice}
+        split     {cps_5g8_n67_ext.spice}
+        resist    {units.txt cps_5g8_n67_res.mag magic.log cps_5g8_n67_res.spice cps_5g8_n67_res.res.ext}
+    } {
+        file mkdir [file join $dir $sub]
+        foreach file $files {
+            file copy [file join $::pexwork $sub $file] [file join $dir $sub $file]
+        }
+    }
+    return $dir
+}
+
+# status and last line of a run on a copy; the netlist must exist exactly
+# when the run passes
+proc run_from {dir} {
+    set out [file join $dir out.spice]
+    set status [catch {exec tclsh $::script --from $dir --out $out} message]
+    list $status [lindex [split $message \n] end] [expr {[file exists $out] != $status}]
+}
+
+# keeps the lines of a file for which the filter holds, with replacements
+proc filter_file {path filter} {
+    set lines [split [slurp $path] \n]
+    write_text $path [join [lmap line $lines {apply [list {line} $filter] $line}] \n]
+}
+
+test extract-8.1 {the unchanged copy passes} -body {
+    lrange [run_from [case_copy same]] 0 0
+} -result 0
+
+test extract-8.2 {a C-only netlist in place of the resistance extraction fails} -body {
+    set dir [case_copy c_only]
+    filter_file [file join $dir resist cps_5g8_n67_res.res.ext] {if {[string match resist* $line]} {return -code continue}; set line}
+    filter_file [file join $dir resist cps_5g8_n67_res.spice] {if {[string match R* $line]} {return -code continue}; set line}
+    run_from $dir
+} -result {1 {extract: the resistance extraction holds no resistor} 1}
+
+test extract-8.3 {a net whose resistors are gone fails} -body {
+    set dir [case_copy no_ngd1_r]
+    filter_file [file join $dir resist cps_5g8_n67_res.res.ext] {if {[string match {resist "ngd1_r*} $line]} {return -code continue}; set line}
+    run_from $dir
+} -match glob -result {1 {extract: no resistor joins * on net ngd1_r} 1}
+
+test extract-8.4 {a garbled line of the resistance extraction fails} -body {
+    set dir [case_copy garbled]
+    set path [file join $dir resist cps_5g8_n67_res.res.ext]
+    write_text $path "[slurp $path]resist \"RF_IN\" \"RF_IN.t0\"\n"
+    run_from $dir
+} -result {1 {extract: resistance extraction line not understood: resist "RF_IN" "RF_IN.t0"} 1}
+
+test extract-8.5 {a missing patch file fails} -body {
+    set dir [case_copy missing]
+    file delete [file join $dir resist cps_5g8_n67_res.res.ext]
+    run_from $dir
+} -match glob -result {1 {extract: cannot read *cps_5g8_n67_res.res.ext} 1}
+
+test extract-8.6 {extresist's error on a net in the log fails} -body {
+    set dir [case_copy log_error]
+    set path [file join $dir resist magic.log]
+    write_text $path "[slurp $path]Error in extracting node ngd1_r\n"
+    run_from $dir
+} -match glob -result {1 {extract: extresist failed on net ngd1_r, see *magic.log} 1}
+
+# RF_IN's pieces in the split view: its feed and the pi-cell spiral's LA half
+proc scale_rf_in {dir factor} {
+    filter_file [file join $dir split cps_5g8_n67_ext.spice] [string map [list @F@ $factor] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match C* $line] && ([lsearch -regexp [lrange $words 1 2] {^(RF_IN|xlp/.*/cut_LA)$}] >= 0)
+                && [lsearch -regexp [lrange $words 1 2] {^(RF_OUT|xlp/.*/cut_LB)$}] < 0} {
+            regexp {^([-0-9.eE]+)(\w*)$} [lindex $words 3] -> value suffix
+            set line [join [list {*}[lrange $words 0 2] [expr {$value*@F@}]$suffix] " "]
+        }
+        set line
+    }]
+}
+
+test extract-8.7 {RF_IN's capacitance 1.5 % above the C-only total passes} -body {
+    set dir [case_copy cap_low]
+    scale_rf_in $dir 1.015
+    lrange [run_from $dir] 0 0
+} -result 0
+
+test extract-8.8 {RF_IN's capacitance 2.5 % above the C-only total fails} -body {
+    set dir [case_copy cap_high]
+    scale_rf_in $dir 1.025
+    run_from $dir
+} -match glob -result {1 {extract: net RF_IN: total capacitance * fF against * fF in the C-only extraction (2.* %, limit 2 %)} 1}
+
+test extract-8.9 {a garbled C-only netlist fails} -body {
+    set dir [case_copy raw_garbled]
+    file copy -force [file join $root tests cases extract_raw_garbled.spice] [file join $dir reference cps_5g8_n67_ext.spice]
+    run_from $dir
+} -match glob -result {1 {extract: extracted line not understood*} 1}
+
+test extract-8.10 {a C-only capacitor value that is no number fails} -body {
+    set dir [case_copy raw_badcap]
+    file copy -force [file join $root tests cases extract_raw_badcap.spice] [file join $dir reference cps_5g8_n67_ext.spice]
+    run_from $dir
+} -match glob -result {1 {extract: capacitor value not understood*} 1}
+
+test extract-8.11 {a C-only netlist without its GND port fails} -body {
+    set dir [case_copy raw_noport]
+    file copy -force [file join $root tests cases extract_raw_noport.spice] [file join $dir reference cps_5g8_n67_ext.spice]
+    run_from $dir
+} -match glob -result {1 {extract: port GND missing*} 1}
+
+# ---------------------------------------------------------------- two GND pins
+
+# The extraction view with a second GND label on the pi-cell ring's west side.
+test extract-9.1 {two GND pins get two ties to two nodes of the ground network} -body {
+    set dir [file join $work two_pins]
+    file delete -force $dir
+    file mkdir [file join $dir view]
+    foreach cell [glob -directory [file join $root build mag] *.mag] {
+        file copy $cell [file join $dir view]
+    }
+    foreach cell {cps_5g8_n67.mag cps_5g8_n67_ext.mag} {
+        set path [file join $dir view $cell]
+        set extra "rlabel metal2 -22242 -100 -22042 100 0 GND\nport 3 nsew\n"
+        write_text $path [string map [list "<< end >>" "$extra<< end >>"] [slurp $path]]
+    }
+    set out [file join $dir out.spice]
+    exec tclsh $script --view [file join $dir view] --out $out
+    set resistors [dict get [elements_of [slurp $out]] resistors]
+    set ties [lmap r $resistors {if {![string match rpin* [lindex $r 0]]} continue; lindex $r 2}]
+    set others [lmap r $resistors {if {[string match rpin* [lindex $r 0]]} continue; lrange $r 1 2}]
+    set pairs [lmap r $resistors {if {[string match rpin* [lindex $r 0]]} continue; list {*}[lrange $r 1 2] [expr {1.0/[lindex $r 3]}]}]
+    list [llength $ties] [llength [lsort -unique $ties]] [expr {[lsearch -exact [concat {*}$others] GND] < 0}] \
+        [expr {[effective_resistance $pairs {*}$ties] > 0.1}]
+} -result {2 2 1 1}
+
+# ---------------------------------------------------------------- spiral alone
+
 # each half of a spiral alone against the model's Cox/2
-package require json
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 foreach key {lp ln} {
     set gds [file join $root build gds cps_5g8_n67_$key.gds]
     set halves($key) [output_of tclsh $script --spiral $gds]
-    set facts [json::json2dict [read_text [file rootname $gds].json]]
+    set facts [json::json2dict [slurp [file rootname $gds].json]]
     set model [spiral::model [expr {[dict get $facts w]*1e-6}] [expr {[dict get $facts s]*1e-6}] \
         [expr {[dict get $facts d]*1e-6}] [dict get $facts turns] 1]
     set cox_half($key) [expr {[dict get $model Cox]/2.0*1e15}]
@@ -161,6 +606,12 @@ foreach key {lp ln} {
         expr {$value > $expected/2.0 && $value < $expected*2.0}
     } -result 1
 }
+
+test extract-2.core "the pi-cell spiral's core half-to-half capacitance in the block within a factor of 1.5 of the spiral alone" -body {
+    set alone [figure $halves(lp) between_c_ff]
+    set core [expr {[half_to_half xlp]*1e15}]
+    expr {$core > $alone/1.5 && $core < $alone*1.5}
+} -result 1
 
 # ---------------------------------------------------------------- figure reader
 
@@ -192,42 +643,25 @@ test extract-4.6 {a failed run gives no figure} -body {
 # ---------------------------------------------------------------- magic time-out
 
 # A copy of the script with a 2 s time-out runs a Magic that only sleeps.
-test extract-5.1 {a hung Magic fails the extraction with its name} -body {
+test extract-5.1 {a hung Magic fails the extraction with the run's name} -body {
     set copy [file join $work hang]
     file delete -force $copy
     file mkdir [file join $copy scripts] [file join $copy bin]
-    set source [read_text $script]
-    set shortened [string map {"set limit 600\n" "set limit 2\n"} $source]
+    set source [slurp $script]
+    set shortened [string map {"set limit 240\n" "set limit 2\n"} $source]
     if {$shortened eq $source} {
-        error "no time-out of 600 s in scripts/extract.tcl"
+        error "no time-out of 240 s in scripts/extract.tcl"
     }
-    set channel [open [file join $copy scripts extract.tcl] w]
-    puts -nonewline $channel $shortened
-    close $channel
-    set channel [open [file join $copy bin magic] w]
-    puts $channel "#!/bin/sh\nexec sleep 60"
-    close $channel
+    write_text [file join $copy scripts extract.tcl] $shortened
+    write_text [file join $copy bin magic] "#!/bin/sh\nexec sleep 60\n"
     file attributes [file join $copy bin magic] -permissions 0755
     set gds [file join $root build gds cps_5g8_n67_lp.gds]
     set status [catch {exec env PATH=[file join $copy bin]:$::env(PATH) \
         tclsh [file join $copy scripts extract.tcl] --spiral $gds} message]
-    list $status [string match "extract: magic ran past its 2 s time-out, see *magic.log" $message]
+    list $status [string match "extract: magic ran past its 2 s time-out in the spiral run, see *magic.log" $message]
 } -result {1 1}
 
-# ---------------------------------------------------------------- bad input
-
-foreach {name file message} {
-    garbled extract_raw_garbled.spice {extracted line not understood*}
-    badcap  extract_raw_badcap.spice  {capacitor value not understood*}
-    noport  extract_raw_noport.spice  {port GND missing*}
-} {
-    test extract-3.$name "raw netlist $file fails" -body {
-        set status [catch {exec tclsh $script --raw [file join $root tests cases $file] \
-            --out [file join $work $name.spice]} message]
-        list $status [string match "*$message" [lindex [split $message \n] end]] \
-            [file exists [file join $work $name.spice]]
-    } -result {1 1 0}
-}
+# ---------------------------------------------------------------- options
 
 test extract-3.missing "a missing placement file fails" -body {
     set status [catch {exec tclsh $script --place [file join $work none.json] --out [file join $work x.spice]} message]
