@@ -25,10 +25,10 @@ set pin_tie 1e-3
 # rm7 strip that parts a spiral half from its feed in the split view, um
 set cut_um 0.05
 
-# Resistors below this are written at this value, ohm.
+# extresist resistors below this are taken at this value, ohm
 set r_floor 1e-6
 
-# Conductance below this after reduction is left open, siemens.
+# conductance below this after reduction is left open, siemens
 set g_floor 1e-9
 
 proc fail {message} {
@@ -1059,6 +1059,9 @@ set top_scale [dict get $facts scale]
 foreach label [dict get $facts labels] {
     lassign $label text layer
     if {$text ni $ports} continue
+    if {$text ni [dict get $split ports]} {
+        fail "pin $text is no port of the split view, which names its net otherwise"
+    }
     set rect [internal_rect $top_scale $label]
     set id $text.pin[incr pin_count]
     dict set drives $id [list $text {*}[centre $rect]]
@@ -1089,9 +1092,22 @@ dict for {instance by_side} $cuts {
         lappend stub_nets $net
     }
 }
+# A label whose net the split view names otherwise (two labels shorted
+# together) gets no port label: Magic's extresist fails on a net that
+# holds ports of two names.
+set split_names [dict create {*}[concat {*}[lmap name [dict get $split ports] {list $name 1}]]]
+foreach words [dict get $split devices] {
+    foreach word [lrange $words 1 end] {
+        dict set split_names $word 1
+    }
+}
+foreach element [concat [dict get $split caps] [dict get $split resistors]] {
+    dict set split_names [lindex $element 0] 1
+    dict set split_names [lindex $element 1] 1
+}
 foreach label [dict get $facts labels] {
     lassign $label text layer
-    if {$text in $ports || $text in $stub_nets} continue
+    if {$text in $ports || $text in $stub_nets || ![dict exists $split_names $text]} continue
     set rect [internal_rect $top_scale $label]
     dict set drives $text.label [list $text {*}[centre $rect]]
     lappend port_labels [list $text $layer {*}$rect]
@@ -1414,13 +1430,55 @@ set cap_report [check_totals $written_totals $reference_totals $terminal_nets]
 # ---------------------------------------------------------------- devices
 
 # The resistance view must hold the C-only extraction's devices.
-# A resistor's two ends may come in either order.
+# A resistor's two ends may come in either order. Capacitors are compared
+# by their summed area on each pair of nets, because a plate grown in
+# another cell is a device of its own in the hierarchical C-only extraction
+# but one with its plate in the flattened resistance view.
 proc device_key {model nets params} {
     if {$model in {rppd rsil rhigh}} {
         set nets [list {*}[lsort [lrange $nets 0 1]] {*}[lrange $nets 2 end]]
     }
+    if {$model in {cap_cmim cap_rfcmim}} {
+        set size {}
+        foreach param $params {
+            lassign [split $param =] key value
+            dict set size $key [spice_number $value]
+        }
+        return [list $model $nets area [expr {[dict get $size w]*[dict get $size l]}]]
+    }
     list $model $nets [lsort $params]
 }
+
+# devices by key, capacitor areas summed
+proc device_summary {keys} {
+    set summary {}
+    foreach key $keys {
+        if {[lindex $key 2] eq "area"} {
+            set group [lrange $key 0 1]
+            dict set summary $group [expr {([dict exists $summary $group] ? [dict get $summary $group] : 0.0) + [lindex $key 3]}]
+        } else {
+            dict incr summary $key
+        }
+    }
+    return $summary
+}
+
+# same devices, capacitor areas within 0.1 %
+proc same_devices {expected found} {
+    set a [device_summary $expected]
+    set b [device_summary $found]
+    if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} {
+        return 0
+    }
+    dict for {key value} $a {
+        set other [dict get $b $key]
+        if {abs($value - $other) > 1e-3*max(abs($value), abs($other))} {
+            return 0
+        }
+    }
+    return 1
+}
+
 set expected {}
 foreach words [dict get $reference devices] {
     set params [lmap word $words {if {[string match *=* $word]} {set word} else continue}]
@@ -1435,7 +1493,7 @@ foreach device $devices {
     lassign $device name ids model params
     lappend found [device_key $model [lmap id $ids {expr {$id eq $ground ? $ground : [dict get $net_of $id]}}] $params]
 }
-if {[lsort $expected] ne [lsort $found]} {
+if {![same_devices $expected $found]} {
     fail "devices of the resistance view differ from the C-only extraction: [lsort $found] against [lsort $expected]"
 }
 
