@@ -53,6 +53,12 @@ proc floorplan::transform {orient origin p} {
     }
 }
 
+# The tiler draws on a 5 nm grid, so a plate's corner is put on it first
+# and everything beside the plate is drawn from that corner.
+proc floorplan::snap {value} {
+    expr {round($value*200.0)/200.0}
+}
+
 proc floorplan::grow {box margin} {
     lassign $box x0 y0 x1 y1
     list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
@@ -112,6 +118,7 @@ proc floorplan::place {lp ln cp cn rppd} {
     set ext_labels {}
     set runs {}
     set returns {}
+    set spines {}
     foreach side {left right} sign {-1 1} index {1 2} orient {270 90} \
             origin [list [list [expr {-$c_left}] [expr {-$h_left}]] [list $c_right [expr {-$h_right}]]] {
         lassign [dict get $nodes $side] nx ny
@@ -130,13 +137,16 @@ proc floorplan::place {lp ln cp cn rppd} {
 
         # pi-cell capacitor under the node, below the ring
         set cp_top [expr {-$rr1 - $clear}]
-        set cp_box [list [expr {$nx - $cp/2.0}] [expr {$cp_top - $cp}] [expr {$nx + $cp/2.0}] $cp_top]
+        set cp_x0 [snap [expr {$nx - $cp/2.0}]]
+        set cp_box [list $cp_x0 [expr {$cp_top - $cp}] [expr {$cp_x0 + $cp}] $cp_top]
         lappend shapes [list cmim $port [list $cp [lindex $cp_box 0] [lindex $cp_box 1]]]
 
         # NGD capacitor at the corner of the feed
         # moved outward where it would meet the other branch's plate
         set cn_x [expr {$sign*max(abs($nx), $cn/2.0 + 1.2)}]
-        set cn_box [list [expr {$cn_x - $cn/2.0}] [expr {$lay - $cn/2.0}] [expr {$cn_x + $cn/2.0}] [expr {$lay + $cn/2.0}]]
+        set cn_x0 [snap [expr {$cn_x - $cn/2.0}]]
+        set cn_y0 [snap [expr {$lay - $cn/2.0}]]
+        set cn_box [list $cn_x0 $cn_y0 [expr {$cn_x0 + $cn}] [expr {$cn_y0 + $cn}]]
         lappend shapes [list cmim $port [list $cn [lindex $cn_box 0] [lindex $cn_box 1]]]
 
         # down leg from the node over both capacitors, TopMetal2
@@ -212,6 +222,7 @@ proc floorplan::place {lp ln cp cn rppd} {
         set spine_outer [expr {$sign < 0 ? [lindex $up_pad 2] + $tm1_space + 0.05 : [lindex $up_pad 0] - $tm1_space - 0.05}]
         set bottom [expr {min($lay - $cn/2.0 - 0.6 - $clear - $bar_width, $lby - $bar_width/2.0)}]
         lappend shapes [list m6 GND [xbox $spine_inner $spine_outer $bottom [expr {$ty1 + 0.6}]]]
+        dict set spines $side [list $spine_inner $bottom]
 
         # NGD return: one TopMetal1 bar from the LB tie to the spine
         lappend shapes [list m6 GND [xbox [expr {$lbx - $sign*1.0}] $spine_outer \
@@ -224,6 +235,13 @@ proc floorplan::place {lp ln cp cn rppd} {
         dict set runs xln$index [expr {($ny - $lay) + abs($nx - $lax) + [dict get $ln ind_margin] + 2.0}]
     }
     dict set runs xlp [expr {2*([dict get $lp ind_margin] + 2.0)}]
+
+    # The two spines meet below the RF legs, so the block's ground is one
+    # net. The bar closes no loop round a spiral, because the pi-cell ring
+    # is tied on one side only.
+    lassign [dict get $spines left] left_x bottom
+    lassign [dict get $spines right] right_x
+    lappend shapes [list m6 GND [list $left_x $bottom $right_x [expr {$bottom + $bar_width}]]]
 
     set outline [list [expr {-$c_left - $rr2}] [expr {-max($h_left, $h_right) - $rr2}] \
                       [expr {$c_right + $rr2}] $rr1]

@@ -17,11 +17,11 @@ namespace eval size {
     # two passes with a new layout and extraction between them.
     variable plan {
         fn    5.8e9
-        lp    1.9143e-9
-        cp    0.22719e-12
+        lp    1.8114e-9
+        cp    0.23115e-12
         rn    86.292
         ln    2.7187e-9
-        cn    0.306e-12
+        cn    0.29376e-12
         q     8.0
     }
 

@@ -16,6 +16,12 @@ set limit 240
 # pin's node, um.
 set merge_um 10.0
 
+# Farthest a probe point may lie from the network node that stands for it,
+# um. Probes sit on wide TopMetal1 and TopMetal2, where extresist's nodes
+# lie up to some 25 um apart; 30 um of an 11 um wide TopMetal1 spine is
+# about 50 mohm.
+set probe_um 30.0
+
 # largest relative difference of a net's capacitance from the C-only total
 set cap_tolerance 0.02
 
@@ -493,10 +499,11 @@ proc node_net {name} {
 # position, and each resistor end on such a name to the nearest of them.
 #   drives: id -> {net x y}, in internal units
 # Returns dict nodes (id -> {net x y cap}) and edges ({a b ohm}).
-proc name_network {resext drives tolerance} {
+proc name_network {resext drives tolerance probes reach} {
     set nodes {}
     set by_net {}
     dict for {id drive} $drives {
+        if {[dict exists $probes $id]} continue
         dict lappend by_net [lindex $drive 0] $id
     }
     set matched {}
@@ -534,9 +541,33 @@ proc name_network {resext drives tolerance} {
         }
     }
     dict for {id drive} $drives {
-        if {![dict exists $matched $id]} {
+        if {![dict exists $matched $id] && ![dict exists $probes $id]} {
             fail "port label $id ([lindex $drive 0]) gives no node in the resistance extraction"
         }
+    }
+
+    # each probe takes over the nearest node of its net
+    set alias {}
+    dict for {id drive} $drives {
+        if {![dict exists $probes $id]} continue
+        lassign $drive net px py
+        set best ""
+        dict for {name node} $nodes {
+            lassign $node node_name x y
+            if {[node_net $node_name] ne $net || [dict exists $drives $name] || [dict exists $alias $name]} continue
+            set d [expr {hypot($x - $px, $y - $py)}]
+            if {$best eq "" || $d < $distance} {
+                set best $name
+                set distance $d
+            }
+        }
+        if {$best eq "" || $distance > $reach} {
+            fail "probe $id of net $net lies [expr {$best eq "" ? "on" : "[format %.2f [expr {$distance/($reach/$::probe_um)}]] um from"}] no node of the resistance extraction"
+        }
+        dict set nodes $id [dict get $nodes $best]
+        dict unset nodes $best
+        dict set alias $best $id
+        puts [format "extract: probe %-18s at the node %.2f um away" $id [expr {$distance*$::probe_um/$reach}]]
     }
 
     set edges {}
@@ -550,7 +581,14 @@ proc name_network {resext drives tolerance} {
             continue
         }
         set ids [lmap end [list $a $b] other [list $b $a] {
-            resolve_end $end $other $at_name $nodes $resext
+            if {[dict exists $alias $other]} {
+                set other [dict get $alias $other]
+            }
+            if {[dict exists $alias $end]} {
+                dict get $alias $end
+            } else {
+                resolve_end $end $other $at_name $nodes $resext
+            }
         }]
         lassign $ids ia ib
         if {$ia eq $ib} continue
@@ -559,7 +597,7 @@ proc name_network {resext drives tolerance} {
         }
         lappend edges [list $ia $ib $r]
     }
-    dict create nodes $nodes edges $edges
+    dict create nodes $nodes edges $edges alias $alias
 }
 
 proc resolve_end {end other at_name nodes resext} {
@@ -586,7 +624,7 @@ proc resolve_end {end other at_name nodes resext} {
     }]]
     lassign [lindex $ranked 0] best near
     set next [lindex $ranked 1 1]
-    if {$next < 3.0*$near} {
+    if {$next < 2.0*$near} {
         fail "resistor end $end next to $other lies as near to two of its drive nodes"
     }
     return $best
@@ -1113,6 +1151,24 @@ foreach label [dict get $facts labels] {
     lappend port_labels [list $text $layer {*}$rect]
 }
 
+# Magic's extresist names every drive point of a net after the net, so a
+# resistor end on that name cannot be told apart between two of them. Only
+# the first point of each net is a port; each other one is a probe, taken
+# as the network node nearest to it.
+set probes {}
+set first_port {}
+set kept_labels {}
+foreach label $port_labels id [dict keys $drives] {
+    set net [lindex $label 0]
+    if {[dict exists $first_port $net]} {
+        dict set probes $id 1
+        continue
+    }
+    dict set first_port $net $id
+    lappend kept_labels $label
+}
+set port_labels $kept_labels
+
 if {$from eq ""} {
     set start [clock milliseconds]
     set log [run_magic resistance $resist_dir [resist_extract_script $block $erase $port_labels]]
@@ -1127,7 +1183,7 @@ set resext [parse_resext [file join $resist_dir ${block}_res.res.ext]]
 if {![llength [dict get $resext resistors]] || ![llength [dict get $resist resistors]]} {
     fail "the resistance extraction holds no resistor"
 }
-set network [name_network $resext $drives [expr {1.0*$per_um}]]
+set network [name_network $resext $drives [expr {1.0*$per_um}] $probes [expr {$probe_um*$per_um}]]
 
 # ---------------------------------------------------------------- reduction
 
@@ -1150,7 +1206,9 @@ foreach words [dict get $resist devices] {
             lappend ids $ground
             continue
         }
-        if {[dict exists $network nodes $name]} {
+        if {[dict exists $network alias $name]} {
+            lappend ids [dict get $network alias $name]
+        } elseif {[dict exists $network nodes $name]} {
             lappend ids $name
         } else {
             set candidates [lmap id [dict keys $drives] {

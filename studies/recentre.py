@@ -117,7 +117,8 @@ def apply(netlist, shape):
             line = set_value(line, "d", shape["ngd_d"])
             seen["xln"] += 1
         elif "cap_cmim" in words:
-            key = "cp" if words[2] == "GND" else "cn"
+            # the pi-cell plates' bottom nodes lie on the ground net
+            key = "cp" if words[2] == "GND" or words[2].startswith("GND_") else "cn"
             line = set_value(set_value(line, "w", shape[key]), "l", shape[key])
             seen[key] += 1
         elif "rppd" in words:
