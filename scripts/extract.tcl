@@ -624,7 +624,10 @@ proc resolve_end {end other at_name nodes resext} {
     }]]
     lassign [lindex $ranked 0] best near
     set next [lindex $ranked 1 1]
-    if {$next < 2.0*$near} {
+    # Pins of one port are all tied to its node by the ties, so an end
+    # placed at the wrong one of them moves by the ties' resistance only.
+    set pins_only [expr {[llength [lsearch -all -not -glob $ids *.pin*]] == 0}]
+    if {!$pins_only && $next < 3.0*$near} {
         fail "resistor end $end next to $other lies as near to two of its drive nodes"
     }
     return $best
@@ -1151,16 +1154,17 @@ foreach label [dict get $facts labels] {
     lappend port_labels [list $text $layer {*}$rect]
 }
 
-# Magic's extresist names every drive point of a net after the net, so a
-# resistor end on that name cannot be told apart between two of them. Only
-# the first point of each net is a port; each other one is a probe, taken
+# Magic's extresist names every drive point of a net after the net, and a
+# resistor end on that name is placed by its other end, which fails where
+# two drive points lie about as near. The block's pins stay drive points,
+# far apart; every other point after the first of its net is a probe, taken
 # as the network node nearest to it.
 set probes {}
 set first_port {}
 set kept_labels {}
 foreach label $port_labels id [dict keys $drives] {
     set net [lindex $label 0]
-    if {[dict exists $first_port $net]} {
+    if {[dict exists $first_port $net] && ![dict exists $pins $id]} {
         dict set probes $id 1
         continue
     }

@@ -268,9 +268,11 @@ test extract-1.6 {the GND port reaches every GND pin through its own 1 mOhm tie}
 # ---------------------------------------------------------------- resistance against hand values
 
 # resistance between two written nodes through the written resistors
-proc written_resistance {a b} {
+# skip: pattern of resistor names left out, such as the pin ties
+proc written_resistance {a b {skip ""}} {
     set pairs [lmap r [dict get $::written resistors] {
         lassign $r name p q value
+        if {$skip ne "" && [string match $skip $name]} continue
         list $p $q [expr {1.0/$value}]
     }]
     effective_resistance $pairs $a $b
@@ -295,7 +297,7 @@ proc device_node {model size net other} {
 # Kit values: SG13G2 process specification rev. 1.2 sections 2.13 and 2.14
 # (also ihp-sg13g2-extract.tech), cut rules from the kit's Magic cifoutput.
 set kit {
-    tm2_sheet  0.011    m1_sheet  0.110    m2_sheet  0.088
+    tm2_sheet  0.011    tm1_sheet 0.018    m1_sheet  0.110    m2_sheet  0.088
     tv2        1.1      tv1       2.2      via       9.0     cont_poly 15.0
 }
 proc cuts {side border size space} {
@@ -303,54 +305,70 @@ proc cuts {side border size space} {
 }
 
 set size [json::json2dict [slurp [file join $root build size cps_5g8_n67.json]]]
+set ln [json::json2dict [slurp [file join $root build gds cps_5g8_n67_ln.json]]]
+source [file join $root lib floorplan.tcl]
 set lp [json::json2dict [slurp [file join $root build gds cps_5g8_n67_lp.json]]]
+
+set cp_um [expr {[dict get $size cp_plates side]*1e6}]
+set cp_len [format %gu $cp_um]
+set rw_um [expr {[dict get $size rppd w]*1e6}]
 
 test extract-6.1 {TopVia2 array onto the pi capacitor against the hand value} -body {
     # via box: plate inset 1 um; TopVia2 0.9 um cuts at 1.06 um in a 0.5 um border
-    set cp [expr {[dict get $size cp_plates side]*1e6}]
-    set n [cuts [expr {$cp - 2.0}] 0.5 0.9 1.06]
+    set n [cuts [expr {$cp_um - 2.0}] 0.5 0.9 1.06]
     set array [expr {[dict get $kit tv2]/($n*$n)}]
     # TopMetal2 leg, 10 um wide, from the RF_IN label 1 um below the lead end
     # to the plate centre 2 um below the ring
-    set leg [expr {([dict get $lp la_end y] - 1.0 + [dict get $lp ring_outer_apothem] + 2.0 + $cp/2.0)/10.0*[dict get $kit tm2_sheet]}]
+    set leg [expr {([dict get $lp la_end y] - 1.0 + [dict get $lp ring_outer_apothem] + 2.0 + $cp_um/2.0)/10.0*[dict get $kit tm2_sheet]}]
     set hand [expr {$array + $leg}]
-    set value [written_resistance RF_IN [device_node cap_cmim 10.02u RF_IN GND]]
+    set value [written_resistance RF_IN [device_node cap_cmim $cp_len RF_IN GND]]
     list $n [expr {$value > 0.75*$hand && $value < 1.33*$hand}]
 } -result {4 1}
 
 test extract-6.2 {ngd_r via stack, wires and rppd head against the hand value} -body {
-    # 3.5 um stack: one TopVia2, 4 x 4 TopVia1 (0.42 um at 0.42 um, 0.1 um
-    # border), 9 x 9 of Via1 to Via4 (0.19 um at 0.22 um); one row of poly
-    # contacts (0.16 um at 0.18 um) across the rppd head
-    set stack [expr {[dict get $kit tv2]/[cuts 3.5 0.5 0.9 1.06]**2 + [dict get $kit tv1]/[cuts 3.5 0.1 0.42 0.42]**2
-        + 4*[dict get $kit via]/[cuts 3.5 0.005 0.19 0.22]**2}]
-    set w [expr {[dict get $size rppd w]*1e6}]
-    set head [expr {[dict get $kit cont_poly]/[cuts [expr {$w - 0.14}] 0 0.16 0.18]}]
-    # Metal1 strip 3.5 um wide and 2.3 um from stack edge to head, TopMetal2
-    # bar of about 2.5 squares
-    set wires [expr {2.3/3.5*[dict get $kit m1_sheet] + 2.5*[dict get $kit tm2_sheet]}]
+    # stack box of the floorplan: TopVia2 0.9 um at 1.06 um (0.5 um border),
+    # TopVia1 0.42 um at 0.42 um (0.1 um border), Via1 to Via4 0.19 um at
+    # 0.22 um; one row of poly contacts (0.16 um at 0.18 um) across the rppd head
+    set box $floorplan::stack
+    set stack [expr {[dict get $kit tv2]/[cuts $box 0.5 0.9 1.06]**2 + [dict get $kit tv1]/[cuts $box 0.1 0.42 0.42]**2
+        + 4*[dict get $kit via]/[cuts $box 0.005 0.19 0.22]**2}]
+    set head [expr {[dict get $kit cont_poly]/[cuts [expr {$rw_um - 0.14}] 0 0.16 0.18]}]
+    # Metal1 strip as wide as the stack and 2.3 um from stack edge to head,
+    # TopMetal2 bar of about 2.5 squares
+    set wires [expr {2.3/$box*[dict get $kit m1_sheet] + 2.5*[dict get $kit tm2_sheet]}]
     set hand [expr {$stack + $head + $wires}]
     set la [dict get [lindex [lmap s [spirals_of $text] {if {[dict get $s name] ne "xln1"} continue; set s}] 0] la]
     set value [written_resistance $la [device_node rppd 2u ngd1_r ngd1_c]]
-    expr {$value > 0.75*$hand && $value < 1.33*$hand}
-} -result 1
+    list [cuts $box 0.5 0.9 1.06] [expr {$value > 0.75*$hand && $value < 1.33*$hand}]
+} -result {3 1}
 
-test extract-6.3 {pi ring from the GND pin to the RF_IN capacitor's ground against the hand value} -body {
-    # half the ring's centreline, 5 um of Metal1 and Metal2 in parallel,
-    # then the Metal2 strap, three 9 x 9 via levels and the Metal5 pad
-    set a [expr {([dict get $lp ring_inner_apothem] + [dict get $lp ring_outer_apothem])/2.0}]
-    set side [expr {2*$a*tan(acos(-1)/8)}]
-    # the strap meets the ring about 20 um west of its centre
-    set tower_x 19.9
-    set path [expr {$side/2 + 3*$side + ($side/2 - $tower_x)}]
-    set sheet [expr {1.0/(1.0/[dict get $kit m1_sheet] + 1.0/[dict get $kit m2_sheet])}]
-    set ring [expr {$path/5.0*$sheet}]
-    set tail [expr {11.3/3.5*[dict get $kit m2_sheet] + 3*[dict get $kit via]/81.0 + [dict get $kit m2_sheet]}]
-    set hand [expr {$ring + $tail}]
-    set pin [lindex [lsearch -inline -glob [dict get $written resistors] rpin*] 2]
-    set value [written_resistance $pin [device_node cap_cmim 10.02u GND RF_IN]]
-    expr {$value > 0.75*$hand && $value < 1.33*$hand}
-} -result 1
+test extract-6.3 {ground strap from one GND pin to the other against the hand value} -body {
+    # TopMetal1 only: down the left spine from its pin to the bar, across the
+    # bar between the spines' inner edges, up the right spine to its pin
+    set plan [floorplan::place $lp $ln $cp_um [expr {[dict get $size cn_plates side]*1e6}] \
+        [list 1 $rw_um [expr {[dict get $size rppd l]*1e6}] parallel]]
+    set pins [lmap label [dict get $plan labels] {
+        if {[lindex $label 0] ne "GND"} continue
+        lrange $label 2 3
+    }]
+    set spine ""
+    set bar ""
+    foreach shape [dict get $plan shapes] {
+        lassign $shape layer net box
+        lassign $box x0 y0 x1 y1
+        if {$layer ne "m6" || $net ne "GND"} continue
+        if {$x1 < 0 && $y1 - $y0 > 30.0} { set spine $box }
+        if {$x0 < 0 && $x1 > 0} { set bar $box }
+    }
+    lassign $spine sx0 sy0 sx1 sy1
+    lassign $bar bx0 by0 bx1 by1
+    lassign [lindex $pins 0] px py
+    set down [expr {($py - ($by0 + $by1)/2.0)/($sx1 - $sx0)}]
+    set across [expr {($bx1 - $bx0)/($by1 - $by0)}]
+    set hand [expr {(2*$down + $across)*[dict get $kit tm1_sheet]}]
+    set value [written_resistance GND_pin2 GND_pin4 rpin*]
+    list [llength $pins] [expr {$value > 0.75*$hand && $value < 1.33*$hand}] [format %.3f $hand] [format %.3f $value]
+} -match glob -result {2 1 * *}
 
 # ---------------------------------------------------------------- procedures
 
@@ -379,10 +397,17 @@ test extract-7.6 {a resistor line without its value fails} -body {
 } -returnCodes error -result {extract: resistor line not understood: R1 xlp/cps_5g8_n67_lp_lead_0/cut_LA RF_IN}
 
 # two drive nodes of one name, a resistor end between them
-proc drive_case {x} {
+proc drive_case {x {a N.a} {b N.b}} {
     set resext [dict create nodes [dict create N {{1.0 0 0} {1.0 1000 0}} N.n0 [list [list 1.0 $x 0]]] \
         resistors {{N N.n0 1.0}}]
-    name_network $resext {N.a {N 0 0} N.b {N 1000 0}} 10
+    name_network $resext [list $a {N 0 0} $b {N 1000 0}] 10 {} 0
+}
+
+# one drive node and a probe beside a node of the net
+proc probe_case {x reach} {
+    set resext [dict create nodes [dict create N {{1.0 0 0}} N.n0 {{1.0 1000 0}} N.n1 {{1.0 2000 0}}] \
+        resistors {{N N.n0 1.0} {N.n0 N.n1 2.0}}]
+    name_network $resext [list N.a {N 0 0} N.p [list N $x 0]] 10 {N.p 1} $reach
 }
 
 test extract-7.7 {a resistor end nearer one drive node goes to that node} -body {
@@ -395,8 +420,20 @@ test extract-7.8 {a resistor end as near to two drive nodes fails} -body {
 
 test extract-7.9 {a drive node that matches no port label fails} -body {
     set resext [dict create nodes [dict create N {{1.0 0 0} {1.0 5000 0}}] resistors {{N N 1.0}}]
-    name_network $resext {N.a {N 0 0} N.b {N 1000 0}} 10
+    name_network $resext {N.a {N 0 0} N.b {N 1000 0}} 10 {} 0
 } -returnCodes error -result {extract: drive node N at (5000, 0) matches no port label placed on it}
+
+test extract-7.17 {a resistor end between two pins of one port goes to the nearer, however near the other} -body {
+    dict get [drive_case 480 N.pin1 N.pin2] edges
+} -result {{N.pin1 N.n0 1.0}}
+
+test extract-7.18 {a probe takes over the nearest node of its net} -body {
+    dict get [probe_case 1900 150] edges
+} -result {{N.a N.n0 1.0} {N.n0 N.p 2.0}}
+
+test extract-7.19 {a probe just past its reach fails} -body {
+    probe_case 1849 150
+} -returnCodes error -match glob -result {extract: probe N.p of net N lies * from no node of the resistance extraction}
 
 test extract-7.10 {reduction keeps series and parallel resistance and hands weight on by conductance} -body {
     # a -1- m -2- b, and a -4- b beside it; m weighs 3
@@ -554,27 +591,15 @@ test extract-8.11 {a C-only netlist without its GND port fails} -body {
 # ---------------------------------------------------------------- two GND pins
 
 # The extraction view with a second GND label on the pi-cell ring's west side.
-test extract-9.1 {two GND pins get two ties to two nodes of the ground network} -body {
-    set dir [file join $work two_pins]
-    file delete -force $dir
-    file mkdir [file join $dir view]
-    foreach cell [glob -directory [file join $root build mag] *.mag] {
-        file copy $cell [file join $dir view]
-    }
-    foreach cell {cps_5g8_n67.mag cps_5g8_n67_ext.mag} {
-        set path [file join $dir view $cell]
-        set extra "rlabel metal2 -22242 -100 -22042 100 0 GND\nport 3 nsew\n"
-        write_text $path [string map [list "<< end >>" "$extra<< end >>"] [slurp $path]]
-    }
-    set out [file join $dir out.spice]
-    exec tclsh $script --view [file join $dir view] --out $out
-    set resistors [dict get [elements_of [slurp $out]] resistors]
-    set ties [lmap r $resistors {if {![string match rpin* [lindex $r 0]]} continue; lindex $r 2}]
-    set others [lmap r $resistors {if {[string match rpin* [lindex $r 0]]} continue; lrange $r 1 2}]
-    set pairs [lmap r $resistors {if {[string match rpin* [lindex $r 0]]} continue; list {*}[lrange $r 1 2] [expr {1.0/[lindex $r 3]}]}]
-    list [llength $ties] [llength [lsort -unique $ties]] [expr {[lsearch -exact [concat {*}$others] GND] < 0}] \
-        [expr {[effective_resistance $pairs {*}$ties] > 0.1}]
-} -result {2 2 1 1}
+test extract-9.1 {the GND port reaches each of the two GND pins through its own 1 mohm tie} -body {
+    set resistors [dict get $written resistors]
+    set ties [lmap r $resistors {if {![string match rpin* [lindex $r 0]]} continue; lrange $r 1 3}]
+    set far [lmap r $resistors {if {[string match rpin* [lindex $r 0]]} continue; lrange $r 1 2}]
+    set ends [lmap tie $ties {lindex $tie 1}]
+    list [llength $ties] [lsort -unique [lmap tie $ties {lindex $tie 0}]] [lsort -unique [lmap tie $ties {lindex $tie 2}]] \
+        [llength [lsort -unique $ends]] [expr {[lsearch -exact [concat {*}$far] GND] < 0}] \
+        [expr {[written_resistance {*}$ends rpin*] > 0.1}]
+} -result {2 GND 0.001 2 1 1}
 
 # ---------------------------------------------------------------- spiral alone
 
