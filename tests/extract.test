@@ -280,8 +280,11 @@ proc written_resistance {a b {skip ""}} {
 
 # node on one net of the device with the given model and length that also
 # touches the other net
-proc device_node {model size net other} {
-    foreach line [split $::text \n] {
+proc device_node {model size net other {text ""}} {
+    if {$text eq ""} {
+        set text $::text
+    }
+    foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {![string match X* [lindex $words 0]] || $model ni $words || "l=$size" ni $words} continue
         set terminals [lrange $words 1 [expr {[lsearch -exact $words $model] - 1}]]
@@ -600,6 +603,36 @@ test extract-9.1 {the GND port reaches each of the two GND pins through its own 
         [llength [lsort -unique $ends]] [expr {[lsearch -exact [concat {*}$far] GND] < 0}] \
         [expr {[written_resistance {*}$ends rpin*] > 0.1}]
 } -result {2 GND 0.001 2 1 1}
+
+# ---------------------------------------------------------------- planted case
+
+# The patch is applied to a copy of the sources, which builds its own
+# layout and extraction beside the project's.
+test extract-10.1 {one TopVia1 in place of the tower's array raises the pin-to-capacitor return by the hand value} -body {
+    set copy [file join $work single_via]
+    file delete -force $copy
+    file mkdir $copy
+    foreach item {Makefile bin lib layout scripts checks signoff cells} {
+        file copy [file join $root $item] $copy
+    }
+    file mkdir [file join $copy build]
+    foreach item {size gds} {
+        file copy [file join $root build $item] [file join $copy build]
+    }
+    exec patch -p1 -s -d $copy -i [file join $root tests cases tower_single_via.patch]
+    exec timeout --kill-after=10 600 make -C $copy -s pex 2>@1
+    set patched_text [slurp [file join $copy build pex cps_5g8_n67.spice]]
+    set before [written_resistance GND_pin2 [device_node cap_cmim $cp_len GND RF_IN] rpin*]
+    set saved $::written
+    set ::written [elements_of $patched_text]
+    set after [written_resistance GND_pin2 [device_node cap_cmim $cp_len GND RF_IN $patched_text] rpin*]
+    set ::written $saved
+    # 7 x 7 TopVia1 in the 5.9 um tower (0.42 um at 0.42 um, 0.1 um border) become one
+    set n [cuts $floorplan::stack 0.1 0.42 0.42]
+    set hand [expr {[dict get $kit tv1]*(1.0 - 1.0/($n*$n))}]
+    set rise [expr {$after - $before}]
+    list $n [expr {$rise > 0.75*$hand && $rise < 1.33*$hand}]
+} -result {7 1}
 
 # ---------------------------------------------------------------- spiral alone
 
