@@ -290,10 +290,10 @@ gives each finding and where it stands in this release.
 ==========================================================
 
 The review of the built block found R12 to R15, and the review of the plan
-as changed after it found R16 to R22. The fix of R22 is built, and the
-layout parts of the fixes of R12, R13, R16 and R18. The table below names
-the test that covers what is built and the open item of ``signoff/pending``
-that holds the rest.
+as changed after it found R16 to R22. The fixes of R12, R13, R16 to R19
+and R22 are built, and parts of those of R14, R20 and R21. The table below
+names the test that covers what is built and the open item of
+``signoff/pending`` that holds the rest.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ that holds the rest.
      - Failing case
      - Severity
      - Fix in the plan
-     - Open item
+     - Covered by, or open item
    * - R12
      - The only GND pin sits about 220 um from RF_IN and RF_OUT, and each
        side's returns run round half the π-cell ring. With that pin as the
@@ -311,9 +311,9 @@ that holds the rest.
      - high
      - A GND pin beside each RF pin, and short ground straps from every
        shunt return that never run round a ring.
-     - Built in the layout: ``floorplan-2.1`` (a GND pin within 60 um of
-       each RF pin, one on each side). Open: the R-C extraction of the
-       ground net (``ferngd:extract:rc``, ``ferngd:extract:ground``).
+     - ``floorplan-2.1`` (a GND pin within 60 um of each RF pin, one on
+       each side); the ground net in the R-C extraction, with the strap
+       between the pins against its hand value (``extract-6.3``).
    * - R13
      - The extracted netlist holds no resistor. Each NGD branch has about
        3.0 Ω of wire and via resistance and 1.2 Ω of return, which puts the
@@ -321,9 +321,11 @@ that holds the rest.
      - high
      - R-C extraction of everything outside the spiral cores, and via arrays
        on the RF and ground paths.
-     - Built: 3 × 3 TopVia2 or more in every RF via stack
-       (``floorplan-2.3``). Open: the resistance extraction
-       (``ferngd:extract:rc``).
+     - 3 × 3 TopVia2 or more in every RF via stack (``floorplan-2.3``);
+       via arrays against hand values (``extract-6.1``, ``extract-6.2``); a
+       C-only netlist or a net without its resistors fails (``extract-7.5``,
+       ``extract-8.2``, ``extract-8.3``); one TopVia1 in place of a ground
+       tower's array raises the return by the hand value (``extract-10.1``).
    * - R14
      - The current-sheet L is 5.7 % above a partial-inductance sum over the
        drawn path.
@@ -354,14 +356,21 @@ that holds the rest.
        and the planted fault ``ring_cut_bridged`` (section 6).
        ``checks/shield.py`` joins every GND pin outside the block and fails
        a loop round a spiral centre (``shield-6.1`` to ``shield-6.12``, the
-       built block with its π-cell ring tied at both pins among them).
+       built block with its π-cell ring tied at both pins among them). The
+       two sides' spines meet in one TopMetal1 bar below the RF legs, which
+       closes no loop round a spiral.
    * - R17
      - Magic's resistance extraction adds every coupling capacitor to both
        nodes' ground capacitance.
      - high
      - Resistors from the resistance extraction, capacitors from the C-only
        extraction of the same view.
-     - ``ferngd:extract:rc``
+     - Every net's capacitance equals the C-only total within 2 %
+       (``extract-1.3``, with cases at 1.9, 2.1 and 2.5 % in ``extract-7.12``
+       to ``extract-7.15`` and ``extract-8.7``, ``extract-8.8``); no spiral
+       terminal gains grounded capacitance (``extract-1.5``); only each
+       core's half-to-half capacitance is removed, and the feeds' coupling
+       stays (``extract-1.2``, ``extract-2.core``).
    * - R18
      - signoff refuses an inductor in the project's netlist, so a long
        return's inductance has nowhere to go.
@@ -377,7 +386,8 @@ that holds the rest.
        that the bench does not see.
      - medium
      - Each pin's piece of the ground net tied to the port node by 1 mΩ.
-     - ``ferngd:extract:ground``
+     - Each GND pin tied to the port node by 1 mΩ (``extract-1.6``,
+       ``extract-9.1``).
    * - R20
      - With ``lsp`` fixed, the geometry spread no longer moves L.
      - medium

@@ -12,9 +12,10 @@ source [file join $here floorplan.tcl]
 namespace eval size {
     # Lumped targets. The first set came from a five-corner study of the
     # lumped shifter with both spirals at Q = 8 (lp 2.21 nH, cp 0.227 pF,
-    # rn 84.6 ohm, ln 2.95 nH, cn 0.306 pF). lp, cp and rn are re-centred by
+    # rn 84.6 ohm, ln 2.95 nH, cn 0.306 pF). They are re-centred by
     # studies/recentre.py on the extracted netlist at the five corners, in
-    # two passes with a new layout and extraction between them.
+    # passes with a new layout and extraction between them: two on the
+    # C-only extraction, two on the R-C one.
     variable plan {
         fn    5.8e9
         lp    1.8114e-9

@@ -77,10 +77,10 @@ between the NGD spirals, where the RF legs also end, so an integrator
 reaches both pins of a pair without crossing a spiral. Each NGD spiral's LB
 is tied to its own ground ring beside the ring's gap and returned to the
 spine of its side by one TopMetal1 bar, and no ground piece is longer than
-50 um. The π-cell ring is tied to ground on the left of its cut only, and
-the two sides' grounds meet only in the integrator's ground plane, which
-must join both GND pins. Every ground ring is cut once, so no closed loop
-runs round a spiral, with the GND pins joined or not.
+50 um. The two spines meet in one TopMetal1 bar below the RF legs. The
+π-cell ring is tied to ground on the left of its cut only, so neither the
+bar nor the integrator's ground plane, which must join both GND pins,
+closes a loop round a spiral. Every ground ring is cut once.
 
 ## 4. Figures
 
