@@ -372,13 +372,16 @@ test shield-6.9 {a GND text on no metal fails} -constraints cases -body {
     verdict shield gnd_text_alone.gds {GND label at \(0.00, -134.20\) lies on no TopMetal1}
 } -result {1 FAIL 1}
 
-test shield-6.10 {the built block passes with both GND pins leaving by the bottom edge} -constraints blockcases -body {
+# The two GND pins of the built block lie on one TopMetal1 piece, spines and
+# bar, so the check takes them as one pin.
+test shield-6.10 {the built block passes with its GND pin leaving by the bottom edge} -constraints blockcases -body {
     set result [verdict shield $block {shield check PASS} --top cps_5g8_n67]
-    lappend result [regexp -all -line {^pin +GND TopMetal1 .* to the bottom edge, [0-9.]+ um$} $::output]
-} -result {0 PASS 1 2}
+    lappend result [regexp -all -line {^pin +GND TopMetal1 .* to the bottom edge, [0-9.]+ um$} $::output] \
+        [regexp -all -line {^pin } $::output]
+} -result {0 PASS 1 1 1}
 
 test shield-6.11 {the built block with its pi-cell ring tied at both GND pins fails} -constraints blockcases -body {
-    verdict shield block_two_ties.gds {closes a loop round spiral cps_5g8_n67_lp with the 2 GND pins joined}
+    verdict shield block_two_ties.gds {ground metal closes a loop round spiral cps_5g8_n67_lp}
 } -result {1 FAIL 1}
 
 test shield-6.12 {the frame opens in the longest stretch, exits given in either order} -body {
