@@ -89,23 +89,23 @@ The figures below come from `signoff run signoff/rx_5g8.toml` (signoff
 corners; the worst corner of each row is named. The first column is the
 first layout, run by `make test` on the commit that brought the first
 table. The second is the layout with ground-signal port pairs and 3 × 3
-TopVia2 stacks, sized with the lumped targets re-centred by
-`studies/recentre.py`, run by `.ci/run` on a clean clone of the commit that
-brought it. Both extractions hold capacitance only, with every GND pin in
-one ideal node, so wire and via resistance are not in these figures
-(pending `ferngd:extract:rc`). The runs used the IHP SG13G2 kit installed
-in `/opt/pdk` (its changelog heads an unreleased entry of 2024-10-14),
+TopVia2 stacks, re-centred by `studies/recentre.py` on its C-only
+extraction. The third is the same layout with its spines joined, extracted
+with wire and via resistance (section 6) and re-centred on that netlist.
+The second and third were run by `.ci/run` on a clean clone of the commit
+that brought each. The runs used the IHP SG13G2 kit installed in
+`/opt/pdk` (its changelog heads an unreleased entry of 2024-10-14),
 ngspice 45, Magic 8.3.629 and KLayout 0.30.8.
 
-| Row        | Limit            | First layout                  | RF-ground layout              | Status |
-|------------|------------------|-------------------------------|-------------------------------|--------|
-| phase_fn   | −70 to −64 deg   | −69.78 deg, res_wcs_cap_bcs   | −64.50 deg, res_bcs_cap_wcs   | met    |
-| phase_flat | ≤ 4 deg          | 4.08 deg, fast                | 3.66 deg, slow                | met    |
-| s21_fn     | ≥ −8 dB          | −6.86 dB, fast                | −6.01 dB, fast                | met    |
-| s21_ripple | ≤ 1.5 dB         | 1.12 dB, fast                 | 1.14 dB, fast                 | met    |
-| s11_band   | ≤ −10 dB         | −9.19 dB, res_bcs_cap_wcs     | −10.85 dB, res_bcs_cap_wcs    | met    |
-| s22_band   | ≤ −10 dB         | −9.17 dB, res_bcs_cap_wcs     | −10.76 dB, res_bcs_cap_wcs    | met    |
-| area       | ≤ 450 000 um²    | 227 700 um²                   | 210 900 um²                   | met    |
+| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Status |
+|------------|----------------|-----------------------------|-----------------------------|-----------------------------|--------|
+| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | met    |
+| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | met    |
+| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | met    |
+| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | met    |
+| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | met    |
+| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | met    |
+| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | met    |
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
 `inductor2` spirals among them. The rows still open are listed in
@@ -116,7 +116,7 @@ sizing of `lib/size.tcl`, puts the new spiral diameters, plate sides and
 resistor width into the extracted netlist, and runs the sp bench at the five
 corners with its own decks. A pattern search raises the least margin of the
 binding rows. The last pass started from the targets in `lib/size.tcl` and
-gave a least margin of 0.34 deg (phase_flat); its figures at the start equal
+gave a least margin of 0.28 deg (phase_flat); its figures at the start equal
 those of sign-off on the same netlist to the printed digit.
 
 ## 5. Planted faults
@@ -143,3 +143,23 @@ In `.ci/run` on a clean clone of the commit that brought them, the faults
 check took 33 s and the whole run 2 min 48 s on two cores, within the CI
 budget of 60 minutes.
 The fault of the LNA waits for the LNA and stays in `signoff/pending`.
+
+## 6. Extraction
+
+`scripts/extract.tcl` writes `build/pex/cps_5g8_n67.spice` from the Magic
+view of the extraction layout in three Magic runs, each under its own
+time-out. The capacitances come from a C-only extraction with coupling. A
+second, hierarchical run of a view whose spiral leads are parted from their
+feeds at the IND boundary gives each spiral core's half-to-half capacitance,
+which alone is removed, because the model's Cw holds it. The resistors come
+from `extresist` on a flattened copy without the spiral cores, shield
+fingers and ring ties, reduced exactly to the nodes that devices, pins and
+spiral terminals need; each net's C-only capacitance is spread over its
+nodes, and each net's total must equal the C-only total within 2 %. Each
+GND pin is tied to the one GND port by 1 mΩ, so the bench's ground is every
+pin at once, as the integrator's ground plane makes it. The integrator's
+ground must join both GND pins.
+
+Each spiral is written as an `inductor2` instance with its measured w, s, d
+and nr_r, oxide=0 and the placed feed run. The inductance is still the
+current-sheet value (pending `ferngd:spiral:drawn_l`).
