@@ -336,8 +336,12 @@ names the test that covers what is built and the open item of
        square loop (``bar-self``, ``bars-mutual``, ``square-loop``), a hand
        calculation (``bars-hand``) and the current sheet (``path-sheet``);
        the drawn path of ``spiral::path`` against the generator's length
-       (``path-built``, ``path-generated``). Open: the sizing and the
-       extraction writing ``lsp`` (``ferngd:spiral:drawn_l``).
+       (``path-built``, ``path-generated``). The sizing sizes each spiral
+       on its path value at f_n and writes it as ``lsp`` and ``rsp``; the
+       extraction writes the same from the measured w, s, d and nr_r, within
+       0.5 % of the sizing's (``extract-1.7``). Open: the extraction's path
+       is rebuilt from the measured geometry, not read back from the drawn
+       centrelines (``ferngd:spiral:drawn_l``).
    * - R15
      - The spirals couple with k of −0.020, −0.014 and −0.002, which moves
        the phase at f_n by about +0.2°. ngspice 45 refuses K across

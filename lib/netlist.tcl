@@ -11,9 +11,9 @@ proc netlist::um {value} {
 }
 
 proc netlist::spiral_line {name la lb sub s} {
-    format "%s %s %s %s inductor2 w=%s s=%s d=%s nr_r=%d feed=%s" $name $la $lb $sub \
+    format "%s %s %s %s inductor2 w=%s s=%s d=%s nr_r=%d feed=%s lsp=%.5gn rsp=%.5g" $name $la $lb $sub \
         [um [dict get $s w]] [um [dict get $s s]] [um [dict get $s d]] [dict get $s n] \
-        [um [dict get $s feed]]
+        [um [dict get $s feed]] [expr {[dict get $s model lsp]*1e9}] [dict get $s model rsp]
 }
 
 # plates: {count side}; one instance a plate, top plate first

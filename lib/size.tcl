@@ -4,6 +4,7 @@
 
 set here [file dirname [info script]]
 source [file join $here cascade.tcl]
+source [file join $here inductance.tcl]
 source [file join $here spiral.tcl]
 source [file join $here devices.tcl]
 source [file join $here limits.tcl]
@@ -15,12 +16,13 @@ namespace eval size {
     # rn 84.6 ohm, ln 2.95 nH, cn 0.306 pF). They are re-centred by
     # studies/recentre.py on the extracted netlist at the five corners, in
     # passes with a new layout and extraction between them: two on the
-    # C-only extraction, two on the R-C one.
+    # C-only extraction, two on the R-C one and two more once the spirals
+    # took their path values.
     variable plan {
         fn    5.8e9
-        lp    1.8114e-9
-        cp    0.23115e-12
-        rn    86.292
+        lp    1.8949e-9
+        cp    0.22429e-12
+        rn    84.566
         ln    2.7187e-9
         cn    0.29376e-12
         q     8.0
@@ -36,21 +38,38 @@ namespace eval size {
     # Larger spirals gain little Q and lengthen the NGD feeds, whose
     # wire pieces must stay within 50 um.
     variable dout_max 200e-6
+
+    # filaments across the width: for the path value of a sized spiral, and
+    # for the ratio that steers the diameter (within 1 % of it)
+    variable filaments       7
+    variable steer_filaments 3
 }
 
 # ---------------------------------------------------------------- spirals
 
 # Spiral whose inductance seen at fn, with its own winding and end
-# capacitance, plus the feed equals the target.
+# capacitance, plus the feed equals the target. L and R are those of the
+# drawn path solved at fn (lsp and rsp of the model); the current-sheet
+# expression only steers the diameter, through its ratio to the path value.
 #   grounded: 1 where LB is grounded, so Cox/2 adds to Cw across the core
-proc size::spiral_for {target w n feed grounded} {
+#   final: filaments of the path value written for the spiral; the candidate
+#   search takes the steering count
+proc size::spiral_for {target w n feed grounded {final ""}} {
     variable plan
     variable space
-    set omega [expr {2*acos(-1.0)*[dict get $plan fn]}]
+    variable steer_filaments
+    variable filaments
+    if {$final eq ""} {
+        set final $filaments
+    }
+    set f [dict get $plan fn]
+    set omega [expr {2*acos(-1.0)*$f}]
     set goal $target
+    set ratio 1.0
     for {set i 0} {$i < 6} {incr i} {
-        set d [spiral::synth $goal $w $space $n]
+        set d [spiral::synth [expr {$goal/$ratio}] $w $space $n]
         set m [spiral::model $w $space $d $n 1 $feed]
+        set ratio [expr {[dict get [spiral::drawn $w $space $d $n $f $steer_filaments] L]/[dict get $m L]}]
         set c [dict get $m Cw]
         if {$grounded} {
             set c [expr {$c + [dict get $m Cox]/2.0}]
@@ -60,14 +79,26 @@ proc size::spiral_for {target w n feed grounded} {
         set goal [expr {$lcore/(1.0 + $omega*$omega*$lcore*$c)}]
     }
     # diameter on a 10 nm step, so layout and schematic state the same value
-    set d [expr {round([spiral::synth $goal $w $space $n]*1e8)/1e8}]
-    set m [spiral::model $w $space $d $n 1 $feed]
+    set d [expr {round([spiral::synth [expr {$goal/$ratio}] $w $space $n]*1e8)/1e8}]
+    set m [path_model $w $space $d $n 1 $feed $f $final]
     dict create w $w s $space d $d n $n feed $feed model $m \
         q [expr {$omega*[dict get $m L]/[dict get $m R]}]
 }
 
+# spiral::model with L and R of the drawn path at f
+proc size::path_model {w s d n oxide feed f filaments} {
+    set m [spiral::model $w $s $d $n $oxide $feed]
+    set drawn [spiral::drawn $w $s $d $n $f $filaments]
+    dict set m L [dict get $drawn L]
+    dict set m R [dict get $drawn R]
+    dict set m lsp [dict get $drawn L]
+    dict set m rsp [dict get $drawn R]
+    return $m
+}
+
 # highest Q candidate within the diameter range
 proc size::best_spiral {target feed grounded} {
+    variable steer_filaments
     variable turns
     variable widths
     variable dmin
@@ -76,7 +107,7 @@ proc size::best_spiral {target feed grounded} {
     set best ""
     foreach n $turns {
         foreach w $widths {
-            if {[catch {spiral_for $target $w $n $feed $grounded} s]} {
+            if {[catch {spiral_for $target $w $n $feed $grounded $steer_filaments} s]} {
                 continue
             }
             if {[dict get $s d] < $dmin || [dict get $s d] > $dmax || [outer $s] > $dout_max} {
@@ -111,13 +142,20 @@ proc size::rppd_total {pick corner} {
     }
 }
 
-proc size::first {} {
+# pick: optional dict pi {w n} ngd {w n}, which skips the candidate search
+proc size::first {{pick {}}} {
     variable plan
     set omega [expr {2*acos(-1.0)*[dict get $plan fn]}]
 
     # spirals with the floorplan's feed estimate
-    set pi [best_spiral [dict get $plan lp] 0.0 0]
-    set ngd [best_spiral [dict get $plan ln] 0.0 1]
+    if {[dict size $pick]} {
+        variable steer_filaments
+        set pi [spiral_for [dict get $plan lp] [dict get $pick pi w] [dict get $pick pi n] 0.0 0 $steer_filaments]
+        set ngd [spiral_for [dict get $plan ln] [dict get $pick ngd w] [dict get $pick ngd n] 0.0 1 $steer_filaments]
+    } else {
+        set pi [best_spiral [dict get $plan lp] 0.0 0]
+        set ngd [best_spiral [dict get $plan ln] 0.0 1]
+    }
     set feeds [floorplan::feed_estimate [outer $pi] [outer $ngd]]
     set pi [spiral_for [dict get $plan lp] [dict get $pi w] [dict get $pi n] [dict get $feeds pi] 0]
     set ngd [spiral_for [dict get $plan ln] [dict get $ngd w] [dict get $ngd n] [dict get $feeds ngd] 1]
@@ -146,6 +184,10 @@ proc size::design {sized corner {oxide 1} {cnode 0.0}} {
     foreach key {pi ngd} {
         set s [dict get $sized $key]
         set m [spiral::model [dict get $s w] [dict get $s s] [dict get $s d] [dict get $s n] $oxide [dict get $s feed]]
+        # the sized spiral's path values, as the netlist's lsp and rsp give them
+        foreach quantity {L R} {
+            dict set m $quantity [dict get $s model $quantity]
+        }
         dict set m oxide $oxide
         dict set parts $key $m
     }

@@ -6,6 +6,12 @@ package require Tcl 8.6
 package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib inductance.tcl]
+source [file join $root lib spiral.tcl]
+
+# frequency and filament count of the spirals' path values, as the sizing's
+set fn 5.8e9
+set path_filaments 7
 
 # Each Magic run is stopped past this time-out, some forty times its normal
 # run, so the three block runs together stay below the make step's own
@@ -1586,10 +1592,16 @@ foreach item [dict get $measured spirals] {
         fail "placed instance $best is no spiral of $block"
     }
     lappend matched $best
-    lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 feed=%.4gu" \
+
+    # L and R of the drawn path of the measured geometry at fn
+    if {[catch {spiral::drawn [expr {[dict get $item w]*1e-6}] [expr {[dict get $item s]*1e-6}] \
+            [expr {[dict get $item d]*1e-6}] [dict get $item nr_r] $fn $path_filaments} drawn]} {
+        fail "spiral $best: no path value: $drawn"
+    }
+    lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 feed=%.4gu lsp=%.5gn rsp=%.5g" \
         $best [named [dict get $terminal $best LA]] [named [dict get $terminal $best LB]] $ground \
         [dict get $item w] [dict get $item s] [dict get $item d] [dict get $item nr_r] \
-        [dict get $placement runs $best]]
+        [dict get $placement runs $best] [expr {[dict get $drawn L]*1e9}] [dict get $drawn R]]
 }
 dict for {name spiral} [dict get $facts spirals] {
     if {$name ni $matched} {

@@ -31,17 +31,19 @@ set plan {PLAN}
 dict for {key value} $plan {
     dict set size::plan $key $value
 }
-set s [size::first]
+set s [size::first {PICK}]
 lassign [dict get $s cp_plates] cp_count cp_side
 lassign [dict get $s cn_plates] cn_count cn_side
 lassign [dict get $s rppd] r_count r_w r_l
 if {$cp_count != 1 || $cn_count != 1 || $r_count != 1} {
     error "the floorplan holds one plate and one segment each, not $cp_count $cn_count $r_count"
 }
-puts [format "%s %s %s %s %.4f %.4f %.4f %.4f %.4f %.4f" \
+puts [format "%s %s %s %s %.4f %.4f %.4f %.4f %.4f %.4f %.6g %.6g %.6g %.6g" \
     [expr {[dict get $s pi w]*1e6}] [dict get $s pi n] [expr {[dict get $s ngd w]*1e6}] [dict get $s ngd n] \
     [expr {[dict get $s pi d]*1e6}] [expr {[dict get $s ngd d]*1e6}] \
-    [expr {$cp_side*1e6}] [expr {$cn_side*1e6}] [expr {$r_w*1e6}] [expr {$r_l*1e6}]]
+    [expr {$cp_side*1e6}] [expr {$cn_side*1e6}] [expr {$r_w*1e6}] [expr {$r_l*1e6}] \
+    [expr {[dict get $s pi model lsp]*1e9}] [dict get $s pi model rsp] \
+    [expr {[dict get $s ngd model lsp]*1e9}] [dict get $s ngd model rsp]]
 """
 
 
@@ -82,25 +84,37 @@ def plan_of(root):
     return {words[i]: float(words[i + 1]) for i in range(0, len(words), 2)}
 
 
-def geometry(root, plan):
+def geometry(root, plan, pick=None):
+    """Sized shape; pick ({pi_w, pi_n, ngd_w, ngd_n}) skips the spiral candidate search."""
     words = " ".join(f"{key} {value:.6g}" for key, value in plan.items())
-    script = SIZING.replace("{ROOT}", "{" + root + "}").replace("{PLAN}", "{" + words + "}")
+    chosen = ""
+    if pick:
+        chosen = "pi {w %.6g n %d} ngd {w %.6g n %d}" % (pick["pi_w"] * 1e-6, pick["pi_n"], pick["ngd_w"] * 1e-6, pick["ngd_n"])
+    script = SIZING.replace("{ROOT}", "{" + root + "}").replace("{PLAN}", "{" + words + "}").replace("{PICK}", "{" + chosen + "}")
     text = tcl(script)
     fields = text.split()
-    if len(fields) != 10:
+    if len(fields) != 14:
         raise StudyError(f"sizing printed {text!r}")
     return {"pi_w": float(fields[0]), "pi_n": int(fields[1]), "ngd_w": float(fields[2]), "ngd_n": int(fields[3]),
             "pi_d": float(fields[4]), "ngd_d": float(fields[5]), "cp": float(fields[6]), "cn": float(fields[7]),
-            "rw": float(fields[8]), "rl": float(fields[9])}
+            "rw": float(fields[8]), "rl": float(fields[9]),
+            "pi_lsp": float(fields[10]), "pi_rsp": float(fields[11]), "ngd_lsp": float(fields[12]), "ngd_rsp": float(fields[13])}
 
 
 # ---------------------------------------------------------------- netlist
 
-def set_value(line, key, value):
-    changed, count = re.subn(r"\b%s=[0-9.]+u" % key, "%s=%.4fu" % (key, value), line)
+def set_value(line, key, value, unit="u", digits=4):
+    changed, count = re.subn(r"\b%s=[0-9.]+%s(?=\s|$)" % (key, unit), "%s=%.*f%s" % (key, digits, value, unit), line)
     if count != 1:
         raise StudyError(f"no single {key}= in: {line}")
     return changed
+
+
+def set_path(line, shape, key):
+    """lsp and rsp of a spiral line, where the netlist gives them."""
+    if "lsp=" not in line:
+        return line
+    return set_value(set_value(line, "lsp", shape[key + "_lsp"], "n", 5), "rsp", shape[key + "_rsp"], "", 5)
 
 
 def apply(netlist, shape):
@@ -111,10 +125,10 @@ def apply(netlist, shape):
         if not words or words[0].startswith("*"):
             pass
         elif words[0] == "xlp":
-            line = set_value(line, "d", shape["pi_d"])
+            line = set_path(set_value(line, "d", shape["pi_d"]), shape, "pi")
             seen["xlp"] += 1
         elif words[0].startswith("xln"):
-            line = set_value(line, "d", shape["ngd_d"])
+            line = set_path(set_value(line, "d", shape["ngd_d"]), shape, "ngd")
             seen["xln"] += 1
         elif "cap_cmim" in words:
             # the pi-cell plates' bottom nodes lie on the ground net
@@ -214,7 +228,7 @@ def main(argv):
     start = geometry(root, plan)
 
     def score(candidate):
-        shape = geometry(root, candidate)
+        shape = geometry(root, candidate, start)
         for key in ("pi_w", "pi_n", "ngd_w", "ngd_n"):
             if shape[key] != start[key]:
                 return None, shape, None

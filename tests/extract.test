@@ -176,6 +176,24 @@ test extract-1.1 {three spirals, each with oxide=0} -body {
     lmap s [spirals_of $text] {dict get $s oxide}
 } -result {0 0 0}
 
+# path values of the schematic's spirals, as the sizing wrote them
+set schematic_spirals [spirals_of [slurp [file join $root cells cps_5g8_n67.spice]]]
+
+test extract-1.7 {every spiral carries lsp and rsp of its drawn path, within 0.5 % of the sizing's} -body {
+    set result {}
+    foreach s [spirals_of $text] {
+        set name [dict get $s name]
+        set sized [lsearch -inline -index 1 [lmap t $schematic_spirals {list $t [dict get $t name]}] $name]
+        set sized [lindex $sized 0]
+        foreach key {lsp rsp} {
+            set value [spice_value [dict get $s $key]]
+            set expected [spice_value [dict get $sized $key]]
+            lappend result [expr {$value > 0.0 && abs($value/$expected - 1.0) <= 0.005}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
 test extract-1.2 {the RF_IN to RF_OUT capacitance outside the pi-cell spiral's core stays} -body {
     set c_only [between $reference_caps {is_name RF_IN} {is_name RF_OUT}]
     set core [half_to_half xlp]
