@@ -729,6 +729,7 @@ test extract-5.1 {a hung Magic fails the extraction with the run's name} -body {
         error "no time-out of 240 s in scripts/extract.tcl"
     }
     write_text [file join $copy scripts extract.tcl] $shortened
+    file copy [file join $root lib] $copy
     write_text [file join $copy bin magic] "#!/bin/sh\nexec sleep 60\n"
     file attributes [file join $copy bin magic] -permissions 0755
     set gds [file join $root build gds cps_5g8_n67_lp.gds]

@@ -92,32 +92,38 @@ table. The second is the layout with ground-signal port pairs and 3 × 3
 TopVia2 stacks, re-centred by `studies/recentre.py` on its C-only
 extraction. The third is the same layout with its spines joined, extracted
 with wire and via resistance (section 6) and re-centred on that netlist.
-The second and third were run by `.ci/run` on a clean clone of the commit
-that brought each. The runs used the IHP SG13G2 kit installed in
+The fourth has every spiral sized on the L and R of its drawn path at
+5.8 GHz, which the schematic and the extraction carry as `lsp` and `rsp`,
+re-centred again. The second to fourth were run by `.ci/run` on a clean
+clone of the commit that brought each. The runs used the IHP SG13G2 kit installed in
 `/opt/pdk` (its changelog heads an unreleased entry of 2024-10-14),
 ngspice 45, Magic 8.3.629 and KLayout 0.30.8.
 
-| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Status |
-|------------|----------------|-----------------------------|-----------------------------|-----------------------------|--------|
-| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | met    |
-| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | met    |
-| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | met    |
-| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | met    |
-| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | met    |
-| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | met    |
-| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | met    |
+| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           |
+|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
+| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs |
+| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              |
+| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              |
+| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               |
+| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  |
+| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  |
+| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 |
+
+All seven rows are met in the second, third and fourth columns.
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
 `inductor2` spirals among them. The rows still open are listed in
 `signoff/pending`.
 
 `studies/recentre.py` sizes the block from trial lumped targets with the
-sizing of `lib/size.tcl`, puts the new spiral diameters, plate sides and
-resistor width into the extracted netlist, and runs the sp bench at the five
+sizing of `lib/size.tcl`, puts the new spiral diameters and path values,
+plate sides and resistor width into the extracted netlist, and runs the sp bench at the five
 corners with its own decks. A pattern search raises the least margin of the
-binding rows. The last pass started from the targets in `lib/size.tcl` and
-gave a least margin of 0.28 deg (phase_flat); its figures at the start equal
-those of sign-off on the same netlist to the printed digit.
+binding rows. The last pass, on the netlist before it, reached a least
+margin of 0.34 deg; on the extraction of the layout drawn from its targets,
+which `lib/size.tcl` holds, the least margin is 0.22 deg (phase_flat). The
+study's figures on a netlist equal those of sign-off on the same netlist to
+the printed digit.
 
 ## 5. Planted faults
 
@@ -161,5 +167,9 @@ pin at once, as the integrator's ground plane makes it. The integrator's
 ground must join both GND pins.
 
 Each spiral is written as an `inductor2` instance with its measured w, s, d
-and nr_r, oxide=0 and the placed feed run. The inductance is still the
-current-sheet value (pending `ferngd:spiral:drawn_l`).
+and nr_r, oxide=0, the placed feed run, and `lsp` and `rsp`, the L and R at
+5.8 GHz of its drawn path (`lib/inductance.tcl`, seven filaments across the
+width). The path is rebuilt from the measured geometry, not read back from
+the drawn centrelines (pending `ferngd:spiral:drawn_l`), and the coupling
+between the spirals is not in the netlist yet (pending
+`ferngd:spiral:coupling`).
