@@ -34,6 +34,10 @@ lsp       0          L of the drawn path at 5.8 GHz (H), 0 for the
                      current sheet
 rsp       0          R of the drawn path at 5.8 GHz (ohm), 0 for the
                      fitted kac
+slot      0          coupling slot, 1 to 3, 0 for an uncoupled spiral
+mut1      0          mutual inductance to the spiral of slot 1 (H)
+mut2      0          mutual inductance to the spiral of slot 2 (H)
+mut3      0          mutual inductance to the spiral of slot 3 (H)
 ========  =========  ================================================
 
 With ``spread=1`` the width and the diameter are each multiplied by
@@ -48,6 +52,21 @@ ratio is exactly 1 at ``spread=0``. A given ``rsp`` is multiplied in the
 same way by the ratio of the fitted resistances of section 2.3. With both
 at 0 the model is the one of section 2. ``spiral::drawn`` (section 8)
 gives the values for ``lsp`` and ``rsp``.
+
+A spiral with a slot is coupled to the others through global nodes,
+because ngspice 45 refuses a K element that names an inductor inside
+another subcircuit instance. A current-controlled source copies the core
+current into node ``spiral_didtN`` of its slot, which holds a 1 nH
+inductor, so that node's voltage is 1 nH times dI/dt. Three voltage-
+controlled sources in series with the core add mutN/1 nH times the
+voltage of each slot node. The owner alone places the slot's inductor,
+because two inductors on one node form a loop at DC, and every coupled
+spiral puts 1 Gohm on each slot node, so a slot with no owner keeps its DC
+path. The mutuals are signed for currents from LA to LB, a spiral's own
+slot takes 0, and every slot must have one owner at most. On two spirals
+at k = 0.2 the slots give the S-parameters of a K element to 1e-5 dB
+(``spice-coupling-k``). The mutuals do not follow the geometry draw of
+``spread=1``.
 
 The Tcl model is called as ``spiral::model w s d n ?oxide? ?feed? ?f?`` and
 returns a dict with keys L R Cox Cw length dout davg rho kac rdc rvia lfeed

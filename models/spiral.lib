@@ -5,7 +5,12 @@
 * lib/spiral.tcl (spiral::model at f = 5.8 GHz) for nr_r from 1 to 5, and
 * lsp and rsp take spiral::drawn's L and R of the drawn path.
 
+* Coupled spirals each own one slot node, whose voltage is 1 nH times their
+* dI/dt. ngspice refuses K across subcircuit instances.
+.global spiral_didt1 spiral_didt2 spiral_didt3
+
 .subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0 lsp=0 rsp=0
++ slot=0 mut1=0 mut2=0 mut3=0
 
 * ---------------------------------------------------------------- geometry
 
@@ -104,7 +109,34 @@ lfeed LA   end_a   0
 .endif
 cox_a end_a SUB    {oxide == 1 ? cox/2 : 0}
 rcore end_a mid    {rcore}
+.if (slot > 0)
+lcore mid   core_1 {lcore}
+ecpl1 core_1 core_2 spiral_didt1 0 {mut1/1n}
+ecpl2 core_2 core_3 spiral_didt2 0 {mut2/1n}
+ecpl3 core_3 core_4 spiral_didt3 0 {mut3/1n}
+vsense core_4 LB   0
+
+* Only the owner may put an inductor on a slot node, since two in parallel
+* are a loop at DC. 1 Gohm on every slot node gives an unowned one its DC
+* path and costs 4e-8 of the 36 ohm sense impedance at 5.8 GHz.
+fcopy1 0 spiral_didt1 vsense {slot == 1 ? 1 : 0}
+fcopy2 0 spiral_didt2 vsense {slot == 2 ? 1 : 0}
+fcopy3 0 spiral_didt3 vsense {slot == 3 ? 1 : 0}
+rslot1 spiral_didt1 0 1g
+rslot2 spiral_didt2 0 1g
+rslot3 spiral_didt3 0 1g
+.if (slot == 1)
+lslot1 spiral_didt1 0 1n
+.endif
+.if (slot == 2)
+lslot2 spiral_didt2 0 1n
+.endif
+.if (slot == 3)
+lslot3 spiral_didt3 0 1n
+.endif
+.else
 lcore mid   LB     {lcore}
+.endif
 cw    end_a LB     {cwind}
 cox_b LB    SUB    {oxide == 1 ? cox/2 : 0}
 
