@@ -59,7 +59,186 @@ proc cascade::block_abcd {f design} {
 
 proc cascade::block_s {f design} {
     variable z0
+    if {[dict exists $design coupling]} {
+        return [twoport::to_s [coupled_abcd $f $design] $z0]
+    }
     twoport::to_s [block_abcd $f $design] $z0
+}
+
+# ---------------------------------------------------------------- coupled block
+
+# The spiral cores couple across branches, so the coupled block is solved
+# on its nodes: RF_IN, RF_OUT and the three cores' LA ends. design holds
+# coupling, a dict of the mutual inductances xlp_xln1, xlp_xln2 and
+# xln1_xln2 in henry, signed for currents from LA to LB.
+proc cascade::coupled_abcd {f design} {
+    set w [expr {2.0*acos(-1.0)*$f}]
+    set cnode [expr {[dict exists $design cnode] ? [dict get $design cnode] : 0.0}]
+    set out [expr {[dict exists $design ngd2] ? "ngd2" : "ngd"}]
+    set branches [list pi [dict get $design pi] ngd1 [dict get $design ngd spiral] \
+        ngd2 [dict get $design $out spiral]]
+
+    # nodes 0 RF_IN, 1 RF_OUT, 2 to 4 the LA ends; -1 is ground
+    set y [cmatrix 5]
+    set ynode [twoport::yc $w [expr {[dict get $design cp] + $cnode}]]
+    set y [stamp $y 0 -1 $ynode]
+    set y [stamp $y 1 -1 $ynode]
+    set ends {pi 2 ngd1 3 ngd2 4}
+    set lb {pi 1 ngd1 -1 ngd2 -1}
+    set join {pi 0 ngd1 0 ngd2 1}
+    foreach {key sp} $branches {
+        set a [dict get $ends $key]
+        set b [dict get $lb $key]
+        set series {0.0 0.0}
+        if {[dict exists $sp lfeed]} {
+            set series [list [dict get $sp rfeed] [expr {$w*[dict get $sp lfeed]}]]
+        }
+        if {$key ne "pi"} {
+            set cell [dict get $design [expr {$key eq "ngd1" ? "ngd" : $out}]]
+            set series [complex::add $series [twoport::zc $w [dict get $cell c]]]
+            set series [complex::add $series [list [dict get $cell r] 0.0]]
+        }
+        # with no feed the core starts at the RF node itself
+        if {$series eq {0.0 0.0}} {
+            set a [dict get $join $key]
+            dict set ends $key $a
+        } else {
+            set y [stamp $y [dict get $join $key] $a [complex::inv $series]]
+        }
+        set oxide [expr {[dict exists $sp oxide] ? [dict get $sp oxide] : 1}]
+        set half [twoport::yc $w [expr {$oxide ? [dict get $sp Cox]/2.0 : 0.0}]]
+        set y [stamp $y $a -1 $half]
+        set y [stamp $y $b -1 $half]
+        if {[dict get $sp Cw] > 0.0} {
+            set y [stamp $y $a $b [twoport::yc $w [dict get $sp Cw]]]
+        }
+    }
+
+    # coupled cores: their impedance matrix, inverted and stamped
+    set keys {pi ngd1 ngd2}
+    set names {pi xlp ngd1 xln1 ngd2 xln2}
+    set z [cmatrix 3]
+    foreach i {0 1 2} {
+        set sp [dict get $branches [lindex $keys $i]]
+        lset z $i $i [list [dict get $sp R] [expr {$w*[dict get $sp L]}]]
+        foreach j {0 1 2} {
+            if {$j <= $i} continue
+            set pair [dict get $names [lindex $keys $i]]_[dict get $names [lindex $keys $j]]
+            if {![dict exists $design coupling $pair]} {
+                error "cascade: coupling holds no mutual $pair"
+            }
+            set m [list 0.0 [expr {$w*[dict get $design coupling $pair]}]]
+            lset z $i $j $m
+            lset z $j $i $m
+        }
+    }
+    set yc [cinverse $z]
+    foreach i {0 1 2} {
+        foreach j {0 1 2} {
+            set ai [dict get $ends [lindex $keys $i]]
+            set bi [dict get $lb [lindex $keys $i]]
+            set aj [dict get $ends [lindex $keys $j]]
+            set bj [dict get $lb [lindex $keys $j]]
+            set v [lindex $yc $i $j]
+            set y [add_at $y $ai $aj $v]
+            set y [add_at $y $bi $bj $v]
+            set y [add_at $y $ai $bj [complex::neg $v]]
+            set y [add_at $y $bi $aj [complex::neg $v]]
+        }
+    }
+
+    # the LA ends reduced away, then Y to ABCD
+    set inner {}
+    foreach node [dict values $ends] {
+        if {$node > 1} {
+            lappend inner $node
+        }
+    }
+    set inner [lsort -unique -integer $inner]
+    set count [llength $inner]
+    set port [lrange [lmap row [lrange $y 0 1] {lrange $row 0 1}] 0 1]
+    if {$count} {
+        set yii [cmatrix $count]
+        for {set i 0} {$i < $count} {incr i} {
+            for {set j 0} {$j < $count} {incr j} {
+                lset yii $i $j [lindex $y [lindex $inner $i] [lindex $inner $j]]
+            }
+        }
+        set inv [cinverse $yii]
+        foreach i {0 1} {
+            foreach j {0 1} {
+                set v [lindex $port $i $j]
+                for {set k 0} {$k < $count} {incr k} {
+                    for {set l 0} {$l < $count} {incr l} {
+                        set v [complex::sub $v [complex::mul [lindex $y $i [lindex $inner $k]] \
+                            [complex::mul [lindex $inv $k $l] [lindex $y [lindex $inner $l] $j]]]]
+                    }
+                }
+                lset port $i $j $v
+            }
+        }
+    }
+    lassign [lindex $port 0] y11 y12
+    lassign [lindex $port 1] y21 y22
+    set det [complex::sub [complex::mul $y11 $y22] [complex::mul $y12 $y21]]
+    set minus [complex::neg [complex::inv $y21]]
+    list [complex::mul $y22 $minus] $minus [complex::mul $det $minus] [complex::mul $y11 $minus]
+}
+
+proc cascade::cmatrix {n} {
+    lrepeat $n [lrepeat $n {0.0 0.0}]
+}
+
+proc cascade::add_at {m i j v} {
+    if {$i < 0 || $j < 0} {
+        return $m
+    }
+    lset m $i $j [complex::add [lindex $m $i $j] $v]
+    return $m
+}
+
+# admittance y between nodes a and b, -1 being ground
+proc cascade::stamp {m a b y} {
+    set m [add_at $m $a $a $y]
+    set m [add_at $m $b $b $y]
+    set m [add_at $m $a $b [complex::neg $y]]
+    add_at $m $b $a [complex::neg $y]
+}
+
+# Gauss-Jordan inverse of a small complex matrix, largest pivot first
+proc cascade::cinverse {m} {
+    set n [llength $m]
+    set a {}
+    for {set i 0} {$i < $n} {incr i} {
+        set row [lindex $m $i]
+        for {set j 0} {$j < $n} {incr j} {
+            lappend row [expr {$i == $j ? {1.0 0.0} : {0.0 0.0}}]
+        }
+        lappend a $row
+    }
+    for {set c 0} {$c < $n} {incr c} {
+        set best $c
+        for {set r $c} {$r < $n} {incr r} {
+            if {[complex::abs [lindex $a $r $c]] > [complex::abs [lindex $a $best $c]]} {
+                set best $r
+            }
+        }
+        if {[complex::abs [lindex $a $best $c]] == 0.0} {
+            error "cascade: singular matrix in the coupled solve"
+        }
+        set swap [lindex $a $c]
+        lset a $c [lindex $a $best]
+        lset a $best $swap
+        set pivot [complex::inv [lindex $a $c $c]]
+        lset a $c [lmap v [lindex $a $c] {complex::mul $v $pivot}]
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $c} continue
+            set k [lindex $a $r $c]
+            if {$k eq {0.0 0.0}} continue
+            lset a $r [lmap v [lindex $a $r] p [lindex $a $c] {complex::sub $v [complex::mul $k $p]}]
+        }
+    }
+    lmap row $a {lrange $row $n end}
 }
 
 # ---------------------------------------------------------------- band

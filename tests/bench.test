@@ -79,4 +79,66 @@ test bench-2.2 {the phase at fn is a lag between -90 and -40 deg} -body {
     expr {$p < -40 && $p > -90}
 } -result 1
 
+# ---------------------------------------------------------------- coupled cores
+
+# The same cell with K elements between its three inductors, against the
+# cascade's nodal solve with the same mutuals. The mutuals are a few times
+# the block's, so the coupling moves every figure well past the tolerance.
+set mutuals [dict create xlp_xln1 -90e-12 xlp_xln2 -70e-12 xln1_xln2 -20e-12]
+set inductance [dict create xlp 2.134e-9 xln1 3.071e-9 xln2 2.95e-9]
+set elements {xlp lp xln1 l1 xln2 l2}
+
+proc coupled_deck {name mutuals} {
+    global work root inductance elements
+    set channel [open [file join $work cell.sp]]
+    set cell [read $channel]
+    close $channel
+    set lines {}
+    dict for {pair m} $mutuals {
+        lassign [split $pair _] one two
+        set k [expr {$m/sqrt([dict get $inductance $one]*[dict get $inductance $two])}]
+        lappend lines "k_$pair [dict get $elements $one] [dict get $elements $two] $k"
+    }
+    set cell [string map [list ".ends" "[join $lines \n]\n.ends"] $cell]
+    set channel [open [file join $work $name.cell.sp] w]
+    puts $channel $cell
+    close $channel
+    set channel [open [file join $root benches sp.sp]]
+    set bench [split [read $channel] \n]
+    close $channel
+    set path [file join $work $name.sp]
+    set channel [open $path w]
+    puts $channel [lindex $bench 0]
+    puts $channel ".include [file join $work $name.cell.sp]"
+    puts $channel [join [lrange $bench 1 end] \n]
+    close $channel
+    bench_figures $path
+}
+
+set kbench [coupled_deck coupled $mutuals]
+set ktcl [cascade::figures [cascade::sweep [dict replace $design coupling $mutuals]] 5.8e9]
+set flipped [dict map {pair m} $mutuals {expr {-$m}}]
+set ktcl_flipped [cascade::figures [cascade::sweep [dict replace $design coupling $flipped]] 5.8e9]
+
+foreach {name tol} {phase_fn_deg 0.01 phase_dev_deg 0.01 s21_fn_db 0.001 s21_ripple_db 0.001 s11_max_db 0.01 s22_max_db 0.01} {
+    test bench-3.$name "coupled bench $name equals the nodal solve" -body {
+        expr {abs([dict get $kbench $name] - [dict get $ktcl $name]) <= $tol}
+    } -result 1
+}
+
+test bench-3.moved {the coupling moves S11, S22 and the flatness past the tolerances} -body {
+    puts [format "coupled bench: S11 %.3f against %.3f dB uncoupled, S22 %.3f against %.3f dB, phase_dev %.3f against %.3f deg" \
+        [dict get $kbench s11_max_db] [dict get $bench s11_max_db] \
+        [dict get $kbench s22_max_db] [dict get $bench s22_max_db] \
+        [dict get $kbench phase_dev_deg] [dict get $bench phase_dev_deg]]
+    list [expr {abs([dict get $kbench s11_max_db] - [dict get $bench s11_max_db]) > 0.1}] \
+        [expr {abs([dict get $kbench s22_max_db] - [dict get $bench s22_max_db]) > 0.1}] \
+        [expr {abs([dict get $kbench phase_dev_deg] - [dict get $bench phase_dev_deg]) > 0.05}]
+} -result {1 1 1}
+
+test bench-3.sign {the mutuals with their signs turned miss the bench} -body {
+    list [expr {abs([dict get $kbench s11_max_db] - [dict get $ktcl_flipped s11_max_db]) > 0.1}] \
+        [expr {abs([dict get $kbench s22_max_db] - [dict get $ktcl_flipped s22_max_db]) > 0.1}]
+} -result {1 1}
+
 cleanupTests

@@ -128,4 +128,82 @@ test block-1.1 {lumped study reproduces its typical phase} -body {
     list [near [dict get $f phase_fn_deg] -66.48 0.01] [near [dict get $f s21_fn_db] -7.336 0.01]
 } -result {1 1}
 
+# ---------------------------------------------------------------- coupled block
+
+# a sized-looking block with feeds, end and winding capacitance
+set w58 [expr {2*acos(-1)*5.8e9}]
+set pi_sp [dict create L 1.9e-9 R 3.2 Cox 60e-15 Cw 5e-15 lfeed 30e-12 rfeed 0.05 oxide 1]
+set ngd_sp [dict create L 2.6e-9 R 3.6 Cox 70e-15 Cw 6e-15 lfeed 110e-12 rfeed 0.2 oxide 1]
+set ngd2_sp [dict replace $ngd_sp L 2.5e-9 lfeed 0.0 rfeed 0.0]
+set plain [dict create cp 0.2e-12 cnode 10e-15 pi $pi_sp \
+    ngd [dict create c 0.3e-12 r 80.0 spiral $ngd_sp] ngd2 [dict create c 0.31e-12 r 82.0 spiral $ngd2_sp]]
+proc with_coupling {design a b c} {
+    dict set design coupling [dict create xlp_xln1 $a xlp_xln2 $b xln1_xln2 $c]
+}
+
+test coupled-1.1 {no mutuals: the nodal solve equals the cascade} -body {
+    set misses {}
+    foreach f {4.93e9 5.8e9 6.67e9} {
+        set a [twoport::to_s [cascade::block_abcd $f $plain] 50.0]
+        set b [cascade::block_s $f [with_coupling $plain 0.0 0.0 0.0]]
+        foreach key {s11 s21 s12 s22} {
+            if {![cnear [dict get $a $key] [dict get $b $key] 1e-12]} {
+                lappend misses "$f $key [dict get $a $key] [dict get $b $key]"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test coupled-1.2 {no feed on the pi spiral: the core starts at RF_IN} -body {
+    set bare [dict set plain pi [dict remove $pi_sp lfeed rfeed]]
+    set a [twoport::to_s [cascade::block_abcd 5.8e9 $bare] 50.0]
+    set b [cascade::block_s 5.8e9 [with_coupling $bare 0.0 0.0 0.0]]
+    list [cnear [dict get $a s21] [dict get $b s21] 1e-12] [cnear [dict get $a s22] [dict get $b s22] 1e-12]
+} -result {1 1}
+
+# Between the two NGD cores alone, with the pi-cell cut off by a huge
+# series resistance, a mutual M moves S21 by the coupled pair's closed form.
+test coupled-1.3 {NGD-to-NGD mutual against two coupled shunt branches} -body {
+    set m 0.05e-9
+    set cut [dict replace $plain pi [dict create L 1e-9 R 1e12 Cox 0 Cw 0 oxide 1] cp 0.0 cnode 0.0]
+    set z1 [cascade::ngd_impedance $w58 [dict get $cut ngd]]
+    set z2 [cascade::ngd_impedance $w58 [dict get $cut ngd2]]
+    set s [cascade::block_s 5.8e9 [with_coupling $cut 0.0 0.0 $m]]
+
+    # Each branch seen from its port is its impedance chain, with the
+    # cores' transfer jwM taken at their LA ends through the end
+    # admittances. Sketched closed form for small M: S21 = 2 z0 Z21 /
+    # ((z0 + Z11)(z0 + Z22)), with Z21 = jwM h1 h2, h the ratio of core
+    # current to branch current.
+    proc ratio {sp w} {
+        set core [list [dict get $sp R] [expr {$w*[dict get $sp L]}]]
+        set yend [list 0.0 [expr {$w*([dict get $sp Cox]/2.0 + [dict get $sp Cw])}]]
+        complex::inv [complex::add {1.0 0.0} [complex::mul $core $yend]]
+    }
+    set h1 [ratio $ngd_sp $w58]
+    set h2 [ratio $ngd2_sp $w58]
+    set z21 [complex::mul [list 0.0 [expr {$w58*$m}]] [complex::mul $h1 $h2]]
+    set den [complex::mul [complex::add {50.0 0.0} $z1] [complex::add {50.0 0.0} $z2]]
+    set expected [complex::div [complex::scale $z21 100.0] $den]
+    set got [dict get $s s21]
+    list [expr {[complex::abs [complex::sub $got $expected]] < 1e-3*[complex::abs $expected]}] \
+        [expr {[complex::abs $expected] > 1e-4}]
+} -result {1 1}
+
+test coupled-1.4 {a mutual moves S21, and its sign moves it the other way} -body {
+    set base [complex::deg [dict get [cascade::block_s 5.8e9 [with_coupling $plain 0.0 0.0 0.0]] s21]]
+    set plus [complex::deg [dict get [cascade::block_s 5.8e9 [with_coupling $plain 40e-12 0.0 0.0]] s21]]
+    set minus [complex::deg [dict get [cascade::block_s 5.8e9 [with_coupling $plain -40e-12 0.0 0.0]] s21]]
+    puts [format "coupled: phase at fn %.4f, +40 pH %.4f, -40 pH %.4f deg" $base $plus $minus]
+    list [expr {abs($plus - $base) > 0.05}] [expr {($plus - $base)*($minus - $base) < 0}] \
+        [expr {abs(($plus - $base) + ($minus - $base)) < 0.2*abs($plus - $base)}]
+} -result {1 1 1}
+
+test coupled-1.5 {a missing mutual fails} -body {
+    set design $plain
+    dict set design coupling [dict create xlp_xln1 0.0 xlp_xln2 0.0]
+    list [catch {cascade::block_s 5.8e9 $design} message] $message
+} -result {1 {cascade: coupling holds no mutual xln1_xln2}}
+
 cleanupTests
