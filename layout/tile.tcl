@@ -146,14 +146,26 @@ if {[catch {
         lappend runs $name $value
     }
     set origins {}
+    set orients {}
     foreach instance [dict get $plan instances] {
         lassign $instance name kind orient origin
         lappend origins $name [json::write array {*}$origin]
+        lappend orients $name $orient
+    }
+    set currents {}
+    dict for {name segments} [dict get $plan currents] {
+        set items [lmap item $segments {
+            lassign $item x0 y0 x1 y1 width layer
+            json::write array $x0 $y0 $x1 $y1 $width [json::write string $layer]
+        }]
+        lappend currents $name [json::write array {*}$items]
     }
     puts $channel [json::write object \
         outline [json::write array {*}[dict get $plan outline]] \
         instances [json::write object {*}$origins] \
-        runs [json::write object {*}$runs]]
+        orients [json::write object {*}$orients] \
+        runs [json::write object {*}$runs] \
+        currents [json::write object {*}$currents]]
     close $channel
 } message]} {
     puts stderr "tile: $message"

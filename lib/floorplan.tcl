@@ -77,7 +77,8 @@ proc floorplan::box_around {x y hx hy} {
 
 # lp, ln: spiral cell facts (JSON of layout/spiral.py), um
 # cp, cn: plate sides, um; rppd: {count w l mode}, um
-# Returns a dict: instances, shapes {layer net box}, labels, runs and outline.
+# Returns a dict: instances, shapes {layer net box}, labels, runs, returns,
+# currents {x0 y0 x1 y1 width layer} and outline.
 proc floorplan::place {lp ln cp cn rppd} {
     variable ring_gap
     variable stack
@@ -119,6 +120,7 @@ proc floorplan::place {lp ln cp cn rppd} {
     set runs {}
     set returns {}
     set spines {}
+    set currents {}
     foreach side {left right} sign {-1 1} index {1 2} orient {270 90} \
             origin [list [list [expr {-$c_left}] [expr {-$h_left}]] [list $c_right [expr {-$h_right}]]] {
         lassign [dict get $nodes $side] nx ny
@@ -228,6 +230,18 @@ proc floorplan::place {lp ln cp cn rppd} {
         lappend shapes [list m6 GND [xbox [expr {$lbx - $sign*1.0}] $spine_outer \
             [expr {$lby - $bar_width/2.0}] [expr {$lby + $bar_width/2.0}]]]
         dict set returns xln$index [expr {abs($lbx - $spine_outer) + 1.0}]
+
+        # Centrelines of the branch current outside the spiral, um, for its
+        # coupling: down the leg, along the feed on TopMetal1 up to the
+        # resistor's far stack and on TopMetal2 to LA; from LB along the
+        # bar and up the spine beside this side's GND pin.
+        set spine_x [expr {($spine_inner + $spine_outer)/2.0}]
+        dict set currents xln$index [list \
+            [list $nx $ny $nx $lay $wl TopMetal2] \
+            [list $nx $lay $up_x $lay [expr {2*$strip}] TopMetal1] \
+            [list $up_x $lay $lax $lay $wn TopMetal2] \
+            [list $lbx $lby $spine_x $lby $bar_width TopMetal1] \
+            [list $spine_x $lby $spine_x $gy [expr {abs($spine_outer - $spine_inner)}] TopMetal1]]
         dict set returns xcp$index [expr {abs($gy - $bottom)}]
         lappend ext_labels [list xln${index}_lb m7 $lbx $lby]
 
@@ -246,5 +260,5 @@ proc floorplan::place {lp ln cp cn rppd} {
     set outline [list [expr {-$c_left - $rr2}] [expr {-max($h_left, $h_right) - $rr2}] \
                       [expr {$c_right + $rr2}] $rr1]
     dict create instances $instances shapes $shapes labels $labels ext_labels $ext_labels runs $runs \
-        returns $returns outline $outline run $run
+        returns $returns currents $currents outline $outline run $run
 }

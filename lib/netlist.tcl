@@ -10,10 +10,15 @@ proc netlist::um {value} {
     return "${s}u"
 }
 
-proc netlist::spiral_line {name la lb sub s} {
-    format "%s %s %s %s inductor2 w=%s s=%s d=%s nr_r=%d feed=%s lsp=%.5gn rsp=%.5g" $name $la $lb $sub \
+# coupling: the sizing's mutuals, or empty for an uncoupled spiral
+proc netlist::spiral_line {name la lb sub s {coupling {}}} {
+    set line [format "%s %s %s %s inductor2 w=%s s=%s d=%s nr_r=%d feed=%s lsp=%.5gn rsp=%.5g" $name $la $lb $sub \
         [um [dict get $s w]] [um [dict get $s s]] [um [dict get $s d]] [dict get $s n] \
-        [um [dict get $s feed]] [expr {[dict get $s model lsp]*1e9}] [dict get $s model rsp]
+        [um [dict get $s feed]] [expr {[dict get $s model lsp]*1e9}] [dict get $s model rsp]]
+    if {[dict size $coupling]} {
+        append line " " [coupling::parameters $name $coupling]
+    }
+    return $line
 }
 
 # plates: {count side}; one instance a plate, top plate first
@@ -54,7 +59,8 @@ proc netlist::block {name sized command} {
     lappend lines ".subckt $name RF_IN RF_OUT GND"
     lappend lines ""
     lappend lines "* pi-cell"
-    lappend lines [spiral_line xlp RF_IN RF_OUT GND [dict get $sized pi]]
+    set mutuals [expr {[dict exists $sized coupling] ? [dict get $sized coupling mutuals] : {}}]
+    lappend lines [spiral_line xlp RF_IN RF_OUT GND [dict get $sized pi] $mutuals]
     lappend lines {*}[cap_lines xcp1 RF_IN GND [dict get $sized cp_plates]]
     lappend lines {*}[cap_lines xcp2 RF_OUT GND [dict get $sized cp_plates]]
     foreach side {1 2} port {RF_IN RF_OUT} {
@@ -62,7 +68,7 @@ proc netlist::block {name sized command} {
         lappend lines "* NGD cell $side"
         lappend lines {*}[cap_lines xcn$side $port ngd${side}_c [dict get $sized cn_plates]]
         lappend lines {*}[res_lines xrn$side ngd${side}_c ngd${side}_r GND [dict get $sized rppd]]
-        lappend lines [spiral_line xln$side ngd${side}_r GND GND [dict get $sized ngd]]
+        lappend lines [spiral_line xln$side ngd${side}_r GND GND [dict get $sized ngd] $mutuals]
     }
     lappend lines ""
     lappend lines ".ends $name"

@@ -9,6 +9,7 @@ source [file join $here spiral.tcl]
 source [file join $here devices.tcl]
 source [file join $here limits.tcl]
 source [file join $here floorplan.tcl]
+source [file join $here coupling.tcl]
 
 namespace eval size {
     # Lumped targets. The first set came from a five-corner study of the
@@ -173,8 +174,37 @@ proc size::first {{pick {}}} {
     set cn_plates [devices::plates [dict get $plan cn]]
     set res [devices::rppd_pick $rppd]
 
-    dict create plan $plan pi $pi ngd $ngd rppd_target $rppd cp_target $cp \
-        cp_plates $cp_plates cn_plates $cn_plates rppd $res feeds $feeds
+    set sized [dict create plan $plan pi $pi ngd $ngd rppd_target $rppd cp_target $cp \
+        cp_plates $cp_plates cn_plates $cn_plates rppd $res feeds $feeds]
+    dict set sized coupling [couple $sized]
+    return $sized
+}
+
+# Mutual inductances and coupling factors of the three spirals as the
+# floorplan places them, each with its feed and return
+proc size::couple {sized} {
+    set facts {}
+    set paths {}
+    foreach key {pi ngd} {
+        set s [dict get $sized $key]
+        set geometry [list [dict get $s w] [dict get $s s] [dict get $s d] [dict get $s n]]
+        dict set facts $key [spiral::cell {*}$geometry]
+        dict set paths $key [spiral::path {*}$geometry]
+    }
+    set cp [expr {[lindex [dict get $sized cp_plates] 1]*1e6}]
+    set cn [expr {[lindex [dict get $sized cn_plates] 1]*1e6}]
+    lassign [dict get $sized rppd] count w l mode
+    set placed [floorplan::place [dict get $facts pi] [dict get $facts ngd] $cp $cn \
+        [list $count [expr {$w*1e6}] [expr {$l*1e6}] $mode]]
+    set cores {}
+    foreach instance [dict get $placed instances] {
+        lassign $instance name kind orient origin
+        dict set cores $name [coupling::placed [dict get $paths $kind] $orient $origin]
+    }
+    set mutuals [coupling::mutuals [coupling::branches $cores [dict get $placed currents]]]
+    set inductances [dict create xlp [dict get $sized pi model L] xln1 [dict get $sized ngd model L] \
+        xln2 [dict get $sized ngd model L]]
+    dict create mutuals $mutuals factors [coupling::factors $mutuals $inductances]
 }
 
 # lumped design dict of a sized block at one corner
@@ -196,8 +226,12 @@ proc size::design {sized corner {oxide 1} {cnode 0.0}} {
     lassign [dict get $sized cn_plates] count side
     set cn [expr {$count*[devices::cmim_c $side $side $corner]}]
     set r [rppd_total [dict get $sized rppd] $corner]
-    dict create cp $cp cnode $cnode pi [dict get $parts pi] \
-        ngd [dict create c $cn r $r spiral [dict get $parts ngd]]
+    set design [dict create cp $cp cnode $cnode pi [dict get $parts pi] \
+        ngd [dict create c $cn r $r spiral [dict get $parts ngd]]]
+    if {[dict exists $sized coupling]} {
+        dict set design coupling [dict get $sized coupling mutuals]
+    }
+    return $design
 }
 
 # Least margin of each limits row over the corners, and the corner that

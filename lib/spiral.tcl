@@ -416,6 +416,26 @@ proc spiral::path {w s d n} {
     return $result
 }
 
+# Facts of the cell that layout/spiral.py draws, in um, as the floorplan
+# takes them from its JSON
+proc spiral::cell {w s d n} {
+    variable ind_margin
+    positive w $w
+    positive s $s
+    positive d $d
+    turns $n
+    set wn [expr {int(round($w*1.0e9))}]
+    set sn [expr {int(round($s*1.0e9))}]
+    set dn [expr {int(round($d*1.0e9))}]
+    set apothem [expr {$dn/2 + ($n - 1)*($wn + $sn) + $wn + $ind_margin}]
+    set lead [expr {$sn/2 + $wn/2}]
+    set bottom [expr {-$apothem - 2000}]
+    dict create ind_margin [expr {$ind_margin/1000.0}] lead_width [expr {$wn/1000.0}] \
+        ring_outer_apothem [expr {($apothem + 1000 + 5000)/1000.0}] \
+        la_end [dict create x [expr {-$lead/1000.0}] y [expr {$bottom/1000.0}]] \
+        lb_end [dict create x [expr {$lead/1000.0}] y [expr {$bottom/1000.0}]]
+}
+
 # L and R of the drawn path at f from the filament solve, with the TopVia2
 # landings of the crossovers added to R
 proc spiral::drawn {w s d n {f 5.8e9} {filaments 7}} {

@@ -8,6 +8,7 @@ package require json
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib inductance.tcl]
 source [file join $root lib spiral.tcl]
+source [file join $root lib coupling.tcl]
 
 # frequency and filament count of the spirals' path values, as the sizing's
 set fn 5.8e9
@@ -1571,6 +1572,7 @@ if {![same_devices $expected $found]} {
 set lines {}
 set instances [dict get $placement instances]
 set matched {}
+set geometry {}
 if {![dict exists $measured spirals]} {
     fail "$spirals holds no spirals"
 }
@@ -1592,6 +1594,7 @@ foreach item [dict get $measured spirals] {
         fail "placed instance $best is no spiral of $block"
     }
     lappend matched $best
+    dict set geometry $best $item
 
     # L and R of the drawn path of the measured geometry at fn
     if {[catch {spiral::drawn [expr {[dict get $item w]*1e-6}] [expr {[dict get $item s]*1e-6}] \
@@ -1607,6 +1610,38 @@ dict for {name spiral} [dict get $facts spirals] {
     if {$name ni $matched} {
         fail "no measured spiral for instance $name"
     }
+}
+
+# ---------------------------------------------------------------- coupling
+
+# Each spiral's path in block coordinates, with the placed feeds and
+# returns, gives the mutuals written on every inductor2 line.
+set cores {}
+foreach name $matched {
+    if {![dict exists $placement orients $name]} {
+        fail "$place holds no orientation of $name"
+    }
+    set item [dict get $geometry $name]
+    if {[catch {
+        set path [spiral::path [expr {[dict get $item w]*1e-6}] [expr {[dict get $item s]*1e-6}] \
+            [expr {[dict get $item d]*1e-6}] [dict get $item nr_r]]
+        dict set cores $name [coupling::placed $path [dict get $placement orients $name] \
+            [dict get $instances $name]]
+    } message]} {
+        fail "spiral $name: no placed path: $message"
+    }
+}
+if {![dict exists $placement currents]} {
+    fail "$place holds no feed and return currents"
+}
+if {[catch {
+    set mutuals [coupling::mutuals [coupling::branches $cores [dict get $placement currents]]]
+    set lines [lmap line $lines {string cat $line " " [coupling::parameters [lindex $line 0] $mutuals]}]
+} message]} {
+    fail "coupling: $message"
+}
+foreach pair [dict keys $mutuals] {
+    puts [format "extract: mutual %-10s %8.2f pH" $pair [expr {[dict get $mutuals $pair]*1e12}]]
 }
 
 # ---------------------------------------------------------------- write

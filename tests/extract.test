@@ -194,6 +194,21 @@ test extract-1.7 {every spiral carries lsp and rsp of its drawn path, within 0.5
     set result
 } -result {1 1 1 1 1 1}
 
+test extract-1.8 {every spiral carries its slot and the mutuals of the sizing's floorplan, within 1 %} -body {
+    set result {}
+    foreach s [spirals_of $text] {
+        set name [dict get $s name]
+        set sized [lindex [lsearch -inline -index 1 [lmap t $schematic_spirals {list $t [dict get $t name]}] $name] 0]
+        lappend result [expr {[dict get $s slot] eq [dict get $sized slot]}]
+        foreach key {mut1 mut2 mut3} {
+            set value [spice_value [dict get $s $key]]
+            set expected [spice_value [dict get $sized $key]]
+            lappend result [expr {$value == 0.0 ? $expected == 0.0 : abs($value/$expected - 1.0) <= 0.01}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
 test extract-1.2 {the RF_IN to RF_OUT capacitance outside the pi-cell spiral's core stays} -body {
     set c_only [between $reference_caps {is_name RF_IN} {is_name RF_OUT}]
     set core [half_to_half xlp]
@@ -532,6 +547,31 @@ proc filter_file {path filter} {
 test extract-8.1 {the unchanged copy passes} -body {
     lrange [run_from [case_copy same]] 0 0
 } -result 0
+
+# the placement facts with one key renamed, so that it is missing
+proc place_without {name key} {
+    set text [slurp [file join $::root build gds cps_5g8_n67.place.json]]
+    if {[string first "\"$key\"" $text] < 0} {
+        error "the placement facts hold no $key to take out"
+    }
+    set path [file join $::work $name.place.json]
+    write_text $path [string map [list "\"$key\"" "\"${key}_taken_out\""] $text]
+    return $path
+}
+
+proc run_place {dir place} {
+    set out [file join $dir out.spice]
+    set status [catch {exec tclsh $::script --from $dir --place $place --out $out} message]
+    list $status [lindex [split $message \n] end] [file exists $out]
+}
+
+test extract-8.orients {placement facts without orientations fail} -body {
+    run_place [case_copy orients] [place_without orients orients]
+} -match glob -result {1 {*holds no orientation of *} 0}
+
+test extract-8.currents {placement facts without the feed and return currents fail} -body {
+    run_place [case_copy currents] [place_without currents currents]
+} -match glob -result {1 {*holds no feed and return currents} 0}
 
 test extract-8.2 {a C-only netlist in place of the resistance extraction fails} -body {
     set dir [case_copy c_only]

@@ -73,6 +73,34 @@ proc measure {gds cell w} {
 set big   [draw sp_big   --w 8 --s 2.1 --d 150 --turns 3]
 set small [draw sp_small --w 6 --s 2.1 --d 115 --turns 3 --ground-lb]
 
+# ---------------------------------------------------------------- facts in Tcl
+
+# The sizing places the spirals from spiral::cell before the cells exist,
+# so it must give the generator's facts exactly.
+source [file join $root lib spiral.tcl]
+set odd [draw sp_odd --w 7.35 --s 2.15 --d 101.37 --turns 2]
+
+test spiral-1.1 {spiral::cell equals the generator's facts} -body {
+    set misses {}
+    foreach facts [list $big $small $odd] {
+        set cell [spiral::cell [expr {[dict get $facts w]*1e-6}] [expr {[dict get $facts s]*1e-6}] \
+            [expr {[dict get $facts d]*1e-6}] [dict get $facts turns]]
+        foreach key {ind_margin lead_width ring_outer_apothem} {
+            if {abs([dict get $cell $key] - [dict get $facts $key]) > 1e-6} {
+                lappend misses "[dict get $facts name] $key [dict get $cell $key] [dict get $facts $key]"
+            }
+        }
+        foreach key {la_end lb_end} {
+            foreach axis {x y} {
+                if {abs([dict get $cell $key $axis] - [dict get $facts $key $axis]) > 1e-6} {
+                    lappend misses "[dict get $facts name] $key $axis"
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
 # ---------------------------------------------------------------- limit helpers
 
 test spiral-0.1 {within accepts 1 % and refuses just past it, both sides} {

@@ -1,0 +1,324 @@
+# ============================================================================
+# coupling.test    mutual inductance of the placed spirals
+# ============================================================================
+
+package require Tcl 8.6
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib coupling.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance*abs($expected)}
+}
+
+proc fails {script pattern} {
+    expr {[catch {uplevel 1 $script} message] && [string match $pattern $message]}
+}
+
+# square loop of side a um centred at x0, y0, anticlockwise, one filament
+proc square {a x0 y0 {width 1.0}} {
+    set h [expr {$a/2.0}]
+    set corners [list [list [expr {$x0 - $h}] [expr {$y0 - $h}]] [list [expr {$x0 + $h}] [expr {$y0 - $h}]] \
+        [list [expr {$x0 + $h}] [expr {$y0 + $h}]] [list [expr {$x0 - $h}] [expr {$y0 + $h}]]]
+    set path {}
+    foreach i {0 1 2 3} {
+        lassign [lindex $corners $i] xa ya
+        lassign [lindex $corners [expr {($i + 1) % 4}]] xb yb
+        lappend path [list $xa $ya $xb $yb $width TopMetal2]
+    }
+    coupling::metres $path
+}
+
+proc reversed {path} {
+    lreverse [lmap item $path {
+        lassign $item x0 y0 x1 y1 width layer
+        list $x1 $y1 $x0 $y0 $width $layer
+    }]
+}
+
+# ---------------------------------------------------------------- placement
+
+test coupling-1.1 {Magic orientations 0, 90 and 270 of one segment} -body {
+    set path [list [list 1e-6 2e-6 3e-6 2e-6 1e-6 TopMetal2]]
+    lmap orient {0 90 270} {
+        lmap v [lrange [lindex [coupling::placed $path $orient {10 20}] 0] 0 3] {format %.3f [expr {$v*1e6}]}
+    }
+} -result {{11.000 22.000 13.000 22.000} {12.000 19.000 12.000 17.000} {8.000 21.000 8.000 23.000}}
+
+test coupling-1.2 {an unknown orientation fails} -body {
+    fails {coupling::placed [list [list 0 0 1e-6 0 1e-6 TopMetal2]] 180 {0 0}} "*orientation 180*"
+} -result 1
+
+test coupling-1.3 {runs of no length are dropped, the rest kept in metres} -body {
+    set out [coupling::metres {{0 0 0 0 2 TopMetal1} {0 0 5 0 2 TopMetal1}}]
+    list [llength $out] [format %.3g [lindex $out 0 2]] [format %.3g [lindex $out 0 4]]
+} -result {1 5e-06 2e-06}
+
+# ---------------------------------------------------------------- mutuals
+
+# Two coplanar squares of 100 um side, centres 200 um apart, both
+# anticlockwise. Perpendicular sides have no mutual, so the hand value is
+# the sum over the parallel side pairs of Grover's mutual of two parallel
+# filaments of lengths l and m, distance d and gap s along them:
+# M = mu0/4pi (F(l + m + s) - F(l + s) - F(m + s) + F(s)), with
+# F(x) = x asinh(x/d) - sqrt(x^2 + d^2). Collinear sides take d = 1 nm.
+proc grover {l m s d} {
+    set f [list apply {{x d} {expr {$x*log($x/$d + sqrt($x*$x/($d*$d) + 1)) - sqrt($x*$x + $d*$d)}}}]
+    expr {1e-13*([{*}$f [expr {$l + $m + $s}] $d] - [{*}$f [expr {$l + $s}] $d] \
+        - [{*}$f [expr {$m + $s}] $d] + [{*}$f $s $d])}
+}
+
+test coupling-2.1 {two coplanar squares against Grover's filament pairs} -body {
+    set one [square 100.0 0.0 0.0]
+    set two [square 100.0 200.0 0.0]
+    set m [dict get [coupling::mutuals [dict create xlp $one xln1 $two xln2 [square 10.0 5000.0 0.0]]] xlp_xln1]
+
+    # Vertical sides overlap fully (gap -l): the facing pair runs in
+    # opposite senses at 100 um, the far pair at 300 um, and the two
+    # same-sense pairs at 200 um. Horizontal sides: two collinear
+    # same-sense pairs and two opposite pairs at 100 um, all with a gap
+    # of 100 um.
+    set a 100.0
+    set vertical [expr {2*[grover $a $a -$a 200.0] - [grover $a $a -$a 100.0] - [grover $a $a -$a 300.0]}]
+    set horizontal [expr {2*[grover $a $a $a 1e-3] - 2*[grover $a $a $a 100.0]}]
+    set hand [expr {$vertical + $horizontal}]
+    puts [format "two squares: M %.5f pH, hand %.5f pH" [expr {$m*1e12}] [expr {$hand*1e12}]]
+    list [expr {$m < 0}] [near $m $hand 0.005]
+} -result {1 1}
+
+test coupling-2.2 {a path run backwards turns the mutual's sign exactly} -body {
+    set one [square 100.0 0.0 0.0]
+    set two [square 80.0 0.0 150.0]
+    set far [square 10.0 5000.0 0.0]
+    set forward [coupling::mutuals [dict create xlp $one xln1 $two xln2 $far]]
+    set backward [coupling::mutuals [dict create xlp $one xln1 [reversed $two] xln2 $far]]
+    list [expr {abs([dict get $forward xlp_xln1] + [dict get $backward xlp_xln1]) < 1e-6*abs([dict get $forward xlp_xln1])}] \
+        [expr {[dict get $forward xlp_xln1] != 0.0}]
+} -result {1 1}
+
+test coupling-2.3 {a missing branch fails} -body {
+    fails {coupling::mutuals [dict create xlp [square 10.0 0 0] xln1 [square 10.0 100 0]]} "*no branch xln2*"
+} -result 1
+
+test coupling-2.4 {the feed is added to its spiral's path, and a missing core fails} -body {
+    set cores [dict create xlp [square 10.0 0 0] xln1 [square 10.0 100 0] xln2 [square 10.0 200 0]]
+    set branches [coupling::branches $cores {xln1 {{100 -10 100 -40 2 TopMetal2}}}]
+    list [llength [dict get $branches xlp]] [llength [dict get $branches xln1]] \
+        [fails {coupling::branches [dict remove $cores xln2] {}} "*no path for spiral xln2*"]
+} -result {4 5 1}
+
+# ---------------------------------------------------------------- factors and parameters
+
+test coupling-3.1 {factors in both orders of unequal inductances} -body {
+    set k1 [dict get [coupling::factors {xlp_xln1 -2e-11} {xlp 1e-9 xln1 4e-9}] xlp_xln1]
+    set k2 [dict get [coupling::factors {xlp_xln1 -2e-11} {xlp 4e-9 xln1 1e-9}] xlp_xln1]
+    list [format %.4f $k1] [format %.4f $k2]
+} -result {-0.0100 -0.0100}
+
+test coupling-3.2 {a zero or negative inductance fails} -body {
+    list [fails {coupling::factors {xlp_xln1 1e-11} {xlp 0.0 xln1 1e-9}} "*two positive*"] \
+        [fails {coupling::factors {xlp_xln1 1e-11} {xlp 1e-9 xln1 -1e-9}} "*two positive*"]
+} -result {1 1}
+
+test coupling-3.3 {each spiral's slot and the mutual of every other slot} -body {
+    set m {xlp_xln1 -3.5e-11 xlp_xln2 -3.7e-11 xln1_xln2 -6.6e-12}
+    lmap name {xlp xln1 xln2} {coupling::parameters $name $m}
+} -result {{slot=1 mut1=0p mut2=-35p mut3=-37p} {slot=2 mut1=-35p mut2=0p mut3=-6.6p} {slot=3 mut1=-37p mut2=-6.6p mut3=0p}}
+
+test coupling-3.4 {a missing mutual or an unknown spiral fails} -body {
+    list [fails {coupling::parameters xlp {xlp_xln1 1e-11}} "*no mutual between xlp and xln2*"] \
+        [fails {coupling::parameters xln9 {}} "*xln9 holds no slot*"]
+} -result {1 1}
+
+# ---------------------------------------------------------------- extracted netlist
+
+# The extracted netlist with its coupled spiral models, against a flat copy
+# in which each inductor2 is written out as the model's elements and the
+# mutuals as K elements, at the typical corner.
+source [file join $root lib spiral.tcl]
+set work [file join $root build tests coupling]
+file delete -force $work
+file mkdir $work
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc spice_number {word} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9}
+    if {![regexp -nocase {^([-+0-9.eE]+)([fpnumkg]?)$} $word -> number suffix] || ![string is double -strict $number]} {
+        error "no SPICE number: $word"
+    }
+    expr {$number*($suffix eq "" ? 1.0 : [dict get $scale [string tolower $suffix]])}
+}
+
+# inductor2 lines of a netlist: name -> dict nodes and parameters
+proc spirals_of {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[lindex $line 4] ne "inductor2"} continue
+        set params {}
+        foreach word [lrange $line 5 end] {
+            lassign [split $word =] key value
+            dict set params $key [spice_number $value]
+        }
+        dict set found [lindex $line 0] [dict create nodes [lrange $line 1 3] params $params]
+    }
+    if {[dict size $found] != 3} {
+        error "the netlist holds [dict size $found] inductor2 instances, not 3"
+    }
+    return $found
+}
+
+# flat copy; sense 1 keeps the mutuals, -1 turns their sign, 0 leaves them out
+proc flatten {text sense} {
+    set spirals [spirals_of $text]
+    set slots {}
+    set lines {}
+    foreach line [split $text \n] {
+        set name [lindex $line 0]
+        if {![dict exists $spirals $name]} {
+            if {[string match -nocase .ends* $line]} {
+                lappend lines {*}[couplings $spirals $sense]
+            }
+            lappend lines $line
+            continue
+        }
+        lassign [dict get $spirals $name nodes] la lb sub
+        set p [dict get $spirals $name params]
+        if {[dict get $p oxide] != 0} {
+            error "$name has oxide=[dict get $p oxide]; the flat copy holds no Cox"
+        }
+        set m [spiral::model [dict get $p w] [dict get $p s] [dict get $p d] [expr {int([dict get $p nr_r])}] 0 [dict get $p feed]]
+        set end $la
+        if {[dict get $p feed] > 0} {
+            set end ${name}_end
+            lappend lines "r${name}_feed $la ${name}_fa [dict get $m rfeed]" "l${name}_feed ${name}_fa $end [dict get $m lfeed]"
+        }
+        lappend lines "r${name}_core $end ${name}_mid [dict get $p rsp]" "l${name}_core ${name}_mid $lb [dict get $p lsp]" \
+            "c${name}_w $end $lb [dict get $m Cw]"
+    }
+    join $lines \n
+}
+
+proc couplings {spirals sense} {
+    set lines {}
+    set names [dict keys $spirals]
+    foreach one $names {
+        foreach two $names {
+            if {[string compare $one $two] >= 0} continue
+            set slot [expr {int([dict get $spirals $two params slot])}]
+            set m [dict get $spirals $one params mut$slot]
+            set back [dict get $spirals $two params mut[expr {int([dict get $spirals $one params slot])}]]
+            if {$m != $back} {
+                error "$one and $two hold unequal mutuals $m and $back"
+            }
+            set k [expr {$sense*$m/sqrt([dict get $spirals $one params lsp]*[dict get $spirals $two params lsp])}]
+            lappend lines "k_${one}_$two l${one}_core l${two}_core $k"
+        }
+    }
+    return $lines
+}
+
+proc corner_figures {name cell} {
+    global root work pdk
+    set init [slurp [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    spill [file join $work .spiceinit] [string map [list {$PDK_ROOT/$PDK} [file join $pdk ihp-sg13g2] {$PDK_ROOT} $pdk] $init]
+    spill [file join $work $name.cell.spice] $cell
+    set models [file join $pdk ihp-sg13g2 libs.tech ngspice models]
+    set bench [split [slurp [file join $root benches sp.sp]] \n]
+    set deck [list [lindex $bench 0] ".lib $models/cornerRES.lib res_typ" ".lib $models/cornerCAP.lib cap_typ" \
+        ".temp 27" ".include [file join $root models spiral.lib]" ".include [file join $work $name.cell.spice]"]
+    spill [file join $work $name.sp] [join [concat $deck [lrange $bench 1 end]] \n]
+    set previous [pwd]
+    cd $work
+    try {
+        set output [exec ngspice -b $name.sp 2>@1]
+    } finally {
+        cd $previous
+    }
+    set figures {}
+    foreach key {phase_fn_deg phase_dev_deg s21_fn_db s21_ripple_db s11_max_db s22_max_db} {
+        if {![regexp -line "^\\s*$key\\s*=\\s*(\[-+0-9.eE\]+)" $output -> value]} {
+            error "$name: ngspice printed no $key"
+        }
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# worst departure of two figure sets: dB and deg apart
+proc departure {a b} {
+    set db 0.0
+    set deg 0.0
+    foreach key {s21_fn_db s21_ripple_db s11_max_db s22_max_db} {
+        set db [expr {max($db, abs([dict get $a $key] - [dict get $b $key]))}]
+    }
+    foreach key {phase_fn_deg phase_dev_deg} {
+        set deg [expr {max($deg, abs([dict get $a $key] - [dict get $b $key]))}]
+    }
+    list $db $deg
+}
+
+set extracted [file join $root build pex cps_5g8_n67.spice]
+if {[catch {
+    set text [slurp $extracted]
+    set model [corner_figures model $text]
+    set flat [corner_figures flat [flatten $text 1]]
+    set turned [corner_figures turned [flatten $text -1]]
+    set bare [corner_figures bare [flatten $text 0]]
+} message]} {
+    puts "coupling: the extracted comparison cannot run: $message"
+    set model {}
+}
+
+test coupling-4.1 {the coupled model equals the flat copy with K elements} -body {
+    lassign [departure $model $flat] db deg
+    puts [format "extracted, typical: model phase %.4f deg S11 %.4f S22 %.4f dB, flat K %.4f deg %.4f %.4f dB" \
+        [dict get $model phase_fn_deg] [dict get $model s11_max_db] [dict get $model s22_max_db] \
+        [dict get $flat phase_fn_deg] [dict get $flat s11_max_db] [dict get $flat s22_max_db]]
+    list [expr {$db < 0.01}] [expr {$deg < 0.05}]
+} -result {1 1}
+
+test coupling-4.2 {the mutuals with their signs turned miss the model} -body {
+    lassign [departure $model $turned] db deg
+    puts [format "turned: %.4f dB %.4f deg apart" $db $deg]
+    expr {$db >= 0.01 || $deg >= 0.05}
+} -result 1
+
+test coupling-4.3 {the mutuals left out miss the model} -body {
+    lassign [departure $model $bare] db deg
+    puts [format "left out: %.4f dB %.4f deg apart" $db $deg]
+    expr {$db >= 0.01 || $deg >= 0.05}
+} -result 1
+
+test coupling-4.4 {a netlist without its three spirals or with a garbled value fails} -body {
+    list [catch {spirals_of "x1 a b c rppd w=1u l=2u"}] \
+        [catch {spirals_of [string map {lsp= lsp=x} $text]}] [catch {spice_number 3.3q}]
+} -result {1 1 1}
+
+test coupling-4.5 {every inductor2 of the extracted netlist carries lsp, rsp, its slot and mutuals} -body {
+    set misses {}
+    dict for {name spiral} [spirals_of $text] {
+        foreach key {lsp rsp slot mut1 mut2 mut3} {
+            if {![dict exists $spiral params $key]} {
+                lappend misses "$name $key"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+cleanupTests
