@@ -436,3 +436,67 @@ proc spiral::drawn {w s d n {f 5.8e9} {filaments 7}} {
         length [inductance::length $segments] segments [llength $segments] \
         filaments $filaments f $f
 }
+
+# ---------------------------------------------------------------- read-back path
+
+# L and R at f of a centreline read back from the layout, as the spiral
+# check writes it: segments {x0 y0 x1 y1 width layer} in um from LA to LB.
+# Each change of layer is one TopVia2 landing, whose array is sized by the
+# width of the narrower segment there.
+proc spiral::traced {segments {f 5.8e9} {filaments 7}} {
+    variable rvia
+    frequency $f
+    if {[catch {llength $segments} count] || $count == 0} {
+        error "spiral: the read-back path must be a list of segments, got \"$segments\""
+    }
+
+    # checked, joined end to end, to metres
+    set path {}
+    set index 0
+    foreach segment $segments {
+        if {[catch {llength $segment} size] || $size != 6} {
+            error "spiral: read-back segment $index must be {x0 y0 x1 y1 width layer}, got \"$segment\""
+        }
+        lassign $segment x0 y0 x1 y1 width layer
+        foreach what {x0 y0 x1 y1 width} {
+            if {![string is double -strict [set $what]]} {
+                error "spiral: read-back segment $index $what must be a number in um, got \"[set $what]\""
+            }
+        }
+        if {$layer ni {TopMetal2 TopMetal1}} {
+            error "spiral: read-back segment $index layer must be TopMetal2 or TopMetal1, got \"$layer\""
+        }
+        if {$index > 0} {
+            lassign [lindex $segments $index-1] - - a1 b1
+            set gap [expr {hypot($x0 - $a1, $y0 - $b1)}]
+            if {$gap > 1.0e-3} {
+                error [format "spiral: read-back segment %d starts %.4f um from the end of segment %d" \
+                    $index $gap [expr {$index - 1}]]
+            }
+        }
+        lappend path [list [expr {$x0*1.0e-6}] [expr {$y0*1.0e-6}] [expr {$x1*1.0e-6}] \
+            [expr {$y1*1.0e-6}] [expr {$width*1.0e-6}] $layer]
+        incr index
+    }
+
+    # TopVia2 landings at the changes of layer
+    set joints 0
+    set r_via 0.0
+    for {set i 1} {$i < [llength $path]} {incr i} {
+        set before [lindex $path $i-1]
+        set after [lindex $path $i]
+        if {[lindex $before 5] eq [lindex $after 5]} continue
+        set vias [via_count [expr {min([lindex $before 4], [lindex $after 4])}]]
+        if {$vias < 1} {
+            error "spiral: read-back segment $i is too narrow for a TopVia2 array"
+        }
+        incr joints
+        set r_via [expr {$r_via + $rvia/$vias}]
+    }
+
+    set solved [inductance::solve $path $f -filaments $filaments]
+    dict create L [dict get $solved L] R [expr {[dict get $solved R] + $r_via}] \
+        Ldc [dict get $solved Ldc] Rdc [expr {[dict get $solved Rdc] + $r_via}] rvia $r_via \
+        joints $joints length [inductance::length $path] segments [llength $path] \
+        filaments $filaments f $f
+}

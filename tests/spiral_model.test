@@ -414,6 +414,73 @@ test drawn-garbled {bad geometry and frequency fail in one line} -body {
         [fails {spiral::path [um 10] two [um 100] 3}]
 } -result {1 1 1 1 1}
 
+# ---------------------------------------------------------------- read-back path
+
+# a path in metres as the spiral check writes it, in um
+proc in_um {path} {
+    lmap segment $path {
+        lassign $segment x0 y0 x1 y1 width layer
+        list [expr {$x0*1e6}] [expr {$y0*1e6}] [expr {$x1*1e6}] [expr {$y1*1e6}] [expr {$width*1e6}] $layer
+    }
+}
+
+test traced-drawn {spiral::path given in um solves exactly as spiral::drawn} -body {
+    set result {}
+    foreach n {1 3} {
+        set traced [spiral::traced [in_um [spiral::path [um 10] [um 2.1] [um 102.41] $n]] 5.8e9 3]
+        set drawn [spiral::drawn [um 10] [um 2.1] [um 102.41] $n 5.8e9 3]
+        foreach key {L R Rdc rvia length} {
+            lappend result [near [dict get $traced $key] [dict get $drawn $key] 1e-9]
+        }
+        lappend result [dict get $traced joints]
+    }
+    set result
+} -result {1 1 1 1 1 0 1 1 1 1 1 4}
+
+test traced-turned {the path turned by 90 degrees and mirrored keeps L and R} -body {
+    set path [in_um [spiral::path [um 10] [um 2.1] [um 102.41] 2]]
+    set turned [lmap segment $path {
+        lassign $segment x0 y0 x1 y1 width layer
+        list [expr {-$y0 + 300.0}] [expr {-$x0}] [expr {-$y1 + 300.0}] [expr {-$x1}] $width $layer
+    }]
+    set one [spiral::traced $path 5.8e9 3]
+    set two [spiral::traced $turned 5.8e9 3]
+    list [near [dict get $two L] [dict get $one L] 1e-9] [near [dict get $two R] [dict get $one R] 1e-9]
+} -result {1 1}
+
+# The vias of each landing are counted from the narrower segment at the
+# change of layer, 5 x 5 at 10 um and 4 x 4 at 9 um.
+test traced-joints {each change of layer adds one landing} -body {
+    set path {
+        {0 0 100 0 10 TopMetal2}
+        {100 0 100 100 10 TopMetal1}
+        {100 100 0 100 9 TopMetal2}
+    }
+    set traced [spiral::traced $path 5.8e9 1]
+    list [dict get $traced joints] [near [dict get $traced rvia] [expr {1.1/25 + 1.1/16}] 1e-9]
+} -result {2 1}
+
+test traced-gap {segments 0.9 nm apart are joined, 1.1 nm apart fail} -body {
+    set result {}
+    foreach gap {0.0009 0.0011} {
+        set path [list {0 0 100 0 10 TopMetal2} [list [expr {100 + $gap}] 0 100 100 10 TopMetal2]]
+        lappend result [catch {spiral::traced $path 5.8e9 1} message] $message
+    }
+    lset result 1 ok
+    set result
+} -result {0 ok 1 {spiral: read-back segment 1 starts 0.0011 um from the end of segment 0}}
+
+test traced-garbled {missing, garbled and narrow paths fail in one line} -body {
+    list [fails {spiral::traced {} 5.8e9 1}] \
+        [fails {spiral::traced "\{" 5.8e9 1}] \
+        [fails {spiral::traced {{0 0 100 0 10}} 5.8e9 1}] \
+        [fails {spiral::traced {{0 0 100 zero 10 TopMetal2}} 5.8e9 1}] \
+        [fails {spiral::traced {{0 0 100 0 10 Metal5}} 5.8e9 1}] \
+        [fails {spiral::traced {{0 0 100 0 -10 TopMetal2}} 5.8e9 1}] \
+        [fails {spiral::traced {{0 0 100 0 1 TopMetal2} {100 0 100 100 1 TopMetal1}} 5.8e9 1}] \
+        [fails {spiral::traced {{0 0 100 0 10 TopMetal2}} -1 1}]
+} -result {1 1 1 1 1 1 1 1}
+
 # ---------------------------------------------------------------- field study
 
 test study-point {filament solution at w 8 um, n 3 within 10 % of kac} -body {
