@@ -109,6 +109,397 @@ def closed_form_length(w, s, d, turns):
     return sum(8 * TAN_22_5 * (dout - w - 2 * (k - 1) * (w + s)) for k in range(1, turns + 1))
 
 
+# ---------------------------------------------------------------- centreline
+
+# A facing pair may lie this far from the trace width, because the generator
+# rounds each 45-degree band up to the grid (by up to 7 nm at a jog).
+WIDTH_TOLERANCE_UM = 0.01
+
+# inset of the strip that must lie in the metal between a facing pair, nm
+STRIP_INSET = 1.0
+
+
+def um_point(flat, point):
+    return f"({flat.um(point[0]):.2f}, {flat.um(point[1]):.2f})"
+
+
+def distance(a, b):
+    return math.hypot(a[0] - b[0], a[1] - b[1])
+
+
+class Side:
+    """One boundary edge, with the metal on its right."""
+
+    def __init__(self, start, end):
+        self.start, self.end = start, end
+        self.length = distance(start, end)
+        self.u = ((end[0] - start[0]) / self.length, (end[1] - start[1]) / self.length)
+        self.n = (self.u[1], -self.u[0])
+        self.covered = []
+
+    def along(self, point):
+        return (point[0] - self.start[0]) * self.u[0] + (point[1] - self.start[1]) * self.u[1]
+
+    def across(self, point):
+        return (point[0] - self.start[0]) * self.n[0] + (point[1] - self.start[1]) * self.n[1]
+
+    def at(self, along, across=0.0):
+        return (self.start[0] + along * self.u[0] + across * self.n[0],
+                self.start[1] + along * self.u[1] + across * self.n[1])
+
+
+def signed_area(points):
+    return sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1])) / 2.0
+
+
+def contour_sides(points, clockwise):
+    """Sides of one contour, turned so that the metal lies on their right."""
+    if (signed_area(points) < 0) != clockwise:
+        points = points[::-1]
+
+    # collinear corners dropped
+    kept = []
+    for index, point in enumerate(points):
+        before, after = points[index - 1], points[(index + 1) % len(points)]
+        cross = (point[0] - before[0]) * (after[1] - point[1]) - (point[1] - before[1]) * (after[0] - point[0])
+        if cross != 0:
+            kept.append(point)
+    return [Side(start, kept[(index + 1) % len(kept)]) for index, start in enumerate(kept)]
+
+
+def piece_sides(polygon):
+    sides = contour_sides([(float(p.x), float(p.y)) for p in polygon.each_point_hull()], True)
+    for hole in range(polygon.holes()):
+        sides += contour_sides([(float(p.x), float(p.y)) for p in polygon.each_point_hole(hole)], False)
+    return sides
+
+
+def strip_in_metal(region, side, low, high, gap):
+    corners = [side.at(low + STRIP_INSET, STRIP_INSET), side.at(high - STRIP_INSET, STRIP_INSET),
+               side.at(high - STRIP_INSET, gap - STRIP_INSET), side.at(low + STRIP_INSET, gap - STRIP_INSET)]
+    strip = db.Polygon([db.Point(int(round(x)), int(round(y))) for x, y in corners])
+    return (db.Region(strip) - region).is_empty()
+
+
+def mid_lines(polygon, width, tolerance):
+    """Mid-lines of the facing pairs of one piece as (start, end, gap), and its sides."""
+    region = db.Region(polygon)
+    sides = piece_sides(polygon)
+    lines = []
+    for index, one in enumerate(sides):
+        for other in sides[index + 1:]:
+            if one.u[0] * other.u[0] + one.u[1] * other.u[1] > -1.0 + 1e-9:
+                continue
+            gap = one.across(other.start)
+            if abs(gap - width) > tolerance:
+                continue
+            a, b = one.along(other.start), one.along(other.end)
+            low, high = max(0.0, min(a, b)), min(one.length, max(a, b))
+            if high - low <= 3 * STRIP_INSET or not strip_in_metal(region, one, low, high, gap):
+                continue
+            lines.append((one.at(low, gap / 2), one.at(high, gap / 2), gap))
+            one.covered.append((low, high))
+            c, d = other.along(one.at(low)), other.along(one.at(high))
+            other.covered.append((min(c, d), max(c, d)))
+    return lines, sides
+
+
+def unpaired(side):
+    """Stretches of a side that face no edge, as (low, high) along it."""
+    stretches = []
+    reached = 0.0
+    for low, high in sorted(side.covered):
+        if low > reached:
+            stretches.append((reached, low))
+        reached = max(reached, high)
+    if reached < side.length:
+        stretches.append((reached, side.length))
+    return stretches
+
+
+def line_meet(a0, a1, b0, b1):
+    """Where the line through a0, a1 meets the one through b0, b1, or None."""
+    ux, uy = a1[0] - a0[0], a1[1] - a0[1]
+    vx, vy = b1[0] - b0[0], b1[1] - b0[1]
+    cross = ux * vy - uy * vx
+    if abs(cross) <= 1e-9 * math.hypot(ux, uy) * math.hypot(vx, vy):
+        return None
+    t = ((b0[0] - a0[0]) * vy - (b0[1] - a0[1]) * vx) / cross
+    return (a0[0] + t * ux, a0[1] + t * uy)
+
+
+def off_line(point, a0, a1):
+    ux, uy = a1[0] - a0[0], a1[1] - a0[1]
+    return abs((point[0] - a0[0]) * uy - (point[1] - a0[1]) * ux) / math.hypot(ux, uy)
+
+
+class Trace:
+    """Centreline of one piece: vertices and the width of each stretch."""
+
+    def __init__(self, vertices, widths):
+        self.vertices, self.widths = vertices, widths
+
+    def lengths(self):
+        return [distance(p, q) for p, q in zip(self.vertices, self.vertices[1:])]
+
+    def total(self):
+        return sum(self.lengths())
+
+    def project(self, point):
+        """Nearest point of the trace as (distance, position along, foot)."""
+        best = None
+        start = 0.0
+        for (p, q), length in zip(zip(self.vertices, self.vertices[1:]), self.lengths()):
+            t = ((point[0] - p[0]) * (q[0] - p[0]) + (point[1] - p[1]) * (q[1] - p[1])) / (length * length)
+            t = min(1.0, max(0.0, t))
+            foot = (p[0] + t * (q[0] - p[0]), p[1] + t * (q[1] - p[1]))
+            found = (distance(point, foot), start + t * length, foot)
+            if best is None or found[0] < best[0]:
+                best = found
+            start += length
+        return best
+
+    def between(self, first, second):
+        """Stretches (start, end, width) from position first to second."""
+        low, high = min(first, second), max(first, second)
+        stretches = []
+        start = 0.0
+        for (p, q), length, width in zip(zip(self.vertices, self.vertices[1:]), self.lengths(), self.widths):
+            a, b = max(low, start), min(high, start + length)
+            if b > a:
+                ta, tb = (a - start) / length, (b - start) / length
+                stretches.append(((p[0] + ta * (q[0] - p[0]), p[1] + ta * (q[1] - p[1])),
+                                  (p[0] + tb * (q[0] - p[0]), p[1] + tb * (q[1] - p[1])), width))
+            start += length
+        if first > second:
+            stretches = [(end, begin, width) for begin, end, width in reversed(stretches)]
+
+        # A cut that falls within 1 nm of a corner leaves no sliver behind.
+        kept = [stretch for stretch in stretches if distance(stretch[0], stretch[1]) >= 1.0]
+        for index in range(1, len(kept)):
+            kept[index] = (kept[index - 1][1], kept[index][1], kept[index][2])
+        return kept
+
+
+def piece_trace(flat, polygon, layer, width, tolerance, where):
+    """Join the mid-lines of one piece into one trace, or fail naming the place."""
+    lines, sides = mid_lines(polygon, width, tolerance)
+    for side in sides:
+        for low, high in unpaired(side):
+            if high - low > width + tolerance:
+                raise CheckError(f"{where}: {layer} edge at {um_point(flat, side.at((low + high) / 2))} runs"
+                                 f" {flat.um(high - low):.2f} um with no facing edge at the trace width"
+                                 f" {flat.um(width):.2f} um")
+    if not lines:
+        raise CheckError(f"{where}: {layer} at {points_um(flat, polygon.bbox().center())} has no mid-line"
+                         f" at the trace width {flat.um(width):.2f} um")
+
+    # ends of different mid-lines within a trace width are consecutive
+    def end(key):
+        index, which = key
+        return lines[index][which]
+
+    neighbour = {}
+    for index in range(len(lines)):
+        for which in (0, 1):
+            near = {}
+            for other in range(len(lines)):
+                if other == index:
+                    continue
+                for side in (0, 1):
+                    gap = distance(end((index, which)), end((other, side)))
+                    if gap <= width and (other not in near or gap < near[other][0]):
+                        near[other] = (gap, (other, side))
+            if len(near) > 1:
+                raise CheckError(f"{where}: {layer} branches at {um_point(flat, end((index, which)))}")
+            neighbour[(index, which)] = next(iter(near.values()))[1] if near else None
+    for key, other in neighbour.items():
+        if other is not None and neighbour[other] != key:
+            raise CheckError(f"{where}: {layer} branches at {um_point(flat, end(other))}")
+
+    # walk from a free end
+    free = [key for key, other in neighbour.items() if other is None]
+    if not free:
+        raise CheckError(f"{where}: {layer} at {points_um(flat, polygon.bbox().center())} closes a loop")
+    order = []
+    key = free[0]
+    while True:
+        index, which = key
+        start, finish = lines[index][which], lines[index][1 - which]
+        order.append((start, finish, lines[index][2]))
+        key = neighbour[(index, 1 - which)]
+        if key is None:
+            break
+    if len(order) != len(lines):
+        ends = sorted(um_point(flat, end(key)) for key in free)
+        raise CheckError(f"{where}: {layer} mid-line breaks, with free ends at {', '.join(ends)}")
+
+    # consecutive mid-lines meet where their lines cross
+    vertices = [order[0][0]]
+    widths, senses = [], []
+    for (a0, a1, wa), (b0, b1, _) in zip(order, order[1:]):
+        meet = line_meet(a0, a1, b0, b1)
+        if meet is None:
+            if off_line(b0, a0, a1) <= tolerance:
+                vertices.append(((a1[0] + b0[0]) / 2, (a1[1] + b0[1]) / 2))
+                widths.append(wa)
+                senses.append((a0, a1))
+            else:
+                vertices += [a1, b0]
+                widths += [wa, width]
+                senses += [(a0, a1), None]
+            continue
+        if distance(meet, a1) > width or distance(meet, b0) > width:
+            raise CheckError(f"{where}: {layer} mid-lines at {um_point(flat, a1)} meet"
+                             f" {flat.um(distance(meet, a1)):.2f} um away")
+        vertices.append(meet)
+        widths.append(wa)
+        senses.append((a0, a1))
+    vertices.append(order[-1][1])
+    widths.append(order[-1][2])
+    senses.append(order[-1][:2])
+
+    # every stretch keeps the sense of its mid-line
+    for p, q, sense in zip(vertices, vertices[1:], senses):
+        if sense is None:
+            continue
+        a0, a1 = sense
+        if (q[0] - p[0]) * (a1[0] - a0[0]) + (q[1] - p[1]) * (a1[1] - a0[1]) <= 0:
+            raise CheckError(f"{where}: {layer} mid-lines fold back at {um_point(flat, p)}")
+    return Trace(vertices, widths)
+
+
+def boundary_cross(boundary, inside, outside):
+    """Where the line from inside through outside meets the boundary nearest outside."""
+    best = None
+    for edge in boundary.each_edge():
+        p, q = (float(edge.p1.x), float(edge.p1.y)), (float(edge.p2.x), float(edge.p2.y))
+        meet = line_meet(inside, outside, p, q)
+        if meet is None:
+            continue
+        t = ((meet[0] - p[0]) * (q[0] - p[0]) + (meet[1] - p[1]) * (q[1] - p[1])) / distance(p, q) ** 2
+        if -1e-9 <= t <= 1 + 1e-9 and (best is None or distance(meet, outside) < distance(best, outside)):
+            best = meet
+    return best
+
+
+def read_centreline(flat, boundary, pieces, reached, pairs, la, lb, width, where):
+    """Centreline from the LA pin to the LB pin as (start, end, width, layer) in dbu."""
+    tolerance = WIDTH_TOLERANCE_UM / flat.dbu
+    traces = {index: piece_trace(flat, pieces[index][1], pieces[index][0], width, tolerance, where)
+              for index in sorted(reached)}
+
+    # ports: pin ends and TopVia2 joints, each at a position along its trace
+    ports = {index: {} for index in traces}
+    for label, pin in (("LA", la), ("LB", lb)):
+        centre = pin.bbox().center()
+        centre = (float(centre.x), float(centre.y))
+        found = []
+        for index, trace in traces.items():
+            if not db.Region(pieces[index][1]).interacting(db.Region(pin)).count():
+                continue
+            for first in (True, False):
+                tip = trace.vertices[0] if first else trace.vertices[-1]
+                if distance(tip, centre) <= width:
+                    found.append((index, first))
+        if len(found) != 1:
+            raise CheckError(f"{where}: {len(found)} trace ends at the {label} pin"
+                             f" {um_point(flat, centre)}, expected 1")
+
+        # the lead ends where it crosses the IND boundary
+        index, first = found[0]
+        trace = traces[index]
+        inner, tip = (trace.vertices[1], trace.vertices[0]) if first else (trace.vertices[-2], trace.vertices[-1])
+        cross = boundary_cross(boundary, inner, tip)
+        if cross is None or distance(cross, tip) > width:
+            raise CheckError(f"{where}: the {label} lead at {um_point(flat, tip)} does not cross the IND boundary")
+        trace.vertices[0 if first else -1] = cross
+        ports[index][(label, None)] = first
+
+    joints = {}
+    for (upper, lower), vias in pairs.items():
+        box = vias.bbox()
+        centre = ((box.left + box.right) / 2.0, (box.bottom + box.top) / 2.0)
+        spread = max(box.width(), box.height())
+        if spread > width + tolerance:
+            raise CheckError(f"{where}: the TopVia2 joint at {um_point(flat, centre)} spreads over"
+                             f" {flat.um(spread):.2f} um, more than one landing")
+        feet = {}
+        for index in (upper, lower):
+            gap, place, foot = traces[index].project(centre)
+            if gap > width / 2 + tolerance:
+                raise CheckError(f"{where}: the TopVia2 joint at {um_point(flat, centre)} lies"
+                                 f" {flat.um(gap):.2f} um off the {pieces[index][0]} mid-line")
+            feet[index] = foot
+            ports[index][("joint", (upper, lower))] = place
+        if distance(feet[upper], feet[lower]) > tolerance:
+            raise CheckError(f"{where}: the TopMetal2 and TopMetal1 mid-lines miss by"
+                             f" {flat.um(distance(feet[upper], feet[lower])):.3f} um at the TopVia2 joint"
+                             f" {um_point(flat, centre)}")
+        joints[(upper, lower)] = centre
+
+    def position(index, port):
+        place = ports[index][port]
+        if port[0] == "joint":
+            return place
+        return 0.0 if place else traces[index].total()
+
+    # walk from LA to LB
+    index = next(index for index, found in ports.items() if ("LA", None) in found)
+    entry = ("LA", None)
+    visited = []
+    path = []
+    while True:
+        layer, polygon = pieces[index]
+        trace = traces[index]
+        if index in visited:
+            raise CheckError(f"{where}: the trace returns to {layer} at {points_um(flat, polygon.bbox().center())}")
+        visited.append(index)
+        others = [port for port in ports[index] if port != entry]
+        if len(others) != 1 or len(ports[index]) != 2:
+            raise CheckError(f"{where}: {layer} at {points_um(flat, polygon.bbox().center())} joins"
+                             f" {len(ports[index])} pins and TopVia2 joints, expected 2")
+        leave = others[0]
+        first, second = position(index, entry), position(index, leave)
+        total = trace.total()
+        tails = (first, total - second) if first <= second else (total - first, second)
+        for port, tail in zip((entry, leave), tails):
+            if port[0] == "joint" and tail > width + tolerance:
+                raise CheckError(f"{where}: {layer} runs on {flat.um(tail):.2f} um past the TopVia2 joint"
+                                 f" at {um_point(flat, joints[port[1]])}")
+        stretches = trace.between(first, second)
+        if path and stretches:
+            start, end, stretch_width = stretches[0]
+            stretches[0] = (path[-1][1], end, stretch_width)
+        path += [(start, end, stretch_width, layer) for start, end, stretch_width in stretches]
+        if leave[0] == "LB":
+            break
+        if leave[0] == "LA":
+            raise CheckError(f"{where}: the trace from LA comes back to LA")
+        upper, lower = leave[1]
+        index = lower if index == upper else upper
+        entry = leave
+    missed = [index for index in traces if index not in visited]
+    if missed:
+        layer, polygon = pieces[missed[0]]
+        raise CheckError(f"{where}: {layer} at {points_um(flat, polygon.bbox().center())} is off the traced path")
+
+    # straight runs on one layer merged
+    merged = []
+    for start, end, stretch_width, layer in path:
+        if merged:
+            a0, a1, last_width, last = merged[-1]
+            ux, uy = a1[0] - a0[0], a1[1] - a0[1]
+            vx, vy = end[0] - start[0], end[1] - start[1]
+            size = math.hypot(ux, uy) * math.hypot(vx, vy)
+            if last == layer and abs(ux * vy - uy * vx) <= 1e-9 * size and ux * vx + uy * vy > 0:
+                a, b = math.hypot(ux, uy), math.hypot(vx, vy)
+                merged[-1] = (a0, end, (last_width * a + stretch_width * b) / (a + b), layer)
+                continue
+        merged.append((start, end, stretch_width, layer))
+    return merged
+
+
 # ---------------------------------------------------------------- one spiral
 
 def spiral_name(flat, boundary, owners):
@@ -264,6 +655,25 @@ def check_spiral(flat, boundary, name, failures):
     print(f"spiral {name:<16} centre {result['centre'][0]:9.2f} {result['centre'][1]:9.2f}"
           f"  w {w:7.3f}  s {s:6.3f}  d {d:8.3f}  nr_r {turns_drawn}"
           f"  turns {turns} ({sweep:7.1f} deg)  length {length:8.2f} um (closed form {expected:8.2f})")
+
+    # A spiral whose centreline cannot be read keeps its other figures but no
+    # path, so the extraction that needs the path stops on it.
+    try:
+        path = read_centreline(flat, boundary, pieces, reached, pairs, la[0], lb[0], width, where)
+    except CheckError as error:
+        failures.append(str(error))
+        print(f"spiral {name:<16} centreline not read")
+    else:
+        digits = 5
+        result["path"] = [[round(flat.um(start[0]), digits), round(flat.um(start[1]), digits),
+                           round(flat.um(end[0]), digits), round(flat.um(end[1]), digits),
+                           round(flat.um(stretch_width), digits), layer]
+                          for start, end, stretch_width, layer in path]
+        traced = flat.um(sum(distance(start, end) for start, end, _, _ in path))
+        result["centreline_length"] = round(traced, 4)
+        joints = sum(1 for one, two in zip(path, path[1:]) if one[3] != two[3])
+        print(f"spiral {name:<16} centreline {len(path)} segments, {joints} layer changes,"
+              f" length {traced:8.2f} um")
 
     if turns != turns_drawn:
         failures.append(f"{where}: the path makes {turns} turns but the deck counts nr_r {turns_drawn}")

@@ -9,6 +9,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root lib spiral.tcl]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
 set work [file join $root build tests checks]
 set cells [file join $work cells]
@@ -63,6 +64,7 @@ foreach {name options} {
     sp_a {--w 8 --s 2.1 --d 150 --turns 3}
     sp_b {--w 6 --s 2.1 --d 130 --turns 3 --ground-lb}
     sp_c {--w 8 --s 2.1 --d 100 --turns 2}
+    sp_d {--w 6 --s 2.1 --d 100 --turns 4}
 } {
     set start [clock milliseconds]
     lassign [run $python [file join $root layout spiral.py] --name $name {*}$options \
@@ -183,6 +185,192 @@ test spiral-2.2 {path length 3.05 % over the closed form fails} -constraints cas
     set excess [expr {[dict get $spiral path_length] / [dict get $spiral closed_form_length] - 1}]
     lappend result [expr {$excess > 0.0300 && $excess < 0.0310}]
 } -result {1 FAIL 1 1}
+
+# ---------------------------------------------------------------- spiral, centreline
+
+# read-back path of one spiral of a JSON the check wrote
+proc read_path {name {index 0}} {
+    set spiral [lindex [dict get [figures $name] spirals] $index]
+    if {![dict exists $spiral path]} {
+        error "no path in $name"
+    }
+    dict get $spiral path
+}
+
+# largest vertex and width offsets in nm of a read-back path from
+# spiral::path, or why the two cannot be compared
+proc path_offsets {path reference} {
+    if {[llength $path] != [llength $reference]} {
+        return "[llength $path] segments against [llength $reference]"
+    }
+    set vertex 0.0
+    set width 0.0
+    foreach one $path two $reference {
+        if {[lindex $one 5] ne [lindex $two 5]} {
+            return "[lindex $one 5] against [lindex $two 5]"
+        }
+        foreach i {0 1 2 3} {
+            set vertex [expr {max($vertex, abs([lindex $one $i] - [lindex $two $i]*1e6)*1e3)}]
+        }
+        set width [expr {max($width, abs([lindex $one 4] - [lindex $two 4]*1e6)*1e3)}]
+    }
+    list $vertex $width
+}
+
+# figures of the intact spiral, checked once
+proc intact_spiral {} {
+    if {![file exists [file join $::work intact_path.json]]} {
+        check spiral intact.gds --json [file join $::work intact_path.json]
+    }
+    lindex [dict get [figures intact_path.json] spirals] 0
+}
+
+# The filament count is cut to 3 on both sides to keep the solves short.
+foreach {index name w s d n} {
+    1 sp_c 8 2.1 100 2
+    2 sp_a 8 2.1 150 3
+    3 sp_b 6 2.1 130 3
+    4 sp_d 6 2.1 100 4
+} {
+    test spiral-7.$index "$name read back equals spiral::path within 5 nm a vertex and 0.1 % in L" -constraints cases -body {
+        set result [check spiral cells/$name.gds --top $name --json [file join $work ${name}_path.json]]
+        set path [read_path ${name}_path.json]
+        set reference [spiral::path [expr {$w*1e-6}] [expr {$s*1e-6}] [expr {$d*1e-6}] $n]
+        lassign [path_offsets $path $reference] vertex width
+        set traced [spiral::traced $path 5.8e9 3]
+        set drawn [spiral::drawn [expr {$w*1e-6}] [expr {$s*1e-6}] [expr {$d*1e-6}] $n 5.8e9 3]
+        puts [format "%s: %d segments, vertices within %.3f nm, widths within %.2f nm, L %.5f nH against %.5f nH" \
+            $name [llength $path] $vertex $width [expr {[dict get $traced L]*1e9}] [expr {[dict get $drawn L]*1e9}]]
+        lappend result [expr {$vertex <= 5.0}] [expr {$width <= 10.0}] [dict get $traced joints] \
+            [expr {abs([dict get $traced L]/[dict get $drawn L] - 1.0) <= 1e-3}]
+    } -result [list 0 {spiral check PASS} 1 1 [expr {2*($n - 1)}] 1]
+}
+
+test spiral-7.5 {mirrored and rotated spirals read back to the generator's path length} -constraints cases -body {
+    set result {}
+    foreach case {pair turned} {
+        check spiral $case.gds --json [file join $work ${case}_path.json]
+        foreach spiral [dict get [figures ${case}_path.json] spirals] {
+            set facts [figures cells/[expr {[dict get $spiral w] == 8.0 ? "sp_a" : "sp_b"}].json]
+            set joints 0
+            set path [dict get $spiral path]
+            foreach one [lrange $path 0 end-1] two [lrange $path 1 end] {
+                incr joints [expr {[lindex $one 5] ne [lindex $two 5]}]
+            }
+            lappend result [expr {abs([dict get $spiral centreline_length] - [dict get $facts path_length]) < 0.001}] $joints
+        }
+    }
+    set result
+} -result {1 4 1 4 1 4 1 4}
+
+test spiral-7.6 {turn 1 drawn 1 um wider inside keeps w, s, d and nr_r but fails the read-back} -constraints cases -body {
+    set result [verdict spiral turn_wide.gds \
+        {TopMetal2 edge at \([-0-9.]+, [-0-9.]+\) runs [0-9.]+ um with no facing edge at the trace width 8.00 um} \
+        --json [file join $work turn_wide.json]]
+    set wide [lindex [dict get [figures turn_wide.json] spirals] 0]
+    set intact [intact_spiral]
+    foreach key {w s d nr_r} {
+        lappend result [expr {[dict get $wide $key] == [dict get $intact $key]}]
+    }
+    lappend result [dict exists $wide path]
+} -result {1 FAIL 1 1 1 1 1 0}
+
+test spiral-7.7 {turn 1 moved 0.5 um moves its 8 vertices of the read-back path by 0.5 um} -constraints cases -body {
+    set result [check spiral turn_moved.gds --json [file join $work turn_moved.json]]
+    set reference [spiral::path 8e-6 2.1e-6 150e-6 3]
+    set same 0
+    set moved 0
+    foreach one [read_path turn_moved.json] two $reference {
+        set dx [expr {([lindex $one 0] - [lindex $two 0]*1e6)*1e3}]
+        set dy [expr {([lindex $one 1] - [lindex $two 1]*1e6)*1e3}]
+        if {hypot($dx, $dy) <= 5.0} {
+            incr same
+        } elseif {abs($dx - 500.0) <= 5.0 && abs($dy) <= 5.0} {
+            incr moved
+        }
+    }
+    lappend result $same $moved
+} -result {0 {spiral check PASS} 31 8}
+
+test spiral-7.8 {the crossover drawn straight through reads back as one TopMetal2 turn} -constraints cases -body {
+    check spiral cross_straight.gds --json [file join $work cross_straight.json]
+    set spiral [lindex [dict get [figures cross_straight.json] spirals] 0]
+    set lower [llength [lsearch -all -index 5 [dict get $spiral path] TopMetal1]]
+    set intact [intact_spiral]
+    list $lower [expr {[dict get $spiral centreline_length] < 0.4*[dict get $intact centreline_length]}]
+} -result {0 1}
+
+test spiral-7.9 {a stub off the inner turn is a branch, named where it leaves} -constraints cases -body {
+    verdict spiral stub.gds {spiral stub at \(0.00, 0.00\): TopMetal2 branches at \(-79.00, 4.00\)}
+} -result {1 FAIL 1}
+
+# Pieces made up in nm, with the trace width 8 um. The route runs up a
+# TopMetal2 lead, across on TopMetal1 and down a TopMetal2 lead.
+test spiral-7.10 {pair distance, joint overrun and joint offset limits, one short of and one past each} -body {
+    set script {
+import resource, sys
+resource.setrlimit(resource.RLIMIT_AS, (1 << 31, 1 << 31))
+sys.path.insert(0, sys.argv[1])
+import klayout.db as db
+import spiral
+from gds_input import CheckError
+
+class Flat:
+    dbu = 0.001
+    def um(self, value):
+        return value * self.dbu
+
+flat = Flat()
+W = 8000
+
+def box(x0, y0, x1, y1):
+    return db.Polygon(db.Box(x0, y0, x1, y1))
+
+def trace(polygon):
+    try:
+        found = spiral.piece_trace(flat, polygon, "TopMetal2", W, 10, "case")
+        return f"{len(found.vertices) - 1} {found.widths[0]:.0f}"
+    except CheckError as error:
+        return str(error).split(": ", 1)[1]
+
+def route(overrun, via_x=-30000, via_y=0):
+    pieces = [("TopMetal2", box(-34000, -50000, -26000, overrun)),
+              ("TopMetal1", box(-34000, -4000, 34000, 4000)),
+              ("TopMetal2", box(26000, -50000, 34000, 4000))]
+    pairs = {(0, 1): db.Region(db.Box(via_x - 2000, via_y - 2000, via_x + 2000, via_y + 2000)),
+             (2, 1): db.Region(db.Box(28000, -2000, 32000, 2000))}
+    boundary = box(-100000, -50000, 100000, 50000)
+    la, lb = box(-34000, -51000, -26000, -49000), box(26000, -51000, 34000, -49000)
+    try:
+        path = spiral.read_centreline(flat, boundary, pieces, {0, 1, 2}, pairs, la, lb, W, "case")
+        return " ".join(f"{layer}:{start[0]:.0f},{start[1]:.0f}" for start, end, width, layer in path)
+    except CheckError as error:
+        return str(error).split(": ", 1)[1]
+
+print(trace(box(0, 0, 8010, 50000)))
+print(trace(box(0, 0, 8011, 50000)))
+print(trace(box(0, 0, 4000, 4000)))
+ring = box(0, 0, 50000, 50000)
+ring.insert_hole(db.Box(8000, 8000, 42000, 42000))
+print(trace(ring))
+print(route(8010))
+print(route(8011))
+print(route(8000, via_y=10))
+print(route(8000, via_y=11))
+print(route(8000, via_x=-25000, via_y=5000))
+}
+    lassign [run timeout 60 $python -c $script [file join $root checks]] status output
+    list $status {*}[split $output \n]
+} -result [list 0 \
+    {1 8010} \
+    {TopMetal2 edge at (0.00, 25.00) runs 50.00 um with no facing edge at the trace width 8.00 um} \
+    {TopMetal2 at (2.00, 2.00) has no mid-line at the trace width 8.00 um} \
+    {TopMetal2 at (25.00, 25.00) closes a loop} \
+    {TopMetal2:-30000,-50000 TopMetal1:-30000,0 TopMetal2:30000,0} \
+    {TopMetal2 runs on 8.01 um past the TopVia2 joint at (-30.00, 0.00)} \
+    {TopMetal2:-30000,-50000 TopMetal1:-30000,10 TopMetal2:30000,0} \
+    {the TopMetal2 and TopMetal1 mid-lines miss by 0.011 um at the TopVia2 joint (-30.00, 0.01)} \
+    {the TopVia2 joint at (-25.00, 5.00) lies 5.00 um off the TopMetal2 mid-line}]
 
 # ---------------------------------------------------------------- spiral, feeds
 

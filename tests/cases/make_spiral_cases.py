@@ -177,18 +177,100 @@ def feed_bent(flat, down, across):
     flat.add("topmetal2", flat.box(x - width / 2 - across, bottom - down, x + width / 2, bottom - down + width))
 
 
-def length_stub(flat, excess):
-    """Stub on the inner turn that brings the path length to excess over the closed form."""
-    facts = flat.facts
+def snap_up(value, grid=5):
+    return int(math.ceil(value / grid - 1e-9)) * grid
+
+
+def octagon_nm(apothem, diagonal):
+    """Octagon as layout/spiral.py draws it, from its apothem and diagonal in nm."""
+    half = diagonal - apothem
+    points = [(half, -apothem), (apothem, -half), (apothem, half), (half, apothem),
+              (-half, apothem), (-apothem, half), (-apothem, -half), (-half, -apothem)]
+    return db.Region(db.Polygon([db.Point(x, y) for x, y in points]))
+
+
+def inner_turn(flat):
+    """Apothems and diagonals of turn 1 in nm, as layout/spiral.py rounds them."""
+    w, d = int(round(flat.facts["w"] * 1000)), int(round(flat.facts["d"] * 1000))
+    a_in = d // 2
+    k_in = snap_up(a_in * math.sqrt(2))
+    return a_in, a_in + w, k_in, k_in + snap_up(w * math.sqrt(2))
+
+
+def inner_window(flat):
+    """Crossover window of the innermost underpass, open to its side of the spiral."""
+    ind = flat.region("ind")
+    unders = list((flat.region("topmetal1") & ind).each_merged())
+    if not unders:
+        fail("no TopMetal1 underpass in the spiral")
+    box = min(unders, key=lambda polygon: min(abs(polygon.bbox().top), abs(polygon.bbox().bottom))).bbox()
+    big = 4 * ind.bbox().height()
+    if box.center().y > 0:
+        return db.Region(db.Box(box.left, 0, box.right, big)), box
+    return db.Region(db.Box(box.left, -big, box.right, 0)), box
+
+
+def turn_wide(flat, extra):
+    """Turn 1 drawn extra um wider on its inside, outside the crossover window."""
+    a_in, _, k_in, _ = inner_turn(flat)
+    grow = int(round(extra * 1000))
+    band = octagon_nm(a_in, k_in) - octagon_nm(a_in - grow, k_in - snap_up(grow * math.sqrt(2)))
+    window, _ = inner_window(flat)
+    flat.add("topmetal2", band - window)
+
+
+def turn_moved(flat, shift):
+    """Turn 1 moved shift um to the right outside the crossover window, its
+    ends lengthened to keep their joins at the window."""
+    a_in, a_out, k_in, k_out = inner_turn(flat)
+    step = int(round(shift * 1000))
+    window, box = inner_window(flat)
+    ring = (octagon_nm(a_out, k_out) - octagon_nm(a_in, k_in)) - window
+    turn = flat.region("topmetal2") & ring
+    flat.remove("topmetal2", turn)
+    moved = turn.moved(step, 0)
+    low, high = (a_in, a_out) if box.center().y > 0 else (-a_out, -a_in)
+    for x in (box.left, box.right):
+        moved += db.Region(db.Box(x, low, x + step, high))
+    flat.add("topmetal2", moved)
+
+
+def closed_length(facts):
+    """Closed-form length with both leads, as the check reckons it."""
     w, s, d, n = facts["w"], facts["s"], facts["d"], facts["turns"]
     dout = d + 2 * n * w + 2 * (n - 1) * s
     closed = sum(8 * TAN_22_5 * (dout - w - 2 * (k - 1) * (w + s)) for k in range(1, n + 1))
-    closed += 2 * (facts["ind_margin"] + w / 2)
-    stub = (1 + excess) * closed - facts["path_length"]
+    return closed + 2 * (facts["ind_margin"] + w / 2)
+
+
+def length_stub(flat, excess):
+    """Stub off the inner turn that brings the conductor length to excess over the closed form."""
+    facts = flat.facts
+    w, s, d = facts["w"], facts["s"], facts["d"]
+    stub = (1 + excess) * closed_length(facts) - facts["path_length"]
     if stub <= 0 or stub > d - 2 * s:
         fail(f"no room for a {stub:.2f} um stub")
     flat.add("topmetal2", flat.box(-d / 2, -w / 2, -d / 2 + stub, w / 2))
     return stub
+
+
+def length_detour(flat, excess):
+    """U-shaped detour of the inner turn into the core, one trace wide, that
+    brings the path length to excess over the closed form."""
+    facts = flat.facts
+    w, s, d = facts["w"], facts["s"], facts["d"]
+    extra = (1 + excess) * closed_length(facts) - facts["path_length"]
+
+    # The arms stand 2 w apart and each adds its reach to the path.
+    reach, half = extra / 2, w
+    if reach <= w or reach + w > d - 2 * s:
+        fail(f"no room for a detour of {extra:.2f} um")
+    inner = -d / 2
+    flat.remove("topmetal2", flat.box(inner - w, -half, inner, half))
+    flat.add("topmetal2", flat.box(inner, half, inner + reach, half + w))
+    flat.add("topmetal2", flat.box(inner, -half - w, inner + reach, -half))
+    flat.add("topmetal2", flat.box(inner + reach - w, -half - w, inner + reach, half + w))
+    return extra
 
 
 # ---------------------------------------------------------------- shield faults
@@ -522,8 +604,11 @@ def main(argv):
     case("stray_piece", stray_piece)
     case("stray_via", stray_via)
     case("no_la_text", no_la_text)
-    case("length_under", length_stub, LENGTH_LIMIT - LENGTH_STEP)
-    case("length_over", length_stub, LENGTH_LIMIT + LENGTH_STEP)
+    case("length_under", length_detour, LENGTH_LIMIT - LENGTH_STEP)
+    case("length_over", length_detour, LENGTH_LIMIT + LENGTH_STEP)
+    case("stub", length_stub, 0.01)
+    case("turn_wide", turn_wide, 1.0)
+    case("turn_moved", turn_moved, 0.5)
 
     # shield and ring
     case("finger_missing", finger_missing)
