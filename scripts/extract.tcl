@@ -1567,7 +1567,7 @@ if {![same_devices $expected $found]} {
 
 # ---------------------------------------------------------------- spirals
 
-# measured geometry of each spiral, matched to the placement by centre
+# measured spirals, matched to the placement by centre
 set lines {}
 set instances [dict get $placement instances]
 set matched {}
@@ -1593,9 +1593,11 @@ foreach item [dict get $measured spirals] {
     }
     lappend matched $best
 
-    # L and R of the drawn path of the measured geometry at fn
-    if {[catch {spiral::drawn [expr {[dict get $item w]*1e-6}] [expr {[dict get $item s]*1e-6}] \
-            [expr {[dict get $item d]*1e-6}] [dict get $item nr_r] $fn $path_filaments} drawn]} {
+    # L and R at fn of the centreline read back from the layout
+    if {![dict exists $item path]} {
+        fail "spiral $best: $spirals holds no centreline path for it"
+    }
+    if {[catch {spiral::traced [dict get $item path] $fn $path_filaments} drawn]} {
         fail "spiral $best: no path value: $drawn"
     }
     lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 feed=%.4gu lsp=%.5gn rsp=%.5g" \

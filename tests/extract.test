@@ -194,6 +194,42 @@ test extract-1.7 {every spiral carries lsp and rsp of its drawn path, within 0.5
     set result
 } -result {1 1 1 1 1 1}
 
+# read-back paths of the spiral check, by the placed instance at their centre
+set measured [json::json2dict [slurp [file join $root build checks spiral.json]]]
+set placed_at [dict get [json::json2dict [slurp [file join $root build gds cps_5g8_n67.place.json]]] instances]
+proc instance_at {centre} {
+    dict for {name origin} $::placed_at {
+        if {hypot([lindex $centre 0] - [lindex $origin 0], [lindex $centre 1] - [lindex $origin 1]) < 1.0} {
+            return $name
+        }
+    }
+    error "no instance at $centre"
+}
+
+test extract-1.8 {lsp and rsp are the read-back path's, within 0.5 % of the sizing's drawn path} -body {
+    set sizing [json::json2dict [slurp [file join $root build size cps_5g8_n67.json]]]
+    set by_name [dict create]
+    foreach s [spirals_of $text] {
+        dict set by_name [dict get $s name] $s
+    }
+    set result {}
+    foreach spiral [dict get $measured spirals] {
+        set name [instance_at [dict get $spiral centre]]
+        set traced [spiral::traced [dict get $spiral path] $fn $path_filaments]
+        set geometry [dict get $sizing [expr {$name eq "xlp" ? "pi" : "ngd"}]]
+        set sized [spiral::drawn {*}[lmap key {w s d n} {dict get $geometry $key}] $fn $path_filaments]
+        set lsp [spice_value [dict get $by_name $name lsp]]
+        set rsp [spice_value [dict get $by_name $name rsp]]
+        puts [format "%s: read-back L %.5f nH R %.4f ohm (%d landings), sizing's drawn path L %.5f nH R %.4f ohm, written lsp %.5f nH" \
+            $name [expr {[dict get $traced L]*1e9}] [dict get $traced R] [dict get $traced joints] \
+            [expr {[dict get $sized L]*1e9}] [dict get $sized R] [expr {$lsp*1e9}]]
+        lappend result $name [expr {abs($lsp/[dict get $traced L] - 1.0) < 1e-4}] \
+            [expr {abs($rsp/[dict get $traced R] - 1.0) < 1e-4}] \
+            [expr {abs([dict get $traced L]/[dict get $sized L] - 1.0) <= 0.005}]
+    }
+    lsort -stride 4 -index 0 $result
+} -result {xln1 1 1 1 xln2 1 1 1 xlp 1 1 1}
+
 test extract-1.2 {the RF_IN to RF_OUT capacitance outside the pi-cell spiral's core stays} -body {
     set c_only [between $reference_caps {is_name RF_IN} {is_name RF_OUT}]
     set core [half_to_half xlp]
@@ -517,9 +553,9 @@ proc case_copy {name} {
 
 # status and last line of a run on a copy; the netlist must exist exactly
 # when the run passes
-proc run_from {dir} {
+proc run_from {dir args} {
     set out [file join $dir out.spice]
-    set status [catch {exec tclsh $::script --from $dir --out $out} message]
+    set status [catch {exec tclsh $::script --from $dir --out $out {*}$args} message]
     list $status [lindex [split $message \n] end] [expr {[file exists $out] != $status}]
 }
 
@@ -608,6 +644,53 @@ test extract-8.11 {a C-only netlist without its GND port fails} -body {
     file copy -force [file join $root tests cases extract_raw_noport.spice] [file join $dir reference cps_5g8_n67_ext.spice]
     run_from $dir
 } -match glob -result {1 {extract: port GND missing*} 1}
+
+# The spiral check's JSON with the pi-cell spiral's path changed: kept,
+# taken out, one coordinate a word, or one segment left out.
+set spirals_script {
+import json, sys
+source, target, change, x, y = sys.argv[1:6]
+with open(source) as channel:
+    data = json.load(channel)
+for spiral in data["spirals"]:
+    cx, cy = spiral["centre"]
+    if abs(cx - float(x)) < 1.0 and abs(cy - float(y)) < 1.0:
+        if change == "no_path":
+            del spiral["path"]
+        elif change == "word":
+            spiral["path"][3][2] = "ten"
+        elif change == "gap":
+            del spiral["path"][5]
+with open(target, "w") as channel:
+    json.dump(data, channel, indent=2)
+}
+proc spirals_case {dir change} {
+    set path [file join $dir spirals.json]
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    exec $python -c $::spirals_script [file join $::root build checks spiral.json] $path $change \
+        {*}[dict get $::placed_at xlp]
+    return $path
+}
+
+test extract-8.12 {the unchanged spiral JSON written again passes} -body {
+    set dir [case_copy spirals_same]
+    lrange [run_from $dir --spirals [spirals_case $dir same]] 0 0
+} -result 0
+
+test extract-8.13 {a spiral without its read-back path fails} -body {
+    set dir [case_copy spirals_no_path]
+    run_from $dir --spirals [spirals_case $dir no_path]
+} -match glob -result {1 {extract: spiral xlp: *spirals.json holds no centreline path for it} 1}
+
+test extract-8.14 {a read-back segment with a word for a coordinate fails} -body {
+    set dir [case_copy spirals_word]
+    run_from $dir --spirals [spirals_case $dir word]
+} -result {1 {extract: spiral xlp: no path value: spiral: read-back segment 3 x1 must be a number in um, got "ten"} 1}
+
+test extract-8.15 {a read-back path with a segment left out fails} -body {
+    set dir [case_copy spirals_gap]
+    run_from $dir --spirals [spirals_case $dir gap]
+} -match glob -result {1 {extract: spiral xlp: no path value: spiral: read-back segment 5 starts * um from the end of segment 4} 1}
 
 # ---------------------------------------------------------------- two GND pins
 
