@@ -338,10 +338,12 @@ names the test that covers what is built and the open item of
        the drawn path of ``spiral::path`` against the generator's length
        (``path-built``, ``path-generated``). The sizing sizes each spiral
        on its path value at f_n and writes it as ``lsp`` and ``rsp``; the
-       extraction writes the same from the measured w, s, d and nr_r, within
-       0.5 % of the sizing's (``extract-1.7``). Open: the extraction's path
-       is rebuilt from the measured geometry, not read back from the drawn
-       centrelines (``ferngd:spiral:drawn_l``).
+       extraction writes the same from the centreline that the spiral check
+       reads back from the drawn layout, within 0.5 % of the sizing's
+       (``extract-1.7``, ``extract-1.8``). The read-back of generated
+       spirals of 2 to 4 turns equals ``spiral::path`` (``spiral-7.1`` to
+       ``spiral-7.4``); a turn drawn wider fails it, a turn moved or a
+       crossover drawn straight moves it (``spiral-7.6`` to ``spiral-7.8``).
    * - R15
      - The spirals couple with k of −0.020, −0.014 and −0.002, which moves
        the phase at f_n by about +0.2°. ngspice 45 refuses K across

@@ -311,3 +311,21 @@ ln      111.77     1.7991        2.0227        3.678       3.117
 The DC sums of the same paths are 1.7207 and 1.8947 nH, 6.4 % and 6.3 %
 below the current sheet.
 
+``spiral::traced segments ?f? ?filaments?`` solves a centreline read back
+from the layout by the spiral check, given as the same segments in um, and
+is what the extraction writes as ``lsp`` and ``rsp``. Each change of layer
+along the path is one TopVia2 landing and adds 1.1 ohm/vias, with the array
+sized by the narrower segment there, so the crossovers are counted from the
+drawn path and not from nr_r. Consecutive segments must join within 1 nm.
+
+The spiral check pairs each edge of a TopMetal2 or TopMetal1 piece with the
+antiparallel edge that faces it across the metal at the trace width within
+10 nm, because the generator rounds each 45-degree band up to the 5 nm grid.
+The mid-lines of the pairs are joined where their lines cross, the path
+changes layer at the centre of each TopVia2 array and the leads end on the
+IND boundary. An edge stretch longer than the trace width with no facing
+edge, a branch, a break or a TopVia2 array off the mid-lines fails the
+check. On the generated spirals (2 to 4 turns, w = 6 and 8 um) every vertex
+equals ``spiral::path`` to below 1e-3 nm. The diagonal widths are 3 to 5 nm
+above w, which leaves L 0.002 % below ``spiral::drawn`` on the landed cells.
+

@@ -169,7 +169,7 @@ ground must join both GND pins.
 Each spiral is written as an `inductor2` instance with its measured w, s, d
 and nr_r, oxide=0, the placed feed run, and `lsp` and `rsp`, the L and R at
 5.8 GHz of its drawn path (`lib/inductance.tcl`, seven filaments across the
-width). The path is rebuilt from the measured geometry, not read back from
-the drawn centrelines (pending `ferngd:spiral:drawn_l`), and the coupling
-between the spirals is not in the netlist yet (pending
-`ferngd:spiral:coupling`).
+width). The path is the centreline that the spiral check reads back from the
+drawn TopMetal2 and TopMetal1, from the LA pin to the LB pin, so a turn drawn
+out of place moves L even where w, s, d and nr_r stay. The coupling between
+the spirals is not in the netlist yet (pending `ferngd:spiral:coupling`).
