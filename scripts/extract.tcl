@@ -1568,7 +1568,7 @@ if {![same_devices $expected $found]} {
 
 # ---------------------------------------------------------------- spirals
 
-# measured geometry of each spiral, matched to the placement by centre
+# measured spirals, matched to the placement by centre
 set lines {}
 set instances [dict get $placement instances]
 set matched {}
@@ -1596,9 +1596,11 @@ foreach item [dict get $measured spirals] {
     lappend matched $best
     dict set geometry $best $item
 
-    # L and R of the drawn path of the measured geometry at fn
-    if {[catch {spiral::drawn [expr {[dict get $item w]*1e-6}] [expr {[dict get $item s]*1e-6}] \
-            [expr {[dict get $item d]*1e-6}] [dict get $item nr_r] $fn $path_filaments} drawn]} {
+    # L and R at fn of the centreline read back from the layout
+    if {![dict exists $item path]} {
+        fail "spiral $best: $spirals holds no centreline path for it"
+    }
+    if {[catch {spiral::traced [dict get $item path] $fn $path_filaments} drawn]} {
         fail "spiral $best: no path value: $drawn"
     }
     lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 feed=%.4gu lsp=%.5gn rsp=%.5g" \
@@ -1614,22 +1616,11 @@ dict for {name spiral} [dict get $facts spirals] {
 
 # ---------------------------------------------------------------- coupling
 
-# Each spiral's path in block coordinates, with the placed feeds and
-# returns, gives the mutuals written on every inductor2 line.
+# Each spiral's read-back path, with the placed feeds and returns, gives
+# the mutuals written on every inductor2 line.
 set cores {}
 foreach name $matched {
-    if {![dict exists $placement orients $name]} {
-        fail "$place holds no orientation of $name"
-    }
-    set item [dict get $geometry $name]
-    if {[catch {
-        set path [spiral::path [expr {[dict get $item w]*1e-6}] [expr {[dict get $item s]*1e-6}] \
-            [expr {[dict get $item d]*1e-6}] [dict get $item nr_r]]
-        dict set cores $name [coupling::placed $path [dict get $placement orients $name] \
-            [dict get $instances $name]]
-    } message]} {
-        fail "spiral $name: no placed path: $message"
-    }
+    dict set cores $name [coupling::metres [dict get $geometry $name path]]
 }
 if {![dict exists $placement currents]} {
     fail "$place holds no feed and return currents"
