@@ -290,10 +290,8 @@ gives each finding and where it stands in this release.
 ==========================================================
 
 The review of the built block found R12 to R15, and the review of the plan
-as changed after it found R16 to R22. The fixes of R12, R13, R16 to R19
-and R22 are built, and parts of those of R14, R20 and R21. The table below
-names the test that covers what is built and the open item of
-``signoff/pending`` that holds the rest.
+as changed after it found R16 to R22. The fixes of all of them are built.
+The table below names the test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -398,8 +396,10 @@ names the test that covers what is built and the open item of
      - With ``lsp`` fixed, the geometry spread no longer moves L.
      - medium
      - ``lsp`` scaled by the current-sheet ratio under the draw.
-     - Built in ``models/spiral.lib``: ``spice-lsp-spread`` and
-       ``spice-lsp-nominal``. Open: ``ferngd:spiral:drawn_l``.
+     - Built in ``models/spiral.lib``: ``spice-lsp-spread`` (a sample at
+       ``spread=1`` moves ``lsp`` and ``rsp`` by the current-sheet and
+       fitted-R ratios of its drawn geometry) and ``spice-lsp-nominal``.
+       The mutuals do not follow the draw.
    * - R21
      - The partial-inductance sum is a DC value, and crowding at 5.8 GHz
        lowers L by about 2 % and raises R about 1.7 times.
@@ -408,8 +408,9 @@ names the test that covers what is built and the open item of
      - Built: ``solve-low``, ``solve-fn`` and ``solve-study`` (three bars
        against ``studies/spiral_rac.py``). The 3-D solve of the landed
        π-cell spiral lowers L by 5.4 % and raises R 2.1 times, more than the
-       2-D figures of this row (``doc/inductance.rst`` section 5). Open:
-       ``ferngd:spiral:drawn_l``.
+       2-D figures of this row (``doc/inductance.rst`` section 5). The
+       extraction solves each spiral's read-back centreline at f_n
+       (``extract-1.8``).
    * - R22
      - The faults of the parts already built are not planted, so the ground
        rework would land with no fault guarding it.
