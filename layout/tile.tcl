@@ -150,7 +150,7 @@ if {[catch {
     foreach instance [dict get $plan instances] {
         lassign $instance name kind orient origin
         lappend origins $name [json::write array {*}$origin]
-        lappend orients $name $orient
+        lappend orients $name [json::write string $orient]
     }
     set currents {}
     dict for {name segments} [dict get $plan currents] {

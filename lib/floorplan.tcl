@@ -21,6 +21,9 @@ namespace eval floorplan {
 
     # longest RF wire piece outside a spiral, um
     variable feed_limit  50.0
+
+    # NGD cell orientations, leads facing the RF nodes
+    variable ngd_orients {left 270 right 90}
 }
 
 # RF feed lengths from the spirals' outer diameters (m): pi (both leads)
@@ -41,7 +44,8 @@ proc floorplan::point {d key} {
     list [dict get $d $key x] [dict get $d $key y]
 }
 
-# cell to block transform of a point for Magic orientations 0, 90 (clockwise), 270
+# Cell to block transform of a point for a Magic orientation. Magic's 90
+# turns clockwise, and its 90v and 270v flip the block's y after the turn.
 proc floorplan::transform {orient origin p} {
     lassign $p x y
     lassign $origin ox oy
@@ -49,6 +53,8 @@ proc floorplan::transform {orient origin p} {
         0       { list [expr {$ox + $x}] [expr {$oy + $y}] }
         90      { list [expr {$ox + $y}] [expr {$oy - $x}] }
         270     { list [expr {$ox - $y}] [expr {$oy + $x}] }
+        90v     { list [expr {$ox + $y}] [expr {$oy + $x}] }
+        270v    { list [expr {$ox - $y}] [expr {$oy - $x}] }
         default { error "floorplan: orientation $orient unknown" }
     }
 }
@@ -86,13 +92,12 @@ proc floorplan::place {lp ln cp cn rppd} {
     variable bar_width
     variable tm1_space
     variable feed_limit
+    variable ngd_orients
 
     set rr1 [dict get $lp ring_outer_apothem]
     set rr2 [dict get $ln ring_outer_apothem]
     set wl [dict get $lp lead_width]
     set wn [dict get $ln lead_width]
-    lassign [point $ln la_end] ax ay
-    lassign [point $ln lb_end] bx by
     set separation [expr {sqrt(2.0)*($rr1 + $rr2 + $ring_gap)}]
 
     # The down leg from each RF node ends at the NGD capacitor, and as one
@@ -100,19 +105,31 @@ proc floorplan::place {lp ln cp cn rppd} {
     # fixed first and the NGD spiral slides outward along the diagonal.
     set drop [expr {$feed_limit - 4.0 - $cn/2.0}]
     set nodes [dict create left [point $lp la_end] right [point $lp lb_end]]
-    lassign [dict get $nodes left] nlx nly
-    lassign [dict get $nodes right] nrx nry
-    set h_left [expr {$drop - $nly + $ax}]
-    set h_right [expr {$drop - $nry - $ax}]
-    set across [expr {max($nlx + $separation - $h_left + $ay, $separation - $h_right + $ay - $nrx)}]
-    set c_left [expr {$across - $nlx - $ay}]
-    set c_right [expr {$across + $nrx - $ay}]
+
+    # Each NGD cell's height and the run across follow from where its
+    # orientation puts LA. The run across is the larger of the two sides.
+    set heights {}
+    set offsets {}
+    set across 0.0
+    foreach side {left right} sign {-1 1} {
+        lassign [dict get $nodes $side] nx ny
+        lassign [transform [dict get $ngd_orients $side] {0 0} [point $ln la_end]] dx dy
+        dict set heights $side [expr {$drop - $ny + $dy}]
+        dict set offsets $side [list $dx $dy]
+        set across [expr {max($across, $separation - [dict get $heights $side] - $sign*$nx + $sign*$dx)}]
+    }
+    set origins {}
+    foreach side {left right} sign {-1 1} {
+        lassign [dict get $nodes $side] nx ny
+        lassign [dict get $offsets $side] dx dy
+        dict set origins $side [list [expr {$nx + $sign*$across - $dx}] [expr {-[dict get $heights $side]}]]
+    }
     set run [expr {$drop + $across}]
 
     set instances [list \
         [list xlp pi 0 {0 0}] \
-        [list xln1 ngd 270 [list [expr {-$c_left}] [expr {-$h_left}]]] \
-        [list xln2 ngd 90 [list $c_right [expr {-$h_right}]]]]
+        [list xln1 ngd [dict get $ngd_orients left] [dict get $origins left]] \
+        [list xln2 ngd [dict get $ngd_orients right] [dict get $origins right]]]
 
     set shapes {}
     set labels {}
@@ -121,17 +138,18 @@ proc floorplan::place {lp ln cp cn rppd} {
     set returns {}
     set spines {}
     set currents {}
-    foreach side {left right} sign {-1 1} index {1 2} orient {270 90} \
-            origin [list [list [expr {-$c_left}] [expr {-$h_left}]] [list $c_right [expr {-$h_right}]]] {
+    foreach side {left right} sign {-1 1} index {1 2} {
         lassign [dict get $nodes $side] nx ny
+        set orient [dict get $ngd_orients $side]
+        set origin [dict get $origins $side]
 
         # Wide TopMetal2 lines running side by side for over 50 um need
         # 5 um of space (TM2.bR), so each down leg steps outward.
         set spacing [expr {2*abs($nx) - $wl}]
         set nx [expr {$nx + $sign*max(0.0, (5.1 - $spacing)/2.0)}]
         set port [expr {$side eq "left" ? "RF_IN" : "RF_OUT"}]
-        set la [transform $orient $origin [list $ax $ay]]
-        set lb [transform $orient $origin [list $bx $by]]
+        set la [transform $orient $origin [point $ln la_end]]
+        set lb [transform $orient $origin [point $ln lb_end]]
         lassign $la lax lay
         lassign $lb lbx lby
         set cnet ngd${index}_c
@@ -257,8 +275,9 @@ proc floorplan::place {lp ln cp cn rppd} {
     lassign [dict get $spines right] right_x
     lappend shapes [list m6 GND [list $left_x $bottom $right_x [expr {$bottom + $bar_width}]]]
 
-    set outline [list [expr {-$c_left - $rr2}] [expr {-max($h_left, $h_right) - $rr2}] \
-                      [expr {$c_right + $rr2}] $rr1]
+    set outline [list [expr {[lindex [dict get $origins left] 0] - $rr2}] \
+                      [expr {-max([dict get $heights left], [dict get $heights right]) - $rr2}] \
+                      [expr {[lindex [dict get $origins right] 0] + $rr2}] $rr1]
     dict create instances $instances shapes $shapes labels $labels ext_labels $ext_labels runs $runs \
         returns $returns currents $currents outline $outline run $run
 }

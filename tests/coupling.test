@@ -40,12 +40,12 @@ proc reversed {path} {
 
 # ---------------------------------------------------------------- placement
 
-test coupling-1.1 {Magic orientations 0, 90 and 270 of one segment} -body {
+test coupling-1.1 {Magic orientations 0, 90, 270, 90v and 270v of one segment} -body {
     set path [list [list 1e-6 2e-6 3e-6 2e-6 1e-6 TopMetal2]]
-    lmap orient {0 90 270} {
+    lmap orient {0 90 270 90v 270v} {
         lmap v [lrange [lindex [coupling::placed $path $orient {10 20}] 0] 0 3] {format %.3f [expr {$v*1e6}]}
     }
-} -result {{11.000 22.000 13.000 22.000} {12.000 19.000 12.000 17.000} {8.000 21.000 8.000 23.000}}
+} -result {{11.000 22.000 13.000 22.000} {12.000 19.000 12.000 17.000} {8.000 21.000 8.000 23.000} {12.000 21.000 12.000 23.000} {8.000 19.000 8.000 17.000}}
 
 test coupling-1.2 {an unknown orientation fails} -body {
     fails {coupling::placed [list [list 0 0 1e-6 0 1e-6 TopMetal2]] 180 {0 0}} "*orientation 180*"
