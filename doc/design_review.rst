@@ -63,9 +63,12 @@ The table below gives the findings of the review of the plan.
      - Spirals drawn by ``layout/spiral.py`` with 27/0, 27/2, 27/25 and 63/0,
        read into the tiler after ``gds readonly true``.
      - Sign-off lvs matches the nine devices of the block, the three
-       ``inductor2`` among them (two turned by 90°). ``spiral-1.9`` (missing
-       LA text), ``spiral-1.1`` and ``spiral-1.11`` to ``spiral-1.14`` (pins
-       found and path traced on flat, two-turn, mirrored and rotated spirals).
+       ``inductor2`` among them (two turned by 90° and mirrored).
+       ``spiral-1.9`` (missing LA text), ``spiral-1.1`` and ``spiral-1.11``
+       to ``spiral-1.14`` (pins found and path traced on flat, two-turn,
+       mirrored and rotated spirals), ``floorplan-3.1`` and
+       ``floorplan-3.2`` (the placed LA and LB texts where the floorplan
+       puts them).
    * - R2
      - The cut extraction view puts the half-to-half sidewall capacitance
        across LA and LB at full voltage.

@@ -22,8 +22,11 @@ namespace eval floorplan {
     # longest RF wire piece outside a spiral, um
     variable feed_limit  50.0
 
-    # NGD cell orientations, leads facing the RF nodes
-    variable ngd_orients {left 270 right 90}
+    # The NGD cells are placed mirrored, so from LA each winds against the
+    # pi-cell spiral and both pi-to-NGD mutuals change sign. The block is
+    # then close to the mirror image of the unmirrored one, so S21 barely
+    # moves and S11 and S22 trade places.
+    variable ngd_orients {left 270v right 90v}
 }
 
 # RF feed lengths from the spirals' outer diameters (m): pi (both leads)

@@ -65,7 +65,8 @@ signed off.
 
 The π-cell spiral sits at the top with its leads down; the two lead ends are
 the RF nodes. The NGD spirals sit below on each side, turned by 90° so their
-leads face the nodes. Each RF node carries its π-cell capacitor and a down
+leads face the nodes, and mirrored, so that from LA each winds against the
+π-cell spiral. Each RF node carries its π-cell capacitor and a down
 leg to the NGD capacitor; the NGD capacitor's bottom plate feeds the rppd
 segment, which feeds the NGD spiral's LA lead. Every via stack on the RF
 path holds at least 3 × 3 TopVia2 cuts.
