@@ -17,13 +17,13 @@ namespace eval size {
     # rn 84.6 ohm, ln 2.95 nH, cn 0.306 pF). They are re-centred by
     # studies/recentre.py on the extracted netlist at the five corners, in
     # passes with a new layout and extraction between them: two on the
-    # C-only extraction, two on the R-C one and two more once the spirals
-    # took their path values.
+    # C-only extraction, two on the R-C one, two more once the spirals
+    # took their path values and one once they were coupled.
     variable plan {
         fn    5.8e9
-        lp    1.8949e-9
-        cp    0.22429e-12
-        rn    84.566
+        lp    1.8919e-9
+        cp    0.21871e-12
+        rn    84.885
         ln    2.7187e-9
         cn    0.29376e-12
         q     8.0

@@ -172,5 +172,12 @@ and nr_r, oxide=0, the placed feed run, and `lsp` and `rsp`, the L and R at
 5.8 GHz of its drawn path (`lib/inductance.tcl`, seven filaments across the
 width). The path is the centreline that the spiral check reads back from the
 drawn TopMetal2 and TopMetal1, from the LA pin to the LB pin, so a turn drawn
-out of place moves L even where w, s, d and nr_r stay. The coupling between
-the spirals is not in the netlist yet (pending `ferngd:spiral:coupling`).
+out of place moves L even where w, s, d and nr_r stay.
+
+Every `inductor2` line also carries its coupling slot and the mutual
+inductances to the other two spirals (`slot`, `mut1` to `mut3`). They come
+from `lib/coupling.tcl` on the read-back centrelines with each NGD branch's
+feed and return runs from the placement facts, and `models/spiral.lib`
+applies them through one global node per slot, because ngspice 45 refuses
+a K element across subcircuit instances. The sizing writes the same
+parameters in the schematic from its own floorplan.
