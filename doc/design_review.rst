@@ -351,7 +351,21 @@ The table below names the test or run that covers each.
        subcircuit instances.
      - medium
      - Coupling inside the spiral model through global nodes.
-     - ``ferngd:spiral:coupling``
+     - Built: the slots of ``models/spiral.lib`` against a K element
+       (``spice-coupling-k``, ``spice-coupling-sign``,
+       ``spice-coupling-third-slot``, ``spice-coupling-zero``); the mutuals
+       of the placed spirals with their feeds and returns
+       (``lib/coupling.tcl``: ``coupling-2.1`` against Grover's filament
+       pairs, ``coupling-2.2`` a path run backwards), written by the sizing
+       and the extraction (``extract-1.9``, ``coupling-4.5``); the sizing's
+       nodal solve against the cascade and a K-element bench
+       (``coupled-1.1`` to ``coupled-1.5``, ``bench-3.*``); the extracted
+       netlist against a flat copy with K elements, which a turned or
+       missing mutual misses (``coupling-4.1`` to ``coupling-4.3``). The
+       NGD cells are placed mirrored, the winding senses with the smaller
+       phase term in ``studies/winding_senses.tcl`` (0.143 against
+       0.147 deg), and the pins lie where the floorplan puts them
+       (``tests/floorplan.test``).
    * - R16
      - GND pins on both sides of a ring's cut, joined by the integrator's
        ground, close a loop round the π-cell spiral (L_p −11 %).

@@ -212,7 +212,77 @@ costs about 0.1 s, which suits a sizing loop; the solve at f_n with 7
 filaments is meant for the final geometry. The matrix grows with the
 square of the filament count and the elimination with its cube.
 
-6. Limits
+6. Coupling
+===========
+
+``lib/coupling.tcl`` gives the mutual inductance of every pair of the three
+placed spirals from the same routine. Each spiral's current path is its
+centreline from LA to LB, followed for an NGD spiral by its branch's feed
+and return runs: the down leg from the RF node, the feed along the
+resistor to its far via stack, the TopMetal2 run to LA, and from LB the
+bar to the ground spine and the spine up to the side's GND pin. The feed
+parts on Metal1, Metal5 and rppd are taken at TopMetal1's height. The
+sizing places ``spiral::path`` by the floorplan's orientations, and the
+extraction takes the centrelines that the spiral check reads back from the
+drawn layout with the runs of the placement facts. ``inductance::mutual``
+sums the pairs with 3 filaments, which is within 0.05 % of 5 at these
+distances. The mutuals are signed for currents from LA to LB, and the
+model of the spiral datasheet section 1 applies them through its slots.
+
+The mutuals of the block as drawn are listed in the following table, from
+``tclsh bin/ferngd build cps_5g8_n67`` (``build/size/cps_5g8_n67.txt``)
+and the extraction log of the same commit, which agree to 0.01 pH. k is
+M over the square root of the two spirals' L at 5.8 GHz (1.7995 and
+1.9752 nH).
+
+==========  =========  ========  ================================
+Pair        M (pH)     k         Spirals
+==========  =========  ========  ================================
+xlp_xln1    37.62      0.0200    π-cell spiral and input NGD
+xlp_xln2    33.84      0.0179    π-cell spiral and output NGD
+xln1_xln2   −6.67      −0.0034   the two NGD spirals
+==========  =========  ========  ================================
+
+The sizing's cascade solves the coupled block on its nodes (RF_IN, RF_OUT
+and the three cores' LA ends), with the cores' impedance matrix inverted
+and stamped, so the sizing reports its figures with the coupling in. With
+the mutuals at 0 the solve equals the ABCD cascade to 1e-12
+(``coupled-1.1``), and a lumped block with K elements in ngspice equals it
+to 0.01 deg and 0.001 dB (``bench-3.*``).
+
+The winding sense of each NGD spiral, relative to its current from LA, is
+set by placing its cell mirrored or not. ``tclsh
+studies/winding_senses.tcl`` takes the mutuals of each of the four sets
+from the floorplan with its own orientations and prints how far the
+coupling moves the figures at the five corners. Its run on the final plan
+gave the largest terms listed in the following table.
+
+==============================  =============  ===============  ===============
+NGD cells                       Phase at f_n   S11 (dB)         S22 (dB)
+                                (deg)
+==============================  =============  ===============  ===============
+both mirrored (drawn)           0.143          +0.45 to +0.54   −0.44 to −0.58
+both as drawn before            0.147          −0.43 to −0.57   +0.46 to +0.54
+one mirrored (either)           1.54           ±0.5 to ±0.8     ±0.5 to ±0.8
+==============================  =============  ===============  ===============
+
+The two sets of equal senses give nearly the same phase term and trade
+S11 for S22, because either block is close to the mirror image of the
+other with its ports exchanged. The NGD cells are placed mirrored, which
+gives the smaller phase term and moves the worse reflection, S22 before,
+from −10.41 to −10.62 dB in sign-off on the plan before the last
+re-centring.
+
+On the extracted netlist at the typical corner, the coupled model equals a
+flat copy in which every ``inductor2`` is written out as the model's
+elements and the mutuals as K elements (``coupling-4.1``). The flat copy
+with the mutuals' signs turned moves a figure by about 1 dB, and with them
+left out by about 0.5 dB (``coupling-4.2``, ``coupling-4.3``). Two
+coplanar squares of 100 um side 200 um apart give −1.5319 pH against
+−1.5323 pH from Grover's formula for parallel filaments summed over the
+sides (``coupling-2.1``).
+
+7. Limits
 =========
 
 - The filaments are lines for every pair at an angle, so the thickness of
@@ -227,3 +297,9 @@ square of the filament count and the elimination with its cube.
   current path (a few pH) is left out of L.
 - The shield, the substrate and the ground rings carry no current in the
   model.
+- The mutuals are DC sums. The crowding at 5.8 GHz that lowers each
+  spiral's L by about 5 % is not applied to them.
+- The π-cell spiral's current returns through the ports and the
+  integrator's ground, which the coupling leaves out. The NGD return runs
+  end at the spine beside each GND pin.
+- The mutuals stay fixed under the geometry draw of ``spread=1``.

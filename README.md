@@ -95,22 +95,24 @@ extraction. The third is the same layout with its spines joined, extracted
 with wire and via resistance (section 6) and re-centred on that netlist.
 The fourth has every spiral sized on the L and R of its drawn path at
 5.8 GHz, which the schematic and the extraction carry as `lsp` and `rsp`,
-re-centred again. The second to fourth were run by `.ci/run` on a clean
+re-centred again. The fifth carries the coupling between the spirals
+(section 6), with both NGD cells placed mirrored, and is re-centred once
+more. The second to fifth were run by `.ci/run` on a clean
 clone of the commit that brought each. The runs used the IHP SG13G2 kit installed in
 `/opt/pdk` (its changelog heads an unreleased entry of 2024-10-14),
 ngspice 45, Magic 8.3.629 and KLayout 0.30.8.
 
-| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           |
-|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
-| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs |
-| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              |
-| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              |
-| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               |
-| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  |
-| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  |
-| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 |
+| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           | Coupled spirals, R-C        |
+|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
+| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs | −64.39 deg, res_bcs_cap_wcs |
+| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              | 3.66 deg, slow              |
+| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              | −5.84 dB, fast              |
+| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               | 1.18 dB, fast               |
+| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  | −10.53 dB, res_bcs_cap_wcs  |
+| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  | −11.25 dB, res_bcs_cap_wcs  |
+| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 | 229 200 um²                 |
 
-All seven rows are met in the second, third and fourth columns.
+All seven rows are met in the second to fifth columns.
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
 `inductor2` spirals among them. The rows still open are listed in
@@ -120,11 +122,21 @@ DRC on the kit's deck is clean and LVS matches all nine devices, the three
 sizing of `lib/size.tcl`, puts the new spiral diameters and path values,
 plate sides and resistor width into the extracted netlist, and runs the sp bench at the five
 corners with its own decks. A pattern search raises the least margin of the
-binding rows. The last pass, on the netlist before it, reached a least
-margin of 0.34 deg; on the extraction of the layout drawn from its targets,
-which `lib/size.tcl` holds, the least margin is 0.22 deg (phase_flat). The
+binding rows. The last pass, on the coupled netlist before it, reached a
+least margin of 0.325 (dB or deg, s21_ripple at fast); on the extraction of
+the layout drawn from its targets, which `lib/size.tcl` holds, sign-off's
+figures give a least margin of 0.323 dB (s21_ripple, fast), with phase_flat
+0.34 deg and phase_fn 0.39 deg from their limits. The
 study's figures on a netlist equal those of sign-off on the same netlist to
 the printed digit.
+
+The coupling factors of the drawn block are 0.0200 between the π-cell
+spiral and the input NGD spiral, 0.0179 to the output NGD spiral and
+−0.0034 between the two NGD spirals (`doc/inductance.rst` section 6, from
+`tclsh bin/ferngd build cps_5g8_n67` and the extraction of the same
+commit). On the extraction at the typical corner they move the phase at
+f_n from −65.25 to −65.38 deg, S11 from −11.12 to −10.64 dB and S22 from
+−10.94 to −11.41 dB (the netlists of `coupling-4.1` and `coupling-4.3`).
 
 ## 5. Planted faults
 
