@@ -291,6 +291,15 @@ proc spiral::snap_up {value} {
     expr {int(ceil($value/$grid - 1.0e-9))*$grid}
 }
 
+# w, s and d checked and rounded to the generator's nm
+proc spiral::drawn_nm {w s d n} {
+    positive w $w
+    positive s $s
+    positive d $d
+    turns $n
+    lmap value [list $w $s $d] {expr {int(round($value*1.0e9))}}
+}
+
 # Centreline of the cell that layout/spiral.py draws, from the LA pin round
 # to the LB pin, as inductance segments {x0 y0 x1 y1 width layer} in metres.
 # The coordinates follow the generator's snapped nm values, so the length
@@ -299,14 +308,7 @@ proc spiral::snap_up {value} {
 proc spiral::path {w s d n} {
     variable ind_margin
     variable grid
-    positive w $w
-    positive s $s
-    positive d $d
-    turns $n
-
-    set wn [expr {int(round($w*1.0e9))}]
-    set sn [expr {int(round($s*1.0e9))}]
-    set dn [expr {int(round($d*1.0e9))}]
+    lassign [drawn_nm $w $s $d $n] wn sn dn
     set pitch [expr {$wn + $sn}]
     set root2 [expr {sqrt(2.0)}]
 
@@ -420,13 +422,7 @@ proc spiral::path {w s d n} {
 # takes them from its JSON
 proc spiral::cell {w s d n} {
     variable ind_margin
-    positive w $w
-    positive s $s
-    positive d $d
-    turns $n
-    set wn [expr {int(round($w*1.0e9))}]
-    set sn [expr {int(round($s*1.0e9))}]
-    set dn [expr {int(round($d*1.0e9))}]
+    lassign [drawn_nm $w $s $d $n] wn sn dn
     set apothem [expr {$dn/2 + ($n - 1)*($wn + $sn) + $wn + $ind_margin}]
     set lead [expr {$sn/2 + $wn/2}]
     set bottom [expr {-$apothem - 2000}]
