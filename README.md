@@ -158,9 +158,9 @@ copy. The faults are listed below.
 | `ground_ring`      | one ring segment of the π-cell spiral removed         | `checks/shield.py` |
 | `ring_cut_bridged` | a Metal2 ground bar across the π-cell ring's cut      | `checks/shield.py` |
 
-In `.ci/run` on a clean clone of the commit that brought them, the faults
-check took 33 s and the whole run 2 min 48 s on two cores, within the CI
-budget of 60 minutes.
+In `.ci/run` on a clean clone of the commit that brought the coupled
+spirals, the faults check took 105 s and the whole run 14 min 4 s on two
+cores, within the CI budget of 60 minutes.
 The fault of the LNA waits for the LNA and stays in `signoff/pending`.
 
 ## 6. Extraction
