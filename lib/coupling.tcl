@@ -100,13 +100,14 @@ proc coupling::parameters {name mutuals} {
     set words [list slot=[dict get $slots $name]]
     dict for {other slot} $slots {
         set m 0.0
-        foreach pair [list ${name}_$other ${other}_$name] {
-            if {[dict exists $mutuals $pair]} {
-                set m [dict get $mutuals $pair]
+        if {$other ne $name} {
+            if {[dict exists $mutuals ${name}_$other]} {
+                set m [dict get $mutuals ${name}_$other]
+            } elseif {[dict exists $mutuals ${other}_$name]} {
+                set m [dict get $mutuals ${other}_$name]
+            } else {
+                error "coupling: no mutual between $name and $other"
             }
-        }
-        if {$other ne $name && ![dict exists $mutuals ${name}_$other] && ![dict exists $mutuals ${other}_$name]} {
-            error "coupling: no mutual between $name and $other"
         }
         lappend words [format "mut%d=%.5gp" $slot [expr {$m*1e12}]]
     }

@@ -43,8 +43,11 @@ namespace eval spiral {
     variable side_off 1.893
 
     # drawn cell of layout/spiral.py, nm
-    variable grid       5
-    variable ind_margin 15000
+    variable grid         5
+    variable ind_margin   15000
+    variable lead_outside 2000
+    variable ring_clear   1000
+    variable ring_width   5000
 
     # synthesis range
     variable d_min    20.0e-6
@@ -422,12 +425,15 @@ proc spiral::path {w s d n} {
 # takes them from its JSON
 proc spiral::cell {w s d n} {
     variable ind_margin
+    variable lead_outside
+    variable ring_clear
+    variable ring_width
     lassign [drawn_nm $w $s $d $n] wn sn dn
     set apothem [expr {$dn/2 + ($n - 1)*($wn + $sn) + $wn + $ind_margin}]
     set lead [expr {$sn/2 + $wn/2}]
-    set bottom [expr {-$apothem - 2000}]
+    set bottom [expr {-$apothem - $lead_outside}]
     dict create ind_margin [expr {$ind_margin/1000.0}] lead_width [expr {$wn/1000.0}] \
-        ring_outer_apothem [expr {($apothem + 1000 + 5000)/1000.0}] \
+        ring_outer_apothem [expr {($apothem + $ring_clear + $ring_width)/1000.0}] \
         la_end [dict create x [expr {-$lead/1000.0}] y [expr {$bottom/1000.0}]] \
         lb_end [dict create x [expr {$lead/1000.0}] y [expr {$bottom/1000.0}]]
 }

@@ -1572,7 +1572,7 @@ if {![same_devices $expected $found]} {
 set lines {}
 set instances [dict get $placement instances]
 set matched {}
-set geometry {}
+set cores {}
 if {![dict exists $measured spirals]} {
     fail "$spirals holds no spirals"
 }
@@ -1594,7 +1594,6 @@ foreach item [dict get $measured spirals] {
         fail "placed instance $best is no spiral of $block"
     }
     lappend matched $best
-    dict set geometry $best $item
 
     # L and R at fn of the centreline read back from the layout
     if {![dict exists $item path]} {
@@ -1603,6 +1602,7 @@ foreach item [dict get $measured spirals] {
     if {[catch {spiral::traced [dict get $item path] $fn $path_filaments} drawn]} {
         fail "spiral $best: no path value: $drawn"
     }
+    dict set cores $best [coupling::metres [dict get $item path]]
     lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 feed=%.4gu lsp=%.5gn rsp=%.5g" \
         $best [named [dict get $terminal $best LA]] [named [dict get $terminal $best LB]] $ground \
         [dict get $item w] [dict get $item s] [dict get $item d] [dict get $item nr_r] \
@@ -1618,10 +1618,6 @@ dict for {name spiral} [dict get $facts spirals] {
 
 # Each spiral's read-back path, with the placed feeds and returns, gives
 # the mutuals written on every inductor2 line.
-set cores {}
-foreach name $matched {
-    dict set cores $name [coupling::metres [dict get $geometry $name path]]
-}
 if {![dict exists $placement currents]} {
     fail "$place holds no feed and return currents"
 }
