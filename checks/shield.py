@@ -25,6 +25,9 @@ RING_START_UM   = 10.0
 GRID_SLACK_UM   = 0.05
 MIN_COVER       = 0.5
 
+# One box cuts the ring on both metals, so their gap middles may differ by the edge slack only.
+CUT_OFFSET_UM   = 0.05
+
 COMPASS = ["E", "NE", "N", "NW", "W", "SW", "S", "SE"]
 
 
@@ -160,6 +163,12 @@ def ring_gaps(octagon, metal, radius):
         tail = merged.pop()
         merged.append((tail[0], head[1] + total))
     return fractions, merged, side
+
+
+def cut_offset(first, second, total):
+    """Middle of gap first less that of gap second, anticlockwise along a ring centre line of length total."""
+    offset = (first[0] + first[1] - second[0] - second[1]) / 2
+    return (offset + total / 2) % total - total / 2
 
 
 def merged_spans(spans):
@@ -397,9 +406,14 @@ def check_one(flat, boundary, failures):
         elif len(found) > 1:
             failures.append(f"{where}: {label} ring has {len(found)} gaps, expected 1")
     first, second = gaps["metal1"], gaps["metal2"]
+    offset_text = "-"
     if len(first) == 1 and len(second) == 1:
-        if not (first[0][0] < second[0][1] and second[0][0] < first[0][1]):
-            failures.append(f"{where}: the Metal1 and Metal2 ring gaps are at different places")
+        offset = cut_offset(first[0], second[0], 8 * side)
+        offset_text = f"{offset:+.3f}"
+        if abs(offset) > CUT_OFFSET_UM:
+            turn = "anticlockwise" if offset > 0 else "clockwise"
+            failures.append(f"{where}: the Metal1 and Metal2 ring gaps are at different places, the Metal1"
+                            f" middle {abs(offset):.3f} um {turn} of the Metal2 one ({CUT_OFFSET_UM:.3f} um allowed)")
 
     free_slots = {}
     places = []
@@ -452,7 +466,7 @@ def check_one(flat, boundary, failures):
               if shield else "")
     print(f"shield {name:<16} centre {centre.x * flat.dbu:9.2f} {centre.y * flat.dbu:9.2f}  fingers {counts}{detail}")
     print(f"ring   {name:<16} apothem {inner:7.2f} to {outer:7.2f}  gaps M1 {len(first)} M2 {len(second)}"
-          f"  gap {gap_text}  ties {'  '.join(ties)}")
+          f"  offset {offset_text}  gap {gap_text}  ties {'  '.join(ties)}")
     return name, centre
 
 

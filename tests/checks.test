@@ -525,6 +525,56 @@ test shield-2.12 {ring without gap also shows as a ground loop} -constraints cas
     verdict shield ring_closed.gds {ground metal closes a loop round spiral ring_closed}
 } -result {1 FAIL 1}
 
+# ---------------------------------------------------------------- shield, Metal1 and Metal2 cuts
+
+# The Metal2 cut of spiral A is moved along the bottom segment. Its cut is
+# 20.1 um wide, so at 10 um the two cuts still overlap and the ring is open,
+# while at 30 um the merged ground metal closes round the spiral as well.
+foreach {index gds offset} {
+    1 ring_offset_p0p045.gds +0.045
+    2 ring_offset_m0p045.gds -0.045
+} {
+    test shield-7.$index "$gds passes with its offset read" -constraints cases -body {
+        set result [check shield $gds]
+        lappend result [regexp -line "^ring .* offset \\$offset  gap " $::output]
+    } -result {0 {shield check PASS} 1}
+}
+
+foreach {index gds pattern} {
+    3 ring_offset_p0p055.gds {Metal1 middle 0.055 um anticlockwise of the Metal2 one \(0.050 um allowed\)}
+    4 ring_offset_m0p055.gds {Metal1 middle 0.055 um clockwise of the Metal2 one \(0.050 um allowed\)}
+    5 ring_offset_p10.gds    {Metal1 middle 10.000 um anticlockwise of the Metal2 one}
+    6 ring_offset_m10.gds    {Metal1 middle 10.000 um clockwise of the Metal2 one}
+} {
+    test shield-7.$index "$gds fails on the cut offset alone" -constraints cases -body {
+        set result [verdict shield $gds "ring gaps are at different places, the $pattern"]
+        lappend result [regexp -all -line {^fail: } $::output]
+    } -result {1 FAIL 1 1}
+}
+
+foreach {index gds pattern} {
+    7 ring_offset_p30.gds {Metal1 middle 30.000 um anticlockwise of the Metal2 one}
+    8 ring_offset_m30.gds {Metal1 middle 30.000 um clockwise of the Metal2 one}
+} {
+    test shield-7.$index "$gds fails on the cut offset first, then on the loop" -constraints cases -body {
+        set result [verdict shield $gds "check FAIL: .*ring gaps are at different places, the $pattern .* \\(and 1 more\\)$"]
+        lappend result [regexp -all -line {^fail: } $::output] \
+            [regexp -line {^fail: ground metal closes a loop round spiral ring_offset_[pm]30$} $::output]
+    } -result {1 FAIL 1 2 1}
+}
+
+test shield-7.9 {the cut offset is taken the short way round the ring, gaps given in either order} -body {
+    set script {
+import resource, sys
+resource.setrlimit(resource.RLIMIT_AS, (1 << 31, 1 << 31))
+sys.path.insert(0, sys.argv[1])
+import shield
+pairs = [((10, 20), (30, 40)), ((30, 40), (10, 20)), ((990, 1010), (5, 15)), ((5, 15), (990, 1010))]
+print(*(f"{shield.cut_offset(first, second, 1000):+g}" for first, second in pairs))
+}
+    run timeout 60 $python -c $script [file join $root checks]
+} -result {0 {-20 +20 -10 +10}}
+
 # ---------------------------------------------------------------- shield, GND pins joined
 
 test shield-6.1 {two GND pins and a ring tied at one of them pass} -constraints cases -body {

@@ -377,6 +377,17 @@ def ring_closed(flat, layers=("metal1", "metal2")):
         flat.add(key, bridge)
 
 
+def cut_offset(flat, offset):
+    """Metal2 ring cut moved along the bottom segment, so that the Metal1 cut's
+    middle lies offset um anticlockwise of it, its Via1 cleared."""
+    gap = flat.facts["ring_gap"]
+    drawn = flat.box(gap["x0"], gap["y0"], gap["x1"], gap["y1"])
+    moved = flat.box(gap["x0"] - offset, gap["y0"], gap["x1"] - offset, gap["y1"])
+    flat.add("metal2", drawn - moved)
+    for key in ("metal2", "via1"):
+        flat.remove(key, moved)
+
+
 def ring_cover(flat, present, layers=RING_LAYERS):
     """Ring gap widened to a wedge that leaves present of the bottom segment."""
     # The gap's sides are rays from the centre, so the fraction left is the
@@ -626,6 +637,9 @@ def main(argv):
     case("ring_cover_51", ring_cover, 0.51)
     case("ring_m2_cover_49", ring_cover, 0.49, ("metal2", "via1"))
     case("ring_m2_cover_51", ring_cover, 0.51, ("metal2", "via1"))
+    for offset in (0.045, 0.055, 10.0, 30.0):
+        for sign, mark in ((1, "p"), (-1, "m")):
+            case(f"ring_offset_{mark}{offset:g}".replace(".", "p"), cut_offset, sign * offset)
     case("ties_missing", ties_missing)
     case("ties_45", ties_short, 0.45)
     case("ties_gap_0p00", ties_into_gap, 0.0)
