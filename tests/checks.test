@@ -527,9 +527,9 @@ test shield-2.12 {ring without gap also shows as a ground loop} -constraints cas
 
 # ---------------------------------------------------------------- shield, Metal1 and Metal2 cuts
 
-# The Metal2 cut of spiral A is moved along the bottom segment. Its cut is
-# 20.1 um wide, so at 10 um the two cuts still overlap and the ring is open,
-# while at 30 um the merged ground metal closes round the spiral as well.
+# The Metal2 cut of spiral A is moved along the bottom segment. The cuts are
+# 20.1 um wide, so at 10 um they still overlap and the ring is open, while at
+# 30 um the merged ground metal closes round the spiral as well.
 foreach {index gds offset} {
     1 ring_offset_p0p045.gds +0.045
     2 ring_offset_m0p045.gds -0.045
