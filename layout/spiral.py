@@ -70,6 +70,7 @@ V1_PITCH                     = 1000
 
 TIE_INSET, TIE_WIDTH, PSD_ENC = 2000, 1000, 300
 TOWER                         = 4000
+LB_ROWS                       = 3
 
 FINGER, SLOT, SECTOR_CLEAR = 1000, 500, 250
 FINGER_OVERLAP             = 2000
@@ -215,6 +216,14 @@ class Spiral:
         self.lead_x = self.lead_gap // 2 + self.w // 2
         self.lead_bottom = -self.ind_apothem - LEAD_OUTSIDE
 
+        # A grounded LB lead runs on outside the IND boundary until it holds
+        # LB_ROWS rows of TopVia2 onto the tie, because the return current
+        # crosses there.
+        self.lb_bottom = self.lead_bottom
+        if ground_lb:
+            rows = LB_ROWS * TV2_SIZE + (LB_ROWS - 1) * TV2_SPACE
+            self.lb_bottom = min(self.lead_bottom, -self.ind_apothem - 50 - rows - 2 * TV2_ENC)
+
         # crossover window
         self.arm_offset = snap(self.w / SQ2, "up")
         self.x_end = snap(self.s * SQ2 + self.w / 2 + self.arm_offset - self.pitch / 2, "up") + 2 * GRID
@@ -307,7 +316,7 @@ class Spiral:
     def leads(self):
         g, w = self.lead_gap // 2, self.w
         top = -self.a_out[self.n]
-        return box(-g - w, self.lead_bottom, -g, top) + box(g, self.lead_bottom, g + w, top)
+        return box(-g - w, self.lead_bottom, -g, top) + box(g, self.lb_bottom, g + w, top)
 
     # ------------------------------------------------------------ ring and shield
 
@@ -367,12 +376,10 @@ class Spiral:
         """Via stack from the LB lead end down to the ring's Metal2."""
         g, w, ind = self.lead_gap // 2, self.w, self.ind_apothem
         shapes = {}
-        tv2_top = -ind - TV2_ENC - 50
-        shapes["topvia2"] = via_array(g, tv2_top - TV2_SIZE - TV2_ENC, g + w, tv2_top + TV2_ENC,
-                                      TV2_SIZE, TV2_SPACE, TV2_ENC)
+        shapes["topvia2"] = via_array(g, self.lb_bottom, g + w, -ind - 50, TV2_SIZE, TV2_SPACE, TV2_ENC)
         x0 = self.gap_half + 500
         tower = (x0, -self.ring_outer + 500, x0 + TOWER, -self.ring_inner - 500)
-        shapes["topmetal1"] = box(g, tower[1], tower[2], -ind - 50)
+        shapes["topmetal1"] = box(g, min(tower[1], self.lb_bottom), tower[2], -ind - 50)
         for layer in ("metal2", "metal3", "metal4", "metal5"):
             shapes[layer] = box(*tower)
         shapes["topvia1"] = via_array(*tower, TV1_SIZE, TV1_SPACE, TV1_ENC)
@@ -523,6 +530,7 @@ class Builder:
             "w": sp.w_um, "s": sp.s_um, "d": sp.d_um, "turns": sp.n,
             "ground_lb": sp.ground_lb,
             "ind_margin": um(IND_MARGIN),
+            "ind_apothem": um(sp.ind_apothem),
             "dout": um(sp.dout),
             "ind": [[um(x), um(y)] for x, y in octagon_points(sp.ind_apothem)],
             "ring_inner_apothem": um(sp.ring_inner),
@@ -530,7 +538,7 @@ class Builder:
             "ring_gap": {"x0": um(-sp.gap_half), "x1": um(sp.gap_half),
                          "y0": um(-sp.ring_outer), "y1": um(-sp.ring_inner)},
             "la_end": {"x": um(-sp.lead_x), "y": um(sp.lead_bottom)},
-            "lb_end": {"x": um(sp.lead_x), "y": um(sp.lead_bottom)},
+            "lb_end": {"x": um(sp.lead_x), "y": um(sp.lb_bottom)},
             "lead_width": sp.w_um,
             "bbox": {"x0": round(bbox.left, 4), "y0": round(bbox.bottom, 4),
                      "x1": round(bbox.right, 4), "y1": round(bbox.top, 4)},

@@ -160,12 +160,17 @@ if {[catch {
         }]
         lappend currents $name [json::write array {*}$items]
     }
+    set heads [lmap item [dict get $plan heads] {
+        lassign $item net x y width outward
+        json::write object net [json::write string $net] x $x y $y width $width outward $outward
+    }]
     puts $channel [json::write object \
         outline [json::write array {*}[dict get $plan outline]] \
         instances [json::write object {*}$origins] \
         orients [json::write object {*}$orients] \
         runs [json::write object {*}$runs] \
-        currents [json::write object {*}$currents]]
+        currents [json::write object {*}$currents] \
+        heads [json::write array {*}$heads]]
     close $channel
 } message]} {
     puts stderr "tile: $message"

@@ -13,6 +13,10 @@ namespace eval coupling {
     # Filaments across the width. The spirals lie 80 um and more apart, so
     # three give the mutual to well within 1 %.
     variable filaments 3
+
+    # filaments across the width for the self inductance of a run, as for
+    # a spiral's path
+    variable run_filaments 7
 }
 
 # segments {x0 y0 x1 y1 width layer} in metres, from cell to block by a
@@ -54,6 +58,23 @@ proc coupling::branches {cores currents} {
             lappend path {*}[metres [dict get $currents $name]]
         }
         dict set result $name $path
+    }
+    return $result
+}
+
+# L and R at f of each spiral's runs outside its read-back path, the feed
+# and the return in series
+#   currents: the floorplan's currents, um
+proc coupling::runs {currents f} {
+    variable slots
+    variable run_filaments
+    set result {}
+    foreach name [dict keys $slots] {
+        if {![dict exists $currents $name]} {
+            error "coupling: no runs for spiral $name"
+        }
+        set solved [inductance::solve [metres [dict get $currents $name]] $f -filaments $run_filaments]
+        dict set result $name [dict create L [dict get $solved L] R [dict get $solved R]]
     }
     return $result
 }

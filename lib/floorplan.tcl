@@ -4,8 +4,9 @@
 
 namespace eval floorplan {
     # estimates used before the spiral cells exist, um
-    variable ind_margin  15.0
-    variable ring_extra  6.0
+    variable ind_margin   15.0
+    variable ring_extra   6.0
+    variable lead_outside 2.0
 
     # ring to ring clearance along the diagonal, um
     variable ring_gap    4.0
@@ -30,15 +31,17 @@ namespace eval floorplan {
 }
 
 # RF feed lengths from the spirals' outer diameters (m): pi (both leads)
-# and one NGD branch from the RF node to the turns
+# and one NGD branch from the RF node to the IND boundary, where the
+# spiral's own path begins
 proc floorplan::feed_estimate {dout_pi dout_ngd} {
     variable ind_margin
     variable ring_extra
     variable ring_gap
+    variable lead_outside
     set a1 [expr {$dout_pi*1e6/2.0 + $ind_margin}]
     set a2 [expr {$dout_ngd*1e6/2.0 + $ind_margin}]
     set run [expr {sqrt(2.0)*($a1 + $a2 + 2*$ring_extra + $ring_gap) - $a1 - $a2 - 4.0}]
-    dict create pi [expr {2*($ind_margin + 2.0)*1e-6}] ngd [expr {($run + $ind_margin + 2.0)*1e-6}]
+    dict create pi [expr {2*$lead_outside*1e-6}] ngd [expr {($run + $lead_outside)*1e-6}]
 }
 
 # ---------------------------------------------------------------- geometry
@@ -68,6 +71,11 @@ proc floorplan::snap {value} {
     expr {round($value*200.0)/200.0}
 }
 
+# where a lead meets the IND boundary, in cell coordinates
+proc floorplan::marker_edge {facts key} {
+    list [dict get $facts $key x] [expr {-[dict get $facts ind_apothem]}]
+}
+
 proc floorplan::grow {box margin} {
     lassign $box x0 y0 x1 y1
     list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
@@ -87,7 +95,7 @@ proc floorplan::box_around {x y hx hy} {
 # lp, ln: spiral cell facts (JSON of layout/spiral.py), um
 # cp, cn: plate sides, um; rppd: {count w l mode}, um
 # Returns a dict: instances, shapes {layer net box}, labels, runs, returns,
-# currents {x0 y0 x1 y1 width layer} and outline.
+# currents {x0 y0 x1 y1 width layer}, rppd heads and outline.
 proc floorplan::place {lp ln cp cn rppd} {
     variable ring_gap
     variable stack
@@ -141,6 +149,7 @@ proc floorplan::place {lp ln cp cn rppd} {
     set returns {}
     set spines {}
     set currents {}
+    set heads {}
     foreach side {left right} sign {-1 1} index {1 2} {
         lassign [dict get $nodes $side] nx ny
         set orient [dict get $ngd_orients $side]
@@ -155,6 +164,8 @@ proc floorplan::place {lp ln cp cn rppd} {
         set lb [transform $orient $origin [point $ln lb_end]]
         lassign $la lax lay
         lassign $lb lbx lby
+        lassign [transform $orient $origin [marker_edge $ln la_end]] la_in_x la_in_y
+        lassign [transform $orient $origin [marker_edge $ln lb_end]] lb_in_x lb_in_y
         set cnet ngd${index}_c
         set rnet ngd${index}_r
 
@@ -225,6 +236,11 @@ proc floorplan::place {lp ln cp cn rppd} {
         lappend shapes [list rppd $rnet [list $rw $rl $sign [expr {$r_near + $sign*0.43}] $lay]]
         lappend shapes [list m1 $cnet [xbox $down_x [expr {$r_near + $sign*0.3}] \
             [expr {$lay - $strip}] [expr {$lay + $strip}]]]
+        # The kit's rppd model holds the resistance of both heads, so the
+        # extraction starts each branch at the heads' outer edges, given as
+        # {net x y width outward}.
+        lappend heads [list $cnet $r_near $lay $rw [expr {-$sign}]] [list $rnet $r_far $lay $rw $sign]
+
         set up_x [expr {$r_far + $sign*($clear + $half)}]
         set up [box_around $up_x $lay $half $half]
         lappend shapes [list m1 $rnet [xbox [expr {$r_far - $sign*0.3}] $up_x \
@@ -247,29 +263,47 @@ proc floorplan::place {lp ln cp cn rppd} {
         lappend shapes [list m6 GND [xbox $spine_inner $spine_outer $bottom [expr {$ty1 + 0.6}]]]
         dict set spines $side [list $spine_inner $bottom]
 
-        # NGD return: one TopMetal1 bar from the LB tie to the spine
-        lappend shapes [list m6 GND [xbox [expr {$lbx - $sign*1.0}] $spine_outer \
+        # NGD return: one TopMetal1 bar from the LB tie to the spine. It
+        # starts over the tie's TopVia2 rows next to the IND boundary, which
+        # the TopMetal1 may not enter.
+        set bar_start [expr {$lb_in_x - $sign*0.05}]
+        lappend shapes [list m6 GND [xbox $bar_start $spine_outer \
             [expr {$lby - $bar_width/2.0}] [expr {$lby + $bar_width/2.0}]]]
-        dict set returns xln$index [expr {abs($lbx - $spine_outer) + 1.0}]
+        dict set returns xln$index [expr {abs($bar_start - $spine_outer)}]
 
-        # Centrelines of the branch current outside the spiral, um, for its
-        # coupling: down the leg, along the feed on TopMetal1 up to the
-        # resistor's far stack and on TopMetal2 to LA; from LB along the
-        # bar and up the spine beside this side's GND pin.
+        # Centrelines of the branch current outside the spiral's read-back
+        # path, um, which begins at the IND boundary: down the leg, along
+        # the feed on TopMetal1 up to the resistor's far stack and on
+        # TopMetal2 through the lead to the boundary; from the boundary
+        # along the LB lead, the bar and up the spine beside this side's
+        # GND pin.
         set spine_x [expr {($spine_inner + $spine_outer)/2.0}]
         dict set currents xln$index [list \
             [list $nx $ny $nx $lay $wl TopMetal2] \
             [list $nx $lay $up_x $lay [expr {2*$strip}] TopMetal1] \
-            [list $up_x $lay $lax $lay $wn TopMetal2] \
+            [list $up_x $lay $la_in_x $la_in_y $wn TopMetal2] \
+            [list $lb_in_x $lb_in_y $lbx $lby $wn TopMetal2] \
             [list $lbx $lby $spine_x $lby $bar_width TopMetal1] \
             [list $spine_x $lby $spine_x $gy [expr {abs($spine_outer - $spine_inner)}] TopMetal1]]
         dict set returns xcp$index [expr {abs($gy - $bottom)}]
         lappend ext_labels [list xln${index}_lb m7 $lbx $lby]
 
-        # run from the node to the NGD turns: both legs, the resistor and the lead
-        dict set runs xln$index [expr {($ny - $lay) + abs($nx - $lax) + [dict get $ln ind_margin] + 2.0}]
+        # feed from the node to the IND boundary: both legs, the resistor and the lead
+        dict set runs xln$index [expr {($ny - $lay) + abs($nx - $la_in_x)}]
     }
-    dict set runs xlp [expr {2*([dict get $lp ind_margin] + 2.0)}]
+
+    # The pi-cell spiral's runs are its two leads from the RF nodes to the
+    # IND boundary.
+    set pi_runs {}
+    set pi_length 0.0
+    foreach key {la_end lb_end} {
+        lassign [point $lp $key] x y
+        set edge [lindex [marker_edge $lp $key] 1]
+        lappend pi_runs [expr {$key eq "la_end" ? [list $x $y $x $edge $wl TopMetal2] : [list $x $edge $x $y $wl TopMetal2]}]
+        set pi_length [expr {$pi_length + abs($edge - $y)}]
+    }
+    dict set currents xlp $pi_runs
+    dict set runs xlp $pi_length
 
     # The two spines meet below the RF legs, so the block's ground is one
     # net. The bar closes no loop round a spiral, because the pi-cell ring
@@ -282,5 +316,5 @@ proc floorplan::place {lp ln cp cn rppd} {
                       [expr {-max([dict get $heights left], [dict get $heights right]) - $rr2}] \
                       [expr {[lindex [dict get $origins right] 0] + $rr2}] $rr1]
     dict create instances $instances shapes $shapes labels $labels ext_labels $ext_labels runs $runs \
-        returns $returns currents $currents outline $outline run $run
+        returns $returns currents $currents heads $heads outline $outline run $run
 }

@@ -11,14 +11,24 @@ proc netlist::um {value} {
 }
 
 # coupling: the sizing's mutuals, or empty for an uncoupled spiral
-proc netlist::spiral_line {name la lb sub s {coupling {}}} {
-    set line [format "%s %s %s %s inductor2 w=%s s=%s d=%s nr_r=%d feed=%s lsp=%.5gn rsp=%.5g" $name $la $lb $sub \
-        [um [dict get $s w]] [um [dict get $s s]] [um [dict get $s d]] [dict get $s n] \
-        [um [dict get $s feed]] [expr {[dict get $s model lsp]*1e9}] [dict get $s model rsp]]
+# run: L and R of the placed runs, or empty for the feed bar's estimate
+proc netlist::spiral_line {name la lb sub s {coupling {}} {run {}}} {
+    set line [format "%s %s %s %s inductor2 w=%s s=%s d=%s nr_r=%d" $name $la $lb $sub \
+        [um [dict get $s w]] [um [dict get $s s]] [um [dict get $s d]] [dict get $s n]]
+    if {[dict size $run]} {
+        append line [format " lrun=%.5gp rrun=%.5g" [expr {[dict get $run L]*1e12}] [dict get $run R]]
+    } else {
+        append line " feed=[um [dict get $s feed]]"
+    }
+    append line [format " lsp=%.5gn rsp=%.5g" [expr {[dict get $s model lsp]*1e9}] [dict get $s model rsp]]
     if {[dict size $coupling]} {
         append line " " [coupling::parameters $name $coupling]
     }
     return $line
+}
+
+proc netlist::run_of {runs name} {
+    expr {[dict exists $runs $name] ? [dict get $runs $name] : {}}
 }
 
 # plates: {count side}; one instance a plate, top plate first
@@ -60,7 +70,8 @@ proc netlist::block {name sized command} {
     lappend lines ""
     lappend lines "* pi-cell"
     set mutuals [expr {[dict exists $sized coupling] ? [dict get $sized coupling mutuals] : {}}]
-    lappend lines [spiral_line xlp RF_IN RF_OUT GND [dict get $sized pi] $mutuals]
+    set runs [expr {[dict exists $sized runs] ? [dict get $sized runs] : {}}]
+    lappend lines [spiral_line xlp RF_IN RF_OUT GND [dict get $sized pi] $mutuals [run_of $runs xlp]]
     lappend lines {*}[cap_lines xcp1 RF_IN GND [dict get $sized cp_plates]]
     lappend lines {*}[cap_lines xcp2 RF_OUT GND [dict get $sized cp_plates]]
     foreach side {1 2} port {RF_IN RF_OUT} {
@@ -68,7 +79,7 @@ proc netlist::block {name sized command} {
         lappend lines "* NGD cell $side"
         lappend lines {*}[cap_lines xcn$side $port ngd${side}_c [dict get $sized cn_plates]]
         lappend lines {*}[res_lines xrn$side ngd${side}_c ngd${side}_r GND [dict get $sized rppd]]
-        lappend lines [spiral_line xln$side ngd${side}_r GND GND [dict get $sized ngd] $mutuals]
+        lappend lines [spiral_line xln$side ngd${side}_r GND GND [dict get $sized ngd] $mutuals [run_of $runs xln$side]]
     }
     lappend lines ""
     lappend lines ".ends $name"

@@ -55,7 +55,9 @@ namespace eval size {
 #   grounded: 1 where LB is grounded, so Cox/2 adds to Cw across the core
 #   final: filaments of the path value written for the spiral; the candidate
 #   search takes the steering count
-proc size::spiral_for {target w n feed grounded {final ""}} {
+#   run: L and R of the placed feed and return outside the spiral's path,
+#   once the floorplan gives them; the straight feed bar stands in before
+proc size::spiral_for {target w n feed grounded {final ""} {run {}}} {
     variable plan
     variable space
     variable steer_filaments
@@ -69,7 +71,7 @@ proc size::spiral_for {target w n feed grounded {final ""}} {
     set ratio 1.0
     for {set i 0} {$i < 6} {incr i} {
         set d [spiral::synth [expr {$goal/$ratio}] $w $space $n]
-        set m [spiral::model $w $space $d $n 1 $feed]
+        set m [with_run [spiral::model $w $space $d $n 1 $feed] $run]
         set ratio [expr {[dict get [spiral::drawn $w $space $d $n $f $steer_filaments] L]/[dict get $m L]}]
         set c [dict get $m Cw]
         if {$grounded} {
@@ -81,9 +83,18 @@ proc size::spiral_for {target w n feed grounded {final ""}} {
     }
     # diameter on a 10 nm step, so layout and schematic state the same value
     set d [expr {round([spiral::synth [expr {$goal/$ratio}] $w $space $n]*1e8)/1e8}]
-    set m [path_model $w $space $d $n 1 $feed $f $final]
+    set m [with_run [path_model $w $space $d $n 1 $feed $f $final] $run]
     dict create w $w s $space d $d n $n feed $feed model $m \
         q [expr {$omega*[dict get $m L]/[dict get $m R]}]
+}
+
+# a spiral's model with the L and R of its placed runs in place of the bar's
+proc size::with_run {m run} {
+    if {[dict size $run]} {
+        dict set m lfeed [dict get $run L]
+        dict set m rfeed [dict get $run R]
+    }
+    return $m
 }
 
 # spiral::model with L and R of the drawn path at f
@@ -146,7 +157,6 @@ proc size::rppd_total {pick corner} {
 # pick: optional dict pi {w n} ngd {w n}, which skips the candidate search
 proc size::first {{pick {}}} {
     variable plan
-    set omega [expr {2*acos(-1.0)*[dict get $plan fn]}]
 
     # spirals with the floorplan's feed estimate
     if {[dict size $pick]} {
@@ -160,6 +170,33 @@ proc size::first {{pick {}}} {
     set feeds [floorplan::feed_estimate [outer $pi] [outer $ngd]]
     set pi [spiral_for [dict get $plan lp] [dict get $pi w] [dict get $pi n] [dict get $feeds pi] 0]
     set ngd [spiral_for [dict get $plan ln] [dict get $ngd w] [dict get $ngd n] [dict get $feeds ngd] 1]
+    set sized [passives $pi $ngd]
+    dict set sized feeds $feeds
+
+    # Sized again with the placed runs, whose L replaces the feed bar's and
+    # holds the NGD returns as well. The NGD spiral takes the mean of its
+    # two placed branches.
+    set runs [runs [place $sized]]
+    set ngd_run {}
+    foreach key {L R} {
+        dict set ngd_run $key [expr {([dict get $runs xln1 $key] + [dict get $runs xln2 $key])/2.0}]
+    }
+    set pi [spiral_for [dict get $plan lp] [dict get $pi w] [dict get $pi n] \
+        [dict get $runs xlp length] 0 "" [dict get $runs xlp]]
+    set ngd [spiral_for [dict get $plan ln] [dict get $ngd w] [dict get $ngd n] \
+        [dict get $runs xln1 length] 1 "" $ngd_run]
+    set sized [dict merge $sized [passives $pi $ngd]]
+
+    set placed [place $sized]
+    dict set sized runs [runs $placed]
+    dict set sized coupling [couple $sized $placed]
+    return $sized
+}
+
+# NGD resistor and pi-cell capacitor for two sized spirals, quantised
+proc size::passives {pi ngd} {
+    variable plan
+    set omega [expr {2*acos(-1.0)*[dict get $plan fn]}]
 
     # NGD series resistance kept at the lumped study's total
     set rtotal [expr {[dict get $plan rn] + $omega*[dict get $plan ln]/[dict get $plan q]}]
@@ -174,28 +211,42 @@ proc size::first {{pick {}}} {
     set cn_plates [devices::plates [dict get $plan cn]]
     set res [devices::rppd_pick $rppd]
 
-    set sized [dict create plan $plan pi $pi ngd $ngd rppd_target $rppd cp_target $cp \
-        cp_plates $cp_plates cn_plates $cn_plates rppd $res feeds $feeds]
-    dict set sized coupling [couple $sized]
-    return $sized
+    dict create plan $plan pi $pi ngd $ngd rppd_target $rppd cp_target $cp \
+        cp_plates $cp_plates cn_plates $cn_plates rppd $res
 }
 
-# Mutual inductances and coupling factors of the three spirals as the
-# floorplan places them, each with its feed and return
-proc size::couple {sized} {
+# floorplan of a sized block from the spirals' cell facts
+proc size::place {sized} {
     set facts {}
-    set paths {}
-    foreach key {pi ngd} {
+    foreach key {pi ngd} grounded {0 1} {
         set s [dict get $sized $key]
-        set geometry [list [dict get $s w] [dict get $s s] [dict get $s d] [dict get $s n]]
-        dict set facts $key [spiral::cell {*}$geometry]
-        dict set paths $key [spiral::path {*}$geometry]
+        dict set facts $key [spiral::cell [dict get $s w] [dict get $s s] [dict get $s d] [dict get $s n] $grounded]
     }
     set cp [expr {[lindex [dict get $sized cp_plates] 1]*1e6}]
     set cn [expr {[lindex [dict get $sized cn_plates] 1]*1e6}]
     lassign [dict get $sized rppd] count w l mode
-    set placed [floorplan::place [dict get $facts pi] [dict get $facts ngd] $cp $cn \
-        [list $count [expr {$w*1e6}] [expr {$l*1e6}] $mode]]
+    floorplan::place [dict get $facts pi] [dict get $facts ngd] $cp $cn \
+        [list $count [expr {$w*1e6}] [expr {$l*1e6}] $mode]
+}
+
+# length, L and R at fn of each spiral's placed runs
+proc size::runs {placed} {
+    variable plan
+    set result {}
+    dict for {name value} [coupling::runs [dict get $placed currents] [dict get $plan fn]] {
+        dict set result $name [dict replace $value length [expr {[dict get $placed runs $name]*1e-6}]]
+    }
+    return $result
+}
+
+# Mutual inductances and coupling factors of the three spirals as the
+# floorplan places them, each with its feed and return
+proc size::couple {sized placed} {
+    set paths {}
+    foreach key {pi ngd} {
+        set s [dict get $sized $key]
+        dict set paths $key [spiral::path [dict get $s w] [dict get $s s] [dict get $s d] [dict get $s n]]
+    }
     set cores {}
     foreach instance [dict get $placed instances] {
         lassign $instance name kind orient origin
@@ -211,12 +262,15 @@ proc size::couple {sized} {
 #   oxide 0 drops the spirals' Cox, as in the extracted netlist
 proc size::design {sized corner {oxide 1} {cnode 0.0}} {
     set parts {}
-    foreach key {pi ngd} {
-        set s [dict get $sized $key]
+    foreach key {pi ngd ngd2} source {pi ngd ngd} instance {xlp xln1 xln2} {
+        set s [dict get $sized $source]
         set m [spiral::model [dict get $s w] [dict get $s s] [dict get $s d] [dict get $s n] $oxide [dict get $s feed]]
         # the sized spiral's path values, as the netlist's lsp and rsp give them
         foreach quantity {L R} {
             dict set m $quantity [dict get $s model $quantity]
+        }
+        if {[dict exists $sized runs $instance]} {
+            set m [with_run $m [dict get $sized runs $instance]]
         }
         dict set m oxide $oxide
         dict set parts $key $m
@@ -227,7 +281,8 @@ proc size::design {sized corner {oxide 1} {cnode 0.0}} {
     set cn [expr {$count*[devices::cmim_c $side $side $corner]}]
     set r [rppd_total [dict get $sized rppd] $corner]
     set design [dict create cp $cp cnode $cnode pi [dict get $parts pi] \
-        ngd [dict create c $cn r $r spiral [dict get $parts ngd]]]
+        ngd [dict create c $cn r $r spiral [dict get $parts ngd]] \
+        ngd2 [dict create c $cn r $r spiral [dict get $parts ngd2]]]
     if {[dict exists $sized coupling]} {
         dict set design coupling [dict get $sized coupling mutuals]
     }

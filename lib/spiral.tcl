@@ -49,6 +49,12 @@ namespace eval spiral {
     variable ring_clear   1000
     variable ring_width   5000
 
+    # grounded LB tie: rows of TopVia2 outside the IND boundary, nm
+    variable lb_rows      3
+    variable tv2_size     900
+    variable tv2_space    1060
+    variable tv2_enclose  500
+
     # synthesis range
     variable d_min    20.0e-6
     variable d_max    400.0e-6
@@ -423,19 +429,29 @@ proc spiral::path {w s d n} {
 
 # Facts of the cell that layout/spiral.py draws, in um, as the floorplan
 # takes them from its JSON
-proc spiral::cell {w s d n} {
+proc spiral::cell {w s d n {ground_lb 0}} {
     variable ind_margin
     variable lead_outside
     variable ring_clear
     variable ring_width
+    variable lb_rows
+    variable tv2_size
+    variable tv2_space
+    variable tv2_enclose
     lassign [drawn_nm $w $s $d $n] wn sn dn
     set apothem [expr {$dn/2 + ($n - 1)*($wn + $sn) + $wn + $ind_margin}]
     set lead [expr {$sn/2 + $wn/2}]
     set bottom [expr {-$apothem - $lead_outside}]
+    set lb_bottom $bottom
+    if {$ground_lb} {
+        set rows [expr {$lb_rows*$tv2_size + ($lb_rows - 1)*$tv2_space + 2*$tv2_enclose}]
+        set lb_bottom [expr {min($bottom, -$apothem - 50 - $rows)}]
+    }
     dict create ind_margin [expr {$ind_margin/1000.0}] lead_width [expr {$wn/1000.0}] \
+        ind_apothem [expr {$apothem/1000.0}] \
         ring_outer_apothem [expr {($apothem + $ring_clear + $ring_width)/1000.0}] \
         la_end [dict create x [expr {-$lead/1000.0}] y [expr {$bottom/1000.0}]] \
-        lb_end [dict create x [expr {$lead/1000.0}] y [expr {$bottom/1000.0}]]
+        lb_end [dict create x [expr {$lead/1000.0}] y [expr {$lb_bottom/1000.0}]]
 }
 
 # L and R of the drawn path at f from the filament solve, with the TopVia2

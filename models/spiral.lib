@@ -3,14 +3,16 @@
 * ============================================================================
 * Plain subcircuit file, read with .include models/spiral.lib. Values match
 * lib/spiral.tcl (spiral::model at f = 5.8 GHz) for nr_r from 1 to 5, and
-* lsp and rsp take spiral::drawn's L and R of the drawn path.
+* lsp and rsp take spiral::drawn's L and R of the drawn path. lrun and rrun
+* are the L and R of the placed runs outside that path, the feed and the
+* return in series, and replace the straight feed bar of length feed.
 
 * Coupled spirals each own one slot node, whose voltage is 1 nH times their
 * dI/dt. ngspice refuses K across subcircuit instances.
 .global spiral_didt1 spiral_didt2 spiral_didt3
 
 .subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0 lsp=0 rsp=0
-+ slot=0 mut1=0 mut2=0 mut3=0
++ lrun=0 rrun=0 slot=0 mut1=0 mut2=0 mut3=0
 
 * ---------------------------------------------------------------- geometry
 
@@ -100,8 +102,17 @@
 * ---------------------------------------------------------------- network
 
 * A zero-valued resistor is raised to 1e-12 ohm by ngspice, and its large
-* conductance costs digits in every solve, so no feed at all gives a short.
-.if (feed > 0)
+* conductance costs digits in every solve, so a run without R has no
+* resistor and no run at all gives a short. The extracted netlist gives
+* rrun=0, because its wires carry the runs' resistance.
+.if (lrun > 0)
+.if (rrun > 0)
+rfeed LA   feed_a  {rrun}
+lfeed feed_a end_a {lrun}
+.else
+lfeed LA   end_a   {lrun}
+.endif
+.elseif (feed > 0)
 rfeed LA   feed_a  {rfeed}
 lfeed feed_a end_a {lfeed}
 .else

@@ -31,7 +31,7 @@ puts [format "%-12s %10s %10s %10s" sense xlp_xln1 xlp_xln2 xln1_xln2]
 set sets {}
 dict for {name orients} $senses {
     set floorplan::ngd_orients $orients
-    set mutuals [dict get [size::couple $sized] mutuals]
+    set mutuals [dict get [size::couple $sized [size::place $sized]] mutuals]
     dict set sets $name $mutuals
     puts [format "%-12s %7.2f pH %7.2f pH %7.2f pH" $name {*}[lmap pair {xlp_xln1 xlp_xln2 xln1_xln2} {
         expr {[dict get $mutuals $pair]*1e12}

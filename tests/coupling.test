@@ -109,6 +109,63 @@ test coupling-2.4 {the feed is added to its spiral's path, and a missing core fa
         [fails {coupling::branches [dict remove $cores xln2] {}} "*no path for spiral xln2*"]
 } -result {4 5 1}
 
+# ---------------------------------------------------------------- runs
+
+# Hand sum of a run's partial inductance: Grover's bar for each piece, and
+# Grover's filament pair for each two parallel pieces at the distance of
+# their centrelines, layers apart by the SG13G2 stack (TopMetal1 2.0 um,
+# TopVia2 2.8 um, TopMetal2 3.0 um thick). Perpendicular pieces have none.
+proc hand_run {segments} {
+    set middle {TopMetal1 1.0 TopMetal2 5.3}
+    set thick {TopMetal1 2.0 TopMetal2 3.0}
+    set total 0.0
+    set count [llength $segments]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $segments $i] x0 y0 x1 y1 width layer
+        set l [expr {hypot($x1 - $x0, $y1 - $y0)}]
+        set a [expr {$width + [dict get $thick $layer]}]
+        set total [expr {$total + 2.0e-13*$l*(log(2.0*$l/$a) + 0.5 + 0.2235*$a/$l)}]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $segments $j] u0 v0 u1 v1 other layer2
+            set height [expr {[dict get $middle $layer] - [dict get $middle $layer2]}]
+            if {$y0 == $y1 && $v0 == $v1} {
+                lassign [list $x0 $x1 $u0 $u1 [expr {$y0 - $v0}]] a0 a1 b0 b1 apart
+            } elseif {$x0 == $x1 && $u0 == $u1} {
+                lassign [list $y0 $y1 $v0 $v1 [expr {$x0 - $u0}]] a0 a1 b0 b1 apart
+            } else {
+                continue
+            }
+            set sense [expr {($a1 - $a0)*($b1 - $b0) > 0 ? 1 : -1}]
+            set p0 [expr {min($a0, $a1)}]
+            set p1 [expr {max($a0, $a1)}]
+            set q0 [expr {min($b0, $b1)}]
+            set q1 [expr {max($b0, $b1)}]
+            set d [expr {max(hypot($apart, $height), 1e-3)}]
+            set m [grover [expr {$p1 - $p0}] [expr {$q1 - $q0}] [expr {$q0 - $p1}] $d]
+            set total [expr {$total + 2.0*$sense*$m}]
+        }
+    }
+    return $total
+}
+
+test coupling-5.1 {a straight run's L against Grover's bar, its R against the sheet} -body {
+    set run [dict get [coupling::runs [dict create xlp {{0 0 100 0 10 TopMetal2}} xln1 {{0 0 50 0 5 TopMetal1}} \
+        xln2 {{0 0 0 80 10 TopMetal2}}] 1.0] xlp]
+    set hand [hand_run {{0 0 100 0 10 TopMetal2}}]
+    list [near [dict get $run L] $hand 0.01] [near [dict get $run R] [expr {0.011*100/10}] 0.01]
+} -result {1 1}
+
+test coupling-5.2 {two antiparallel runs lower the sum by twice their mutual} -body {
+    set out {0 0 100 0 10 TopMetal2}
+    set back {100 20 0 20 10 TopMetal2}
+    set both [dict get [coupling::runs [dict create xlp [list $out $back] xln1 [list $out] xln2 [list $out]] 1.0] xlp L]
+    list [near $both [hand_run [list $out $back]] 0.02] [expr {$both < 2*[hand_run [list $out]]}]
+} -result {1 1}
+
+test coupling-5.3 {a spiral without runs fails} -body {
+    fails {coupling::runs {xlp {{0 0 1 0 1 TopMetal2}} xln1 {{0 0 1 0 1 TopMetal2}}} 5.8e9} "*no runs for spiral xln2*"
+} -result 1
+
 # ---------------------------------------------------------------- factors and parameters
 
 test coupling-3.1 {factors in both orders of unequal inductances} -body {
@@ -201,11 +258,20 @@ proc flatten {text sense} {
         if {[dict get $p oxide] != 0} {
             error "$name has oxide=[dict get $p oxide]; the flat copy holds no Cox"
         }
-        set m [spiral::model [dict get $p w] [dict get $p s] [dict get $p d] [expr {int([dict get $p nr_r])}] 0 [dict get $p feed]]
+        set feed [expr {[dict exists $p feed] ? [dict get $p feed] : 0.0}]
+        set m [spiral::model [dict get $p w] [dict get $p s] [dict get $p d] [expr {int([dict get $p nr_r])}] 0 $feed]
+        if {[dict exists $p lrun] && [dict get $p lrun] > 0} {
+            dict set m lfeed [dict get $p lrun]
+            dict set m rfeed [expr {[dict exists $p rrun] ? [dict get $p rrun] : 0.0}]
+        }
         set end $la
-        if {[dict get $p feed] > 0} {
+        if {[dict get $m lfeed] > 0} {
             set end ${name}_end
-            lappend lines "r${name}_feed $la ${name}_fa [dict get $m rfeed]" "l${name}_feed ${name}_fa $end [dict get $m lfeed]"
+            if {[dict get $m rfeed] > 0} {
+                lappend lines "r${name}_feed $la ${name}_fa [dict get $m rfeed]" "l${name}_feed ${name}_fa $end [dict get $m lfeed]"
+            } else {
+                lappend lines "l${name}_feed $la $end [dict get $m lfeed]"
+            }
         }
         lappend lines "r${name}_core $end ${name}_mid [dict get $p rsp]" "l${name}_core ${name}_mid $lb [dict get $p lsp]" \
             "c${name}_w $end $lb [dict get $m Cw]"
@@ -320,5 +386,61 @@ test coupling-4.5 {every inductor2 of the extracted netlist carries lsp, rsp, it
     }
     set misses
 } -result {}
+
+# ---------------------------------------------------------------- runs of the block
+
+# The placement facts give each branch's run as the tiler drew it; the spiral
+# check reads the TopMetal2 feed onto each NGD LA back from the GDS.
+package require json
+set placement [json::json2dict [slurp [file join $root build gds cps_5g8_n67.place.json]]]
+set checked [json::json2dict [slurp [file join $root build checks spiral.json]]]
+
+test coupling-6.1 {each NGD run's feed ends where the drawn TopMetal2 feed meets the IND boundary} -body {
+    set result {}
+    foreach name {xln1 xln2} {
+        lassign [lindex [dict get $placement currents $name] 2] x0 y0 x1 y1
+        set hits 0
+        foreach feed [dict get $checked feeds] {
+            lassign [dict get $feed bbox] bx0 by0 bx1 by1
+            if {[lsearch -glob [dict get $feed touches] *_ln.LA] < 0} continue
+            if {$y1 < $by0 || $y1 > $by1} continue
+            if {abs($x1 - $bx0) < 0.05 || abs($x1 - $bx1) < 0.05} {
+                incr hits
+            }
+        }
+        lappend result $hits
+    }
+    set result
+} -result {1 1}
+
+test coupling-6.2 {each spiral's lrun against the hand sum of its placed run within 5 %} -body {
+    set result {}
+    dict for {name spiral} [spirals_of $text] {
+        set hand [hand_run [dict get $placement currents $name]]
+        set lrun [dict get $spiral params lrun]
+        puts [format "%s: lrun %.2f pH, hand %.2f pH" $name [expr {$lrun*1e12}] [expr {$hand*1e12}]]
+        lappend result [expr {$name eq "xlp" ? abs($lrun - $hand) < 0.2e-12 : [near $lrun $hand 0.05]}]
+    }
+    set result
+} -result {1 1 1}
+
+test coupling-6.3 {the NGD run with the 15 um lead inside the IND boundary counted again misses the extracted lrun} -body {
+    # the TopMetal2 lead piece runs on into the boundary by the IND margin
+    set segments [dict get $placement currents xln1]
+    lassign [lindex $segments 2] x0 y0 x1 y1 width layer
+    set step [expr {$x1 > $x0 ? 15.0 : -15.0}]
+    lset segments 2 [list $x0 $y0 [expr {$x1 + $step}] $y1 $width $layer]
+    set lrun [dict get [spirals_of $text] xln1 params lrun]
+    expr {![near $lrun [hand_run $segments] 0.05]}
+} -result 1
+
+test coupling-6.4 {the extracted netlist carries no feed bar and no run resistance} -body {
+    set result {}
+    dict for {name spiral} [spirals_of $text] {
+        lappend result [expr {![dict exists $spiral params feed] || [dict get $spiral params feed] == 0.0}] \
+            [expr {[dict get $spiral params rrun] == 0.0}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
 
 cleanupTests

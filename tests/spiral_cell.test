@@ -84,8 +84,8 @@ test spiral-1.1 {spiral::cell equals the generator's facts} -body {
     set misses {}
     foreach facts [list $big $small $odd] {
         set cell [spiral::cell [expr {[dict get $facts w]*1e-6}] [expr {[dict get $facts s]*1e-6}] \
-            [expr {[dict get $facts d]*1e-6}] [dict get $facts turns]]
-        foreach key {ind_margin lead_width ring_outer_apothem} {
+            [expr {[dict get $facts d]*1e-6}] [dict get $facts turns] [dict get $facts ground_lb]]
+        foreach key {ind_margin ind_apothem lead_width ring_outer_apothem} {
             if {abs([dict get $cell $key] - [dict get $facts $key]) > 1e-6} {
                 lappend misses "[dict get $facts name] $key [dict get $cell $key] [dict get $facts $key]"
             }
@@ -122,13 +122,13 @@ test spiral-2.2 {path length without the leads within 1 % of the closed form} {
     set result
 } {1 1}
 
-test spiral-2.3 {TopVia2 count follows the array rule} {
+test spiral-2.3 {TopVia2 count follows the array rule, with three rows on a grounded LB tie} {
     set result {}
     foreach {name facts} [list sp_big $big sp_small $small] {
         set w [dict get $facts w]
         set side [expr {int(floor(($w - 2 * 0.5 + 1.06) / 1.96 + 1e-9))}]
         set expected [expr {2 * ([dict get $facts turns] - 1) * $side * $side}]
-        if {[dict get $facts ground_lb]} { incr expected $side }
+        if {[dict get $facts ground_lb]} { incr expected [expr {3*$side}] }
         set measured [dict get [measure [file join $::build $name.gds] $name $w] topvia2]
         lappend result [expr {$measured == $expected}] [expr {[dict get $facts via_count] == $expected}]
     }
