@@ -37,6 +37,13 @@ itself. It exists only where the phase at f_n is already that close to φ0.
 ``--flatness`` changes the 0.25 %. The worst \|S11\| and the \|S21\| ripple are
 taken over the first band.
 
+A band narrower than the sweep step round f_n is sought again on a sweep
+refined there. The two steps on either side of f_n and the next ones out are
+cut into 300 steps each, up to three times, so both edges come from the fine
+sweep, and the report names the step that found the band. A band still
+narrower than the finest step is given as narrow. The written files keep the
+301-point sweep.
+
 The command writes four files to ``build/size`` (``--out`` changes the
 folder), listed in the table below.
 
@@ -50,7 +57,20 @@ File                Contents
 ==================  ===========================================================
 
 The files are written under hidden names in the output folder and renamed
-once all four are written, so a run that fails leaves none of them.
+once all four are written, so a run that fails leaves none of them. A folder
+that the run made for them is removed again on a failure, and nothing else
+is.
+
+The deck's sweep, its element values and the Touchstone frequencies are
+written in the shortest form that reads back as the same double, so the
+deck's sweep starts and ends on the Touchstone file's first and last
+frequencies at any f_n, and the two grids agree to rounding.
+
+The default name holds f_n and φ0 as ``%g`` prints them and neither R0 nor
+the match, so two specifications can share it. A run never replaces the
+files of another specification. Where ``NAME.json`` in the output folder
+holds a different f_n, φ0, match or R0, or no specification at all, the run
+stops and names the difference, and ``--name`` or ``--out`` must be given.
 
 2. Inputs
 =========
@@ -65,16 +85,25 @@ Option          Value                           Accepted
 ``--match-db``  match that sets B, dB           −60 up to but not including 0
 ``--r0``        R0, Ω                           1 to 1000, 50 by default
 ``--root``      root of eq. (24)                large (default) or small
-``--elements``  element set                     five or eight values above zero
+``--elements``  element set                     five or eight values, see below
 ``--flatness``  band tolerance, % of \|φ0\|     above zero, 0.25 by default
 ``--name``      stem of the file names          a word, made from f_n and φ0 by default
 ``--out``       output folder                   ``build/size`` by default
 ==============  ==============================  ========================================
 
-A value outside its range, a missing, repeated or non-numeric option, or an
-output folder that cannot be written (an existing file, a path under a
+Each element of ``--elements`` must be above zero, with an impedance at f_n
+(ωL, 1/ωC or R) of 1e-12 to 1e12 times R0. The range keeps the cascade and
+the searches of section 4 inside a double, and the message of a value past
+it gives the range in henry, farad or ohm.
+
+Options are read in pairs. A value outside its range, an empty value, a
+missing, repeated or non-numeric option, or an output folder that cannot be
+written (an existing file, a link to nothing or to a file, a path under a
 file, a read-only folder) stops the command with a one-line message that
-names the option and the value, exit status 1 and no files.
+names the option and the value, exit status 1 and no files. An option whose
+value is missing, or is followed by another option (``--fn --phase -67``), is
+named as the one that lacks its value. ``--help`` prints the usage to
+standard output and exits with status 0.
 
 3. The published example
 ========================
@@ -123,11 +152,13 @@ already further from −67° than the tolerance of 0.1675°.
 
 The report compares each closed form with the cascade and lists every pair
 that differs by more than a set tolerance. The tolerance is 0.05° for a
-π-cell phase and 0.5° for a shifter phase, 0.01 dB for \|S21\| and 0.1 dB for
-\|S11\|, 0.5 % for a frequency, 1 % for an element value or a delay, and 5 MHz
-for a band edge. The comparisons are printed for
-the designer and are never pass marks. The disagreements of the run above
-are the following.
+π-cell phase and 0.5° for a shifter phase, 0.01 dB for \|S21\| and 0.1 dB
+for \|S11\|, 0.5 % for a frequency, 1 % for an element value or a delay, and
+5 MHz for a band edge. Where the cascade cannot reach the value asked for
+within the search range (R from 1e-12 to 1e12 times R0, L up to an NGD Q of
+2000), the row gives none and counts as a disagreement. The comparisons are
+printed for the designer and are never pass marks. The disagreements of the
+run above are the following.
 
 1. Eq. (24) as printed, with tan(−67°) = −2.356, gives two negative values
    of L_p (−3.553 and −18.503 nH). A π-cell built from them shows +67° in
@@ -178,35 +209,45 @@ inside the 1 % tolerance.
 =================================
 
 The Tcl cascade, ngspice's sp analysis of the written deck and scikit-rf,
-built from the same lumped values, are compared at every point from 0.7 to
-1 GHz in ``tests/test_agreement.py`` for four element sets. These are the
-closed-form set at 50 Ω and at 75 Ω, the published set, and an asymmetric
-set whose output NGD cell (120 Ω, 18 nH, 1.6 pF) differs from the input
-cell, which is the published one. The limits are 0.2° and 0.05 dB on the
-magnitude and phase of S11, S21, S12 and S22. The table below gives the
-largest gaps that ``tclsh tests/all.tcl test_agreement.py`` printed to
-``build/tests/test_agreement.out`` on the commit that brought this document.
+built from the same lumped values, are compared at every point of the sweep
+in ``tests/test_agreement.py`` for five element sets. These are the
+closed-form set at 50 Ω and at 75 Ω, the published set, an asymmetric set
+whose output NGD cell (120 Ω, 18 nH, 1.6 pF) differs from the input cell,
+which is the published one, all at 850 MHz, and the closed-form set at
+2.4 GHz, whose sweep ends are no round numbers. The limits are 0.2° and
+0.05 dB on the magnitude and phase of S11, S21, S12 and S22, and each grid
+must lie within 1e-9 of the sweep and within 1e-12 of the Tcl grid. The
+table below gives the largest gaps that ``tclsh tests/all.tcl
+test_agreement.py`` printed to ``build/tests/test_agreement.out`` on the
+commit that last changed this table.
 
-=====================  ==================  ============  ============
-Element set            Pair                Worst gap dB  Worst gap °
-=====================  ==================  ============  ============
-closed form, 50 Ω      Tcl and ngspice     7.9e-9        8.1e-8
-closed form, 50 Ω      Tcl and scikit-rf   1.1e-12       7.3e-12
-closed form, 50 Ω      ngspice, scikit-rf  7.9e-9        8.1e-8
-closed form, 75 Ω      Tcl and ngspice     1.5e-8        8.8e-8
-closed form, 75 Ω      Tcl and scikit-rf   1.1e-12       7.3e-12
-closed form, 75 Ω      ngspice, scikit-rf  1.5e-8        8.8e-8
-published              Tcl and ngspice     1.3e-12       6.5e-12
-published              Tcl and scikit-rf   2.3e-12       1.1e-11
-published              ngspice, scikit-rf  2.3e-12       1.1e-11
-asymmetric             Tcl and ngspice     5.4e-13       6.4e-12
-asymmetric             Tcl and scikit-rf   3.8e-12       2.2e-11
-asymmetric             ngspice, scikit-rf  3.8e-12       2.2e-11
-=====================  ==================  ============  ============
+=======================  ==================  ============  ============
+Element set              Pair                Worst gap dB  Worst gap °
+=======================  ==================  ============  ============
+closed form, 50 Ω        Tcl and ngspice     1.5e-12       1.0e-11
+closed form, 50 Ω        Tcl and scikit-rf   1.1e-12       7.3e-12
+closed form, 50 Ω        ngspice, scikit-rf  1.1e-12       7.3e-12
+closed form, 75 Ω        Tcl and ngspice     1.5e-12       1.0e-11
+closed form, 75 Ω        Tcl and scikit-rf   1.1e-12       7.3e-12
+closed form, 75 Ω        ngspice, scikit-rf  1.1e-12       7.3e-12
+published                Tcl and ngspice     1.3e-12       6.5e-12
+published                Tcl and scikit-rf   2.3e-12       1.1e-11
+published                ngspice, scikit-rf  2.3e-12       1.1e-11
+asymmetric               Tcl and ngspice     5.4e-13       6.4e-12
+asymmetric               Tcl and scikit-rf   3.8e-12       2.2e-11
+asymmetric               ngspice, scikit-rf  3.8e-12       2.2e-11
+closed form, 2.4 GHz     Tcl and ngspice     1.5e-12       1.1e-11
+closed form, 2.4 GHz     Tcl and scikit-rf   1.1e-12       7.3e-12
+closed form, 2.4 GHz     ngspice, scikit-rf  1.2e-12       7.3e-12
+=======================  ==================  ============  ============
 
-The gaps of about 1e-8 on the closed-form sets come from the deck, which
-gives element values to nine digits. The symmetric sets are the same with
-their ports swapped, so only the asymmetric set can show a swap. Its own
+The gaps are rounding only, because the deck and the Touchstone file hold
+exact values (section 1). With the deck's sweep at nine digits and the
+Touchstone frequencies at ten, the ngspice grid at 2.4 GHz lay 1.1e-9 off the
+Tcl grid.
+
+The symmetric sets are the same with their ports swapped, so only the
+asymmetric set can show a swap. Its own
 response with the ports swapped lies 4.6 dB and 48° from the unswapped one
 (S11 at 1 GHz), and the test requires a gap past the limits there for each
 of the three simulations. In a probe run by hand and not kept as a test, a

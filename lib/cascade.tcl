@@ -423,10 +423,9 @@ proc cascade::ideal_delay {elements f r0 {part cps}} {
 # centre phase, by default its own value at fn. An edge falls between the
 # last point inside and the first outside; where the phase stays inside up
 # to the end of the sweep, the edge is the sweep end and is marked open.
-# About its own value, a band narrower than the step round fn is an
-# error. About a given centre such a band has no edges and the status
-# narrow, and a phase at fn already past the tolerance gives the status
-# outside.
+# A band narrower than the step round fn has no edges and the status
+# narrow, so the caller can refine the sweep there. About a given centre,
+# a phase at fn already past the tolerance gives the status outside.
 proc cascade::flat_band {rows fn tol_deg {centre ""}} {
     if {[llength $rows] < 3} {
         error "flat band needs at least three points, got [llength $rows]"
@@ -458,11 +457,8 @@ proc cascade::flat_band {rows fn tol_deg {centre ""}} {
     set edges {}
     foreach {start step stop} [list $k -1 -1 [expr {$k + 1}] 1 [llength $fs]] {
         if {[lindex $dev $start] > 0.0} {
-            if {$given} {
-                dict set band status narrow
-                return $band
-            }
-            error "flat band: the phase leaves the tolerance between the two points round fn, refine the sweep"
+            dict set band status narrow
+            return $band
         }
         set i $start
         while {$i + $step != $stop && [lindex $dev $i+$step] <= 0.0} {

@@ -70,6 +70,41 @@ proc cps::spec {fn phase match_db {r0 50}} {
     dict create fn $f phase $p match_db $m b [expr {pow(10.0, $m/20.0)}] r0 $r
 }
 
+# Checks an element set as given to --elements and returns the dict lp cp
+# r l c, with r2 l2 c2 where eight values are given. Each element's
+# impedance at f_n must lie within 1e-12 to 1e12 times R0, which keeps the
+# cascade and the searches of the comparisons inside a double.
+proc cps::elements {text fn r0} {
+    variable pi
+    set values [split $text ,]
+    if {[llength $values] ni {5 8}} {
+        error "--elements '$text' must be five values LP,CP,R,L,C or eight with R2,L2,C2 of the output NGD cell"
+    }
+
+    # values of an impedance of R0 at f_n
+    set w [expr {2.0*$pi*$fn}]
+    set matched [dict create l [expr {$r0/$w}] c [expr {1.0/($w*$r0)}] r $r0]
+    set units {l H c F r ohm}
+
+    set elements {}
+    foreach key [lrange {lp cp r l c r2 l2 c2} 0 [llength $values]-1] value $values {
+        set option "--elements [string toupper $key]"
+        set number [number $option $value]
+        if {$number <= 0} {
+            error "$option $value must be above zero"
+        }
+        set kind [string index $key 0]
+        set low [expr {[dict get $matched $kind]*1e-12}]
+        set high [expr {[dict get $matched $kind]*1e12}]
+        if {$number < $low || $number > $high} {
+            error [format "%s %s lies outside %.4g to %.4g %s, where its impedance at f_n is 1e-12 to 1e12 times R0" \
+                $option $value $low $high [dict get $units $kind]]
+        }
+        dict set elements $key $number
+    }
+    return $elements
+}
+
 # ---------------------------------------------------------------- closed forms
 
 # eq. (24) for a given tan phi0; returns the + and - roots
@@ -162,12 +197,13 @@ proc cps::closed_forms {spec {root large}} {
 # ---------------------------------------------------------------- cascade checks
 
 # Bisection of a monotonic function on a log scale, a fixed 200 steps.
-# fn_of_x is a command prefix; returns x where it meets target.
+# fn_of_x is a command prefix; returns x where it meets target. A bracket
+# without a solution raises the error code CPS NOSOLUTION.
 proc cps::solve {fn_of_x lo hi target} {
     set a [expr {[{*}$fn_of_x $lo] - $target}]
     set b [expr {[{*}$fn_of_x $hi] - $target}]
     if {$a*$b > 0.0} {
-        error "no solution between $lo and $hi"
+        return -code error -errorcode {CPS NOSOLUTION} "no solution between $lo and $hi"
     }
     for {set i 0} {$i < 200} {incr i} {
         set mid [expr {sqrt($lo*$hi)}]
@@ -180,6 +216,16 @@ proc cps::solve {fn_of_x lo hi target} {
         }
     }
     expr {sqrt($lo*$hi)}
+}
+
+# solve scaled for a comparison row, or empty where the bracket holds no
+# solution
+proc cps::reach {fn_of_x lo hi target {scale 1.0}} {
+    try {
+        expr {[solve $fn_of_x $lo $hi $target]*$scale}
+    } trap {CPS NOSOLUTION} {} {
+        return ""
+    }
 }
 
 proc cps::s11_ngd_db {elements fn r0 r} {
@@ -207,11 +253,12 @@ proc cps::s21_printed {f elements r0} {
 # One row a comparison: element set, equation, item, what the closed
 # form (or the published value) says and what the cascade shows. kind
 # equal counts a difference over tol as a disagreement, kind most counts
-# a cascade value over the closed one by more than tol.
+# a cascade value over the closed one by more than tol. An empty cascade
+# value is a value the cascade cannot reach, and always disagrees.
 proc cps::row {set eq item closed cascade unit tol {kind equal}} {
     switch -- $kind {
-        equal   { set differ [expr {abs($closed - $cascade) > $tol}] }
-        most    { set differ [expr {$cascade - $closed > $tol}] }
+        equal   { set differ [expr {$cascade eq "" || abs($closed - $cascade) > $tol}] }
+        most    { set differ [expr {$cascade eq "" || $cascade - $closed > $tol}] }
         default { error "comparison kind '$kind' must be equal or most" }
     }
     dict create set $set eq $eq item $item closed $closed cascade $cascade unit $unit \
@@ -272,19 +319,19 @@ proc cps::compare {spec cf elements name} {
     lappend rows [row $name "eq. (29)" "NGD |S11| at f_n against B" \
         $match_db [complex::db [dict get $ngd s11]] dB 0.1]
 
-    set r_needed [solve [list cps::s11_ngd_db $elements $fn $r0] [expr {$r0*1e-12}] [expr {$r0*1e12}] $match_db]
+    set r_needed [reach [list cps::s11_ngd_db $elements $fn $r0] [expr {$r0*1e-12}] [expr {$r0*1e12}] $match_db]
     lappend rows [row $name "eq. (29)" "R against the R that gives NGD |S11| = B" $r $r_needed ohm [expr {$r*0.01}]]
 
     # The central-difference delay of the NGD cell rises with L only while
     # its Q (w L/R) stays below about 5000, so L is sought up to Q = 2000.
     set l_low [expr {$r*1e-6/(2.0*acos(-1.0)*$fn)}]
     set l_high [expr {$r*2000.0/(2.0*acos(-1.0)*$fn)}]
-    set l_tp [solve [list cps::delay_ngd $elements $fn $r0] $l_low $l_high [expr {-$tp_cascade}]]
-    set l_half [solve [list cps::delay_ngd $elements $fn $r0] $l_low $l_high [expr {-$tp_cascade/2.0}]]
+    set l_tp [reach [list cps::delay_ngd $elements $fn $r0] $l_low $l_high [expr {-$tp_cascade}] 1e9]
+    set l_half [reach [list cps::delay_ngd $elements $fn $r0] $l_low $l_high [expr {-$tp_cascade/2.0}] 1e9]
     lappend rows [row $name "eq. (30)" "L against the L that gives NGD delay -t_p at this R" \
-        [expr {$l*1e9}] [expr {$l_tp*1e9}] nH [expr {$l*1e9*0.01}]]
+        [expr {$l*1e9}] $l_tp nH [expr {$l*1e9*0.01}]]
     lappend rows [row $name "eq. (13)" "L against the L that gives NGD delay -t_p/2 at this R" \
-        [expr {$l*1e9}] [expr {$l_half*1e9}] nH [expr {$l*1e9*0.01}]]
+        [expr {$l*1e9}] $l_half nH [expr {$l*1e9*0.01}]]
     lappend rows [row $name "eq. (31)" "NGD resonance of L and C against the specified f_n" \
         [expr {$fn/1e6}] [expr {1.0/(2.0*acos(-1.0)*sqrt($l*$c))/1e6}] MHz [expr {$fn/1e6*0.005}]]
     set phase_sum [expr {[complex::deg [dict get $ngd s21]] + [complex::deg [dict get $pgd s21]]
@@ -296,6 +343,30 @@ proc cps::compare {spec cf elements name} {
 }
 
 # ---------------------------------------------------------------- study
+
+# Flat band of one element set, with the step round fn that found it and
+# the sweep it was found on. While the band is narrower than the step
+# round fn, the two steps beside fn and the next one out on each side are
+# cut into finer steps, so both edges fall on the fine part.
+#   centre: as cascade::flat_band takes it, empty for the phase at fn
+#   refinements, steps: at most so many passes, each cutting a step so many times
+proc cps::band {values rows fn tol r0 {centre ""} {refinements 3} {steps 300}} {
+    for {set pass 0} {1} {incr pass} {
+        set band [cascade::flat_band $rows $fn $tol $centre]
+        set fs [lmap row $rows {lindex $row 0}]
+        set k [cascade::below_fn $fs $fn]
+        dict set band step [expr {[lindex $fs $k+1] - [lindex $fs $k]}]
+        dict set band refined $pass
+        if {[dict get $band status] ne "narrow" || $pass == $refinements} {
+            return [list $band $rows]
+        }
+        set low [expr {max($k - 1, 0)}]
+        set high [expr {min($k + 2, [llength $fs] - 1)}]
+        set fine [lrange [cascade::points [lindex $fs $low] [lindex $fs $high] \
+            [expr {($high - $low)*$steps + 1}]] 1 end-1]
+        set rows [concat [lrange $rows 0 $low] [cascade::ideal_sweep $values $fine $r0] [lrange $rows $high end]]
+    }
+}
 
 # Everything the size report prints for one specification.
 #   elements: dict lp cp r l c to evaluate, or {} for the closed forms
@@ -323,7 +394,7 @@ proc cps::study {spec {root large} {elements {}} {flatness 0.25} {sweep {}}} {
     set comparisons {}
     foreach {name values} $sets {
         set rows [cascade::ideal_sweep $values $fs $r0]
-        set band [cascade::flat_band $rows $fn $tol]
+        lassign [band $values $rows $fn $tol $r0] band band_rows
         set f1 [dict get $band f1]
         set f2 [dict get $band f2]
         set s [cascade::ideal_s $fn $values $r0]
@@ -333,12 +404,12 @@ proc cps::study {spec {root large} {elements {}} {flatness 0.25} {sweep {}}} {
             s11_fn_db [complex::db [dict get $s s11]] \
             delay_fn_s [cascade::ideal_delay $values $fn $r0] \
             band $band \
-            band_phi0 [cascade::flat_band $rows $fn $tol $phase]]
-        if {[catch {cascade::band_worst $rows $f1 $f2 s11} worst]} {
+            band_phi0 [lindex [band $values $rows $fn $tol $r0 $phase] 0]]
+        if {[catch {cascade::band_worst $band_rows $f1 $f2 s11} worst]} {
             set worst ""
         }
         dict set figures s11_band_db $worst
-        if {[catch {cascade::band_ripple $rows $f1 $f2} ripple]} {
+        if {[catch {cascade::band_ripple $band_rows $f1 $f2} ripple]} {
             set ripple ""
         }
         dict set figures ripple_band_db $ripple
@@ -487,9 +558,20 @@ proc cps::report {study name} {
         [expr {[dict get $cf lp_large]*1e9}] [expr {[dict get $cf lp_small]*1e9}]]
     lappend lines [format "  within %.4f deg (%g %% of |phi0|) of its own value at f_n (at f_n) or of phi0 itself," \
         [dict get $study tol_deg] [dict get $study flatness]]
-    lappend lines "  as the reference defines it (phi0). An edge marked * lies at the sweep end. No band is"
-    lappend lines "  given where the phase at f_n is already outside the tolerance (outside) or where the"
-    lappend lines "  band is narrower than the sweep step round f_n (narrow)."
+    lappend lines "  as the reference defines it (phi0). An edge marked * lies at the sweep end. A band"
+    lappend lines "  narrower than the sweep step round f_n is sought again on a sweep refined there, up"
+    lappend lines "  to three times by 300 steps. No band is given where the phase at f_n is already"
+    lappend lines "  outside the tolerance (outside) or where the band is narrower than the finest step"
+    lappend lines "  (narrow)."
+    foreach set $names {
+        foreach {band about} {band "at f_n" band_phi0 "about phi0"} {
+            set found [dict get $sets $set figures $band]
+            if {[dict get $found refined]} {
+                lappend lines [format "  The %s band %s was sought with a step of %.4g Hz round f_n." \
+                    $set $about [dict get $found step]]
+            }
+        }
+    }
     lappend lines ""
 
     # cascade figures
@@ -536,7 +618,11 @@ proc cps::report {study name} {
     set found {}
     foreach row [dict get $study comparisons] {
         dict with row {
-            lappend lines [format "  %-11s %-13s %-72s %12.4f %12.4f %-4s %s" $set $eq $item $closed $cascade $unit \
+            set shown none
+            if {$cascade ne ""} {
+                set shown [format %.4f $cascade]
+            }
+            lappend lines [format "  %-11s %-13s %-72s %12.4f %12s %-4s %s" $set $eq $item $closed $shown $unit \
                 [expr {$differ ? "differ" : "agree"}]]
             if {$differ} {
                 lappend found $row
@@ -548,8 +634,13 @@ proc cps::report {study name} {
     set n 0
     foreach row $found {
         dict with row {
-            lappend lines [format "  %2d. %s, %s, %s: %.4f %s stated, %.4f %s found" \
-                [incr n] $set $eq $item $closed $unit $cascade $unit]
+            if {$cascade eq ""} {
+                lappend lines [format "  %2d. %s, %s, %s: %.4f %s stated, none in the search range" \
+                    [incr n] $set $eq $item $closed $unit]
+            } else {
+                lappend lines [format "  %2d. %s, %s, %s: %.4f %s stated, %.4f %s found" \
+                    [incr n] $set $eq $item $closed $unit $cascade $unit]
+            }
         }
     }
     lappend lines "  These are printed for the designer and are no pass marks."

@@ -78,7 +78,7 @@ proc netlist::block {name sized command} {
 # ---------------------------------------------------------------- ideal shifter
 
 proc netlist::value {value} {
-    format %.9g $value
+    twoport::exact $value
 }
 
 # ngspice deck of the ideal NGD, PGD, NGD shifter between two ports of

@@ -60,6 +60,21 @@ proc twoport::group_delay {s21_of_f f {df 1e6}} {
     expr {-$dp/(2*$pi*2*$df)}
 }
 
+# Shortest %g text that reads back as the same double, with no exponent
+# below 1e17 where %g would give one (5e+01). The Touchstone frequencies
+# and the ngspice deck's sweep are both written this way, because a sweep
+# end rounded to fewer digits than the Touchstone file holds moved the
+# ngspice grid 1.1e-9 off the Tcl grid at 2.4 GHz.
+proc twoport::exact {value} {
+    for {set digits 1} {$digits <= 17} {incr digits} {
+        set text [format %.${digits}g $value]
+        if {$text == $value && !([string match *e+* $text] && abs($value) < 1e17)} {
+            return $text
+        }
+    }
+    format %.17g $value
+}
+
 # Touchstone 1.0 text of a two-port, real and imaginary parts
 #   points: list of {f s11 s21 s12 s22}; comments: lines without the "!"
 proc twoport::touchstone {points z0 comments} {
@@ -67,7 +82,7 @@ proc twoport::touchstone {points z0 comments} {
     lappend lines "# Hz S RI R [format %g $z0]"
     foreach point $points {
         lassign $point f s11 s21 s12 s22
-        set line [format %.9e $f]
+        set line [format %-18s [exact $f]]
         foreach s [list $s11 $s21 $s12 $s22] {
             append line [format " % .12e % .12e" {*}$s]
         }

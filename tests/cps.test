@@ -342,9 +342,10 @@ test flat-2.4 {too few points fail} -body {
     cascade::flat_band [rows {800e6 900e6} {0 0}] 850e6 1.0
 } -returnCodes error -match glob -result {flat band needs at least three points*}
 
-test flat-2.5 {a sweep too coarse round f_n fails} -body {
-    cascade::flat_band [rows {700e6 800e6 900e6} {-60 -66 -72}] 850e6 1.0
-} -returnCodes error -match glob -result {*refine the sweep}
+test flat-2.5 {a band narrower than the step round f_n has no edges and the status narrow} -body {
+    set b [cascade::flat_band [rows {700e6 800e6 900e6} {-60 -66 -72}] 850e6 1.0]
+    list [dict get $b status] [dict get $b f1] [dict get $b f2]
+} -result {narrow {} {}}
 
 # About a centre of -66.9 deg the departures less the 1 deg tolerance
 # are 1.9 -0.6 -0.9 -0.9 -0.7 -0.3 1.1: edges at 738 and 960.714 MHz.
@@ -511,6 +512,12 @@ set scratch [file join $root build tests cps]
 file delete -force $scratch
 file mkdir $scratch
 
+# every name in a folder, hidden ones included
+proc left {folder} {
+    set names [glob -nocomplain -tails -directory $folder * .*]
+    lsort [lsearch -all -inline -not -regexp $names {^\.\.?$}]
+}
+
 proc size {out args} {
     global ferngd
     set status [catch {exec tclsh $ferngd size --out $out {*}$args 2>@1} text]
@@ -540,8 +547,17 @@ foreach {id arguments pattern} {
     19 {--fn 850e6 --phase -67 --match-db -20 --r0 75 --r0 50}      {ferngd: option --r0 is given twice}
     20 {--fn 850e6 --phase -67 --phase -67 --match-db -20}          {ferngd: option --phase is given twice}
     21 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3,4,5,6,7}          {*or eight with R2,L2,C2*}
-    22 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3,4,5,6,0,8}        {ferngd: --elements L2 0 must be above zero}
+    22 {--fn 850e6 --phase -67 --match-db -20 --elements 7.6e-9,2.33e-12,77,25.8e-9,1.04e-12,120,0,1.6e-12}  {ferngd: --elements L2 0 must be above zero}
     23 {--fn 850e6 --phase -67 --match-db -20 --elements 1,2,3,,5}               {ferngd: --elements L '' is not a number}
+    24 {--fn --phase -67 --match-db -20}                           {ferngd: option --fn needs a value}
+    25 {--fn 850e6 --phase -67 --match-db -20 --elements {}}       {ferngd: option --elements has an empty value}
+    26 {--fn 850e6 --phase -67 --match-db -20 --name {}}           {ferngd: option --name has an empty value}
+    27 {--fn 850e6 --phase -67 --match-db -20 --elements 7.6e-9,2.33e-12,77,1e300,1.04e-12}
+       {ferngd: --elements L 1e300 lies outside 9.362e-21 to 9362 H, where its impedance at f_n is 1e-12 to 1e12 times R0}
+    28 {--fn 850e6 --phase -67 --match-db -20 --elements 7.6e-9,2.33e-12,77,25.8e-9,1e-320}
+       {ferngd: --elements C 1e-320 lies outside 3.745e-24 to 3.745 F, *}
+    29 {--fn 850e6 --phase -67 --match-db -20 --elements 7.6e-9,2.33e-12,1e300,25.8e-9,1.04e-12}
+       {ferngd: --elements R 1e300 lies outside 5e-11 to 5e+13 ohm, *}
 } {
     test cli-1.$id "bad input fails in one line and writes nothing: $arguments" -body {
         lassign [size [file join $scratch bad$id] {*}$arguments] status lines text exists
@@ -573,6 +589,26 @@ test cli-2.4 {the usage lists only commands that exist} -body {
     list $status [string match "usage: ferngd size*" $text] [regexp {ferngd report} $text] \
         [regexp -all -line {^\s+ferngd (\w+)} $text]
 } -result {1 1 0 1}
+
+test cli-2.5 {--help prints the usage to stdout and exits 0} -body {
+    lmap arguments {{size --help} {build --help} {build cps_5g8_n67 --help} {size --fn 850e6 --help} --help} {
+        set status [catch {exec tclsh $ferngd {*}$arguments 2>/dev/null} text]
+        list $status [string match "usage: ferngd size*" $text]
+    }
+} -result {{0 1} {0 1} {0 1} {0 1} {0 1}}
+
+test cli-2.6 {an empty --out is refused by name and writes nothing in the working folder} -setup {
+    set here [pwd]
+    set work [file join $scratch empty_out]
+    file mkdir $work
+    cd $work
+} -body {
+    set status [catch {exec tclsh $ferngd size --fn 850e6 --phase -67 --match-db -20 --out "" 2>@1} text]
+    regsub {\n?child process exited abnormally$} $text "" text
+    list $status $text [left $work]
+} -cleanup {
+    cd $here
+} -result {1 {ferngd: option --out has an empty value} {}}
 
 # ---------------------------------------------------------------- reference resistance
 
@@ -638,12 +674,6 @@ test cli-3.4 {the example prints no band about phi0, with its reason} -body {
 
 # ---------------------------------------------------------------- output folder
 
-# every name in a folder, hidden ones included
-proc left {folder} {
-    set names [glob -nocomplain -tails -directory $folder * .*]
-    lsort [lsearch -all -inline -not -regexp $names {^\.\.?$}]
-}
-
 test cli-4.1 {an --out that is a file fails in one line and writes nothing} -body {
     set file [file join $scratch plain]
     close [open $file w]
@@ -679,6 +709,40 @@ test cli-4.4 {a folder made for a build that fails at its last file is removed} 
         [file exists [file join $scratch made]]
 } -result {1 1 1 0}
 
+test cli-4.6 {a dangling link as --out, or above it, is refused in one line and kept} -body {
+    set link [file join $scratch dangling]
+
+    # file link refuses a target that does not exist
+    exec ln -s [file join $scratch nowhere] $link
+    set result {}
+    foreach target [list $link [file join $link sub]] {
+        lassign [size $target --fn 850e6 --phase -67 --match-db -20] status lines text
+        lappend result $status $lines \
+            [string equal $text "ferngd: --out: cannot write $target/cps_850m_n67.txt: $link is a link to nothing, not a folder"]
+    }
+    lappend result [file type $link] [file exists [file join $scratch nowhere]]
+} -result {1 1 1 1 1 1 link 0}
+
+test cli-4.7 {a link to a file as --out is refused and both are kept} -body {
+    set file [file join $scratch linked_file]
+    set channel [open $file w]
+    puts $channel kept
+    close $channel
+    set link [file join $scratch file_link]
+    file link -symbolic $link $file
+    lassign [size $link --fn 850e6 --phase -67 --match-db -20] status lines text
+    list $status $lines [string match "*: $link is a link to a file, not a folder" $text] [file type $link] [file size $file]
+} -result {1 1 1 link 5}
+
+test cli-4.8 {a link to a folder is a folder} -body {
+    set folder [file join $scratch linked_folder]
+    file mkdir $folder
+    set link [file join $scratch folder_link]
+    file link -symbolic $link $folder
+    lassign [size $link --fn 850e6 --phase -67 --match-db -20] status
+    list $status [file type $link] [left $folder]
+} -result {0 link {cps_850m_n67.json cps_850m_n67.s2p cps_850m_n67.sp cps_850m_n67.txt}}
+
 # A read-only folder does not stop root, so the command runs as nobody
 # where the tests run as root. Nobody may not reach a checkout under a
 # private folder, so the command and its library are copied to an open one.
@@ -706,5 +770,145 @@ test cli-4.5 {a read-only --out, or a folder to make in one, fails in one line a
     file attributes $out -permissions 0755
     file delete -force $open
 } -result {1 1 1 1 1 1 {}}
+
+# ---------------------------------------------------------------- narrow bands
+
+# columns of one report line from its label on, as numbers or words
+proc columns {text label} {
+    regexp -line "^  $label\\s+MHz\\s+(.*)$" $text -> values
+    return $values
+}
+
+foreach {id label arguments} {
+    1 {the published example at a flatness of 0.05 %} {--fn 850e6 --phase -67 --match-db -20 --flatness 0.05}
+    2 {the published example at a flatness of 0.01 %} {--fn 850e6 --phase -67 --match-db -20 --flatness 0.01}
+    3 {an asymmetric set at 5.8 GHz and 75 ohm}
+      {--fn 5.8e9 --phase -67 --match-db -20 --r0 75 --name asymmetric_5g8
+       --elements 4.0674e-9,0.0926e-12,412.5,58.88e-9,0.0128e-12,412.5,100e-9,7.53e-15}
+} {
+    test cli-5.$id "$label reports a band round f_n narrower than the sweep step" -body {
+        lassign [size [file join $scratch narrow$id] {*}$arguments] status lines text
+        set fn [lindex $arguments 1]
+        set result $status
+        foreach f1 [columns $text "flat band f1 at f_n"] f2 [columns $text "flat band f2 at f_n"] {
+            lappend result [expr {$f1 < $fn/1e6 && $f2 > $fn/1e6}]
+        }
+        lappend result [regexp {sought with a step of} $text]
+    } -result [expr {$id < 3 ? {0 1 1 1} : {0 1 1}}]
+}
+
+# the published set at 0.01 % has a band of about 430 kHz on a 1 MHz step
+test band-1.1 {a narrow band is found on the refined sweep, both edges as on a fine sweep} -body {
+    set tol [expr {0.01/100.0*67.0}]
+    set rows [cascade::ideal_sweep $published [cascade::points 700e6 1e9 301] 50.0]
+    lassign [cps::band $published $rows 850e6 $tol 50.0] band
+    set fine [cascade::flat_band [cascade::ideal_sweep $published [cascade::points 849e6 851e6 4001] 50.0] 850e6 $tol]
+    list [dict get $band status] [dict get $band refined] [near [dict get $band step] [expr {1e6/300}] 1e-3] \
+        [near [dict get $band f1] [dict get $fine f1] 50.0] [near [dict get $band f2] [dict get $fine f2] 50.0]
+} -result {band 1 1 1 1}
+
+test band-1.2 {a band narrower than the finest step stays narrow} -body {
+    set rows [cascade::ideal_sweep $published [cascade::points 700e6 1e9 301] 50.0]
+    lassign [cps::band $published $rows 850e6 1e-12 50.0] band
+    list [dict get $band status] [dict get $band refined] [dict get $band f1]
+} -result {narrow 3 {}}
+
+test band-1.3 {a band wider than the step is not refined} -body {
+    set rows [cascade::ideal_sweep $published [cascade::points 700e6 1e9 301] 50.0]
+    lassign [cps::band $published $rows 850e6 0.1675 50.0] band refined
+    list [dict get $band refined] [expr {$refined eq $rows}]
+} -result {0 1}
+
+# ---------------------------------------------------------------- element range
+
+test elements-1.1 {elements just inside either end of their range give a report} -body {
+    set w [expr {2*$pi*850e6}]
+    set result {}
+    foreach scale {1.000001e-12 0.999999e12} {
+        set values [list [expr {50*$scale/$w}] [expr {1/($w*50*$scale)}] [expr {50*$scale}] \
+            [expr {50*$scale/$w}] [expr {1/($w*50*$scale)}]]
+        set elements [cps::elements [join $values ,] 850e6 50.0]
+        set text [cps::report [cps::study [cps::spec 850e6 -67 -20] large $elements] ends]
+        lappend result [regexp -nocase {\m-?(nan|inf)\M} $text]
+    }
+    set result
+} -result {0 0}
+
+test elements-1.2 {an element just past its range is named with its value} -body {
+    set w [expr {2*$pi*850e6}]
+    cps::elements [join [list 7.6e-9 2.33e-12 77 [expr {50e12/$w*1.001}] 1.04e-12] ,] 850e6 50.0
+} -returnCodes error -match glob -result {--elements L * lies outside 9.362e-21 to 9362 H, *}
+
+# With C a thousandth of the published value the NGD cell is far from
+# resonance, so no R gives |S11| = B: the row says so.
+test study-4.1 {a value the cascade cannot reach is a disagreement, not an error} -body {
+    set s [cps::study [cps::spec 850e6 -67 -20] large [dict replace $published c 1.04e-15]]
+    set text [cps::report $s unreached]
+    foreach row [dict get $s comparisons] {
+        if {[string match "R against*" [dict get $row item]]} {
+            set found [list [dict get $row cascade] [dict get $row differ]]
+        }
+    }
+    list $found [regexp -line {R against the R that gives NGD \|S11\| = B: 77.0000 ohm stated, none in the search range$} $text]
+} -result {{{} 1} 1}
+
+# ---------------------------------------------------------------- other specifications
+
+proc json_of {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test cli-6.1 {a run at another R0 under the same name keeps the first run's files} -body {
+    set out [file join $scratch respec]
+    size $out --fn 850e6 --phase -67 --match-db -20
+    set before [json_of [file join $out cps_850m_n67.json]]
+    lassign [size $out --fn 850e6 --phase -67 --match-db -20 --r0 75] status lines text
+    list $status $lines [string equal $text "ferngd: --out: $out/cps_850m_n67.json holds another specification\
+        (R0 50.0 against 75.0 ohm), give another --name or --out"] \
+        [string equal $before [json_of [file join $out cps_850m_n67.json]]] [llength [left $out]]
+} -result {1 1 1 1 4}
+
+test cli-6.2 {phases that %g prints alike are told apart} -body {
+    set out [file join $scratch rephase]
+    size $out --fn 850e6 --phase -60 --match-db -20
+    lassign [size $out --fn 850e6 --phase -60.0000001 --match-db -20] status lines text
+    list $status [string match "*holds another specification (phi0 -60.0 against -60.0000001 deg)*" $text]
+} -result {1 1}
+
+test cli-6.3 {the same specification run again replaces its own files} -body {
+    set out [file join $scratch rerun]
+    lassign [size $out --fn 850e6 --phase -67 --match-db -20] first
+    lassign [size $out --fn 850e6 --phase -67 --match-db -20 --flatness 0.5] second
+    list $first $second [regexp {0.5 % of} [json_of [file join $out cps_850m_n67.txt]]]
+} -result {0 0 1}
+
+test cli-6.4 {a NAME.json that holds no specification is kept} -body {
+    set out [file join $scratch foreign]
+    file mkdir $out
+    set channel [open [file join $out cps_850m_n67.json] w]
+    puts $channel {{"owner": "someone else"}}
+    close $channel
+    lassign [size $out --fn 850e6 --phase -67 --match-db -20] status lines text
+    list $status [string match "*holds no specification of ferngd size*" $text] [left $out]
+} -result {1 1 cps_850m_n67.json}
+
+# ---------------------------------------------------------------- sweep digits
+
+# At 2.4 GHz the sweep ends are no round numbers, 1976470588.235294 and
+# 2823529411.7647057 Hz.
+test cli-7.1 {the deck's sweep ends are exactly those of the Touchstone file and the json} -body {
+    set out [file join $scratch g2g4]
+    lassign [size $out --fn 2.4e9 --phase -67 --match-db -20] status
+    regexp -line {^sp lin (\d+) (\S+) (\S+)$} [json_of [file join $out cps_2g4_n67.sp]] -> count start stop
+    set data [lsearch -all -inline -regexp [split [json_of [file join $out cps_2g4_n67.s2p]] \n] {^[0-9]}]
+    package require json
+    set sweep [dict get [json::json2dict [json_of [file join $out cps_2g4_n67.json]]] sweep]
+    list $status $count [llength $data] [expr {$start == [lindex $data 0 0]}] [expr {$stop == [lindex $data end 0]}] \
+        [expr {$start == [lindex $sweep 0]}] [expr {$stop == [lindex $sweep 1]}] \
+        [expr {$start == 2.4e9*14.0/17.0}] [expr {$stop == 2.4e9*20.0/17.0}]
+} -result {0 301 301 1 1 1 1 1 1}
 
 cleanupTests

@@ -25,7 +25,8 @@ START = 0.7e9
 STOP  = 1e9
 COUNT = 301
 
-SPEC = ["--fn", "850e6", "--phase", "-67", "--match-db", "-20"]
+SPEC     = ["--fn", "850e6", "--phase", "-67", "--match-db", "-20"]
+SPEC_2G4 = ["--fn", "2.4e9", "--phase", "-67", "--match-db", "-20"]
 
 PUBLISHED = {"lp": 7.6e-9, "cp": 2.33e-12, "r": 77.0, "l": 25.8e-9, "c": 1.04e-12}
 
@@ -33,16 +34,25 @@ PUBLISHED = {"lp": 7.6e-9, "cp": 2.33e-12, "r": 77.0, "l": 25.8e-9, "c": 1.04e-1
 # so a swap of the ports or a reversed cascade shows as a gap.
 ASYMMETRIC = {"r2": 120.0, "l2": 18e-9, "c2": 1.6e-12}
 
+# At 2.4 GHz the sweep ends (1976470588.235294 and 2823529411.7647057 Hz)
+# are no round numbers, so the digits of the deck's sweep show there.
 SETS = {
-    "cps_850m_n67":            [],
-    "cps_850m_n67_published":  ["--name", "cps_850m_n67_published",
-                                "--elements", "7.6e-9,2.33e-12,77,25.8e-9,1.04e-12"],
-    "cps_850m_n67_r75":        ["--name", "cps_850m_n67_r75", "--r0", "75"],
-    "cps_850m_n67_asymmetric": ["--name", "cps_850m_n67_asymmetric",
-                                "--elements", "7.6e-9,2.33e-12,77,25.8e-9,1.04e-12,120,18e-9,1.6e-12"],
+    "cps_850m_n67":            SPEC,
+    "cps_850m_n67_published":  SPEC + ["--name", "cps_850m_n67_published",
+                                       "--elements", "7.6e-9,2.33e-12,77,25.8e-9,1.04e-12"],
+    "cps_850m_n67_r75":        SPEC + ["--name", "cps_850m_n67_r75", "--r0", "75"],
+    "cps_850m_n67_asymmetric": SPEC + ["--name", "cps_850m_n67_asymmetric",
+                                       "--elements", "7.6e-9,2.33e-12,77,25.8e-9,1.04e-12,120,18e-9,1.6e-12"],
+    "cps_2g4_n67":             SPEC_2G4,
 }
 
 R0 = {"cps_850m_n67_r75": 75.0}
+
+FN = {"cps_2g4_n67": 2.4e9}
+
+# Tcl's points and numpy's linspace may round the last bit apart, and
+# ngspice prints 13 digits.
+GRID_MATCH = 1e-12
 
 PARAMETERS = {
     "S11": (0, 0),
@@ -199,7 +209,7 @@ def shifter(request):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
-    run(["tclsh", str(ROOT / "bin" / "ferngd"), "size", *SPEC, "--out", str(folder), *SETS[name]],
+    run(["tclsh", str(ROOT / "bin" / "ferngd"), "size", *SETS[name], "--out", str(folder)],
         folder, "ferngd.log")
     report = json.loads((folder / f"{name}.json").read_text())
     r0 = float(report["spec"]["r0"])
@@ -214,15 +224,18 @@ def shifter(request):
 
 # ---------------------------------------------------------------- agreement
 
+# the sweep runs from 14/17 to 20/17 of f_n
 @pytest.mark.parametrize("shifter", SETS, indirect=True)
 def test_grids(shifter):
     name, report, networks = shifter
+    fn = FN.get(name, 850e6)
+    sweep = [fn * 14 / 17, fn * 20 / 17, COUNT]
     assert report["name"] == name
-    assert report["sweep"] == [START, STOP, COUNT]
+    assert report["sweep"] == sweep
     for network in networks.values():
-        check_grid(network.f)
-    assert np.array_equal(networks["tcl"].f, networks["ngspice"].f)
-    assert np.array_equal(networks["tcl"].f, networks["skrf"].f)
+        check_grid(network.f, *sweep)
+    for other in ("ngspice", "skrf"):
+        assert np.allclose(networks["tcl"].f, networks[other].f, rtol=GRID_MATCH, atol=0), other
     assert np.all(networks["tcl"].z0 == report["spec"]["r0"])
 
 
