@@ -25,6 +25,7 @@ CHECKS    = build/checks/spiral.json build/checks/shield.txt
 
 LIB_TCL   = $(wildcard lib/*.tcl)
 LEAF_TCL  = $(wildcard layout/leaf/*.tcl)
+PEX_TCL   = $(wildcard lib/extract/*.tcl)
 
 .PHONY: all schematic layout pex checks venv test clean
 .DELETE_ON_ERROR:
@@ -75,7 +76,7 @@ build/checks/shield.txt: checks/shield.py $(LAYOUT)
 
 checks: $(CHECKS)
 
-$(PEX): scripts/extract.tcl $(EXTVIEW) build/checks/spiral.json
+$(PEX): scripts/extract.tcl $(PEX_TCL) $(EXTVIEW) build/checks/spiral.json
 	mkdir -p build/pex
 	$(TIMEOUT) 900 tclsh scripts/extract.tcl --block $(BLOCK)
 

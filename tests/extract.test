@@ -14,9 +14,11 @@ set pexwork [file join $root build pex work_cps_5g8_n67]
 set work [file join $root build tests extract]
 file mkdir $work
 
-# the script's procedures, without its run
+# the extraction's procedures, without its run
 set ::extract_library 1
-source $script
+foreach path [lsort [glob -directory [file join $root lib extract] *.tcl]] {
+    source $path
+}
 
 proc slurp {path} {
     set channel [open $path]
@@ -837,18 +839,20 @@ test extract-4.6 {a failed run gives no figure} -body {
 
 # ---------------------------------------------------------------- magic time-out
 
-# A copy of the script with a 2 s time-out runs a Magic that only sleeps.
+# A copy of the extraction with a 2 s time-out runs a Magic that only sleeps.
 test extract-5.1 {a hung Magic fails the extraction with the run's name} -body {
     set copy [file join $work hang]
     file delete -force $copy
     file mkdir [file join $copy scripts] [file join $copy bin]
-    set source [slurp $script]
+    file copy $script [file join $copy scripts]
+    file copy [file join $root lib] $copy
+    set runs [file join $copy lib extract magic.tcl]
+    set source [slurp $runs]
     set shortened [string map {"set limit 240\n" "set limit 2\n"} $source]
     if {$shortened eq $source} {
-        error "no time-out of 240 s in scripts/extract.tcl"
+        error "no time-out of 240 s in lib/extract/magic.tcl"
     }
-    write_text [file join $copy scripts extract.tcl] $shortened
-    file copy [file join $root lib] $copy
+    write_text $runs $shortened
     write_text [file join $copy bin magic] "#!/bin/sh\nexec sleep 60\n"
     file attributes [file join $copy bin magic] -permissions 0755
     set gds [file join $root build gds cps_5g8_n67_lp.gds]

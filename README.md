@@ -193,3 +193,17 @@ feed and return runs from the placement facts, and `models/spiral.lib`
 applies them through one global node per slot, because ngspice 45 refuses
 a K element across subcircuit instances. The sizing writes the same
 parameters in the schematic from its own floorplan.
+
+`scripts/extract.tcl` runs the steps in order, and the procedures it calls
+are kept in `lib/extract/` by role, as listed below.
+
+| File              | Holds                                                        |
+|-------------------|--------------------------------------------------------------|
+| `magic.tcl`       | the Magic runs, their time-out and the scripts they run      |
+| `view.tcl`        | facts of the extraction view, units and the flattened labels |
+| `parse.tcl`       | Magic's netlists, extresist's patch file and SPICE numbers   |
+| `network.tcl`     | drive points, naming, reduction and effective resistance     |
+| `devices.tcl`     | device terminals and the comparison with the C-only devices  |
+| `capacitance.tcl` | net totals, their 2 % check and placing on nodes             |
+| `spirals.tcl`     | spiral halves, lead cuts, inductor2 lines and mutuals        |
+| `netlist.tcl`     | the writer of the extracted netlist                          |
