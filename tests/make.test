@@ -75,6 +75,29 @@ proc unguarded {makefile targets} {
     return $result
 }
 
+# Files of lib/extract that the extracted netlist's rule does not name. The
+# sizing's included makefile is held old, because make remakes an included
+# makefile even under -n.
+proc unlisted_sources {makefile} {
+    global root
+    set text [exec make -C $root -f $makefile -n -p -o build/size/cps_5g8_n67.mk clean]
+    if {![regexp -line {^build/pex/cps_5g8_n67\.spice:(.*)$} $text -> needs]} {
+        error "$makefile names no build/pex/cps_5g8_n67.spice"
+    }
+    set sources [lsort [glob -directory [file join $root lib extract] *.tcl]]
+    if {![llength $sources]} {
+        error "no files in lib/extract"
+    }
+    set result {}
+    foreach path $sources {
+        set name [file join lib extract [file tail $path]]
+        if {$name ni $needs} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
 proc write {name text} {
     global work
     set path [file join $work $name]
@@ -130,5 +153,30 @@ test make-2.2 {a tool run without a time-out is named} -body {
     set changed [regsub -line {^\t\$\(TIMEOUT\) 900 (tclsh scripts/extract.tcl.*)$} $text "\t\\1" text]
     list $changed [unguarded [write Makefile.no_timeout $text] all]
 } -result {1 {{tclsh scripts/extract.tcl --block cps_5g8_n67}}}
+
+# ---------------------------------------------------------------- extraction sources
+
+test make-3.1 {the extracted netlist is remade when a file of lib/extract changes} -body {
+    unlisted_sources $makefile
+} -result {}
+
+test make-3.2 {a netlist rule that names only the driver is caught} -body {
+    set text [slurp $makefile]
+    set changed [regsub -line {^(\$\(PEX\): scripts/extract.tcl) \$\(PEX_TCL\)} $text {\1} text]
+    set unlisted [unlisted_sources [write Makefile.driver_only $text]]
+    list $changed [expr {[llength $unlisted] == [llength [glob -directory [file join $root lib extract] *.tcl]]}] \
+        [lindex $unlisted 0]
+} -result {1 1 lib/extract/capacitance.tcl}
+
+test make-3.3 {a Makefile without the netlist rule leaves every file unlisted} -body {
+    set text [slurp $makefile]
+    set changed [regsub -line {^\$\(PEX\):.*$} $text {} text]
+    set unlisted [unlisted_sources [write Makefile.no_rule $text]]
+    list $changed [expr {[llength $unlisted] == [llength [glob -directory [file join $root lib extract] *.tcl]]}]
+} -result {1 1}
+
+test make-3.4 {a Makefile that make cannot read fails} -body {
+    unlisted_sources [write Makefile.garbled "\techo before any target\n"]
+} -returnCodes error -match glob -result {*recipe commences before first target*}
 
 cleanupTests
