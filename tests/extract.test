@@ -287,13 +287,15 @@ test extract-1.3 {every net's capacitance equals the C-only total within 2 %} -b
     set bad
 } -result {}
 
-test extract-1.4 {every spiral's feed is its placed run} -body {
-    set place [json::json2dict [slurp [file join $root build gds cps_5g8_n67.place.json]]]
+test extract-1.4 {every spiral's lrun is the sizing's within 1 %, with no feed bar and no run resistance} -body {
     set spirals [spirals_of $text]
     set bad {}
     foreach s $spirals {
         set name [dict get $s name]
-        if {abs([spice_value [dict get $s feed]]*1e6 - [dict get $place runs $name]) > 0.1} {
+        set sized [lindex [lsearch -inline -index 1 [lmap t $schematic_spirals {list $t [dict get $t name]}] $name] 0]
+        set lrun [spice_value [dict get $s lrun]]
+        if {abs($lrun/[spice_value [dict get $sized lrun]] - 1.0) > 0.01 || [dict exists $s feed]
+                || [spice_value [dict get $s rrun]] != 0.0} {
             lappend bad $name
         }
     }

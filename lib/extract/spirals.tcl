@@ -111,8 +111,9 @@ proc open_half_feeds {facts stubs cuts units} {
 # ---------------------------------------------------------------- inductor2 lines
 
 # One inductor2 line per measured spiral, matched to the placement by
-# centre, and the read-back core of each in metres. Returns dict lines and
-# cores.
+# centre, and the read-back core of each in metres. The placed runs outside
+# each core give lrun; their resistance is in the extracted wires, so rrun
+# is zero. Returns dict lines and cores.
 proc spiral_lines {measured measured_file placement facts block terminal names ground} {
     global fn path_filaments
     set lines {}
@@ -121,6 +122,12 @@ proc spiral_lines {measured measured_file placement facts block terminal names g
     set cores {}
     if {![dict exists $measured spirals]} {
         fail "$measured_file holds no spirals"
+    }
+    if {![dict exists $placement currents]} {
+        fail "the placement facts hold no feed and return currents"
+    }
+    if {[catch {coupling::runs [dict get $placement currents] $fn} runs]} {
+        fail "runs: $runs"
     }
     foreach item [dict get $measured spirals] {
         lassign [dict get $item centre] cx cy
@@ -149,10 +156,10 @@ proc spiral_lines {measured measured_file placement facts block terminal names g
             fail "spiral $best: no path value: $drawn"
         }
         dict set cores $best [coupling::metres [dict get $item path]]
-        lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 feed=%.4gu lsp=%.5gn rsp=%.5g" \
+        lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 lrun=%.5gp rrun=0 lsp=%.5gn rsp=%.5g" \
             $best [dict get $names [dict get $terminal $best LA]] [dict get $names [dict get $terminal $best LB]] $ground \
             [dict get $item w] [dict get $item s] [dict get $item d] [dict get $item nr_r] \
-            [dict get $placement runs $best] [expr {[dict get $drawn L]*1e9}] [dict get $drawn R]]
+            [expr {[dict get $runs $best L]*1e12}] [expr {[dict get $drawn L]*1e9}] [dict get $drawn R]]
     }
     dict for {name spiral} [dict get $facts spirals] {
         if {$name ni $matched} {
