@@ -282,6 +282,45 @@ coplanar squares of 100 um side 200 um apart give −1.5319 pH against
 −1.5323 pH from Grover's formula for parallel filaments summed over the
 sides (``coupling-2.1``).
 
+The extracted mutuals are checked against a second calculation that shares
+no code with this routine. ``checks/mutual.py`` reads the drawn block and
+the centrelines that the spiral check writes. It traces each NGD branch
+from the labels and shapes of the GDS: from the RF label through the
+``cap_cmim`` plate and the ``rppd`` body to the spiral's LA pin, never
+through ground, and from LB through the ground metal to the GND pin beside
+the same RF port. The current of each section between two devices is the
+DC solution of its drawn metal on a 0.5 um grid, with every metal a sheet
+and every via cut a conductance at the targets of the SG13G2 Process
+Specification Rev. 1.2 (sections 2.13 and 2.14). The unit current enters
+and leaves evenly over the label's pin, the via cuts, the capacitor plate
+or the spiral's pin, and the ``rppd`` body is one ribbon from head to
+head. The mutual is the Neumann double sum over current elements at each
+layer's height, with the cores as five filaments across the width in
+1 um pieces and the grid currents summed into 1 um cells.
+
+The drawn and extracted mutuals of this commit are listed in the following
+table, from ``checks/mutual.py build/gds/cps_5g8_n67.gds
+build/checks/spiral.json --netlist build/pex/cps_5g8_n67.spice`` after
+``make``. The last column gives the netlist's values with every NGD feed
+and return run backwards in the extraction's model (``mutual-1.3``).
+
+==========  ==========  ==============  ==========  ==================
+Pair        Drawn (pH)  Extracted (pH)  Allowed     Runs reversed (pH)
+==========  ==========  ==============  ==========  ==================
+xlp_xln1    37.321      37.614          ±1.420      24.676
+xlp_xln2    34.475      33.840          ±1.334      36.761
+xln1_xln2   −6.861      −6.674          ±0.506      −1.049
+==========  ==========  ==============  ==========  ==================
+
+``tests/mutual.test`` allows 3 % of the drawn value plus 0.3 pH, so every
+pair of the reversed runs fails. Runs of the program with the grid step
+at 0.25 um moved the drawn mutuals by at most 0.05 pH, and with nine
+filaments in 0.5 um pieces by 0.003 pH. The same double sum over the
+placement's runs in place of the solved currents gives 37.787, 33.948 and
+−6.754 pH, within 0.5 %, 0.3 % and 0.08 pH of this routine
+(``mutual-3.4``), so the remaining differences come from the drawn current
+paths and not from the integral.
+
 7. Limits
 =========
 

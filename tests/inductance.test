@@ -165,6 +165,46 @@ test skew-numeric {skew filaments in two planes against a numerical double sum} 
     near $found $expected 1e-5
 } -result 1
 
+# ---------------------------------------------------------------- DC resistance
+
+# Hand values use the targets of the SG13G2 Process Specification Rev. 1.2:
+# RSTM2 11 mohm/sq and RSTM1 18 mohm/sq (section 2.13, Resistances, Line
+# Width Deltas, Temperature Coefficients) and RTV2 1.1 ohm per via
+# (section 2.14, Contact & Via Resistances).
+
+test dc-r-topmetal2 {straight TopMetal2 bar: R is sheet x length / width within 1 %} -body {
+    # 0.011 ohm/sq * 300 um / 10 um = 0.3300 ohm
+    set found [dict get [inductance::dc [list [bar 0 0 300 0 10 TopMetal2]] -filaments 5] R]
+    near $found 0.3300 0.01
+} -result 1
+
+test dc-r-topmetal1 {straight TopMetal1 bar: R is sheet x length / width within 1 %} -body {
+    # 0.018 ohm/sq * 200 um / 5.9 um = 0.6102 ohm
+    set found [dict get [inductance::dc [list [bar 0 0 200 0 5.9 TopMetal1]] -filaments 3] R]
+    near $found 0.6102 0.01
+} -result 1
+
+test dc-r-landing {one TopVia2 landing: both bars and the via array within 1 %} -body {
+    # 100 um of 10 um TopMetal2 down to 50 um of 10 um TopMetal1 at one
+    # landing. SG13G2 Layout Rules Rev. 0.4 section 5.24 gives TV2.a 0.90 um
+    # cuts, TV2.b 1.06 um space and TV2.c, TV2.d 0.50 um enclosure, so the
+    # 10 um landing holds 5 cuts a side (5*0.90 + 4*1.06 = 8.74 um of the
+    # 9 um inside the enclosure), 25 cuts.
+    #   TopMetal2 0.011 * 100/10 = 0.1100 ohm
+    #   TopMetal1 0.018 * 50/10  = 0.0900 ohm
+    #   TopVia2   1.1/25         = 0.0440 ohm
+    # inductance::dc charges nothing at a change of layer, so it gives the
+    # two bars; the read-back path of the extraction adds the via array.
+    set segments {{0 0 100 0 10 TopMetal2} {100 0 100 50 10 TopMetal1}}
+    set path [lmap item $segments {
+        lassign $item x0 y0 x1 y1 w layer
+        bar $x0 $y0 $x1 $y1 $w $layer
+    }]
+    set bars [dict get [inductance::dc $path] R]
+    set traced [spiral::traced $segments]
+    list [near $bars 0.2000 0.01] [near [dict get $traced Rdc] 0.2440 0.01] [dict get $traced joints]
+} -result {1 1 1}
+
 # ---------------------------------------------------------------- solve
 
 set lp_path [facts_path [facts $lp_json]]

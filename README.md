@@ -193,3 +193,8 @@ feed and return runs from the placement facts, and `models/spiral.lib`
 applies them through one global node per slot, because ngspice 45 refuses
 a K element across subcircuit instances. The sizing writes the same
 parameters in the schematic from its own floorplan.
+`checks/mutual.py` computes the three mutuals a second time from the drawn
+GDS alone, with each NGD branch traced from its labels and its DC current
+solved in the drawn metal (`doc/inductance.rst` section 6), and
+`tests/mutual.test` holds the netlist's mutuals within 3 % plus 0.3 pH of
+those.
