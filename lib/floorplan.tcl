@@ -286,7 +286,7 @@ proc floorplan::place {lp ln cp cn rppd} {
             [list $lbx $lby $spine_x $lby $bar_width TopMetal1] \
             [list $spine_x $lby $spine_x $gy [expr {abs($spine_outer - $spine_inner)}] TopMetal1]]
         dict set returns xcp$index [expr {abs($gy - $bottom)}]
-        lappend ext_labels [list xln${index}_lb m7 $lbx $lby]
+        lappend ext_labels [list xln${index}_lb m7 [expr {($lbx + $lb_in_x)/2.0}] [expr {($lby + $lb_in_y)/2.0}]]
 
         # feed from the node to the IND boundary: both legs, the resistor and the lead
         dict set runs xln$index [expr {($ny - $lay) + abs($nx - $la_in_x)}]

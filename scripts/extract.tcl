@@ -52,6 +52,12 @@ if {$place eq ""}     { set place [file join $root build gds $block.place.json] 
 if {$facts_dir eq ""} { set facts_dir [file join $root build gds] }
 set placement [read_json $place]
 set measured [read_json $spirals]
+if {![dict exists $placement heads] || [llength [dict get $placement heads]] == 0} {
+    fail "$place holds no rppd heads"
+}
+set heads [lmap head [dict get $placement heads] {
+    lmap key {net x y width outward} {dict get $head $key}
+}]
 set view [file normalize $view]
 set work [expr {$from ne "" ? [file normalize $from] : [file join [file dirname [file normalize $out]] work_$block]}]
 set ports {RF_IN RF_OUT GND}
@@ -96,23 +102,23 @@ set cuts [split_cuts $split $facts]
 set resist_dir [file join $work resist]
 if {$from eq ""} {
     copy_view $view $resist_dir
-    set body [resist_prepare_script $facts $block]
+    set body [resist_prepare_script $facts $block $heads]
     lappend timings "resistance view" [timed_magic "resistance view" $resist_dir $body]
 }
 
 # port labels and probes
 set units [read_units [file join $resist_dir units.txt]]
 set per_um [dict get $units per_um]
-set flat [flat_labels [read_mag [file join $resist_dir ${block}_res.mag]] $facts $units]
+set flat [flat_labels [read_mag [file join $resist_dir ${block}_res.mag]] $facts $units [llength $heads]]
 set stubs [dict get $flat stubs]
-set points [drive_points $facts $split $cuts $stubs $ports $units]
+set points [drive_points $facts $split $cuts $stubs $ports $units $heads [dict get $flat heads]]
 set drives [dict get $points drives]
 set terminal [dict get $points terminal]
 set pins [dict get $points pins]
 
 # extresist
 if {$from eq ""} {
-    set body [resist_extract_script $block [dict get $flat erase] [dict get $points port_labels]]
+    set body [resist_extract_script $block [dict get $flat erase] [dict get $points port_labels] [dict get $points name_labels]]
     lappend timings resistance [timed_magic resistance $resist_dir $body]
 }
 set log_text [read_text [file join $resist_dir magic.log]]
@@ -124,7 +130,9 @@ set resext [parse_resext [file join $resist_dir ${block}_res.res.ext]]
 if {![llength [dict get $resext resistors]] || ![llength [dict get $resist resistors]]} {
     fail "the resistance extraction holds no resistor"
 }
-set network [name_network $resext $drives [expr {1.0*$per_um}] [dict get $points probes] [expr {$probe_um*$per_um}]]
+set network [name_network $resext $drives [expr {1.0*$per_um}] [dict get $points probes] [expr {$probe_um*$per_um}] \
+    [dict get $points named]]
+set network [merge_heads $network [dict get $points heads]]
 
 # ---------------------------------------------------------------- reduction
 

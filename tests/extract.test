@@ -389,7 +389,32 @@ set cp_um [expr {[dict get $size cp_plates side]*1e6}]
 set cp_len [format %gu $cp_um]
 set rw_um [expr {[dict get $size rppd w]*1e6}]
 
-test extract-6.1 {TopVia2 array onto the pi capacitor against the hand value} -body {
+# TopVia2 arrays of the built block: {x0 y0 x1 y1 rows columns cuts}, um
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set via_arrays {}
+foreach line [split [exec $python [file join $root tests cases via_stacks.py] [file join $root build gds cps_5g8_n67.gds]] \n] {
+    if {![regexp {^array +(\S+) +(\S+) +(\S+) +(\S+) rows (\d+) columns (\d+) cuts (\d+)$} $line -> x0 y0 x1 y1 rows columns cuts]} {
+        error "via_stacks.py printed: $line"
+    }
+    lappend via_arrays [list $x0 $y0 $x1 $y1 $rows $columns $cuts]
+}
+
+# the array whose box holds a point, um
+proc array_at {x y} {
+    foreach array $::via_arrays {
+        lassign $array x0 y0 x1 y1
+        if {$x >= $x0 && $x <= $x1 && $y >= $y0 && $y <= $y1} {
+            return $array
+        }
+    }
+    error "no TopVia2 array at $x $y"
+}
+
+set plan [floorplan::place $lp $ln $cp_um [expr {[dict get $size cn_plates side]*1e6}] \
+    [list 1 $rw_um [expr {[dict get $size rppd l]*1e6}] parallel]]
+set place [json::json2dict [slurp [file join $root build gds cps_5g8_n67.place.json]]]
+
+test extract-6.1 {TopVia2 array onto the pi capacitor against the hand value, with the cuts drawn} -body {
     # via box: plate inset 1 um; TopVia2 0.9 um cuts at 1.06 um in a 0.5 um border
     set n [cuts [expr {$cp_um - 2.0}] 0.5 0.9 1.06]
     set array [expr {[dict get $kit tv2]/($n*$n)}]
@@ -398,31 +423,67 @@ test extract-6.1 {TopVia2 array onto the pi capacitor against the hand value} -b
     set leg [expr {([dict get $lp la_end y] - 1.0 + [dict get $lp ring_outer_apothem] + 2.0 + $cp_um/2.0)/10.0*[dict get $kit tm2_sheet]}]
     set hand [expr {$array + $leg}]
     set value [written_resistance RF_IN [device_node cap_cmim $cp_len RF_IN GND]]
-    list $n [expr {$value > 0.75*$hand && $value < 1.33*$hand}]
-} -result {4 1}
+    set box [lindex [lsearch -inline -index 1 [lmap shape [dict get $plan shapes] {
+        lassign $shape layer net box
+        if {$layer ne "via6" || $net ne "RF_IN"} continue
+        list $box [expr {[lindex $box 3] > -[dict get $lp ring_outer_apothem] - $cp_um - 3.0}]
+    }] 1] 0]
+    lassign $box x0 y0 x1 y1
+    set drawn [array_at [expr {($x0 + $x1)/2.0}] [expr {($y0 + $y1)/2.0}]]
+    list [expr {$n >= 3}] [expr {[lindex $drawn 6] == $n*$n}] [expr {$value > 0.75*$hand && $value < 1.33*$hand}]
+} -result {1 1 1}
 
-test extract-6.2 {ngd_r via stack, wires and rppd head against the hand value} -body {
-    # stack box of the floorplan: TopVia2 0.9 um at 1.06 um (0.5 um border),
-    # TopVia1 0.42 um at 0.42 um (0.1 um border), Via1 to Via4 0.19 um at
-    # 0.22 um; one row of poly contacts (0.16 um at 0.18 um) across the rppd head
-    set box $floorplan::stack
-    set stack [expr {[dict get $kit tv2]/[cuts $box 0.5 0.9 1.06]**2 + [dict get $kit tv1]/[cuts $box 0.1 0.42 0.42]**2
-        + 4*[dict get $kit via]/[cuts $box 0.005 0.19 0.22]**2}]
-    set head [expr {[dict get $kit cont_poly]/[cuts [expr {$rw_um - 0.14}] 0 0.16 0.18]}]
-    # Metal1 strip as wide as the stack and 2.3 um from stack edge to head,
-    # TopMetal2 bar of about 2.5 squares
-    set wires [expr {2.3/$box*[dict get $kit m1_sheet] + 2.5*[dict get $kit tm2_sheet]}]
-    set hand [expr {$stack + $head + $wires}]
+# Via stack of the floorplan: TopVia2 0.9 um at 1.06 um (0.5 um border),
+# TopVia1 0.42 um at 0.42 um (0.1 um border), Via1 to Via4 0.19 um at
+# 0.22 um. The rppd heads' contacts are the kit model's, so no hand sum
+# holds them.
+set box $floorplan::stack
+set lower [expr {4*[dict get $kit via]/[cuts $box 0.005 0.19 0.22]**2}]
+set upper [expr {[dict get $kit tv2]/[cuts $box 0.5 0.9 1.06]**2 + [dict get $kit tv1]/[cuts $box 0.1 0.42 0.42]**2}]
+set head [expr {[dict get $kit cont_poly]/[cuts [expr {$rw_um - 0.14}] 0 0.16 0.18]}]
+
+test extract-6.2 {one NGD branch's wiring on both sides of its rppd against the hand value, the heads left out} -body {
+    # rppd to LA: Metal1 strip as wide as the stack, its clearance from the
+    # head's edge to the stack, the whole stack, and the TopMetal2 feed from
+    # the stack's centre to the IND boundary
+    lassign [lindex [dict get $place currents xln1] 2] x0 y0 x1 y1 width
+    set strip [expr {$floorplan::clear/$box*[dict get $kit m1_sheet]}]
+    set feed [expr {hypot($x1 - $x0, $y1 - $y0)/$width*[dict get $kit tm2_sheet]}]
+    set hand_r [expr {$strip + $lower + $upper + $feed}]
     set la [dict get [lindex [lmap s [spirals_of $text] {if {[dict get $s name] ne "xln1"} continue; set s}] 0] la]
-    set value [written_resistance $la [device_node rppd 2u ngd1_r ngd1_c]]
-    list [cuts $box 0.5 0.9 1.06] [expr {$value > 0.75*$hand && $value < 1.33*$hand}]
-} -result {3 1}
+    set value_r [written_resistance $la [device_node rppd 2u ngd1_r ngd1_c]]
+
+    # capacitor to rppd: the same strip, Via1 to Via4, and the Metal5 pad
+    # from the stack's centre to the plate's edge
+    set pad [expr {($floorplan::clear + $box/2.0)/$box*[dict get $kit m2_sheet]}]
+    set hand_c [expr {$strip + $lower + $pad}]
+    set value_c [written_resistance [device_node rppd 2u ngd1_c ngd1_r] [device_node cap_cmim [format %gu [expr {[dict get $size cn_plates side]*1e6}]] ngd1_c RF_IN]]
+    puts [format "rppd to LA %.3f ohm, hand %.3f; capacitor to rppd %.3f ohm, hand %.3f; one head %.3f ohm" \
+        $value_r $hand_r $value_c $hand_c $head]
+    list [cuts $box 0.5 0.9 1.06] [expr {abs($value_r/$hand_r - 1.0) < 0.15}] [expr {abs($value_c/$hand_c - 1.0) < 0.15}] \
+        [expr {$value_r + $value_c < $hand_r + $hand_c + $head}]
+} -result {3 1 1 1}
+
+test extract-6.4 {each NGD spiral's LB against the hand sum of its tie and return to its side's GND pin} -body {
+    set result {}
+    foreach name {xln1 xln2} pin {GND_pin2 GND_pin4} {
+        lassign [lindex [dict get $place currents $name] 3] x0 y0 x1 y1
+        set tie [array_at [expr {($x0 + $x1)/2.0}] [expr {($y0 + $y1)/2.0}]]
+        lassign [lindex [dict get $place currents $name] 4] x0 y0 x1 y1 bar
+        lassign [lindex [dict get $place currents $name] 5] u0 v0 u1 v1 spine
+        set hand [expr {[dict get $kit tv2]/[lindex $tie 6] + hypot($x1 - $x0, $y1 - $y0)/$bar*[dict get $kit tm1_sheet]
+            + hypot($u1 - $u0, $v1 - $v0)/$spine*[dict get $kit tm1_sheet]}]
+        set lb [dict get [lindex [lmap s [spirals_of $text] {if {[dict get $s name] ne $name} continue; set s}] 0] lb]
+        set value [written_resistance $lb $pin rpin*]
+        puts [format "%s LB to %s %.3f ohm, hand %.3f ohm, tie %d x %d" $name $pin $value $hand {*}[lrange $tie 4 5]]
+        lappend result [expr {min([lindex $tie 4], [lindex $tie 5]) >= 3}] [expr {abs($value/$hand - 1.0) < 0.15}]
+    }
+    set result
+} -result {1 1 1 1}
 
 test extract-6.3 {ground strap from one GND pin to the other against the hand value} -body {
     # TopMetal1 only: down the left spine from its pin to the bar, across the
     # bar between the spines' inner edges, up the right spine to its pin
-    set plan [floorplan::place $lp $ln $cp_um [expr {[dict get $size cn_plates side]*1e6}] \
-        [list 1 $rw_um [expr {[dict get $size rppd l]*1e6}] parallel]]
     set pins [lmap label [dict get $plan labels] {
         if {[lindex $label 0] ne "GND"} continue
         lrange $label 2 3
@@ -510,6 +571,45 @@ test extract-7.18 {a probe takes over the nearest node of its net} -body {
 test extract-7.19 {a probe just past its reach fails} -body {
     probe_case 1849 150
 } -returnCodes error -match glob -result {extract: probe N.p of net N lies * from no node of the resistance extraction}
+
+# ---------------------------------------------------------------- named points and rppd heads
+
+test extract-7.20 {a fixed point after its net's first becomes a named point, a pin stays a drive, the rest probes} -body {
+    set labels {{N m1 0 0 1 1} {N m1 10 0 11 1} {N m1 20 0 21 1} {P m1 30 0 31 1} {P m1 40 0 41 1}}
+    set drives {N.a {N 0 0} N.b {N 10 0} N.c {N 20 0} P.pin1 {P 30 0} P.pin2 {P 40 0}}
+    set result [probe_points $labels $drives {N.b 1 P.pin1 1 P.pin2 1} {P.pin1 P P.pin2 P}]
+    list [dict get $result named] [dict keys [dict get $result probes]] [llength [dict get $result port_labels]] \
+        [dict get $result name_labels]
+} -result {{N.b point_N_b} N.c 3 {{point_N_b m1 10 0 11 1}}}
+
+test extract-7.21 {a named point's node and its subnodes belong to the point's net} -body {
+    set resext [dict create nodes [dict create N {{1.0 0 0}} point_N_b {{1.0 1000 0}} point_N_b.n0 {{1.0 500 0}}] \
+        resistors {{N point_N_b.n0 1.0} {point_N_b.n0 point_N_b 2.0}}]
+    set network [name_network $resext {N.a {N 0 0} N.b {N 1000 0}} 10 {} 0 {N.b point_N_b}]
+    list [dict get $network edges] [lindex [dict get $network nodes point_N_b.n0] 0] [lindex [dict get $network nodes N.b] 0]
+} -result {{{N.a point_N_b.n0 1.0} {point_N_b.n0 N.b 2.0}} N N}
+
+# a strip end drive N.head1 beside an rppd head rhead_1 with a resistor inside it
+proc head_case {resistors} {
+    dict create nodes [dict create N.head1 {N 0 0 1.0} N.n0 {N 100 0 1.0} rhead_1 {rhead_1 -10 0 1.0} \
+        rhead_1.t0 {rhead_1 -40 0 1.0}] edges $resistors alias {}
+}
+
+test extract-7.22 {an rppd head's nodes stand for its strip end and its own resistors go} -body {
+    set merged [merge_heads [head_case {{N.head1 N.n0 0.3} {rhead_1 rhead_1.t0 0.83}}] {1 N.head1}]
+    list [dict get $merged edges] [lsort [dict keys [dict get $merged nodes]]] [dict get $merged alias rhead_1.t0]
+} -result {{{N.head1 N.n0 0.3}} {N.head1 N.n0} N.head1}
+
+test extract-7.23 {a resistor from outside into an rppd head fails} -body {
+    merge_heads [head_case {{N.n9 rhead_1.t0 0.5}}] {1 N.head1}
+} -returnCodes error -result {extract: resistor N.n9 - rhead_1.t0 reaches the rppd head rhead_1.t0 from outside it}
+
+test extract-7.24 {a flattened view without one of its rppd head markers fails} -body {
+    set flat [dict create scale {1 1} labels {{head_1 m1 0 0 2 2} {rhead_1 poly 4 0 6 2} {head_2 m1 10 0 12 2}}]
+    set units [dict create per_um 200 lambda {1 1}]
+    list [catch {flat_labels $flat {spirals {}} $units 2} one] $one \
+        [catch {flat_labels $flat {spirals {}} $units 1} two] $two
+} -result {1 {extract: resistance view holds no head marker of rppd head 2} 1 {extract: resistance view holds markers of 2 rppd heads, not 1}}
 
 test extract-7.10 {reduction keeps series and parallel resistance and hands weight on by conductance} -body {
     # a -1- m -2- b, and a -4- b beside it; m weighs 3
@@ -618,7 +718,7 @@ test extract-8.2 {a C-only netlist in place of the resistance extraction fails} 
 
 test extract-8.3 {a net whose resistors are gone fails} -body {
     set dir [case_copy no_ngd1_r]
-    filter_file [file join $dir resist cps_5g8_n67_res.res.ext] {if {[string match {resist "ngd1_r*} $line]} {return -code continue}; set line}
+    filter_file [file join $dir resist cps_5g8_n67_res.res.ext] {if {[regexp {^resist .*ngd1_r} $line]} {return -code continue}; set line}
     run_from $dir
 } -match glob -result {1 {extract: no resistor joins * on net ngd1_r} 1}
 

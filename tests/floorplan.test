@@ -167,17 +167,20 @@ test floorplan-3.3 {the NGD cells placed unmirrored miss every NGD pin} -body {
     llength [pin_misses [placed_pins [file join $built $block.gds] $block] $rotated $tolerance]
 } -result 4
 
-test floorplan-3.4 {the feed of each NGD branch lands on its LA lead} -body {
+test floorplan-3.4 {the feed of each NGD branch runs over its LA lead end to the IND boundary} -body {
     set ln [json::json2dict [slurp [file join $built ${block}_ln.json]]]
     set result {}
     foreach name {xln1 xln2} {
-        lassign [floorplan::transform [dict get $place orients $name] [dict get $place instances $name] \
-            [floorplan::point $ln la_end]] lax lay
+        set orient [dict get $place orients $name]
+        set origin [dict get $place instances $name]
+        lassign [floorplan::transform $orient $origin [floorplan::point $ln la_end]] lax lay
+        lassign [floorplan::transform $orient $origin [floorplan::marker_edge $ln la_end]] ex ey
         lassign [lindex [dict get $place currents $name] 2] x0 y0 x1 y1
-        lappend result [expr {hypot($x1 - $lax, $y1 - $lay) < 1e-6}]
+        set along [expr {hypot($lax - $x0, $lay - $y0) + hypot($x1 - $lax, $y1 - $lay) - hypot($x1 - $x0, $y1 - $y0)}]
+        lappend result [expr {hypot($x1 - $ex, $y1 - $ey) < 1e-6}] [expr {abs($along) < 1e-6}]
     }
     set result
-} -result {1 1}
+} -result {1 1 1 1}
 
 # ---------------------------------------------------------------- limits and inputs
 
@@ -228,5 +231,60 @@ test floorplan-4.2 {a mirrored orientation turns the sense, in both orders} -bod
 test floorplan-4.3 {a path of no area fails} -body {
     sense {{0 0 1e-6 0 1e-6 TopMetal2} {1e-6 0 0 0 1e-6 TopMetal2}} {0 0}
 } -returnCodes error -result {a path of no area has no winding sense}
+
+# ---------------------------------------------------------------- via stacks
+
+# rows and columns of every TopVia2 array of a layout
+proc via_arrays {gds} {
+    global python root
+    set result {}
+    foreach line [split [exec $python [file join $root tests cases via_stacks.py] $gds] \n] {
+        if {![regexp {^array +(\S+) +(\S+) +(\S+) +(\S+) rows (\d+) columns (\d+) cuts (\d+)$} $line -> \
+                x0 y0 x1 y1 rows columns cuts]} {
+            error "via_stacks.py printed: $line"
+        }
+        lappend result [list $x0 $y0 $x1 $y1 $rows $columns $cuts]
+    }
+    return $result
+}
+
+# arrays with fewer than three rows or columns
+proc thin_arrays {arrays} {
+    lmap array $arrays {
+        lassign $array x0 y0 x1 y1 rows columns
+        if {min($rows, $columns) >= 3} continue
+        set array
+    }
+}
+
+test floorplan-5.1 {every TopVia2 array of the built block holds 3 x 3 cuts or more, the LB ties among them} -body {
+    set arrays [via_arrays [file join $built $block.gds]]
+    set place [json::json2dict [slurp [file join $built $block.place.json]]]
+    set ties 0
+    foreach name {xln1 xln2} {
+        # middle of the LB lead outside the IND boundary
+        lassign [lindex [dict get $place currents $name] 3] x0 y0 x1 y1
+        set x [expr {($x0 + $x1)/2.0}]
+        set y [expr {($y0 + $y1)/2.0}]
+        foreach array $arrays {
+            lassign $array ax0 ay0 ax1 ay1
+            if {$x >= $ax0 && $x <= $ax1 && $y >= $ay0 && $y <= $ay1} {
+                incr ties
+            }
+        }
+    }
+    list [expr {[llength $arrays] > 10}] [thin_arrays $arrays] $ties
+} -result {1 {} 2}
+
+test floorplan-5.2 {a single row of five cuts is found, a 3 x 3 array is not} -body {
+    set case [file join $work stacks.gds]
+    exec $python [file join $root tests cases via_stacks.py] $case --case
+    set thin [thin_arrays [via_arrays $case]]
+    list [llength $thin] [lrange [lindex $thin 0] 4 6]
+} -result {1 {1 5 5}}
+
+test floorplan-5.3 {a missing layout fails} -body {
+    catch {via_arrays [file join $work none.gds]}
+} -result 1
 
 cleanupTests

@@ -10,6 +10,9 @@ set limit 240
 # rm7 strip that parts a spiral half from its feed in the split view, um
 set cut_um 0.05
 
+# rppd head from the body to its outer edge, um (rppd_seg head)
+set head_um 0.43
+
 # ---------------------------------------------------------------- runs
 
 # Runs one Magic script in its own folder. The script is wrapped so that an
@@ -133,8 +136,12 @@ proc erase_lines {scale labels} {
 
 # Resistance view, first run: the drawn connections without the spiral
 # cores, shield fingers and ring ties, each lead ended at the IND boundary
-# with a marker label, flattened and saved.
-proc resist_prepare_script {facts block} {
+# with a marker label, flattened and saved. Each rppd head loses its
+# contacts, because the kit's rppd model holds the heads' resistance, and
+# gets a marker label on its poly and on the Metal1 just outside it.
+#   heads: {net x y width outward} in um of the block, from the placement
+proc resist_prepare_script {facts block {heads {}}} {
+    global head_um
     set body "path search \[pwd\]\nload ${block}_ext -silent\nunits microns\n"
     append body [swap_lines [dict get $facts cells]]
     # The fill-blocking markers are erased first: cut into the ring's tiles
@@ -159,15 +166,32 @@ proc resist_prepare_script {facts block} {
             append body [box_um [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $y] "\nlabel stub_$side c m7\n"
         }
     }
-    append body "load ${block}_ext -silent\nflatten ${block}_res\nload ${block}_res -silent\nsave ${block}_res\n"
+    append body "load ${block}_ext -silent\nflatten ${block}_res\nload ${block}_res -silent\n"
+    # Erasing the Metal1 of a head instead gave extresist nodes of infinite
+    # capacitance on every net near it, and ext2spice never ended.
+    set index 0
+    foreach head $heads {
+        lassign $head net x y width outward
+        incr index
+        set half [expr {$width/2.0 + 0.2}]
+        set body_edge [expr {$x - $outward*$head_um}]
+        append body [box_um [expr {min($x, $body_edge)}] [expr {$y - $half}] [expr {max($x, $body_edge)}] [expr {$y + $half}]] \
+            "\nerase pc\n"
+        set strip [expr {$x + $outward*0.15}]
+        append body [box_um [expr {$strip - 0.1}] [expr {$y - 0.1}] [expr {$strip + 0.1}] [expr {$y + 0.1}]] "\nlabel head_$index c m1\n"
+        set poly [expr {$body_edge + $outward*0.1}]
+        append body [box_um [expr {$poly - 0.05}] [expr {$y - 0.05}] [expr {$poly + 0.05}] [expr {$y + 0.05}]] "\nlabel rhead_$index c poly\n"
+    }
+    append body "save ${block}_res\n"
     append body "set channel \[open units.txt w\]\nunits microns\nbox values 0 0 1um 1um\nunits internal\n"
     append body "puts \$channel \"internal_per_um \[lindex \[box values\] 2\]\"\nputs \$channel \"tech_lambda \[tech lambda\]\"\nclose \$channel\n"
 }
 
 # Resistance view, second run: labels replaced by one port label at each
 # point that needs a node, then C extraction (for the node weights) and
-# extresist of every net but the substrate.
-proc resist_extract_script {block erase ports} {
+# extresist of every net but the substrate. A name label names its net
+# without making it a port, so each rppd head's poly keeps one node.
+proc resist_extract_script {block erase ports {names {}}} {
     set body "path search \[pwd\]\nload ${block}_res -silent\nunits internal\n"
     foreach rect $erase {
         append body "box values $rect\nerase labels\n"
@@ -175,6 +199,10 @@ proc resist_extract_script {block erase ports} {
     foreach port $ports {
         lassign $port text layer x1 y1 x2 y2
         append body "box values $x1 $y1 $x2 $y2\nlabel $text c $layer\nport make\n"
+    }
+    foreach name $names {
+        lassign $name text layer x1 y1 x2 y2
+        append body "box values $x1 $y1 $x2 $y2\nlabel $text c $layer\n"
     }
     append body "select top cell\nextract do capacitance\nextract do coupling\nextract all\n"
     append body "set channel \[open ${block}_res.ext\]\nset substrate \"\"\n"

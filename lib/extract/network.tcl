@@ -21,10 +21,13 @@ set g_floor 1e-9
 # ---------------------------------------------------------------- drive points
 
 # Port labels of the resistance view: the block's pins, each spiral
-# terminal not within merge_um of a pin of its own net, and the label of
-# every other labelled net. Returns dict drives (id -> {net x y}), pins,
-# terminal (instance -> side -> id), probes and the port labels to place.
-proc drive_points {facts split cuts stubs ports units} {
+# terminal not within merge_um of a pin of its own net, each rppd head's
+# strip end, and the label of every other labelled net. Returns dict drives
+# (id -> {net x y}), pins, terminal (instance -> side -> id), probes, heads
+# (number -> drive id), the port labels to place and the labels that only
+# name the parted heads.
+#   heads: the placement's {net x y width outward}; marks: flat_labels' heads
+proc drive_points {facts split cuts stubs ports units {heads {}} {marks {}}} {
     global merge_um
     set merge [expr {$merge_um*[dict get $units per_um]}]
     set drives {}
@@ -72,6 +75,22 @@ proc drive_points {facts split cuts stubs ports units} {
         }
     }
 
+    # rppd head strip ends, each a drive point of its net
+    set head_ids {}
+    set head_labels {}
+    set index 0
+    foreach head $heads {
+        set net [lindex $head 0]
+        incr index
+        lassign [dict get $marks $index strip] layer x1 y1 x2 y2
+        set id $net.head$index
+        dict set drives $id [list $net {*}[centre [list $x1 $y1 $x2 $y2]]]
+        dict set head_ids $index $id
+        lappend port_labels [list $net $layer $x1 $y1 $x2 $y2]
+        lassign [dict get $marks $index head] layer x1 y1 x2 y2
+        lappend head_labels [list rhead_$index $layer $x1 $y1 $x2 $y2]
+    }
+
     # A label whose net the split view names otherwise (two labels shorted
     # together) gets no port label: Magic's extresist fails on a net that
     # holds ports of two names.
@@ -93,31 +112,50 @@ proc drive_points {facts split cuts stubs ports units} {
         lappend port_labels [list $text $layer {*}$rect]
     }
 
-    set probing [probe_points $port_labels $drives $pins]
-    dict create drives $drives pins $pins terminal $terminal \
-        probes [dict get $probing probes] port_labels [dict get $probing port_labels]
+    # Spiral terminals and rppd heads' strip ends need nodes of their own,
+    # and the pins keep theirs.
+    set fixed [dict merge $pins [lreverse $head_ids]]
+    dict for {instance by_side} $terminal {
+        dict for {side id} $by_side {
+            dict set fixed $id 1
+        }
+    }
+    set probing [probe_points $port_labels $drives $fixed $pins]
+    dict create drives $drives pins $pins terminal $terminal heads $head_ids \
+        probes [dict get $probing probes] named [dict get $probing named] \
+        port_labels [dict get $probing port_labels] \
+        name_labels [concat [dict get $probing name_labels] $head_labels]
 }
 
 # Magic's extresist names every drive point of a net after the net, and a
 # resistor end on that name is placed by its other end, which fails where
-# two drive points lie about as near. The block's pins stay drive points,
-# far apart; every other point after the first of its net is a probe, taken
-# as the network node nearest to it. The port labels run in step with the
-# drives.
-proc probe_points {port_labels drives pins} {
+# two drive points lie about as near. So the first point of each net and the
+# block's pins are its drive points, each other fixed point is named by a
+# label of its own that is no port (two port names on one net crash
+# extresist, a plain label gives a node of its name), and every other point
+# is a probe, taken as the network node nearest to it. The port labels run
+# in step with the drives.
+#   fixed: ids that need a node of their own; pins: the block's pins
+proc probe_points {port_labels drives fixed pins} {
     set probes {}
+    set named {}
     set first_port {}
     set kept_labels {}
+    set name_labels {}
     foreach label $port_labels id [dict keys $drives] {
         set net [lindex $label 0]
-        if {[dict exists $first_port $net] && ![dict exists $pins $id]} {
+        if {![dict exists $first_port $net] || [dict exists $pins $id]} {
+            dict set first_port $net $id
+            lappend kept_labels $label
+        } elseif {[dict exists $fixed $id]} {
+            set name point_[string map {. _} $id]
+            dict set named $id $name
+            lappend name_labels [lreplace $label 0 0 $name]
+        } else {
             dict set probes $id 1
-            continue
         }
-        dict set first_port $net $id
-        lappend kept_labels $label
     }
-    dict create probes $probes port_labels $kept_labels
+    dict create probes $probes named $named port_labels $kept_labels name_labels $name_labels
 }
 
 # ---------------------------------------------------------------- naming
@@ -133,12 +171,15 @@ proc node_net {name} {
 # position, and each resistor end on such a name to the nearest of them.
 #   drives: id -> {net x y}, in internal units
 # Returns dict nodes (id -> {net x y cap}) and edges ({a b ohm}).
-proc name_network {resext drives tolerance probes reach} {
+proc name_network {resext drives tolerance probes reach {named {}}} {
     set nodes {}
     set by_net {}
+    set net_of_name {}
     dict for {id drive} $drives {
         if {[dict exists $probes $id]} continue
-        dict lappend by_net [lindex $drive 0] $id
+        set name [expr {[dict exists $named $id] ? [dict get $named $id] : [lindex $drive 0]}]
+        dict lappend by_net $name $id
+        dict set net_of_name $name [lindex $drive 0]
     }
     set matched {}
     set at_name {}
@@ -148,7 +189,11 @@ proc name_network {resext drives tolerance probes reach} {
                 fail "resistance extraction gives node $name [llength $places] times"
             }
             lassign [lindex $places 0] cap x y
-            dict set nodes $name [list [node_net $name] $x $y $cap]
+            set net [node_net $name]
+            if {[dict exists $net_of_name $net]} {
+                set net [dict get $net_of_name $net]
+            }
+            dict set nodes $name [list $net $x $y $cap]
             continue
         }
         foreach place $places {
@@ -170,7 +215,7 @@ proc name_network {resext drives tolerance probes reach} {
                 fail "two drive nodes of $name match the port label $best"
             }
             dict set matched $best 1
-            dict set nodes $best [list $name $x $y $cap]
+            dict set nodes $best [list [dict get $net_of_name $name] $x $y $cap]
             dict lappend at_name $name $best
         }
     }
@@ -230,6 +275,37 @@ proc name_network {resext drives tolerance probes reach} {
             fail "resistor $a - $b joins two nets"
         }
         lappend edges [list $ia $ib $r]
+    }
+    dict create nodes $nodes edges $edges alias $alias
+}
+
+# Each rppd head's poly, parted from its contacts and named rhead_N, stands
+# for the strip end beside the head: its nodes become that drive point and
+# any resistor inside the head goes, since the kit's model holds the head.
+#   heads: number -> drive id of the strip end
+proc merge_heads {network heads} {
+    set nodes [dict get $network nodes]
+    set alias [dict get $network alias]
+    dict for {index id} $heads {
+        dict set alias rhead_$index $id
+        dict for {name node} $nodes {
+            if {[node_net [lindex $node 0]] eq "rhead_$index"} {
+                dict set alias $name $id
+                dict unset nodes $name
+            }
+        }
+    }
+    set edges {}
+    foreach edge [dict get $network edges] {
+        lassign $edge a b r
+        set ends [lmap end [list $a $b] {expr {[dict exists $alias $end] ? [dict get $alias $end] : $end}}]
+        if {[lindex $ends 0] eq [lindex $ends 1]} continue
+        foreach end $ends {
+            if {![dict exists $nodes $end]} {
+                fail "resistor $a - $b reaches the rppd head [lindex [lsearch -inline -regexp [list $a $b] {^rhead_}] 0] from outside it"
+            }
+        }
+        lappend edges [list {*}$ends $r]
     }
     dict create nodes $nodes edges $edges alias $alias
 }

@@ -124,7 +124,7 @@ proc spiral_lines {measured measured_file placement facts block terminal names g
         fail "$measured_file holds no spirals"
     }
     if {![dict exists $placement currents]} {
-        fail "the placement facts hold no feed and return currents"
+        fail "the placement holds no feed and return currents"
     }
     if {[catch {coupling::runs [dict get $placement currents] $fn} runs]} {
         fail "runs: $runs"

@@ -196,17 +196,31 @@ proc centre {rect} {
 
 # ---------------------------------------------------------------- flattened view
 
-# Every label rectangle of the flattened resistance view, to be erased, and
-# the stub ends by spiral and side.
-proc flat_labels {flat facts units} {
+# Every label rectangle of the flattened resistance view, to be erased, the
+# stub ends by spiral and side, and each rppd head's strip end and head by
+# the head's number.
+proc flat_labels {flat facts units {head_count 0}} {
     set stubs {}
     set erase {}
+    set heads {}
     foreach label [dict get $flat labels] {
         set rect [internal_rect $units [dict get $flat scale] $label]
         lappend erase $rect
         if {[regexp {^([^.]+)\..*\.stub_(LA|LB)$} [lindex $label 0] -> instance side]} {
             dict set stubs $instance $side [list [lindex $label 1] {*}$rect]
+        } elseif {[regexp {^(r?)head_([0-9]+)$} [lindex $label 0] -> inner index]} {
+            dict set heads $index [expr {$inner eq "r" ? "head" : "strip"}] [list [lindex $label 1] {*}$rect]
         }
+    }
+    for {set index 1} {$index <= $head_count} {incr index} {
+        foreach side {strip head} {
+            if {![dict exists $heads $index $side]} {
+                fail "resistance view holds no $side marker of rppd head $index"
+            }
+        }
+    }
+    if {[dict size $heads] != $head_count} {
+        fail "resistance view holds markers of [dict size $heads] rppd heads, not $head_count"
     }
     dict for {instance spiral} [dict get $facts spirals] {
         foreach side {LA LB} {
@@ -215,5 +229,5 @@ proc flat_labels {flat facts units} {
             }
         }
     }
-    dict create stubs $stubs erase $erase
+    dict create stubs $stubs erase $erase heads $heads
 }
