@@ -41,6 +41,10 @@ The findings come from four reviews, listed in the table below.
      - a review of the built block
    * - R16 to R22
      - a review of the plan as changed after the review of the built block
+   * - R23 to R26, R32
+     - a review of the coupled block, with a filament solve of the drawn
+       spirals and branches, hand sums of the via stacks and mutations of
+       the project's own checks
 
 2. Review of the plan
 =====================
@@ -110,7 +114,7 @@ The table below gives the findings of the review of the plan.
      - high
      - ``checks/spiral.py`` traces LA to LB through TopMetal2, TopVia2 and
        TopMetal1 and fails off-path metal.
-     - The planted fault ``underpass_open`` (section 6), which removes the
+     - The planted fault ``underpass_open`` (section 7), which removes the
        TopVia2 array of one landing of the π-cell spiral and is caught by
        the spiral check with "LA does not reach LB"; ``spiral-1.5``,
        ``spiral-1.6``; the spiral check step of ``make test``.
@@ -176,7 +180,7 @@ The four cases below held for the plan as written, and each was fixed.
        any spiral.
      - ``shield-2.*`` (ring_closed, ring_m2_closed, ring_segment, strap_two),
        the shield check step; the planted fault ``ground_ring``
-       (section 6).
+       (section 7).
    * - S4
      - A crossover drawn straight through leaves a floating inner turn that
        the continuity trace passes.
@@ -248,9 +252,11 @@ gives each finding and where it stands in this release.
      - The straight-bar feed formula is about ±20 % off a bent feed with its
        return.
      - medium
-     - Not fixed; the feed is about 3 % of the NGD inductance, so the error
-       is about 0.6 % of L.
-     - none; open
+     - Fixed with R24: the sizing and the extraction give each spiral the L
+       of its placed feed and return runs (``lrun``) from a partial-inductance
+       solve of the drawn run.
+     - ``coupling-5.1`` to ``coupling-5.3``, ``coupling-6.1`` to
+       ``coupling-6.4``
    * - N8
      - A crossover shorted on TopMetal2 (an X short) keeps the length.
      - high
@@ -374,7 +380,7 @@ The table below names the test or run that covers each.
        pin joined.
      - Built: one tie on the π-cell ring, left of its cut
        (``floorplan-2.2``), no block metal joining the two sides' grounds,
-       and the planted fault ``ring_cut_bridged`` (section 6).
+       and the planted fault ``ring_cut_bridged`` (section 7).
        ``checks/shield.py`` joins every GND pin outside the block and fails
        a loop round a spiral centre (``shield-6.1`` to ``shield-6.12``, the
        built block with its π-cell ring tied at both pins among them). The
@@ -433,10 +439,86 @@ The table below names the test or run that covers each.
        rework would land with no fault guarding it.
      - medium
      - The faults of built parts are planted before the rework.
-     - Built: the faults of section 6, run by sign-off's faults check
+     - Built: the faults of section 7, run by sign-off's faults check
        on every ``make test``.
 
-6. Planted faults
+6. Review of the coupled block
+==============================
+
+The review of the coupled block found R23 to R26, and R32 in the plan. The
+fixes of all five are built. The table below names the test or run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The rppd heads are counted twice. The kit's model holds 5.54 Ω per
+       end, and the extraction added the head's Cont row again (about
+       0.83 Ω a head, 1.67 Ω a branch), which took 0.18° of phase_fn's
+       margin at res_bcs_cap_wcs.
+     - high
+     - The resistance view loses each head's contacts, and each branch
+       starts at the heads' outer edges, where its strip end gets a node of
+       its own.
+     - ``extract-6.2`` (one NGD branch on both sides of its rppd within
+       15 % of the hand sum of the kit's sheet and via resistances, and
+       below that sum plus one head); ``extract-7.22`` to ``extract-7.24``.
+   * - R24
+     - The feed counts the lead inside the IND boundary again, so the
+       model held 85.3 pH of feed on each NGD branch and about 13 pH too
+       much on the π-cell spiral.
+     - medium
+     - Each spiral's runs start at the IND boundary, where the read-back
+       path begins. Their L, feed and return together, is solved at f_n and
+       written as ``lrun`` by the sizing and the extraction; the extraction
+       gives ``rrun=0``, because its wires carry the runs' resistance.
+     - ``coupling-6.2`` (each ``lrun`` within 5 % of a hand sum of Grover's
+       bar and filament pair terms over the placed run), ``coupling-6.3``
+       (the run with the lead counted again misses it), ``coupling-6.1``
+       (the run ends where the drawn feed meets the boundary),
+       ``coupling-6.4``, ``extract-1.4``.
+   * - R25
+     - The placed mutuals, the absolute DC resistance and the ring cut
+       position check have no second calculation: reversed NGD feed and
+       return currents, a doubled TopMetal1 sheet and the cut check switched
+       off each passed every test.
+     - high
+     - ``checks/mutual.py`` computes the three mutuals from the drawn GDS
+       alone, with each branch traced from its labels and its DC current
+       solved in the drawn metal; hand cases of the DC resistance per metal
+       and via; a named limit for the ring cut offset.
+     - ``mutual-1.1`` to ``mutual-3.4`` (a netlist written from reversed
+       currents fails on all three pairs); ``dc-r-topmetal2``,
+       ``dc-r-topmetal1``, ``dc-r-landing``; ``shield-7.1`` to
+       ``shield-7.9``.
+   * - R26
+     - Each NGD spiral's LB tie holds one row of five TopVia2 cuts, where
+       every stack on the RF path holds 3 × 3 or more.
+     - medium
+     - A grounded LB lead runs on outside the IND boundary until it holds
+       three rows of five cuts.
+     - ``floorplan-5.1`` (every TopVia2 array of the built block, read from
+       the GDS, holds 3 × 3 or more, the two LB ties among them) and
+       ``floorplan-5.2``; ``spiral-2.3``; ``extract-6.4`` (each LB to its
+       side's GND pin within 15 % of the hand sum of the tie, bar and
+       spine).
+   * - R32
+     - The plan had the project measure LU.b and the wide-metal spacing
+       rules itself, which the kit deck that sign-off's drc runs already
+       holds.
+     - medium
+     - The own measurement is dropped, and its two rows leave
+       ``signoff/pending``.
+     - sign-off's drc on every ``make test``; ``signoff lock``.
+
+7. Planted faults
 =================
 
 Each fault that the specification names for the parts already built is a
@@ -477,8 +559,9 @@ Together they are the fix of R22.
      - drc rule MIM.b (TM1.b fails too)
      - none
    * - ``cmim_w_tolerance``
-     - One NGD plate grows by 0.145 um along one side, 1.02 % against the
-       1 % size tolerance of lvs. With 0.140 um (0.98 %) lvs passes.
+     - One NGD plate grows along one side by the least number of 5 nm grid
+       steps past 1.01 % of its side, so it lands from 1.01 to 1.05 %
+       against the 1 % size tolerance of lvs (``faults-2.1``, ``faults-2.2``).
      - lvs
      - none
    * - ``rf_in_gnd_swap``

@@ -232,15 +232,17 @@ model of the spiral datasheet section 1 applies them through its slots.
 The mutuals of the block as drawn are listed in the following table, from
 ``tclsh bin/ferngd build cps_5g8_n67`` (``build/size/cps_5g8_n67.txt``)
 and the extraction log of the same commit, which agree to 0.01 pH. k is
-M over the square root of the two spirals' L at 5.8 GHz (1.7995 and
-1.9752 nH).
+M over the square root of the two spirals' L at 5.8 GHz (1.8133 and
+1.9892 nH). Each branch's runs start at the IND boundary, where the
+spiral's read-back path begins, and the π-cell spiral's runs are its two
+2 um leads outside the boundary.
 
 ==========  =========  ========  ================================
 Pair        M (pH)     k         Spirals
 ==========  =========  ========  ================================
-xlp_xln1    37.62      0.0200    π-cell spiral and input NGD
-xlp_xln2    33.84      0.0179    π-cell spiral and output NGD
-xln1_xln2   −6.67      −0.0034   the two NGD spirals
+xlp_xln1    37.92      0.0200    π-cell spiral and input NGD
+xlp_xln2    34.51      0.0182    π-cell spiral and output NGD
+xln1_xln2   −6.73      −0.0034   the two NGD spirals
 ==========  =========  ========  ================================
 
 The sizing's cascade solves the coupled block on its nodes (RF_IN, RF_OUT
@@ -307,17 +309,18 @@ and return run backwards in the extraction's model (``mutual-1.3``).
 ==========  ==========  ==============  ==========  ==================
 Pair        Drawn (pH)  Extracted (pH)  Allowed     Runs reversed (pH)
 ==========  ==========  ==============  ==========  ==================
-xlp_xln1    37.321      37.614          ±1.420      24.676
-xlp_xln2    34.475      33.840          ±1.334      36.761
-xln1_xln2   −6.861      −6.674          ±0.506      −1.049
+xlp_xln1    37.705      37.919          ±1.431      24.721
+xlp_xln2    34.865      34.513          ±1.346      37.244
+xln1_xln2   −6.924      −6.727          ±0.508      −1.118
 ==========  ==========  ==============  ==========  ==================
 
 ``tests/mutual.test`` allows 3 % of the drawn value plus 0.3 pH, so every
-pair of the reversed runs fails. Runs of the program with the grid step
-at 0.25 um moved the drawn mutuals by at most 0.05 pH, and with nine
-filaments in 0.5 um pieces by 0.003 pH. The same double sum over the
-placement's runs in place of the solved currents gives 37.787, 33.948 and
-−6.754 pH, within 0.5 %, 0.3 % and 0.08 pH of this routine
+pair of the reversed runs fails. On the layout before its LB ties held
+three rows of TopVia2, runs of the program with the grid step at 0.25 um
+moved the drawn mutuals by at most 0.05 pH, and with nine filaments in
+0.5 um pieces by 0.003 pH. The same double sum over the
+placement's runs in place of the solved currents gives 38.077, 34.635 and
+−6.806 pH, within 0.5 %, 0.4 % and 0.08 pH of this routine
 (``mutual-3.4``), so the remaining differences come from the drawn current
 paths and not from the integral.
 

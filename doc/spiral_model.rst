@@ -12,8 +12,10 @@ Spiral inductor model
 The symmetric octagonal inductor2 spiral in TopMetal2 is modelled as a pi
 network at 5.8 GHz. A series branch of L and R is bridged by the turn-to-turn
 capacitance Cw, and half of the capacitance to the Metal1 shield (Cox/2) is
-placed at each end of the spiral. An optional straight feed bar (Lfeed, Rfeed)
-is placed in series at the LA end, outside the pi. The same values come from
+placed at each end of the spiral. The runs outside the spiral's drawn path,
+its feed and, for an NGD spiral, its return, are placed in series at the LA
+end, outside the pi, as the L and R of the placed runs (``lrun``, ``rrun``)
+or, before the floorplan exists, as a straight feed bar (Lfeed, Rfeed). The same values come from
 ``spiral::model`` in ``lib/spiral.tcl`` and from subcircuit ``inductor2`` in
 ``models/spiral.lib``, which is read with ``.include models/spiral.lib``.
 
@@ -29,7 +31,10 @@ d         100u       inner flat-to-flat diameter (m)
 nr_r      2          turns, 1 to 5
 oxide     1          1 places Cox/2 at each end, 0 leaves it out
 spread    0          1 draws w and d with 5 % sigma each
-feed      0          length of the LA feed bar (m)
+feed      0          length of the LA feed bar (m), where lrun is 0
+lrun      0          L of the placed feed and return runs (H), which
+                     replaces the feed bar
+rrun      0          R of the placed runs (ohm), used with lrun
 lsp       0          L of the drawn path at 5.8 GHz (H), 0 for the
                      current sheet
 rsp       0          R of the drawn path at 5.8 GHz (ohm), 0 for the
@@ -125,8 +130,20 @@ extraction rules (``ihp-sg13g2-extract.tech``, included from
 capacitance variants of the same file hold 4.087 and 3.344 aF/um^2 over
 Metal1. The model uses the nominal values only.
 
-2.5 Feed bar
-------------
+2.5 Runs and feed bar
+---------------------
+
+The sizing writes ``lrun`` and ``rrun`` from the runs that the floorplan
+places outside each spiral's read-back path, which begins at the IND
+boundary: the two leads of the π-cell spiral from the RF nodes to the
+boundary, and for an NGD spiral the feed from its RF node through the
+capacitor and resistor to the boundary, then its return from the boundary
+along the LB lead, the ground bar and the spine to the side's GND pin.
+``coupling::runs`` solves their L and R at f_n as one path with seven
+filaments across the width, so the feed and return's mutual is counted. The
+extraction writes the same ``lrun`` with ``rrun=0``, because its extracted
+wires carry the runs' resistance. Without ``lrun`` the model falls back to
+the straight bar below.
 
 A straight TopMetal2 bar of length l and width w gives
 Lfeed = 2e-7 l (ln(2 l/(w + 3um)) + 0.5 + 0.2235 (w + 3um)/l) and

@@ -902,6 +902,7 @@ foreach key {lp ln} {
     test extract-2.$key.hand "half-to-half capacitance of $key within a factor of 2 of the hand value" -body {
         set value [figure $halves($key) between_c_ff]
         set expected [figure $hand_output($key) between_hand_ff]
+        puts [format "%s: Magic %.2f fF between the halves, hand %.2f fF" $key $value $expected]
         expr {$value > $expected/2.0 && $value < $expected*2.0}
     } -result 1
 }

@@ -214,6 +214,8 @@ set cases {
     n4     {w=6u s=2.1u d=100u nr_r=4 oxide=0}
     n5     {w=12u s=3u d=100u nr_r=5 oxide=0}
     fed    {w=8u s=2.1u d=150u nr_r=3 oxide=0 feed=50u}
+    run    {w=8u s=2.1u d=150u nr_r=3 oxide=0 feed=50u lrun=60p rrun=0.4}
+    runr0  {w=8u s=2.1u d=150u nr_r=3 oxide=0 lrun=60p rrun=0}
     spread {w=8u s=2.1u d=150u nr_r=3 oxide=0 spread=1}
 }
 set deck "spiral lib, one instance per case\n.include models/spiral.lib\n.options seed=11\n"
@@ -258,6 +260,25 @@ test spice-turns {R, L and Cw of every n against spiral::model} -body {
     }
     set misses
 } -result {}
+
+test spice-run {lrun and rrun replace the feed bar, and rrun=0 adds no resistance} -body {
+    set zbare [cdiv {1.0 0.0} [value $printed ac_n3]]
+    set result {}
+    foreach {name r} {run 0.4 runr0 0.0} {
+        set z [cdiv {1.0 0.0} [value $printed ac_$name]]
+        set l [expr {([lindex $z 1] - [lindex $zbare 1])/$omega}]
+        set dr [expr {1.0/[lindex [value $printed dc_$name] 0] - 1.0/[lindex [value $printed dc_n3] 0]}]
+        lappend result [near $l 60e-12 1e-4] [expr {abs($dr - $r) < 1e-6}]
+    }
+    set result
+} -setup {
+    proc cdiv {a b} {
+        lassign $a ar ai
+        lassign $b br bi
+        set m [expr {$br*$br + $bi*$bi}]
+        list [expr {($ar*$br + $ai*$bi)/$m}] [expr {($ai*$br - $ar*$bi)/$m}]
+    }
+} -result {1 1 1 1}
 
 test spice-feed {feed L and R in series at LA} -body {
     set model [spiral::model [um 8] [um 2.1] [um 150] 3 0 [um 50]]

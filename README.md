@@ -76,9 +76,10 @@ and another beside RF_OUT, on the π-cell capacitor's ground tower. From
 each GND pin a TopMetal1 spine runs down past the NGD feed into the channel
 between the NGD spirals, where the RF legs also end, so an integrator
 reaches both pins of a pair without crossing a spiral. Each NGD spiral's LB
-is tied to its own ground ring beside the ring's gap and returned to the
-spine of its side by one TopMetal1 bar, and no ground piece is longer than
-50 um. The two spines meet in one TopMetal1 bar below the RF legs. The
+lead runs on outside the IND boundary over three rows of five TopVia2 cuts
+onto a TopMetal1 strap, which ties it to its own ground ring beside the
+ring's gap and returns it to the spine of its side by one TopMetal1 bar,
+and no ground piece is longer than 50 um. The two spines meet in one TopMetal1 bar below the RF legs. The
 π-cell ring is tied to ground on the left of its cut only, so neither the
 bar nor the integrator's ground plane, which must join both GND pins,
 closes a loop round a spiral. Every ground ring is cut once.
@@ -152,7 +153,7 @@ copy. The faults are listed below.
 | `ngd_res_short`    | one NGD resistor shorted by Metal1 in the layout      | lvs                |
 | `underpass_open`   | one crossover landing of the π-cell spiral without TopVia2 | `checks/spiral.py` |
 | `mim_space_cut`    | the π-cell capacitor plates 0.5 um apart              | drc (MIM.b)        |
-| `cmim_w_tolerance` | one NGD plate 1.02 % wide of the schematic            | lvs                |
+| `cmim_w_tolerance` | one NGD plate 1.01 to 1.05 % wide of the schematic    | lvs                |
 | `rf_in_gnd_swap`   | the RF_IN and GND labels exchanged                    | lvs                |
 | `shield_finger`    | one shield finger of the π-cell spiral left out       | `checks/shield.py` |
 | `ground_ring`      | one ring segment of the π-cell spiral removed         | `checks/shield.py` |
