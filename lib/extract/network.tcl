@@ -79,8 +79,7 @@ proc drive_points {facts split cuts stubs ports units {heads {}} {marks {}}} {
     set head_ids {}
     set head_labels {}
     set index 0
-    foreach head $heads {
-        set net [lindex $head 0]
+    foreach head $heads net [head_nets $heads $split] {
         incr index
         lassign [dict get $marks $index strip] layer x1 y1 x2 y2
         set id $net.head$index
@@ -125,6 +124,48 @@ proc drive_points {facts split cuts stubs ports units {heads {}} {marks {}}} {
         probes [dict get $probing probes] named [dict get $probing named] \
         port_labels [dict get $probing port_labels] \
         name_labels [concat [dict get $probing name_labels] $head_labels]
+}
+
+# Net of each rppd head as the split view names it. The heads come in
+# pairs, one rppd each. A head whose placed net the split view does not
+# name, because a short joined it to another, takes the other terminal of
+# the split view's rppd that holds its partner's net.
+proc head_nets {heads split} {
+    set names [dict create {*}[concat {*}[lmap name [dict get $split ports] {list $name 1}]]]
+    set resistors {}
+    foreach words [dict get $split devices] {
+        set plain [lmap word [lrange $words 1 end] {if {[string match *=* $word]} continue else {set word}}]
+        if {[lindex $plain end] ne "rppd"} continue
+        lappend resistors [lrange $plain 0 1]
+        foreach word [lrange $plain 0 1] {
+            dict set names $word 1
+        }
+    }
+    set nets {}
+    foreach {one two} $heads {
+        set pair [list [lindex $one 0] [lindex $two 0]]
+        foreach net $pair partner [lreverse $pair] {
+            if {[dict exists $names $net]} {
+                lappend nets $net
+                continue
+            }
+            set found ""
+            foreach terminals $resistors {
+                set at [lsearch -exact $terminals $partner]
+                if {$at >= 0} {
+                    set found [lindex $terminals [expr {1 - $at}]]
+                }
+            }
+            if {$found eq ""} {
+                fail "rppd head on $net matches no rppd of the split view"
+            }
+            lappend nets $found
+        }
+    }
+    if {[llength $heads] % 2} {
+        fail "rppd heads come in pairs, got [llength $heads]"
+    }
+    return $nets
 }
 
 # Magic's extresist names every drive point of a net after the net, and a
