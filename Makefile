@@ -76,7 +76,7 @@ build/checks/shield.txt: checks/shield.py $(LAYOUT)
 
 checks: $(CHECKS)
 
-$(PEX): scripts/extract.tcl $(PEX_TCL) $(EXTVIEW) build/checks/spiral.json
+$(PEX): scripts/extract.tcl $(PEX_TCL) $(LIB_TCL) $(EXTVIEW) build/checks/spiral.json
 	mkdir -p build/pex
 	$(TIMEOUT) 900 tclsh scripts/extract.tcl --block $(BLOCK)
 

@@ -611,6 +611,21 @@ test extract-7.24 {a flattened view without one of its rppd head markers fails} 
         [catch {flat_labels $flat {spirals {}} $units 1} two] $two
 } -result {1 {extract: resistance view holds no head marker of rppd head 2} 1 {extract: resistance view holds markers of 2 rppd heads, not 1}}
 
+# split view with one rppd X1 between nets a and b
+proc split_of {a b} {
+    dict create ports {RF_IN GND} devices [list [list X1 $a $b sub rppd l=2u w=6u]] caps {} resistors {}
+}
+set pair {{c 0 0 6 1} {r 3 0 6 -1}}
+
+test extract-7.25 {rppd heads keep their nets, and one renamed by a short takes its rppd's other terminal, in both orders} -body {
+    list [head_nets $pair [split_of c r]] [head_nets $pair [split_of c c]] [head_nets $pair [split_of r r]] \
+        [head_nets $pair [split_of GND r]] [head_nets $pair [split_of r GND]]
+} -result {{c r} {c c} {r r} {GND r} {GND r}}
+
+test extract-7.26 {an rppd head matching no rppd of the split view, or an odd count of heads, fails} -body {
+    list [catch {head_nets $pair [split_of x y]} one] $one [catch {head_nets [lrange $pair 0 0] [split_of c r]} two] $two
+} -result {1 {extract: rppd head on c matches no rppd of the split view} 1 {extract: rppd heads come in pairs, got 1}}
+
 test extract-7.10 {reduction keeps series and parallel resistance and hands weight on by conductance} -body {
     # a -1- m -2- b, and a -4- b beside it; m weighs 3
     set network [dict create nodes [dict create a {n 0 0 0.0} m {n 0 0 3.0} b {n 0 0 0.0}] \

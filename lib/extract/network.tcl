@@ -141,6 +141,9 @@ proc head_nets {heads split} {
             dict set names $word 1
         }
     }
+    if {[llength $heads] % 2} {
+        fail "rppd heads come in pairs, got [llength $heads]"
+    }
     set nets {}
     foreach {one two} $heads {
         set pair [list [lindex $one 0] [lindex $two 0]]
@@ -161,9 +164,6 @@ proc head_nets {heads split} {
             }
             lappend nets $found
         }
-    }
-    if {[llength $heads] % 2} {
-        fail "rppd heads come in pairs, got [llength $heads]"
     }
     return $nets
 }

@@ -98,22 +98,26 @@ The fourth has every spiral sized on the L and R of its drawn path at
 5.8 GHz, which the schematic and the extraction carry as `lsp` and `rsp`,
 re-centred again. The fifth carries the coupling between the spirals
 (section 6), with both NGD cells placed mirrored, and is re-centred once
-more. The second to fifth were run by `.ci/run` on a clean
-clone of the commit that brought each. The runs used the IHP SG13G2 kit installed in
+more. The sixth is the same block with the extraction corrected: each
+rppd branch starts at the heads' outer edges, each spiral's runs start at
+the IND boundary and hold its return, each NGD spiral's LB tie holds three
+rows of TopVia2, and each spiral terminal has a node of its own (section
+6). It is not re-centred. The second to sixth were run by `.ci/run` on a
+clean clone of the commit that brought each. The runs used the IHP SG13G2 kit installed in
 `/opt/pdk` (its changelog heads an unreleased entry of 2024-10-14),
 ngspice 45, Magic 8.3.629 and KLayout 0.30.8.
 
-| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           | Coupled spirals, R-C        |
-|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
-| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs | −64.39 deg, res_bcs_cap_wcs |
-| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              | 3.66 deg, slow              |
-| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              | −5.84 dB, fast              |
-| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               | 1.18 dB, fast               |
-| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  | −10.53 dB, res_bcs_cap_wcs  |
-| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  | −11.25 dB, res_bcs_cap_wcs  |
-| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 | 229 200 um²                 |
+| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           | Coupled spirals, R-C        | Corrected extraction, R-C   |
+|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
+| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs | −64.39 deg, res_bcs_cap_wcs | −64.89 deg, res_bcs_cap_wcs |
+| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              | 3.66 deg, slow              | 3.30 deg, slow              |
+| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              | −5.84 dB, fast              | −5.98 dB, fast              |
+| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               | 1.18 dB, fast               | 1.31 dB, fast               |
+| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  | −10.53 dB, res_bcs_cap_wcs  | −10.71 dB, res_bcs_cap_wcs  |
+| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  | −11.25 dB, res_bcs_cap_wcs  | −11.60 dB, res_bcs_cap_wcs  |
+| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 | 229 200 um²                 | 230 700 um²                 |
 
-All seven rows are met in the second to fifth columns.
+All seven rows are met in the second to sixth columns.
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
 `inductor2` spirals among them. The rows still open are listed in
@@ -123,21 +127,26 @@ DRC on the kit's deck is clean and LVS matches all nine devices, the three
 sizing of `lib/size.tcl`, puts the new spiral diameters and path values,
 plate sides and resistor width into the extracted netlist, and runs the sp bench at the five
 corners with its own decks. A pattern search raises the least margin of the
-binding rows. The last pass, on the coupled netlist before it, reached a
-least margin of 0.325 (dB or deg, s21_ripple at fast); on the extraction of
-the layout drawn from its targets, which `lib/size.tcl` holds, sign-off's
-figures give a least margin of 0.323 dB (s21_ripple, fast), with phase_flat
-0.34 deg and phase_fn 0.39 deg from their limits. The
+binding rows. Its last pass that the block took, on the coupled netlist,
+reached a least margin of 0.325 (dB or deg, s21_ripple at fast). The
+corrected extraction gives the same targets a least margin of 0.191 dB
+(s21_ripple, fast), with phase_flat 0.70 deg and phase_fn 0.89 deg from
+their limits. A pass on it reached 0.289 in 65 evaluations (lp 1.7756 nH,
+cp 0.22973 pF), with phase_flat at 0.292 deg and phase_fn at 0.303 deg
+from theirs. Taken as shares of each row's scale (3 deg for phase_fn,
+4 deg for phase_flat, 8 dB for s21_fn, 1.5 dB for ripple and 10 dB for
+S11 and S22), that pass leaves its least row at 7.3 % (phase_flat) against
+7.1 % now (s11_band), so no row fails either way and the targets were
+kept. The
 study's figures on a netlist equal those of sign-off on the same netlist to
 the printed digit.
 
 The coupling factors of the drawn block are 0.0200 between the π-cell
-spiral and the input NGD spiral, 0.0179 to the output NGD spiral and
+spiral and the input NGD spiral, 0.0182 to the output NGD spiral and
 −0.0034 between the two NGD spirals (`doc/inductance.rst` section 6, from
 `tclsh bin/ferngd build cps_5g8_n67` and the extraction of the same
-commit). On the extraction at the typical corner they move the phase at
-f_n from −65.25 to −65.38 deg, S11 from −11.12 to −10.64 dB and S22 from
-−10.94 to −11.41 dB (the netlists of `coupling-4.1` and `coupling-4.3`).
+commit). Left out of the extracted netlist, they move its typical figures
+by 0.13 deg and 0.50 dB at most (`coupling-4.3`).
 
 ## 5. Planted faults
 
@@ -175,26 +184,65 @@ which alone is removed, because the model's Cw holds it. The resistors come
 from `extresist` on a flattened copy without the spiral cores, shield
 fingers and ring ties, reduced exactly to the nodes that devices, pins and
 spiral terminals need; each net's C-only capacitance is spread over its
-nodes, and each net's total must equal the C-only total within 2 %. Each
-GND pin is tied to the one GND port by 1 mΩ, so the bench's ground is every
-pin at once, as the integrator's ground plane makes it. The integrator's
-ground must join both GND pins.
+nodes, and each net's total must equal the C-only total within 2 %.
+
+The kit's rppd model holds the resistance of both contact heads (5.54 Ω an
+end at typical), so the flattened copy loses each head's contact row and
+every NGD branch starts at the heads' outer edges. Each point that needs a
+node of its own, such as a spiral terminal or the strip end beside a head,
+is the drive point of its net when it comes first, and otherwise carries a
+label of its own that is no port. Two port names on one net crash
+`extresist`, while a plain label gives a node exactly there. Before, such a
+point took the nearest node of its net, which for each NGD spiral's LB lay
+on the ground ring at its gap, so the LB return held the ring and its
+tower (0.67 Ω where the drawn straps give 0.49 Ω). The table below gives
+the branch resistances of this commit beside hand sums of the kit's sheet
+and via resistances, from `extract-6.2` and `extract-6.4`.
+
+| Path                                   | Extracted | Hand sum |
+|----------------------------------------|-----------|----------|
+| xln1 rppd head to LA                   | 0.400 Ω   | 0.436 Ω  |
+| NGD capacitor to xln1's rppd head      | 0.303 Ω   | 0.295 Ω  |
+| xln1 LB to its side's GND pin          | 0.295 Ω   | 0.311 Ω  |
+| xln2 LB to its side's GND pin          | 0.257 Ω   | 0.274 Ω  |
+
+Each GND pin is tied to the one GND port by 1 mΩ, so the bench's ground is
+every pin at once, as the integrator's ground plane makes it. The
+integrator's ground must join both GND pins. Without it only the on-chip
+bar (0.24 Ω from pin to pin) joins them. The table below gives the worst
+corner of each row from `python3 studies/pin_tie.py` on the extraction of
+this commit, with both ties and with the tie of the RF_OUT side's pin
+removed. Each figure moves by less than 0.07 deg or 0.02 dB.
+
+| Row        | Both pins tied              | One pin tied                |
+|------------|-----------------------------|-----------------------------|
+| phase_fn   | −64.89 deg, res_bcs_cap_wcs | −64.83 deg, res_bcs_cap_wcs |
+| phase_flat | 3.30 deg, slow              | 3.31 deg, slow              |
+| s21_fn     | −5.98 dB, fast              | −5.98 dB, fast              |
+| s21_ripple | 1.31 dB, fast               | 1.31 dB, fast               |
+| s11_band   | −10.71 dB, res_bcs_cap_wcs  | −10.71 dB, res_bcs_cap_wcs  |
+| s22_band   | −11.60 dB, res_bcs_cap_wcs  | −11.59 dB, res_bcs_cap_wcs  |
 
 Each spiral is written as an `inductor2` instance with its measured w, s, d
-and nr_r, oxide=0, the placed feed run, and `lsp` and `rsp`, the L and R at
-5.8 GHz of its drawn path (`lib/inductance.tcl`, seven filaments across the
-width). The path is the centreline that the spiral check reads back from the
-drawn TopMetal2 and TopMetal1, from the LA pin to the LB pin, so a turn drawn
-out of place moves L even where w, s, d and nr_r stay.
+and nr_r, oxide=0, and `lsp` and `rsp`, the L and R at 5.8 GHz of its
+drawn path (`lib/inductance.tcl`, seven filaments across the width). The
+path is the centreline that the spiral check reads back from the drawn
+TopMetal2 and TopMetal1, from the LA pin to the LB pin, so a turn drawn
+out of place moves L even where w, s, d and nr_r stay. The path begins at
+the IND boundary, so `lrun` holds the L at 5.8 GHz of the runs outside
+it: the π-cell spiral's two 2 um leads, and each NGD branch's feed from
+its RF node with its return to the side's GND pin (61.5 and 55.8 pH, where
+the feed alone was written as 85.3 pH before). `rrun` is 0, because the
+extracted wires carry the runs' resistance. The sizing writes both from
+its own floorplan.
 
 Every `inductor2` line also carries its coupling slot and the mutual
 inductances to the other two spirals (`slot`, `mut1` to `mut3`). They come
-from `lib/coupling.tcl` on the read-back centrelines with each NGD branch's
-feed and return runs from the placement facts, and `models/spiral.lib`
-applies them through one global node per slot, because ngspice 45 refuses
-a K element across subcircuit instances. The sizing writes the same
-parameters in the schematic from its own floorplan.
-`checks/mutual.py` computes the three mutuals a second time from the drawn
+from `lib/coupling.tcl` on the read-back centrelines with each branch's
+runs from the placement facts, and `models/spiral.lib` applies them
+through one global node per slot, because ngspice 45 refuses a K element
+across subcircuit instances. The sizing writes the same parameters in the
+schematic from its own floorplan. `checks/mutual.py` computes the three mutuals a second time from the drawn
 GDS alone, with each NGD branch traced from its labels and its DC current
 solved in the drawn metal (`doc/inductance.rst` section 6), and
 `tests/mutual.test` holds the netlist's mutuals within 3 % plus 0.3 pH of
