@@ -618,12 +618,17 @@ proc split_of {a b} {
 set pair {{c 0 0 6 1} {r 3 0 6 -1}}
 
 test extract-7.25 {rppd heads keep their nets, and one renamed by a short takes its rppd's other terminal, in both orders} -body {
-    list [head_nets $pair [split_of c r]] [head_nets $pair [split_of c c]] [head_nets $pair [split_of r r]] \
-        [head_nets $pair [split_of GND r]] [head_nets $pair [split_of r GND]]
+    lmap terminals {{c r} {c c} {r r} {GND r} {r GND}} {
+        set split [split_of {*}$terminals]
+        head_nets $pair $split [split_net_names $split]
+    }
 } -result {{c r} {c c} {r r} {GND r} {GND r}}
 
 test extract-7.26 {an rppd head matching no rppd of the split view, or an odd count of heads, fails} -body {
-    list [catch {head_nets $pair [split_of x y]} one] $one [catch {head_nets [lrange $pair 0 0] [split_of c r]} two] $two
+    set wrong [split_of x y]
+    set right [split_of c r]
+    list [catch {head_nets $pair $wrong [split_net_names $wrong]} one] $one \
+        [catch {head_nets [lrange $pair 0 0] $right [split_net_names $right]} two] $two
 } -result {1 {extract: rppd head on c matches no rppd of the split view} 1 {extract: rppd heads come in pairs, got 1}}
 
 test extract-7.10 {reduction keeps series and parallel resistance and hands weight on by conductance} -body {

@@ -76,10 +76,11 @@ proc drive_points {facts split cuts stubs ports units {heads {}} {marks {}}} {
     }
 
     # rppd head strip ends, each a drive point of its net
+    set split_names [split_net_names $split]
     set head_ids {}
     set head_labels {}
     set index 0
-    foreach head $heads net [head_nets $heads $split] {
+    foreach head $heads net [head_nets $heads $split $split_names] {
         incr index
         lassign [dict get $marks $index strip] layer x1 y1 x2 y2
         set id $net.head$index
@@ -93,16 +94,6 @@ proc drive_points {facts split cuts stubs ports units {heads {}} {marks {}}} {
     # A label whose net the split view names otherwise (two labels shorted
     # together) gets no port label: Magic's extresist fails on a net that
     # holds ports of two names.
-    set split_names [dict create {*}[concat {*}[lmap name [dict get $split ports] {list $name 1}]]]
-    foreach words [dict get $split devices] {
-        foreach word [lrange $words 1 end] {
-            dict set split_names $word 1
-        }
-    }
-    foreach element [concat [dict get $split caps] [dict get $split resistors]] {
-        dict set split_names [lindex $element 0] 1
-        dict set split_names [lindex $element 1] 1
-    }
     foreach label [dict get $facts labels] {
         lassign $label text layer
         if {$text in $ports || $text in $stub_nets || ![dict exists $split_names $text]} continue
@@ -113,7 +104,10 @@ proc drive_points {facts split cuts stubs ports units {heads {}} {marks {}}} {
 
     # Spiral terminals and rppd heads' strip ends need nodes of their own,
     # and the pins keep theirs.
-    set fixed [dict merge $pins [lreverse $head_ids]]
+    set fixed $pins
+    dict for {index id} $head_ids {
+        dict set fixed $id 1
+    }
     dict for {instance by_side} $terminal {
         dict for {side id} $by_side {
             dict set fixed $id 1
@@ -126,19 +120,31 @@ proc drive_points {facts split cuts stubs ports units {heads {}} {marks {}}} {
         name_labels [concat [dict get $probing name_labels] $head_labels]
 }
 
+# every net name of the split view, as a dict
+proc split_net_names {split} {
+    set names [dict create {*}[concat {*}[lmap name [dict get $split ports] {list $name 1}]]]
+    foreach words [dict get $split devices] {
+        foreach word [lrange $words 1 end] {
+            dict set names $word 1
+        }
+    }
+    foreach element [concat [dict get $split caps] [dict get $split resistors]] {
+        dict set names [lindex $element 0] 1
+        dict set names [lindex $element 1] 1
+    }
+    return $names
+}
+
 # Net of each rppd head as the split view names it. The heads come in
 # pairs, one rppd each. A head whose placed net the split view does not
 # name, because a short joined it to another, takes the other terminal of
 # the split view's rppd that holds its partner's net.
-proc head_nets {heads split} {
-    set names [dict create {*}[concat {*}[lmap name [dict get $split ports] {list $name 1}]]]
+proc head_nets {heads split names} {
     set resistors {}
     foreach words [dict get $split devices] {
         set plain [lmap word [lrange $words 1 end] {if {[string match *=* $word]} continue else {set word}}]
-        if {[lindex $plain end] ne "rppd"} continue
-        lappend resistors [lrange $plain 0 1]
-        foreach word [lrange $plain 0 1] {
-            dict set names $word 1
+        if {[lindex $plain end] eq "rppd"} {
+            lappend resistors [lrange $plain 0 1]
         }
     }
     if {[llength $heads] % 2} {
