@@ -168,9 +168,11 @@ copy. The faults are listed below.
 | `ground_ring`      | one ring segment of the π-cell spiral removed         | `checks/shield.py` |
 | `ring_cut_bridged` | a Metal2 ground bar across the π-cell ring's cut      | `checks/shield.py` |
 
-In `.ci/run` on a clean clone of the commit that brought the coupled
-spirals, the faults check took 105 s and the whole run 14 min 4 s on two
-cores, within the CI budget of 60 minutes.
+In `.ci/run` on a clean clone of the commit that brought the corrected
+extraction, the faults check took 89 s and the whole run 12 min 12 s of
+wall time (17 min 57 s of processor time) on a machine where `nproc` gives
+8, within the CI budget of 60 minutes. The cmim_w_tolerance patch grows the
+block's 13.94 um plate by 0.145 um, 1.040 % (`faults-2.1`).
 The fault of the LNA waits for the LNA and stays in `signoff/pending`.
 
 ## 6. Extraction
