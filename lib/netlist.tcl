@@ -27,8 +27,9 @@ proc netlist::spiral_line {name la lb sub s {coupling {}} {run {}}} {
     return $line
 }
 
-proc netlist::run_of {runs name} {
-    expr {[dict exists $runs $name] ? [dict get $runs $name] : {}}
+# the placed runs of one spiral, or empty where the sizing gives none
+proc netlist::run_of {sized name} {
+    expr {[dict exists $sized runs $name] ? [dict get $sized runs $name] : {}}
 }
 
 # plates: {count side}; one instance a plate, top plate first
@@ -70,8 +71,7 @@ proc netlist::block {name sized command} {
     lappend lines ""
     lappend lines "* pi-cell"
     set mutuals [expr {[dict exists $sized coupling] ? [dict get $sized coupling mutuals] : {}}]
-    set runs [expr {[dict exists $sized runs] ? [dict get $sized runs] : {}}]
-    lappend lines [spiral_line xlp RF_IN RF_OUT GND [dict get $sized pi] $mutuals [run_of $runs xlp]]
+    lappend lines [spiral_line xlp RF_IN RF_OUT GND [dict get $sized pi] $mutuals [run_of $sized xlp]]
     lappend lines {*}[cap_lines xcp1 RF_IN GND [dict get $sized cp_plates]]
     lappend lines {*}[cap_lines xcp2 RF_OUT GND [dict get $sized cp_plates]]
     foreach side {1 2} port {RF_IN RF_OUT} {
@@ -79,7 +79,7 @@ proc netlist::block {name sized command} {
         lappend lines "* NGD cell $side"
         lappend lines {*}[cap_lines xcn$side $port ngd${side}_c [dict get $sized cn_plates]]
         lappend lines {*}[res_lines xrn$side ngd${side}_c ngd${side}_r GND [dict get $sized rppd]]
-        lappend lines [spiral_line xln$side ngd${side}_r GND GND [dict get $sized ngd] $mutuals [run_of $runs xln$side]]
+        lappend lines [spiral_line xln$side ngd${side}_r GND GND [dict get $sized ngd] $mutuals [run_of $sized xln$side]]
     }
     lappend lines ""
     lappend lines ".ends $name"
