@@ -168,6 +168,11 @@ copy. The faults are listed below.
 | `ground_ring`      | one ring segment of the π-cell spiral removed         | `checks/shield.py` |
 | `ring_cut_bridged` | a Metal2 ground bar across the π-cell ring's cut      | `checks/shield.py` |
 
+Only `ngd_cap_small` edits a file that the sizing reads. Every other patch
+edits `layout/tile.tcl` or `layout/spiral.py`, so its copy is not sized
+again, and the tiler's patches change the placement after
+`floorplan::place` returns (`faults-1.2`).
+
 In `.ci/run` on a clean clone of the commit that brought the corrected
 extraction, the faults check took 89 s and the whole run 12 min 12 s of
 wall time (17 min 57 s of processor time) on a machine where `nproc` gives
