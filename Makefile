@@ -15,6 +15,10 @@ export PDK_ROOT PYTHON_EXE
 # so a hang fails the build instead of stalling it.
 TIMEOUT     = timeout --kill-after=10
 
+FN         = 5.8e9
+PHASE      = -67
+PARASITICS = cells/$(BLOCK).parasitics
+
 SIZE      = build/size/$(BLOCK).json
 SCHEMATIC = cells/$(BLOCK).spice
 SPIRALS   = build/gds/$(BLOCK)_lp.gds build/gds/$(BLOCK)_ln.gds
@@ -27,7 +31,7 @@ LIB_TCL   = $(wildcard lib/*.tcl)
 LEAF_TCL  = $(wildcard layout/leaf/*.tcl)
 PEX_TCL   = $(wildcard lib/extract/*.tcl)
 
-.PHONY: all schematic layout pex checks venv test clean
+.PHONY: all schematic resize layout pex checks venv test clean
 .DELETE_ON_ERROR:
 
 # everything that `signoff run signoff/rx_5g8.toml` reads
@@ -36,10 +40,18 @@ all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW) $(PEX)
 # ---------------------------------------------------------------- sizing
 
 # The committed schematic is compared with this one by sign-off
-# ([[rebuilt]]); `make schematic` renews the committed copy.
-build/size/$(BLOCK).mk build/size/$(BLOCK).spice $(SIZE) &: bin/ferngd $(LIB_TCL) signoff/rx_5g8.limits.toml
+# ([[rebuilt]]); `make schematic` renews the committed copy. The sizing
+# takes the committed parasitics, and predicts them where there are none.
+build/size/$(BLOCK).mk build/size/$(BLOCK).spice $(SIZE) &: bin/ferngd $(LIB_TCL) signoff/rx_5g8.limits.toml $(wildcard $(PARASITICS))
 	mkdir -p build/size
-	$(TIMEOUT) 300 tclsh bin/ferngd build $(BLOCK) --schematic build/size/$(BLOCK).spice > build/size/$(BLOCK).log
+	$(TIMEOUT) 300 tclsh bin/ferngd build --fn $(FN) --phase $(PHASE) --name $(BLOCK) \
+	    --parasitics $(if $(wildcard $(PARASITICS)),$(PARASITICS),predict) \
+	    --schematic build/size/$(BLOCK).spice > build/size/$(BLOCK).log
+
+# sizes, draws and extracts until the parasitics extract back to the
+# committed file, then renews the committed schematic
+resize:
+	$(TIMEOUT) 3600 tclsh scripts/resize.tcl --block $(BLOCK)
 
 schematic: build/size/$(BLOCK).spice
 	cp build/size/$(BLOCK).spice $(SCHEMATIC)

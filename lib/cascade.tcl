@@ -515,3 +515,401 @@ proc cascade::band_ripple {rows f1 f2} {
     set values [column_db $rows $f1 $f2 2]
     expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}
 }
+
+# ---------------------------------------------------------------- network
+
+# A two-port made of lumped elements between named nodes, solved by
+# eliminating every inner node. The elements are
+#   r A B OHM, c A B FARAD, rc A B OHM FARAD (series), rl A B OHM HENRY
+#   (series) and cores {A1 B1 A2 B2 ..} {R1 R2 ..} {{L11 L12 ..} ..}, a set
+#   of coupled inductors.
+# The elimination order is fixed once per network, least connected first,
+# so every solve of the same network does the same arithmetic. A plan, a
+# network of the same nodes prepared before, lends its order.
+proc cascade::network {elements ports {ground GND} {plan {}}} {
+    if {[llength $ports] != 2} {
+        error "network: two ports needed, got '$ports'"
+    }
+    set index [dict create]
+    set compiled {}
+    set pairs {}
+    foreach element $elements {
+        set kind [lindex $element 0]
+        switch -- $kind {
+            r - c {
+                if {[llength $element] != 4} {
+                    error "network: element '$element' needs two nodes and a value"
+                }
+                set values [lrange $element 3 end]
+                set nodes [lrange $element 1 2]
+            }
+            rc - rl {
+                if {[llength $element] != 5} {
+                    error "network: element '$element' needs two nodes and two values"
+                }
+                set values [lrange $element 3 end]
+                set nodes [lrange $element 1 2]
+            }
+            cores {
+                lassign $element kind nodes resistances inductances
+                set count [llength $resistances]
+                if {[llength $nodes] != 2*$count || [llength $inductances] != $count} {
+                    error "network: coupled cores '$element' do not match in size"
+                }
+                set values [list $resistances $inductances]
+            }
+            default {
+                error "network: element kind '$kind' unknown"
+            }
+        }
+        foreach value [concat {*}[concat {*}$values]] {
+            if {![string is double -strict $value]} {
+                error "network: value '$value' of '$element' is not a number"
+            }
+        }
+        set ids {}
+        foreach node $nodes {
+            if {$node eq $ground} {
+                lappend ids -1
+                continue
+            }
+            if {![dict exists $index $node]} {
+                dict set index $node [dict size $index]
+            }
+            lappend ids [dict get $index $node]
+        }
+        lappend compiled [list $kind $ids {*}$values]
+        foreach {a b} $ids {
+            lappend pairs [list $a $b]
+        }
+        if {$kind eq "cores"} {
+            foreach {a b} $ids {
+                foreach {c d} $ids {
+                    lappend pairs [list $a $c] [list $b $d] [list $a $d] [list $b $c]
+                }
+            }
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $index $port]} {
+            error "network: port $port joins no element"
+        }
+    }
+    set p1 [dict get $index [lindex $ports 0]]
+    set p2 [dict get $index [lindex $ports 1]]
+
+    if {[dict size $plan] && [dict get $plan index] eq $index && [dict get $plan ports] eq [list $p1 $p2]} {
+        return [dict create index $index elements $compiled steps [dict get $plan steps] ports [list $p1 $p2] \
+            zeros [dict get $plan zeros]]
+    }
+
+    # neighbour sets, then the order of elimination with its fill-in
+    set neighbours [dict create]
+    dict for {node id} $index {
+        dict set neighbours $id {}
+    }
+    foreach pair $pairs {
+        lassign $pair a b
+        if {$a < 0 || $b < 0 || $a == $b} continue
+        dict lappend neighbours $a $b
+        dict lappend neighbours $b $a
+    }
+    dict for {id list} $neighbours {
+        dict set neighbours $id [lsort -integer -unique $list]
+    }
+    set steps {}
+    set left [dict keys [dict remove $neighbours $p1 $p2]]
+    while {[llength $left]} {
+        set best ""
+        foreach id $left {
+            set degree [llength [dict get $neighbours $id]]
+            if {$best eq "" || $degree < $least} {
+                set best $id
+                set least $degree
+            }
+        }
+        set around [dict get $neighbours $best]
+        lappend steps [list $best $around]
+        foreach a $around {
+            set joined [concat [dict get $neighbours $a] $around]
+            set joined [lsearch -all -inline -not -exact [lsort -integer -unique $joined] $a]
+            dict set neighbours $a [lsearch -all -inline -not -exact $joined $best]
+        }
+        dict unset neighbours $best
+        set left [lsearch -all -inline -not -exact $left $best]
+    }
+    # every entry the stamps and the elimination touch, set to zero first
+    set keys [list $p1,$p1 $p1,$p2 $p2,$p1 $p2,$p2]
+    foreach pair $pairs {
+        lassign $pair a b
+        if {$a >= 0 && $b >= 0} {
+            lappend keys $a,$b $b,$a $a,$a $b,$b
+        }
+    }
+    foreach step $steps {
+        lassign $step k around
+        foreach a $around {
+            lappend keys $a,$k $k,$a
+            foreach b $around {
+                lappend keys $a,$b
+            }
+        }
+    }
+    set zeros {}
+    foreach key [lsort -unique $keys] {
+        lappend zeros $key 0.0
+    }
+    dict create index $index elements $compiled steps $steps ports [list $p1 $p2] zeros $zeros
+}
+
+# S-parameters of a prepared network at f for ports of z0
+proc cascade::network_s {network f {z0 50.0}} {
+    set w [expr {2.0*acos(-1.0)*$f}]
+    array set yr [dict get $network zeros]
+    array set yi [dict get $network zeros]
+
+    # stamps
+    foreach element [dict get $network elements] {
+        lassign $element kind ids
+        switch -- $kind {
+            r {
+                set gr [expr {1.0/[lindex $element 2]}]
+                set gi 0.0
+            }
+            c {
+                set gr 0.0
+                set gi [expr {$w*[lindex $element 2]}]
+            }
+            rc {
+                # 1/(R + 1/(jwC))
+                set zr [lindex $element 2]
+                set zi [expr {-1.0/($w*[lindex $element 3])}]
+                set den [expr {$zr*$zr + $zi*$zi}]
+                set gr [expr {$zr/$den}]
+                set gi [expr {-$zi/$den}]
+            }
+            rl {
+                set zr [lindex $element 2]
+                set zi [expr {$w*[lindex $element 3]}]
+                set den [expr {$zr*$zr + $zi*$zi}]
+                set gr [expr {$zr/$den}]
+                set gi [expr {-$zi/$den}]
+            }
+            cores {
+                lassign $element kind ids resistances inductances
+                set count [llength $resistances]
+                set z {}
+                for {set i 0} {$i < $count} {incr i} {
+                    set row {}
+                    for {set j 0} {$j < $count} {incr j} {
+                        set re [expr {$i == $j ? [lindex $resistances $i] : 0.0}]
+                        lappend row [list $re [expr {$w*[lindex $inductances $i $j]}]]
+                    }
+                    lappend z $row
+                }
+                set yc [cinverse $z]
+                for {set i 0} {$i < $count} {incr i} {
+                    set ai [lindex $ids [expr {2*$i}]]
+                    set bi [lindex $ids [expr {2*$i + 1}]]
+                    for {set j 0} {$j < $count} {incr j} {
+                        set aj [lindex $ids [expr {2*$j}]]
+                        set bj [lindex $ids [expr {2*$j + 1}]]
+                        lassign [lindex $yc $i $j] vr vi
+                        foreach {m n sign} [list $ai $aj 1 $bi $bj 1 $ai $bj -1 $bi $aj -1] {
+                            if {$m < 0 || $n < 0} continue
+                            set key $m,$n
+                            set yr($key) [expr {$yr($key) + $sign*$vr}]
+                            set yi($key) [expr {$yi($key) + $sign*$vi}]
+                        }
+                    }
+                }
+                continue
+            }
+        }
+        lassign $ids a b
+        foreach {m n sign} [list $a $a 1 $b $b 1 $a $b -1 $b $a -1] {
+            if {$m < 0 || $n < 0} continue
+            set key $m,$n
+            set yr($key) [expr {$yr($key) + $sign*$gr}]
+            set yi($key) [expr {$yi($key) + $sign*$gi}]
+        }
+    }
+
+    # Kron reduction onto the ports
+    foreach step [dict get $network steps] {
+        lassign $step k around
+        set pr $yr($k,$k)
+        set pi $yi($k,$k)
+        set den [expr {$pr*$pr + $pi*$pi}]
+        if {$den == 0.0} {
+            error "network: node [lindex [dict keys [dict get $network index]] $k] floats at $f Hz"
+        }
+        set ir [expr {$pr/$den}]
+        set ii [expr {-$pi/$den}]
+        foreach a $around {
+            set ar $yr($a,$k)
+            set ai $yi($a,$k)
+            set tr [expr {$ar*$ir - $ai*$ii}]
+            set ti [expr {$ar*$ii + $ai*$ir}]
+            foreach b $around {
+                set br $yr($k,$b)
+                set bi $yi($k,$b)
+                set yr($a,$b) [expr {$yr($a,$b) - ($tr*$br - $ti*$bi)}]
+                set yi($a,$b) [expr {$yi($a,$b) - ($tr*$bi + $ti*$br)}]
+            }
+        }
+    }
+
+    # two-port Y to S
+    lassign [dict get $network ports] p q
+    set y {}
+    foreach key [list $p,$p $p,$q $q,$p $q,$q] {
+        lappend y [list [expr {$z0*$yr($key)}] [expr {$z0*$yi($key)}]]
+    }
+    lassign $y y11 y12 y21 y22
+    set one {1.0 0.0}
+    set a11 [complex::add $one $y11]
+    set a22 [complex::add $one $y22]
+    set det [complex::sub [complex::mul $a11 $a22] [complex::mul $y12 $y21]]
+    set s11 [complex::div [complex::add [complex::mul [complex::sub $one $y11] $a22] [complex::mul $y12 $y21]] $det]
+    set s22 [complex::div [complex::add [complex::mul $a11 [complex::sub $one $y22]] [complex::mul $y12 $y21]] $det]
+    set s21 [complex::div [complex::mul {-2.0 0.0} $y21] $det]
+    set s12 [complex::div [complex::mul {-2.0 0.0} $y12] $det]
+    dict create s11 $s11 s21 $s21 s12 $s12 s22 $s22
+}
+
+# sweep of a prepared network: list of {f s11 s21 s22}
+proc cascade::network_sweep {network fs {z0 50.0}} {
+    set rows {}
+    foreach f $fs {
+        set s [network_fast $network $f $z0]
+        lappend rows [list $f [dict get $s s11] [dict get $s s21] [dict get $s s22]]
+    }
+    return $rows
+}
+
+# ---------------------------------------------------------------- compiled solve
+
+# The solve of one network shape as straight-line Tcl, every matrix entry
+# a local variable, so a search that solves the same shape many thousand
+# times spends no time on lookups. Shapes are compiled once and kept.
+proc cascade::compiled {network} {
+    variable programs
+    set shape [list [lmap e [dict get $network elements] {lrange $e 0 1}] [dict get $network steps] \
+        [dict get $network ports]]
+    if {[info exists programs] && [dict exists $programs $shape]} {
+        return [dict get $programs $shape]
+    }
+    set name ::cascade::program[expr {[info exists programs] ? [dict size $programs] : 0}]
+    set body {}
+    foreach {key zero} [dict get $network zeros] {
+        set v [string map {, _} $key]
+        append body "set r$v 0.0; set i$v 0.0\n"
+    }
+    set k 0
+    foreach element [dict get $network elements] {
+        lassign $element kind ids
+        if {$kind eq "cores"} {
+            append body "set yc \[cascade::core_admittance \$w \[lindex \$values $k\]\]\n"
+            set count [expr {[llength $ids]/2}]
+            for {set i 0} {$i < $count} {incr i} {
+                for {set j 0} {$j < $count} {incr j} {
+                    append body "lassign \[lindex \$yc $i $j\] vr vi\n"
+                    set ai [lindex $ids [expr {2*$i}]]
+                    set bi [lindex $ids [expr {2*$i + 1}]]
+                    set aj [lindex $ids [expr {2*$j}]]
+                    set bj [lindex $ids [expr {2*$j + 1}]]
+                    foreach {m n sign} [list $ai $aj + $bi $bj + $ai $bj - $bi $aj -] {
+                        if {$m < 0 || $n < 0} continue
+                        append body "set r${m}_$n \[expr {\$r${m}_$n $sign \$vr}\]; set i${m}_$n \[expr {\$i${m}_$n $sign \$vi}\]\n"
+                    }
+                }
+            }
+        } else {
+            switch -- $kind {
+                r  { append body "set gr \[expr {1.0/\[lindex \$values $k 0\]}\]; set gi 0.0\n" }
+                c  { append body "set gr 0.0; set gi \[expr {\$w*\[lindex \$values $k 0\]}\]\n" }
+                rc {
+                    append body "lassign \[lindex \$values $k\] zr c; set zi \[expr {-1.0/(\$w*\$c)}\]\n"
+                    append body "set den \[expr {\$zr*\$zr + \$zi*\$zi}\]; set gr \[expr {\$zr/\$den}\]; set gi \[expr {-\$zi/\$den}\]\n"
+                }
+                rl {
+                    append body "lassign \[lindex \$values $k\] zr l; set zi \[expr {\$w*\$l}\]\n"
+                    append body "set den \[expr {\$zr*\$zr + \$zi*\$zi}\]; set gr \[expr {\$zr/\$den}\]; set gi \[expr {-\$zi/\$den}\]\n"
+                }
+            }
+            lassign $ids a b
+            foreach {m n sign} [list $a $a + $b $b + $a $b - $b $a -] {
+                if {$m < 0 || $n < 0} continue
+                append body "set r${m}_$n \[expr {\$r${m}_$n $sign \$gr}\]; set i${m}_$n \[expr {\$i${m}_$n $sign \$gi}\]\n"
+            }
+        }
+        incr k
+    }
+    foreach step [dict get $network steps] {
+        lassign $step k around
+        append body "set den \[expr {\$r${k}_$k*\$r${k}_$k + \$i${k}_$k*\$i${k}_$k}\]\n"
+        append body "if {\$den == 0.0} {error \"network: node $k floats at \[expr {\$w/2.0/acos(-1.0)}\] Hz\"}\n"
+        append body "set ir \[expr {\$r${k}_$k/\$den}\]; set ii \[expr {-\$i${k}_$k/\$den}\]\n"
+        foreach a $around {
+            append body "set tr \[expr {\$r${a}_$k*\$ir - \$i${a}_$k*\$ii}\]; set ti \[expr {\$r${a}_$k*\$ii + \$i${a}_$k*\$ir}\]\n"
+            foreach b $around {
+                append body "set r${a}_$b \[expr {\$r${a}_$b - (\$tr*\$r${k}_$b - \$ti*\$i${k}_$b)}\]; "
+                append body "set i${a}_$b \[expr {\$i${a}_$b - (\$tr*\$i${k}_$b + \$ti*\$r${k}_$b)}\]\n"
+            }
+        }
+    }
+    lassign [dict get $network ports] p q
+    append body "list \[list \$r${p}_$p \$i${p}_$p\] \[list \$r${p}_$q \$i${p}_$q\] \[list \$r${q}_$p \$i${q}_$p\] \[list \$r${q}_$q \$i${q}_$q\]\n"
+    proc $name {values w} $body
+    dict set programs $shape $name
+    return $name
+}
+
+# admittance matrix of coupled cores: values {resistances inductances}.
+# The corners of one search step share their cores, so the last few
+# matrices are kept.
+proc cascade::core_admittance {w values} {
+    variable cores_kept
+    set key [list $w $values]
+    if {[info exists cores_kept] && [dict exists $cores_kept $key]} {
+        return [dict get $cores_kept $key]
+    }
+    if {![info exists cores_kept] || [dict size $cores_kept] > 64} {
+        set cores_kept {}
+    }
+    lassign $values resistances inductances
+    set count [llength $resistances]
+    set z {}
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        for {set j 0} {$j < $count} {incr j} {
+            lappend row [list [expr {$i == $j ? [lindex $resistances $i] : 0.0}] [expr {$w*[lindex $inductances $i $j]}]]
+        }
+        lappend z $row
+    }
+    set yc [cinverse $z]
+    dict set cores_kept $key $yc
+    return $yc
+}
+
+# S-parameters of a prepared network through its compiled solve
+proc cascade::network_fast {network f {z0 50.0}} {
+    set program [compiled $network]
+    set values [lmap e [dict get $network elements] {lrange $e 2 end}]
+    set w [expr {2.0*acos(-1.0)*$f}]
+    lassign [$program $values $w] y11 y12 y21 y22
+    set y11 [complex::scale $y11 $z0]
+    set y12 [complex::scale $y12 $z0]
+    set y21 [complex::scale $y21 $z0]
+    set y22 [complex::scale $y22 $z0]
+    set one {1.0 0.0}
+    set a11 [complex::add $one $y11]
+    set a22 [complex::add $one $y22]
+    set det [complex::sub [complex::mul $a11 $a22] [complex::mul $y12 $y21]]
+    set s11 [complex::div [complex::add [complex::mul [complex::sub $one $y11] $a22] [complex::mul $y12 $y21]] $det]
+    set s22 [complex::div [complex::add [complex::mul $a11 [complex::sub $one $y22]] [complex::mul $y12 $y21]] $det]
+    set s21 [complex::div [complex::mul {-2.0 0.0} $y21] $det]
+    set s12 [complex::div [complex::mul {-2.0 0.0} $y12] $det]
+    dict create s11 $s11 s21 $s21 s12 $s12 s22 $s22
+}

@@ -36,6 +36,17 @@ namespace eval devices {
     variable cperi         40.0e-18
     variable cfactor       {typ 1.0 bcs 0.9 wcs 1.1}
     variable cmim_min      1.14
+
+    # series resistance of the kit's cap_cmim subcircuit (R1)
+    variable cmim_r        0.055
+
+    # rppd capacitance to the bulk at each end, on (l + 0.86 um) w and on
+    # l + 0.86 um + w. Fitted to the kit model in ngspice at l = 2 um, where
+    # it holds within 0.1 aF from w = 3 to 10 um; the segments are never
+    # drawn at another length.
+    variable rppd_lhead    0.86
+    variable rppd_ca       40.0e-18
+    variable rppd_cp       22.17e-18
     variable cmim_area_max 5625.0
 
     # unit sizing
@@ -87,6 +98,16 @@ proc devices::rppd_r {w l corner} {
         error "devices: rppd w=[format %g $w_um]u l=[format %g $l_um]u is above the kit maximum of 1 mm"
     }
     expr {$sheet*$l_um/($w_um + $rppd_dw) + 2.0*$rppd_rz/$w_um}
+}
+
+# rppd capacitance to the bulk at each end, w and l in m
+proc devices::rppd_c {w l} {
+    variable rppd_lhead
+    variable rppd_ca
+    variable rppd_cp
+    set w_um [expr {[positive w $w]*1e6}]
+    set l_um [expr {[positive l $l]*1e6 + $rppd_lhead}]
+    expr {$rppd_ca*$l_um*$w_um + $rppd_cp*($l_um + $w_um)}
 }
 
 # cap_cmim plate, w and l in m

@@ -1,5 +1,5 @@
 # ============================================================================
-# size.tcl    first sizing of the integrated phase shifter
+# size.tcl    sizing of the integrated phase shifter from its specification
 # ============================================================================
 
 set here [file dirname [info script]]
@@ -10,24 +10,13 @@ source [file join $here devices.tcl]
 source [file join $here limits.tcl]
 source [file join $here floorplan.tcl]
 source [file join $here coupling.tcl]
+source [file join $here cps.tcl]
+source [file join $here optimize.tcl]
+source [file join $here parasitics.tcl]
 
 namespace eval size {
-    # Lumped targets. The first set came from a five-corner study of the
-    # lumped shifter with both spirals at Q = 8 (lp 2.21 nH, cp 0.227 pF,
-    # rn 84.6 ohm, ln 2.95 nH, cn 0.306 pF). They are re-centred by
-    # studies/recentre.py on the extracted netlist at the five corners, in
-    # passes with a new layout and extraction between them: two on the
-    # C-only extraction, two on the R-C one, two more once the spirals
-    # took their path values and one once they were coupled.
-    variable plan {
-        fn    5.8e9
-        lp    1.8919e-9
-        cp    0.21871e-12
-        rn    84.885
-        ln    2.7187e-9
-        cn    0.29376e-12
-        q     8.0
-    }
+    # centre frequency of the block being sized
+    variable fn 5.8e9
 
     # spiral candidates
     variable turns  {2 3 4}
@@ -44,8 +33,33 @@ namespace eval size {
     # for the ratio that steers the diameter (within 1 % of it)
     variable filaments       7
     variable steer_filaments 3
-}
 
+    # The lumped start takes both spirals at this Q, below what the drawn
+    # spirals reach, so the start does not lean on a loss it may not get.
+    variable start_q 8.0
+
+    # band of the figures: fn -15 % to +15 % in 175 points, as the sp bench
+    variable band_share 0.15
+    variable band_points 175
+    variable start_points 9
+
+    # search steps of diameter, plate sides and rppd width, m
+    variable steps {d_pi 2e-6 d_ngd 2e-6 cp 0.2e-6 cn 0.2e-6 rw 0.05e-6}
+
+    # A pass ends the search when the geometry moved less than this share
+    # of each step since the pass before.
+    variable settle 0.02
+    variable settle_margin 5e-4
+    variable passes 6
+
+    # rppd segments stay 2 um long, so the heads, which the kit gives no
+    # corner spread, hold a fixed share of R
+    variable seg_length 2e-6
+    variable head_share_max 0.15
+
+    # the robust margin scales every spiral's L by these factors together
+    variable l_factors {0.97 1.0 1.03}
+}
 # ---------------------------------------------------------------- spirals
 
 # Spiral whose inductance seen at fn, with its own winding and end
@@ -58,20 +72,20 @@ namespace eval size {
 #   run: L and R of the placed feed and return outside the spiral's path,
 #   once the floorplan gives them; the straight feed bar stands in before
 proc size::spiral_for {target w n feed grounded {final ""} {run {}}} {
-    variable plan
+    variable fn
     variable space
     variable steer_filaments
     variable filaments
     if {$final eq ""} {
         set final $filaments
     }
-    set f [dict get $plan fn]
+    set f $fn
     set omega [expr {2*acos(-1.0)*$f}]
     set goal $target
     set ratio 1.0
     for {set i 0} {$i < 6} {incr i} {
-        set d [spiral::synth [expr {$goal/$ratio}] $w $space $n]
-        set m [with_run [spiral::model $w $space $d $n 1 $feed] $run]
+        set d [spiral::synth [expr {$goal/$ratio}] $w $space $n $f]
+        set m [with_run [spiral::model $w $space $d $n 1 $feed $f] $run]
         set ratio [expr {[dict get [spiral::drawn $w $space $d $n $f $steer_filaments] L]/[dict get $m L]}]
         set c [dict get $m Cw]
         if {$grounded} {
@@ -82,7 +96,7 @@ proc size::spiral_for {target w n feed grounded {final ""} {run {}}} {
         set goal [expr {$lcore/(1.0 + $omega*$omega*$lcore*$c)}]
     }
     # diameter on a 10 nm step, so layout and schematic state the same value
-    set d [expr {round([spiral::synth [expr {$goal/$ratio}] $w $space $n]*1e8)/1e8}]
+    set d [expr {round([spiral::synth [expr {$goal/$ratio}] $w $space $n $f]*1e8)/1e8}]
     set m [with_run [path_model $w $space $d $n 1 $feed $f $final] $run]
     dict create w $w s $space d $d n $n feed $feed model $m \
         q [expr {$omega*[dict get $m L]/[dict get $m R]}]
@@ -99,7 +113,7 @@ proc size::with_run {m run} {
 
 # spiral::model with L and R of the drawn path at f
 proc size::path_model {w s d n oxide feed f filaments} {
-    set m [spiral::model $w $s $d $n $oxide $feed]
+    set m [spiral::model $w $s $d $n $oxide $feed $f]
     set drawn [spiral::drawn $w $s $d $n $f $filaments]
     dict set m L [dict get $drawn L]
     dict set m R [dict get $drawn R]
@@ -141,6 +155,132 @@ proc size::outer {s} {
     expr {[dict get $s d] + 2*[dict get $s n]*[dict get $s w] + 2*([dict get $s n] - 1)*[dict get $s s]}
 }
 
+# ---------------------------------------------------------------- specification
+
+# Binding rows of the limits file for one cell, with the band and the
+# five corners. The phase window is kept but centred on phi0, and the band
+# is fn -15 % to +15 %, so another specification is judged as the limits
+# file judges its own block.
+proc size::spec {fn phase r0 limits_file cell} {
+    variable band_share
+    foreach {name value} [list fn $fn phase $phase r0 $r0] {
+        if {![string is double -strict $value]} {
+            error "size: $name '$value' is not a number"
+        }
+    }
+    if {$fn <= 0 || $r0 <= 0} {
+        error "size: fn and r0 must be above zero"
+    }
+    set rows {}
+    foreach row [limits::binding $limits_file $cell sp] {
+        if {[lindex [split [dict get $row figure] .] 1] eq "phase_fn_deg" \
+                && [dict exists $row min] && [dict exists $row max]} {
+            set half [expr {([dict get $row max] - [dict get $row min])/2.0}]
+            dict set row min [expr {$phase - $half}]
+            dict set row max [expr {$phase + $half}]
+        }
+        dict set row scale [scale $row]
+        lappend rows $row
+    }
+    set corners [limits::corners $limits_file]
+    foreach corner $corners {
+        devices::section $corner res
+    }
+    set match ""
+    foreach row $rows {
+        if {[lindex [split [dict get $row figure] .] 1] eq "s11_max_db" && [dict exists $row max]} {
+            set match [dict get $row max]
+        }
+    }
+    if {$match eq ""} {
+        error "size: $limits_file holds no S11 row for $cell, which sets the match of the start"
+    }
+    dict create fn $fn phase $phase r0 $r0 cell $cell rows $rows corners $corners match $match \
+        f1 [expr {$fn*(1.0 - $band_share)}] f2 [expr {$fn*(1.0 + $band_share)}]
+}
+
+# Scale of a row's margin: half the window of a two-sided row, else the
+# size of its one limit (3 deg, 4 deg, 8 dB, 1.5 dB and 10 dB here)
+proc size::scale {row} {
+    set name [dict get $row name]
+    if {[dict exists $row min] && [dict exists $row max]} {
+        set scale [expr {([dict get $row max] - [dict get $row min])/2.0}]
+    } elseif {[dict exists $row max]} {
+        set scale [expr {abs([dict get $row max])}]
+    } elseif {[dict exists $row min]} {
+        set scale [expr {abs([dict get $row min])}]
+    } else {
+        error "size: row $name has no bound"
+    }
+    if {!($scale > 0)} {
+        error "size: row $name gives no scale for its margin"
+    }
+    return $scale
+}
+
+# normalised margins: dict corner -> dict row -> margin
+#   figures: dict corner -> figure -> value
+proc size::margins {spec figures} {
+    set result {}
+    dict for {corner values} $figures {
+        foreach row [dict get $spec rows] {
+            set key [lindex [split [dict get $row figure] .] 1]
+            if {![dict exists $values $key]} {
+                error "size: corner $corner has no figure $key for row [dict get $row name]"
+            }
+            dict set result $corner [dict get $row name] \
+                [expr {[limits::margin $row [dict get $values $key]]/[dict get $row scale]}]
+        }
+    }
+    return $result
+}
+
+# the band's frequencies: the full sweep, or count points with fn
+proc size::band {spec {count ""}} {
+    variable band_points
+    if {$count eq ""} {
+        set count $band_points
+    }
+    set fs [cascade::points [dict get $spec f1] [dict get $spec f2] $count]
+    lsort -real -unique [concat $fs [dict get $spec fn]]
+}
+
+# ---------------------------------------------------------------- lumped start
+
+# Five-corner search of the lumped shifter from the closed forms, with
+# both spirals at the start Q and no parasitics. The closed forms take the
+# specification's S11 limit as the match.
+proc size::lumped {spec} {
+    variable start_q
+    variable start_points
+    set closed [cps::closed_forms [cps::spec [dict get $spec fn] [dict get $spec phase] \
+        [dict get $spec match] [dict get $spec r0]]]
+    set start [lmap key {lp cp r l c} {expr {log([dict get $closed $key])}}]
+    set fs [band $spec $start_points]
+    set result [optimize::nelder_mead [list size::lumped_cost $spec $fs] $start {0.2 0.2 0.2 0.2 0.2} \
+        -xtol 2e-2 -ftol 1e-5 -cap 3000]
+    set values [lmap v [dict get $result x] {expr {exp($v)}}]
+    dict create closed $closed values [dict create {*}[concat {*}[lmap k {lp cp r l c} v $values {list $k $v}]]] \
+        margin [expr {-[dict get $result value]}] evaluations [dict get $result evaluations]
+}
+
+proc size::lumped_cost {spec fs logs} {
+    variable start_q
+    lassign [lmap v $logs {expr {exp($v)}}] lp cp r l c
+    set w [expr {2.0*acos(-1.0)*[dict get $spec fn]}]
+    set figures {}
+    foreach corner [dict get $spec corners] {
+        set cfactor [dict get $devices::cfactor [devices::section $corner cap]]
+        set rfactor [expr {[dict get $devices::rsh [devices::section $corner res]]/[dict get $devices::rsh typ]}]
+        set pi [dict create L $lp R [expr {$w*$lp/$start_q}] Cox 0.0 Cw 0.0]
+        set ngd [dict create L $l R [expr {$w*$l/$start_q}] Cox 0.0 Cw 0.0]
+        set design [dict create cp [expr {$cp*$cfactor}] pi $pi \
+            ngd [dict create c [expr {$c*$cfactor}] r [expr {$r*$rfactor}] spiral $ngd]]
+        dict set figures $corner [cascade::figures [cascade::sweep $design $fs] [dict get $spec fn]]
+    }
+    expr {-[lindex [optimize::worst [margins $spec $figures]] 0]}
+}
+
 # ---------------------------------------------------------------- block
 
 # resistance of a picked rppd array at one corner
@@ -154,65 +294,9 @@ proc size::rppd_total {pick corner} {
     }
 }
 
-# pick: optional dict pi {w n} ngd {w n}, which skips the candidate search
-proc size::first {{pick {}}} {
-    variable plan
-
-    # spirals with the floorplan's feed estimate
-    if {[dict size $pick]} {
-        variable steer_filaments
-        set pi [spiral_for [dict get $plan lp] [dict get $pick pi w] [dict get $pick pi n] 0.0 0 $steer_filaments]
-        set ngd [spiral_for [dict get $plan ln] [dict get $pick ngd w] [dict get $pick ngd n] 0.0 1 $steer_filaments]
-    } else {
-        set pi [best_spiral [dict get $plan lp] 0.0 0]
-        set ngd [best_spiral [dict get $plan ln] 0.0 1]
-    }
-    set feeds [floorplan::feed_estimate [outer $pi] [outer $ngd]]
-    set pi [spiral_for [dict get $plan lp] [dict get $pi w] [dict get $pi n] [dict get $feeds pi] 0]
-    set ngd [spiral_for [dict get $plan ln] [dict get $ngd w] [dict get $ngd n] [dict get $feeds ngd] 1]
-    set sized [passives $pi $ngd]
-    dict set sized feeds $feeds
-
-    # Sized again with the placed runs, whose L replaces the feed bar's and
-    # holds the NGD returns as well. The NGD spiral takes the mean of its
-    # two placed branches.
-    set runs [runs [place $sized]]
-    set ngd_run {}
-    foreach key {L R} {
-        dict set ngd_run $key [expr {([dict get $runs xln1 $key] + [dict get $runs xln2 $key])/2.0}]
-    }
-    set pi [spiral_for [dict get $plan lp] [dict get $pi w] [dict get $pi n] \
-        [dict get $runs xlp length] 0 "" [dict get $runs xlp]]
-    set ngd [spiral_for [dict get $plan ln] [dict get $ngd w] [dict get $ngd n] \
-        [dict get $runs xln1 length] 1 "" $ngd_run]
-    set sized [dict merge $sized [passives $pi $ngd]]
-
-    set placed [place $sized]
-    dict set sized runs [runs $placed]
-    dict set sized coupling [couple $sized $placed]
-    return $sized
-}
-
-# NGD resistor and pi-cell capacitor for two sized spirals, quantised
-proc size::passives {pi ngd} {
-    variable plan
-    set omega [expr {2*acos(-1.0)*[dict get $plan fn]}]
-
-    # NGD series resistance kept at the lumped study's total
-    set rtotal [expr {[dict get $plan rn] + $omega*[dict get $plan ln]/[dict get $plan q]}]
-    set model [dict get $ngd model]
-    set rppd [expr {$rtotal - [dict get $model R] - [dict get $model rfeed]}]
-
-    # pi-cell capacitor less the spiral's own end capacitance
-    set cp [expr {[dict get $plan cp] - [dict get $pi model Cox]/2.0}]
-
-    # quantise
-    set cp_plates [devices::plates $cp]
-    set cn_plates [devices::plates [dict get $plan cn]]
-    set res [devices::rppd_pick $rppd]
-
-    dict create plan $plan pi $pi ngd $ngd rppd_target $rppd cp_target $cp \
-        cp_plates $cp_plates cn_plates $cn_plates rppd $res
+# outer flat-to-flat diameter of a sized spiral
+proc size::outer {s} {
+    expr {[dict get $s d] + 2*[dict get $s n]*[dict get $s w] + 2*([dict get $s n] - 1)*[dict get $s s]}
 }
 
 # floorplan of a sized block from the spirals' cell facts
@@ -231,9 +315,9 @@ proc size::place {sized} {
 
 # length, L and R at fn of each spiral's placed runs
 proc size::runs {placed} {
-    variable plan
+    variable fn
     set result {}
-    dict for {name value} [coupling::runs [dict get $placed currents] [dict get $plan fn]] {
+    dict for {name value} [coupling::runs [dict get $placed currents] $fn] {
         dict set result $name [dict replace $value length [expr {[dict get $placed runs $name]*1e-6}]]
     }
     return $result
@@ -256,37 +340,6 @@ proc size::couple {sized placed} {
     set inductances [dict create xlp [dict get $sized pi model L] xln1 [dict get $sized ngd model L] \
         xln2 [dict get $sized ngd model L]]
     dict create mutuals $mutuals factors [coupling::factors $mutuals $inductances]
-}
-
-# lumped design dict of a sized block at one corner
-#   oxide 0 drops the spirals' Cox, as in the extracted netlist
-proc size::design {sized corner {oxide 1} {cnode 0.0}} {
-    set parts {}
-    foreach key {pi ngd ngd2} source {pi ngd ngd} instance {xlp xln1 xln2} {
-        set s [dict get $sized $source]
-        set m [spiral::model [dict get $s w] [dict get $s s] [dict get $s d] [dict get $s n] $oxide [dict get $s feed]]
-        # the sized spiral's path values, as the netlist's lsp and rsp give them
-        foreach quantity {L R} {
-            dict set m $quantity [dict get $s model $quantity]
-        }
-        if {[dict exists $sized runs $instance]} {
-            set m [with_run $m [dict get $sized runs $instance]]
-        }
-        dict set m oxide $oxide
-        dict set parts $key $m
-    }
-    lassign [dict get $sized cp_plates] count side
-    set cp [expr {$count*[devices::cmim_c $side $side $corner]}]
-    lassign [dict get $sized cn_plates] count side
-    set cn [expr {$count*[devices::cmim_c $side $side $corner]}]
-    set r [rppd_total [dict get $sized rppd] $corner]
-    set design [dict create cp $cp cnode $cnode pi [dict get $parts pi] \
-        ngd [dict create c $cn r $r spiral [dict get $parts ngd]] \
-        ngd2 [dict create c $cn r $r spiral [dict get $parts ngd2]]]
-    if {[dict exists $sized coupling]} {
-        dict set design coupling [dict get $sized coupling mutuals]
-    }
-    return $design
 }
 
 # Least margin of each limits row over the corners, and the corner that
@@ -313,12 +366,520 @@ proc size::worst_margins {rows figures} {
     return $worst
 }
 
-# figures at every corner: dict corner -> figures
-proc size::corners {sized limits_file {oxide 1}} {
+# ---------------------------------------------------------------- geometry
+
+# The free values of a geometry, in the order of the search steps
+proc size::free {geometry} {
+    list [dict get $geometry pi d] [dict get $geometry ngd d] \
+        [dict get $geometry cp] [dict get $geometry cn] [dict get $geometry rw]
+}
+
+proc size::with_free {geometry x} {
+    lassign $x d_pi d_ngd cp cn rw
+    dict set geometry pi d $d_pi
+    dict set geometry ngd d $d_ngd
+    dict set geometry cp $cp
+    dict set geometry cn $cn
+    dict set geometry rw $rw
+    return $geometry
+}
+
+# the sized dict of the writers (schematic, floorplan) for a geometry
+proc size::sized_of {geometry} {
+    variable seg_length
+    set sized {}
+    foreach key {pi ngd} {
+        dict set sized $key [dict create w [dict get $geometry $key w] s [dict get $geometry $key s] \
+            d [dict get $geometry $key d] n [dict get $geometry $key n] feed 0.0]
+    }
+    dict set sized cp_plates [list 1 [dict get $geometry cp] 0.0]
+    dict set sized cn_plates [list 1 [dict get $geometry cn] 0.0]
+    dict set sized rppd [list 1 [dict get $geometry rw] $seg_length parallel 0.0]
+    return $sized
+}
+
+# Start geometry from the lumped values: each spiral synthesised for its
+# L with the feed estimate, one plate per capacitor and one rppd segment.
+proc size::start {spec lumped} {
+    variable fn
+    variable seg_length
+    set values [dict get $lumped values]
+    set pi [best_spiral [dict get $values lp] 0.0 0]
+    set ngd [best_spiral [dict get $values l] 0.0 1]
+    set feeds [floorplan::feed_estimate [outer $pi] [outer $ngd]]
+    set pi [spiral_for [dict get $values lp] [dict get $pi w] [dict get $pi n] [dict get $feeds pi] 0]
+    set ngd [spiral_for [dict get $values l] [dict get $ngd w] [dict get $ngd n] [dict get $feeds ngd] 1]
+
+    set cp [expr {[dict get $values cp] - [dict get $pi model Cox]/2.0}]
+    set rppd [expr {[dict get $values r] - [dict get $ngd model R] - [dict get $ngd model rfeed]}]
+    set geometry {}
+    foreach key {pi ngd} {
+        set s [expr {$key eq "pi" ? $pi : $ngd}]
+        dict set geometry $key [dict create w [dict get $s w] s [dict get $s s] d [dict get $s d] n [dict get $s n]]
+    }
+    dict set geometry cp [plate_side $cp]
+    dict set geometry cn [plate_side [dict get $values c]]
+    dict set geometry rw [rppd_width $rppd]
+    return $geometry
+}
+
+# side of one square plate of capacitance c at typical
+proc size::plate_side {c} {
+    set area [expr {$devices::carea}]
+    set peri $devices::cperi
+    set c [devices::positive capacitance $c]
+    expr {(-4.0*$peri + sqrt(16.0*$peri*$peri + 4.0*$area*$c))/(2.0*$area)*1e-6}
+}
+
+# width of one 2 um rppd segment of resistance r at typical
+proc size::rppd_width {r} {
+    variable seg_length
+    set r [devices::positive resistance $r]
+    set sheet [dict get $devices::rsh typ]
+    set dw $devices::rppd_dw
+    set rz $devices::rppd_rz
+    set l [expr {$seg_length*1e6}]
+    # r w (w + dw) = sheet l w + 2 rz (w + dw), in um
+    set b [expr {$r*$dw - $sheet*$l - 2.0*$rz}]
+    set c [expr {-2.0*$rz*$dw}]
+    expr {(-$b + sqrt($b*$b - 4.0*$r*$c))/(2.0*$r)*1e-6}
+}
+
+# A geometry the layout can hold: spirals within their diameter range,
+# plates and rppd within the kit and the floorplan. Returns how far out.
+proc size::outside {geometry} {
+    variable dmin
+    variable dmax
+    variable dout_max
+    set out 0.0
+    foreach key {pi ngd} {
+        set s [dict get $geometry $key]
+        set d [dict get $s d]
+        set out [expr {$out + max(0.0, $dmin - $d)/1e-6 + max(0.0, $d - $dmax)/1e-6}]
+        set dout [expr {$d + 2*[dict get $s n]*[dict get $s w] + 2*([dict get $s n] - 1)*[dict get $s s]}]
+        set out [expr {$out + max(0.0, $dout - $dout_max)/1e-6}]
+    }
+    foreach key {cp cn} {
+        set side [expr {[dict get $geometry $key]*1e6}]
+        set out [expr {$out + max(0.0, $devices::plate_min - $side) + max(0.0, $side - $devices::plate_max)}]
+    }
+    set rw [expr {[dict get $geometry rw]*1e6}]
+    expr {$out + max(0.0, $devices::rppd_wmin - $rw) + max(0.0, $rw - $devices::seg_wmax)}
+}
+
+# ---------------------------------------------------------------- context
+
+# What the search holds fixed while it moves the geometry: each spiral's
+# path L and R at one diameter, its placed runs and mutuals, the
+# parasitics, and the floorplan they came from. The search steers L and R
+# from there by the current-sheet ratio, as models/spiral.lib does.
+#   source: a parasitics dict, or "predict" to take them from the floorplan
+proc size::context {spec geometry filaments source} {
+    variable fn
+    set sized [sized_of $geometry]
+    set spirals {}
+    foreach key {pi ngd} {
+        lassign [lmap k {w s d n} {dict get $geometry $key $k}] w s d n
+        set path [spiral::drawn $w $s $d $n $fn $filaments]
+        set model [spiral::model $w $s $d $n 1 0 $fn]
+        dict set spirals $key [dict create d $d lsp [dict get $path L] rsp [dict get $path R] \
+            lsheet [dict get $model L] rfit [dict get $model R] Cox [dict get $model Cox]]
+        dict set sized $key model [dict merge $model [dict create L [dict get $path L] R [dict get $path R] \
+            lsp [dict get $path L] rsp [dict get $path R]]]
+    }
+    set placed [place $sized]
+    set runs [runs $placed]
+    set coupling [couple $sized $placed]
+    if {$source eq "predict"} {
+        set cox [dict create xlp [dict create Cox [dict get $spirals pi Cox]] \
+            xln1 [dict create Cox [dict get $spirals ngd Cox]] xln2 [dict create Cox [dict get $spirals ngd Cox]]]
+        set parasitics [parasitics::predict $placed $cox]
+    } else {
+        set parasitics $source
+    }
+    dict create spec $spec geometry $geometry filaments $filaments spirals $spirals runs $runs \
+        coupling $coupling parasitics $parasitics source [expr {$source eq "predict" ? "predicted" : "file"}] \
+        fs [band $spec 11] network {}
+}
+
+# The schematic's devices and their nets, as parasitics::devices gives
+# them for the written schematic
+proc size::devices {} {
+    dict create \
+        xlp    {kind inductor2 nets {la RF_IN lb RF_OUT}} \
+        xcp1_1 {kind cap_cmim nets {plus RF_IN minus GND}} \
+        xcp2_1 {kind cap_cmim nets {plus RF_OUT minus GND}} \
+        xcn1_1 {kind cap_cmim nets {plus RF_IN minus ngd1_c}} \
+        xrn1_1 {kind rppd nets {a ngd1_c b ngd1_r}} \
+        xln1   {kind inductor2 nets {la ngd1_r lb GND}} \
+        xcn2_1 {kind cap_cmim nets {plus RF_OUT minus ngd2_c}} \
+        xrn2_1 {kind rppd nets {a ngd2_c b ngd2_r}} \
+        xln2   {kind inductor2 nets {la ngd2_r lb GND}}
+}
+
+proc size::nets {} {
+    list RF_IN RF_OUT GND ngd1_c ngd1_r ngd2_c ngd2_r
+}
+
+# L, R and Cw of a spiral at diameter d, steered from the context's path values
+proc size::steered {context key d} {
+    variable fn
+    set ref [dict get $context spirals $key]
+    set g [dict get $context geometry $key]
+    set model [spiral::model [dict get $g w] [dict get $g s] $d [dict get $g n] 1 0 $fn]
+    dict create L [expr {[dict get $ref lsp]*[dict get $model L]/[dict get $ref lsheet]}] \
+        R [expr {[dict get $ref rsp]*[dict get $model R]/[dict get $ref rfit]}] \
+        Cw [dict get $model Cw]
+}
+
+proc size::spiral_values {context geometry} {
+    dict create pi [steered $context pi [dict get $geometry pi d]] ngd [steered $context ngd [dict get $geometry ngd d]]
+}
+
+# Elements of the block at one corner, as the extracted netlist holds it:
+# the spirals without their oxide capacitance, which the parasitics carry,
+# the runs' L with their R left to the parasitics' wires, and the kit's
+# cap_cmim and rppd with their own parasitic terms.
+#   lscale: factor on every spiral inductance, self and mutual
+proc size::elements {context geometry corner {lscale 1.0} {spirals {}}} {
+    variable seg_length
+    if {![dict size $spirals]} {
+        set spirals [spiral_values $context $geometry]
+    }
+    set parasitics [dict get $context parasitics]
+    set terminal [dict get $parasitics terminals]
+    set elements {}
+    foreach item [dict get $parasitics resistors] {
+        lappend elements [list r {*}$item]
+    }
+    foreach item [dict get $parasitics capacitors] {
+        lappend elements [list c {*}$item]
+    }
+
+    # capacitors
+    foreach {name key} {xcp1_1 cp xcp2_1 cp xcn1_1 cn xcn2_1 cn} {
+        set side [dict get $geometry $key]
+        lappend elements [list rc [dict get $terminal $name plus] [dict get $terminal $name minus] \
+            $devices::cmim_r [devices::cmim_c $side $side $corner]]
+    }
+
+    # resistors
+    set rw [dict get $geometry rw]
+    set r [devices::rppd_r $rw $seg_length $corner]
+    set cend [devices::rppd_c $rw $seg_length]
+    foreach name {xrn1_1 xrn2_1} {
+        set a [dict get $terminal $name a]
+        set b [dict get $terminal $name b]
+        lappend elements [list r $a $b $r] [list c $a GND $cend] [list c $b GND $cend]
+    }
+
+    # spirals
+    set nodes {}
+    set resistances {}
+    set selfs {}
+    foreach name {xlp xln1 xln2} key {pi ngd ngd} {
+        set s [dict get $spirals $key]
+        set la [dict get $terminal $name la]
+        set lb [dict get $terminal $name lb]
+        set lrun [dict get $context runs $name L]
+        set end $name.end
+        lappend elements [list rl $la $end 0.0 $lrun] [list c $end $lb [dict get $s Cw]]
+        lappend nodes $end $lb
+        lappend resistances [dict get $s R]
+        lappend selfs [expr {$lscale*[dict get $s L]}]
+    }
+    set m [dict get $context coupling mutuals]
+    set inductances {}
+    foreach i {0 1 2} one {xlp xln1 xln2} {
+        set row {}
+        foreach j {0 1 2} two {xlp xln1 xln2} {
+            if {$i == $j} {
+                lappend row [lindex $selfs $i]
+            } else {
+                set pair [expr {$i < $j ? "${one}_$two" : "${two}_$one"}]
+                lappend row [expr {$lscale*[dict get $m $pair]}]
+            }
+        }
+        lappend inductances $row
+    }
+    lappend elements [list cores $nodes $resistances $inductances]
+    return $elements
+}
+
+# band figures of a geometry at every corner
+#   fs: frequencies, or a dict corner -> frequencies
+proc size::figures {context geometry fs {lscale 1.0}} {
+    set spec [dict get $context spec]
+    set spirals [spiral_values $context $geometry]
+    set ports [list [dict get $context parasitics terminals port RF_IN] \
+        [dict get $context parasitics terminals port RF_OUT]]
     set result {}
-    foreach corner [limits::corners $limits_file] {
-        set figures [cascade::figures [cascade::sweep [design $sized $corner $oxide]] 5.8e9]
-        dict set result $corner $figures
+    set plan {}
+    foreach corner [dict get $spec corners] {
+        set network [cascade::network [elements $context $geometry $corner $lscale $spirals] $ports GND $plan]
+        set plan $network
+        set points [expr {[dict exists $fs $corner] ? [dict get $fs $corner] : $fs}]
+        dict set result $corner [cascade::figures [cascade::network_sweep $network $points [dict get $spec r0]] \
+            [dict get $spec fn]]
     }
     return $result
+}
+
+# negative worst margin of a free vector, for the minimiser; a geometry
+# the layout cannot hold costs its distance outside
+proc size::cost {context base x} {
+    set geometry [with_free $base $x]
+    set out [outside $geometry]
+    if {$out > 0} {
+        return [expr {10.0 + $out}]
+    }
+    set spec [dict get $context spec]
+    expr {-[lindex [optimize::worst [margins $spec [figures $context $geometry [dict get $context fs]]]] 0]}
+}
+
+# The points the search evaluates at each corner: fn, the band edges and
+# the worst points of that corner's full sweep
+proc size::worst_points {spec sweeps} {
+    set result {}
+    dict for {corner rows} $sweeps {
+        set fs [list [dict get $spec fn] [dict get $spec f1] [dict get $spec f2]]
+        set freqs [lmap row $rows {lindex $row 0}]
+        set phases [cascade::phases $rows]
+        set at [cascade::at_fn $freqs $phases [dict get $spec fn] "worst points"]
+        foreach column {dev s21max s21min s11 s22} {
+            set best ""
+            foreach row $rows phase $phases {
+                lassign $row f s11 s21 s22
+                switch -- $column {
+                    dev    { set v [expr {abs($phase - $at)}] }
+                    s21max { set v [complex::db $s21] }
+                    s21min { set v [expr {-[complex::db $s21]}] }
+                    s11    { set v [complex::db $s11] }
+                    s22    { set v [complex::db $s22] }
+                }
+                if {$best eq "" || $v > $best} {
+                    set best $v
+                    set pick $f
+                }
+            }
+            lappend fs $pick
+        }
+        dict set result $corner [lsort -real -unique $fs]
+    }
+    return $result
+}
+
+# full sweeps at every corner: dict corner -> rows
+proc size::sweeps {context geometry {lscale 1.0}} {
+    set spec [dict get $context spec]
+    set fs [band $spec]
+    set spirals [spiral_values $context $geometry]
+    set ports [list [dict get $context parasitics terminals port RF_IN] \
+        [dict get $context parasitics terminals port RF_OUT]]
+    set result {}
+    set plan {}
+    foreach corner [dict get $spec corners] {
+        set network [cascade::network [elements $context $geometry $corner $lscale $spirals] $ports GND $plan]
+        set plan $network
+        dict set result $corner [cascade::network_sweep $network $fs [dict get $spec r0]]
+    }
+    return $result
+}
+
+proc size::sweep_figures {spec sweeps} {
+    dict map {corner rows} $sweeps {
+        cascade::figures $rows [dict get $spec fn]
+    }
+}
+
+# Search of the free values in a context. The points come from a full
+# sweep, and the search runs again while the full sweep finds a worse
+# margin than the points did.
+#   fixed: indices of free values held
+proc size::search {context geometry {fixed {}} {reach 1.0} {xtol 2e-2}} {
+    variable steps
+    set spec [dict get $context spec]
+    set all [dict values $steps]
+    set evaluations 0
+    for {set round 0} {$round < 4} {incr round} {
+        dict set context fs [worst_points $spec [sweeps $context $geometry]]
+        set x [free $geometry]
+        set moving {}
+        set start {}
+        set step {}
+        foreach value $x s $all i {0 1 2 3 4} {
+            if {$i ni $fixed} {
+                lappend moving $i
+                lappend start $value
+                lappend step [expr {$reach*$s}]
+            }
+        }
+        set result [optimize::nelder_mead [list size::partial_cost $context $geometry $moving] $start $step \
+            -xtol [expr {$xtol/$reach}] -ftol 1e-5 -cap 4000]
+        incr evaluations [dict get $result evaluations]
+        foreach i $moving value [dict get $result x] {
+            lset x $i $value
+        }
+        set geometry [with_free $geometry $x]
+        set found [expr {-[dict get $result value]}]
+        set full [lindex [optimize::worst [margins $spec [sweep_figures $spec [sweeps $context $geometry]]]] 0]
+        progress [format "  search round %d: points %.5f, full sweep %.5f, %d evaluations" $round $found $full [dict get $result evaluations]]
+        if {abs($full - $found) < 1e-3} {
+            break
+        }
+        set reach [expr {min(1.0, 2*$reach)}]
+    }
+    dict create geometry $geometry margin $full evaluations $evaluations
+}
+
+proc size::partial_cost {context base moving values} {
+    set x [free $base]
+    foreach i $moving value $values {
+        lset x $i $value
+    }
+    cost $context $base $x
+}
+
+# ---------------------------------------------------------------- build
+
+# Sizes a block from its specification: the lumped start, passes of the
+# search with the path values steered from one diameter until the
+# geometry settles, the final filament solve searched once more, then the
+# plates put on the grid and the rest searched again with them held.
+#   source: a parasitics dict, or "predict"
+proc size::build {spec source} {
+    variable fn
+    variable steps
+    variable settle
+    variable passes
+    variable settle_margin
+    variable steer_filaments
+    variable filaments
+    variable l_factors
+    variable seg_length
+    variable head_share_max
+    set fn [dict get $spec fn]
+    set log {}
+
+    set lumped [lumped $spec]
+    progress "lumped: [dict get $lumped margin] after [dict get $lumped evaluations] evaluations"
+    lappend log [format "lumped start    margin %7.4f  %4d evaluations" [dict get $lumped margin] [dict get $lumped evaluations]]
+    set geometry [start $spec $lumped]
+    set start $geometry
+
+    # steered passes
+    set settled 0
+    set previous ""
+    set reach 1.0
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set context [context $spec $geometry $steer_filaments $source]
+        set found [search $context $geometry {} $reach]
+        progress "pass $pass: [dict get $found margin] after [dict get $found evaluations] evaluations"
+        set moved 0.0
+        foreach a [free $geometry] b [free [dict get $found geometry]] step [dict values $steps] {
+            set moved [expr {max($moved, abs($a - $b)/$step)}]
+        }
+        set geometry [dict get $found geometry]
+        set margin [dict get $found margin]
+        lappend log [format "pass %d          margin %7.4f  %4d evaluations, moved %.3f steps" \
+            $pass $margin [dict get $found evaluations] $moved]
+        if {$moved < $settle || ($previous ne "" && abs($margin - $previous) < $settle_margin)} {
+            set settled 1
+            break
+        }
+        set previous $margin
+        set reach 0.3
+    }
+    if {!$settled} {
+        error [format "size: the geometry did not settle in %d passes, the last moved it %.3f steps" $passes $moved]
+    }
+
+    # final filament solve
+    set context [context $spec $geometry $filaments $source]
+    set found [search $context $geometry {} 0.3 1e-3]
+    set geometry [dict get $found geometry]
+    set ceiling [dict get $found margin]
+    lappend log [format "final solve     margin %7.4f  %4d evaluations" $ceiling [dict get $found evaluations]]
+
+    # plates on the grid, the rest searched with them held
+    set rounding {}
+    foreach key {cp cn} {
+        set side [dict get $geometry $key]
+        set grid [expr {round($side*1e9/$devices::grid_nm)*$devices::grid_nm*1e-9}]
+        dict set rounding $key [expr {[devices::cmim_c $grid $grid typical] - [devices::cmim_c $side $side typical]}]
+        if {abs([dict get $rounding $key]) > $devices::plate_tol} {
+            error "size: the $key plate on the grid misses its value by more than 2 fF"
+        }
+        dict set geometry $key $grid
+    }
+    set found [search $context $geometry {2 3} 0.3 1e-3]
+    set geometry [dict get $found geometry]
+    lappend log [format "plates on grid  margin %7.4f  %4d evaluations" [dict get $found margin] [dict get $found evaluations]]
+
+    # diameters on a 10 nm step and the rppd width on the 5 nm grid
+    foreach key {pi ngd} {
+        dict set geometry $key d [expr {round([dict get $geometry $key d]*1e8)/1e8}]
+    }
+    dict set geometry rw [expr {round([dict get $geometry rw]*1e9/$devices::grid_nm)*$devices::grid_nm*1e-9}]
+
+    # the block as written, solved again at its own geometry
+    set context [context $spec $geometry $filaments $source]
+    set sweeps [sweeps $context $geometry]
+    set figures [sweep_figures $spec $sweeps]
+    set margins [margins $spec $figures]
+    set worst [optimize::worst $margins]
+    set robust {}
+    foreach factor $l_factors {
+        if {$factor == 1.0} {
+            dict set robust $factor $worst
+        } else {
+            dict set robust $factor [optimize::worst [margins $spec [sweep_figures $spec [sweeps $context $geometry $factor]]]]
+        }
+    }
+    set least [lindex [lsort -real -index 0 [dict values $robust]] 0]
+
+    # written values
+    set sized [sized_of $geometry]
+    foreach key {pi ngd} {
+        set s [dict get $context spirals $key]
+        set g [dict get $geometry $key]
+        set model [spiral::model [dict get $g w] [dict get $g s] [dict get $g d] [dict get $g n] 1 0 $fn]
+        dict set model L [dict get $s lsp]
+        dict set model R [dict get $s rsp]
+        dict set model lsp [dict get $s lsp]
+        dict set model rsp [dict get $s rsp]
+        dict set sized $key model $model
+        dict set sized $key q [expr {2*acos(-1.0)*$fn*[dict get $s lsp]/[dict get $s rsp]}]
+    }
+    foreach key {cp cn} {
+        dict set sized ${key}_plates [list 1 [dict get $geometry $key] [dict get $rounding $key]]
+    }
+    set r [devices::rppd_r [dict get $geometry rw] $seg_length typical]
+    set heads [expr {2.0*$devices::rppd_rz/([dict get $geometry rw]*1e6)/$r}]
+    if {$heads > $head_share_max} {
+        error [format "size: the rppd heads hold %.1f %% of R, above the %.0f %% allowed" \
+            [expr {100*$heads}] [expr {100*$head_share_max}]]
+    }
+    dict set sized runs [dict get $context runs]
+    dict set sized coupling [dict get $context coupling]
+    dict set sized rppd_typical $r
+    dict set sized head_share $heads
+
+    dict create sized $sized geometry $geometry start $start lumped $lumped figures $figures margins $margins \
+        worst $worst robust $robust robust_worst $least ceiling $ceiling log $log \
+        source [dict get $context source] parasitics [dict get $context parasitics] context $context
+}
+
+# progress lines on stderr, with the time since the build began
+proc size::progress {text} {
+    variable verbose
+    if {[info exists verbose] && $verbose} {
+        puts stderr $text
+    }
+}
+
+# The sized values handed to the schematic writer and the floorplan, after
+# the last search
+proc size::handover {sized} {
+    return $sized
 }
