@@ -107,7 +107,7 @@ The table below gives the findings of the review of the plan.
      - Plate side chosen per capacitor, rounding at most 2 fF
        (``devices::plates``). The re-optimisation with counts fixed is not
        built (pending ``ferngd:size:corner_sizing``).
-     - ``size-1.1``, ``devices.test`` plate cases.
+     - ``report-2.2``, ``devices.test`` plate cases.
    * - R7
      - The kit deck takes the core as one blob, so an opened underpass passes
        LVS.
@@ -287,7 +287,7 @@ gives each finding and where it stands in this release.
      - medium
      - Rounding is at most 0.1 fF in this sizing; the re-optimisation with
        counts fixed is not built.
-     - ``size-1.1``
+     - ``report-2.2``
    * - N13
      - Feed resistance counted twice if Magic extracts wire R.
      - low

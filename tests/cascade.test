@@ -1,5 +1,5 @@
 # ============================================================================
-# cascade.test    complex, two-port, cascade and band figure tests
+# cascade.test    complex, two-port, cascade, band figure and network tests
 # ============================================================================
 
 package require tcltest 2
@@ -205,5 +205,187 @@ test coupled-1.5 {a missing mutual fails} -body {
     dict set design coupling [dict create xlp_xln1 0.0 xlp_xln2 0.0]
     list [catch {cascade::block_s 5.8e9 $design} message] $message
 } -result {1 {cascade: coupling holds no mutual xln1_xln2}}
+
+# ---------------------------------------------------------------- network
+
+# coupled design with a feed on every branch and unequal NGD branches
+set fed [dict create cp 0.2e-12 cnode 10e-15 \
+    pi [dict create L 1.9e-9 R 3.2 Cox 60e-15 Cw 5e-15 lfeed 30e-12 rfeed 0.05 oxide 1] \
+    ngd [dict create c 0.30e-12 r 80.0 spiral [dict create L 2.6e-9 R 3.6 Cox 70e-15 Cw 6e-15 \
+        lfeed 110e-12 rfeed 0.20 oxide 1]] \
+    ngd2 [dict create c 0.31e-12 r 84.0 spiral [dict create L 2.5e-9 R 3.4 Cox 66e-15 Cw 7e-15 \
+        lfeed 90e-12 rfeed 0.15 oxide 1]] \
+    coupling [dict create xlp_xln1 60e-12 xlp_xln2 45e-12 xln1_xln2 -12e-12]]
+
+# The design as nodal elements. An rl element of zero impedance would
+# divide by zero, so every branch is given a feed.
+proc design_elements {design} {
+    set cnode [dict get $design cnode]
+    set elements [list [list c RF_IN GND [expr {[dict get $design cp] + $cnode}]] \
+        [list c RF_OUT GND [expr {[dict get $design cp] + $cnode}]]]
+    set cores {}
+    set resistances {}
+    set selfs {}
+    foreach key {pi ngd ngd2} join {RF_IN RF_IN RF_OUT} lb {RF_OUT GND GND} {
+        set sp [expr {$key eq "pi" ? [dict get $design pi] : [dict get $design $key spiral]}]
+        set la $key.la
+        if {$key eq "pi"} {
+            lappend elements [list rl $join $la [dict get $sp rfeed] [dict get $sp lfeed]]
+        } else {
+            lappend elements [list rl $join $key.feed [dict get $sp rfeed] [dict get $sp lfeed]] \
+                [list rc $key.feed $la [dict get $design $key r] [dict get $design $key c]]
+        }
+        lappend elements [list c $la GND [expr {[dict get $sp Cox]/2.0}]] \
+            [list c $lb GND [expr {[dict get $sp Cox]/2.0}]] [list c $la $lb [dict get $sp Cw]]
+        lappend cores $la $lb
+        lappend resistances [dict get $sp R]
+        lappend selfs [dict get $sp L]
+    }
+    set m [dict get $design coupling]
+    set inductances [list \
+        [list [lindex $selfs 0] [dict get $m xlp_xln1] [dict get $m xlp_xln2]] \
+        [list [dict get $m xlp_xln1] [lindex $selfs 1] [dict get $m xln1_xln2]] \
+        [list [dict get $m xlp_xln2] [dict get $m xln1_xln2] [lindex $selfs 2]]]
+    lappend elements [list cores $cores $resistances $inductances]
+}
+
+# largest distance between the S-parameters of two solves
+proc s_apart {a b} {
+    set worst 0.0
+    foreach key {s11 s21 s12 s22} {
+        set worst [expr {max($worst, [complex::abs [complex::sub [dict get $a $key] [dict get $b $key]]])}]
+    }
+    return $worst
+}
+
+set fed_network [cascade::network [design_elements $fed] {RF_IN RF_OUT}]
+
+test network-1.1 {nodal and compiled solves equal the coupled block} -body {
+    set result {}
+    foreach f {4.93e9 5.8e9 6.67e9} {
+        set reference [cascade::block_s $f $fed]
+        lappend result [expr {[s_apart [cascade::network_s $fed_network $f] $reference] <= 1e-9}] \
+            [expr {[s_apart [cascade::network_fast $fed_network $f] $reference] <= 1e-9}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# Unequal branches and the mutuals must show in the reference, or the
+# comparison above would hold for a swapped port or a lost mutual too.
+test network-1.2 {the design is lopsided and coupled enough for a swap to show} -body {
+    set s [cascade::block_s 5.8e9 $fed]
+    set flat [cascade::block_s 5.8e9 [dict replace $fed coupling {xlp_xln1 0.0 xlp_xln2 0.0 xln1_xln2 0.0}]]
+    set swapped [cascade::network [design_elements $fed] {RF_OUT RF_IN}]
+    list [expr {[complex::abs [complex::sub [dict get $s s11] [dict get $s s22]]] > 1e-3}] \
+        [expr {[s_apart $s $flat] > 1e-3}] \
+        [expr {[s_apart [cascade::network_s $swapped 5.8e9] $s] > 1e-3}]
+} -result {1 1 1}
+
+# a network of every element kind, with a node reached through capacitors only
+set mixed [list \
+    {r RF_IN a 12.0} {c a GND 0.4e-12} {rc a b 0.06 0.5e-12} {rl b RF_OUT 1.5 0.8e-9} \
+    {c RF_IN island 0.2e-12} {c island RF_OUT 0.3e-12} {r b GND 400.0} \
+    {cores {a c RF_OUT GND} {2.0 3.0} {{1.2e-9 0.1e-9} {0.1e-9 1.5e-9}}} {c c GND 20e-15}]
+
+test network-2.1 {the nodal and compiled solves agree on every element kind} -body {
+    set network [cascade::network $mixed {RF_IN RF_OUT}]
+    set worst 0.0
+    foreach f {1e9 4.93e9 5.8e9 6.67e9 20e9} {
+        set worst [expr {max($worst, [s_apart [cascade::network_s $network $f] [cascade::network_fast $network $f]])}]
+    }
+    expr {$worst <= 1e-12}
+} -result 1
+
+test network-2.2 {the sweep gives the compiled solve's rows in frequency order} -body {
+    set network [cascade::network $mixed {RF_IN RF_OUT}]
+    set rows [cascade::network_sweep $network {5.0e9 6.0e9} 50.0]
+    set s [cascade::network_fast $network 6.0e9]
+    list [llength $rows] [lindex $rows 1 0] \
+        [expr {[lrange [lindex $rows 1] 1 end] eq [list [dict get $s s11] [dict get $s s21] [dict get $s s22]]}]
+} -result {2 6.0e9 1}
+
+# ---------------------------------------------------------------- network inputs
+
+test network-3.1 {an element of unknown kind fails} -body {
+    cascade::network {{r RF_IN RF_OUT 50.0} {x RF_IN GND 1.0}} {RF_IN RF_OUT}
+} -returnCodes error -result {network: element kind 'x' unknown}
+
+test network-3.2 {a value that is no number fails} -body {
+    cascade::network {{r RF_IN RF_OUT 50.0} {c RF_OUT GND 1p}} {RF_IN RF_OUT}
+} -returnCodes error -result {network: value '1p' of 'c RF_OUT GND 1p' is not a number}
+
+test network-3.3 {a coupled inductance that is no number fails} -body {
+    cascade::network {{r RF_IN RF_OUT 50.0} {cores {RF_IN GND} {1.0} {{abc}}}} {RF_IN RF_OUT}
+} -returnCodes error -result {network: value 'abc' of 'cores {RF_IN GND} {1.0} {{abc}}' is not a number}
+
+test network-3.4 {a port that joins no element fails} -body {
+    cascade::network {{r RF_IN a 50.0} {c a GND 1e-12}} {RF_IN RF_OUT}
+} -returnCodes error -result {network: port RF_OUT joins no element}
+
+test network-3.5 {an element short of a value fails} -body {
+    cascade::network {{r RF_IN RF_OUT} {c RF_OUT GND 1e-12}} {RF_IN RF_OUT}
+} -returnCodes error -result {network: element 'r RF_IN RF_OUT' needs two nodes and a value}
+
+test network-3.6 {coupled cores of unequal sizes fail} -body {
+    cascade::network {{r RF_IN RF_OUT 50.0} {cores {RF_IN GND RF_OUT GND} {1.0} {{1e-9}}}} {RF_IN RF_OUT}
+} -returnCodes error -result {network: coupled cores 'cores {RF_IN GND RF_OUT GND} {1.0} {{1e-9}}' do not match in size}
+
+test network-3.7 {one port fails} -body {
+    cascade::network {{r RF_IN RF_OUT 50.0}} {RF_IN}
+} -returnCodes error -result {network: two ports needed, got 'RF_IN'}
+
+# A node held only by capacitors floats at DC but not at RF, so it solves.
+test network-4.1 {a node reached through capacitors only solves at RF} -body {
+    set network [cascade::network {{r RF_IN RF_OUT 50.0} {c RF_IN x 1e-12} {c x y 1e-12} {c y GND 1e-12}} {RF_IN RF_OUT}]
+    set s [cascade::network_s $network 5.8e9]
+    list [expr {[complex::abs [dict get $s s21]] > 0.1}] \
+        [expr {[s_apart $s [cascade::network_fast $network 5.8e9]] <= 1e-12}]
+} -result {1 1}
+
+# A node joined by a capacitor of zero alone has no admittance at any frequency.
+test network-4.2 {a node of zero admittance fails in the nodal solve} -body {
+    set network [cascade::network {{r RF_IN RF_OUT 50.0} {c RF_OUT GND 1e-12} {c RF_IN lost 0.0}} {RF_IN RF_OUT}]
+    cascade::network_s $network 5.8e9
+} -returnCodes error -result {network: node lost floats at 5.8e9 Hz}
+
+test network-4.3 {a node of zero admittance fails in the compiled solve} -body {
+    set network [cascade::network {{r RF_IN RF_OUT 50.0} {c RF_OUT GND 1e-12} {c RF_IN lost 0.0}} {RF_IN RF_OUT}]
+    cascade::network_fast $network 5.8e9
+} -returnCodes error -match glob -result {network: node 2 floats at 58000000*Hz}
+
+# ---------------------------------------------------------------- plan
+
+# A plan with its order of elimination emptied shows whether it was
+# taken: a network that takes it has no steps and solves wrongly.
+set plan_elements [list {r RF_IN a 12.0} {c a GND 0.4e-12} {rl a b 1.5 0.8e-9} {c b GND 0.3e-12} \
+    {r b RF_OUT 20.0} {c RF_OUT GND 0.2e-12}]
+set emptied [dict replace [cascade::network $plan_elements {RF_IN RF_OUT}] steps {}]
+
+test network-5.1 {a plan of the same nodes lends its order, not its values} -body {
+    set plan [cascade::network $plan_elements {RF_IN RF_OUT}]
+    set other [lreplace $plan_elements 0 0 {r RF_IN a 30.0}]
+    set taken [cascade::network $other {RF_IN RF_OUT} GND $plan]
+    set fresh [cascade::network $other {RF_IN RF_OUT}]
+    list [expr {[dict get $taken steps] eq [dict get $plan steps]}] \
+        [expr {[s_apart [cascade::network_s $taken 5.8e9] [cascade::network_s $fresh 5.8e9]] <= 1e-12}] \
+        [expr {[s_apart [cascade::network_s $taken 5.8e9] [cascade::network_s $plan 5.8e9]] > 1e-3}] \
+        [llength [dict get [cascade::network $plan_elements {RF_IN RF_OUT} GND $emptied] steps]]
+} -result {1 1 1 0}
+
+test network-5.2 {a plan of other nodes, another numbering or swapped ports is not taken} -body {
+    set cases [list \
+        renamed  [string map {" b " " d "} $plan_elements] {RF_IN RF_OUT} \
+        added    [concat $plan_elements {{c b e 0.1e-12} {r e GND 100.0}}] {RF_IN RF_OUT} \
+        numbered [lreverse $plan_elements] {RF_IN RF_OUT} \
+        swapped  $plan_elements {RF_OUT RF_IN}]
+    set result {}
+    foreach {name elements ports} $cases {
+        set network [cascade::network $elements $ports GND $emptied]
+        set fresh [cascade::network $elements $ports]
+        lappend result $name [expr {[llength [dict get $network steps]] > 0}] \
+            [expr {[s_apart [cascade::network_s $network 5.8e9] [cascade::network_s $fresh 5.8e9]] <= 1e-12}]
+    }
+    set result
+} -result {renamed 1 1 added 1 1 numbered 1 1 swapped 1 1}
 
 cleanupTests

@@ -58,6 +58,7 @@ proc simulate {corner} {
     puts $channel "V2 t 0 dc 0 ac 1"
     puts $channel "XC1 t 0 cap_cmim w=$plate l=$plate"
     puts $channel ".control"
+    puts $channel "set num_threads=1"
     puts $channel "op"
     puts $channel "let rop = -1m/i(V1)"
     puts $channel "print rop"
@@ -317,5 +318,117 @@ test devices-4.12 "garbled resistances" -body {
     }
     set results
 } -result {1 1 1 1 1 1 1 1}
+
+# ---------------------------------------------------------------- parasitic terms at fn
+
+# One 2 um rppd segment of each width, far end and bulk grounded, and one
+# cap_cmim plate, each driven alone at 5.8 GHz. With the far end grounded
+# the input admittance is 1/R plus j w times the near end's capacitance
+# only, so a model that put both ends' capacitance on one node reads 2x.
+set rf_f      5.8e9
+set rf_widths {6.34e-6 3.0e-6}
+set rf_plate  15.5e-6
+
+proc simulate_rf {} {
+    global work rf_f rf_widths rf_plate
+    set deck [file join $work rf.cir]
+    set channel [open $deck w]
+    puts $channel "* devices test, rppd and cap_cmim at [expr {$rf_f/1e9}] GHz"
+    puts $channel ".lib cornerRES.lib res_typ"
+    puts $channel ".lib cornerCAP.lib cap_typ"
+    puts $channel ".temp 27"
+    set index 0
+    foreach w $rf_widths {
+        incr index
+        puts $channel "VR$index r$index 0 dc 0 ac 1"
+        puts $channel "XR$index r$index 0 0 rppd w=$w l=2e-6"
+    }
+    puts $channel "VC c 0 dc 0 ac 1"
+    puts $channel "XC c 0 cap_cmim w=$rf_plate l=$rf_plate"
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "set numdgt=15"
+    puts $channel "ac lin 1 $rf_f $rf_f"
+    set names {}
+    for {set i 1} {$i <= $index} {incr i} {
+        puts $channel "let g$i = real(-i(VR$i))"
+        puts $channel "let b$i = imag(-i(VR$i))"
+        lappend names g$i b$i
+    }
+    puts $channel "let zr = real(-1/i(VC))"
+    puts $channel "let zi = imag(-1/i(VC))"
+    lappend names zr zi
+    puts $channel "print [join $names]"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+
+    set before [pwd]
+    cd $work
+    set failed [catch {exec ngspice -b $deck 2>@1} output]
+    cd $before
+    set log [open [file join $work rf.log] w]
+    puts $log $output
+    close $log
+    if {$failed} {
+        error "ngspice failed at fn: [lindex [split $output \n] 0]"
+    }
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+            error "ngspice at fn printed no $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+if {[catch {simulate_rf} rf]} {
+    set rf [list error $rf]
+}
+
+proc rf_value {name} {
+    global rf
+    if {[lindex $rf 0] eq "error"} {
+        error [lindex $rf 1]
+    }
+    dict get $rf $name
+}
+
+set omega [expr {2*acos(-1)*$rf_f}]
+set index 0
+foreach w $rf_widths {
+    incr index
+    set label [format %g [expr {$w*1e6}]]
+    test devices-5.$index.r "rppd w=${label}u at 5.8 GHz: 1/Re(Y) against rppd_r within 1 %" -body {
+        set r [devices::rppd_r $w 2e-6 typical]
+        set measured [expr {1.0/[rf_value g$index]}]
+        puts [format "rppd w=%su: R %.3f ohm, kit %.3f ohm" $label $r $measured]
+        expr {abs($r/$measured - 1.0) <= 0.01}
+    } -result 1
+    test devices-5.$index.c "rppd w=${label}u at 5.8 GHz: Im(Y)/w against one end's rppd_c within 1 %" -body {
+        set c [devices::rppd_c $w 2e-6]
+        set measured [expr {[rf_value b$index]/$omega}]
+        puts [format "rppd w=%su: end capacitance %.4f fF, kit %.4f fF" $label [expr {$c*1e15}] [expr {$measured*1e15}]]
+        expr {abs($c/$measured - 1.0) <= 0.01}
+    } -result 1
+}
+
+test devices-5.3.r "cap_cmim at 5.8 GHz: Re(Z) against cmim_r within 5 %" -body {
+    set measured [rf_value zr]
+    puts [format "cap_cmim %gu: series R %.5f ohm, kit %.5f ohm" [expr {$rf_plate*1e6}] $devices::cmim_r $measured]
+    expr {abs($devices::cmim_r/$measured - 1.0) <= 0.05}
+} -result 1
+
+test devices-5.3.c "cap_cmim at 5.8 GHz: -1/(w Im(Z)) against cmim_c within 0.1 %" -body {
+    set c [devices::cmim_c $rf_plate $rf_plate typical]
+    set measured [expr {-1.0/($omega*[rf_value zi])}]
+    puts [format "cap_cmim %gu: C %.3f fF, kit %.3f fF" [expr {$rf_plate*1e6}] [expr {$c*1e15}] [expr {$measured*1e15}]]
+    expr {abs($c/$measured - 1.0) <= 0.001}
+} -result 1
+
+test devices-5.4 "rppd_c fails on a garbled width" -body {
+    devices::rppd_c abc 2e-6
+} -returnCodes error -result {devices: w must be a positive number, got "abc"}
 
 cleanupTests
