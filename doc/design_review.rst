@@ -23,7 +23,7 @@ or the reason for none, and the test or run that covers it. Test names are
 tcltest names under ``tests/``, and "sign-off" means ``signoff run
 signoff/rx_5g8.toml`` as run by ``make test``.
 
-The findings come from four reviews, listed in the table below.
+The findings come from the reviews, listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +45,9 @@ The findings come from four reviews, listed in the table below.
      - a review of the coupled block, with a filament solve of the drawn
        spirals and branches, hand sums of the via stacks and mutations of
        the project's own checks
+   * - R27 to R31
+     - a review of the plan as changed for the sizing from the
+       specification
 
 2. Review of the plan
 =====================
@@ -518,7 +521,81 @@ covers each.
        ``signoff/pending``.
      - sign-off's drc on every ``make test``; ``signoff lock``.
 
-7. Planted faults
+7. Review of the sizing from the specification
+==============================================
+
+The plan's section on sizing the integrated shifter was changed after the
+review of the coupled block, and one reviewer worked failing cases through
+the change and found R27 to R31. The fixes of all five are built. The table
+below names the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - The ``ngd_cap_small`` patch edited the plan constants, which the
+       sizing from the specification retires, so it would stop applying;
+       planted before the search instead, the search pulls the NGD
+       resonance back to f_n and phase_fn can pass.
+     - high
+     - The patch scales both NGD plates in ``size::handover``, after the
+       last search, where the sized values go to the schematic writer and
+       the floorplan.
+     - ``faults-1.1`` (every patch applies); sign-off's faults check, in
+       which ``ngd_cap_small`` fails phase_fn.
+   * - R28
+     - A loop that stops when prediction and ngspice agree can commit a
+       schematic sized from parasitics that its own layout does not give
+       back.
+     - high
+     - ``make resize`` stops only when the layout sized from the committed
+       parasitics extracts back to them within 1 fF on every pair of nets
+       and 0.05 Ω between the labelled terminals of every net, the
+       comparison of the currency test, and then renews the committed
+       schematic. The file is written in sorted order.
+     - ``parasitics-current`` (the built extraction against the committed
+       file); ``parasitics-6.1`` to ``parasitics-6.10`` (the comparison just
+       inside and past both tolerances, in both orders).
+   * - R29
+     - With the rppd length free, the search would buy margin at
+       res_bcs_cap_wcs from the heads, which the kit gives no corner spread.
+     - medium
+     - The segment stays 2 um long, only its width is searched, and the
+       build stops when the heads hold more than 15 % of R. The share is
+       printed.
+     - ``report-2.1`` (the printed share at most 15 % and equal to a hand
+       calculation); ``report-2.3`` (2 um segments in the JSON, report and
+       schematic).
+   * - R30
+     - A fixed-count search stops anywhere on a ridge, a build below zero
+       margin can still be written, and the three-filament steering leaves
+       up to 1 % of L after the final solve.
+     - high
+     - Nelder–Mead stops on simplex size and spread, restarts once from
+       its best vertex, and fails at its iteration cap; the search runs
+       again after the final seven-filament solve; a build whose worst
+       margin is below zero writes nothing and exits 1.
+     - ``optimize-1.1`` to ``optimize-2.3``; ``report-1.1`` to
+       ``report-1.4`` (the printed worst, ceiling and robust margins).
+   * - R31
+     - The sizing runs again in CI's ``make`` and in every fault copy that
+       patches a file it reads, and a time-out in a fault copy is no catch.
+     - medium
+     - The search evaluates f_n, the band edges and each corner's worst
+       points, and checks the full sweep after each search; the model is a
+       compiled nodal solve; the five layout-only patches edit the tiler's
+       placement, which the sizing does not read.
+     - ``faults-1.2`` (no patch but ``ngd_cap_small`` edits a file the
+       sizing reads); the sizing time and the faults check time of the CI
+       run, in the README's sections 4 and 5.
+
+8. Planted faults
 =================
 
 Each fault that the specification names for the parts already built is a

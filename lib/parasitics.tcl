@@ -32,6 +32,14 @@ namespace eval parasitics {
     }
     variable terminal_count {cap_cmim 2 rppd 3 inductor2 3}
 
+    # sizes each extracted device gives, netlist parameter and file key,
+    # so a sizing can start from the geometry the file was extracted at
+    variable size_keys {
+        cap_cmim  {w w l l}
+        rppd      {w w l l}
+        inductor2 {w w s s d d nr_r n}
+    }
+
     # Kit values from the kit's Magic tech file, extract section, style
     # ngspice, nominal variant (): resist and contact, taken from milliohm
     # to ohm a square and ohm a cut, and defaultareacap (aF/um^2) and
@@ -224,6 +232,7 @@ proc parasitics::from_extracted {text devices} {
     variable terminal_count
     variable ports
     variable ground
+    variable size_keys
     set nets [nets $devices]
 
     # lines
@@ -245,7 +254,13 @@ proc parasitics::from_extracted {text devices} {
             }
             .ends - .end {}
             x* {
-                lappend extracted [device_words $words]
+                set params {}
+                foreach word [lrange $words 1 end] {
+                    if {[regexp {^(\w+)=(\S+)$} $word -> key text]} {
+                        dict set params [string tolower $key] $text
+                    }
+                }
+                lappend extracted [list {*}[device_words $words] $params]
             }
             r* - c* {
                 if {[llength $words] != 4} {
@@ -304,8 +319,9 @@ proc parasitics::from_extracted {text devices} {
         dict set terminals port $port $port
     }
     set matched {}
+    set sizes {}
     foreach device $extracted {
-        lassign $device name ends kind
+        lassign $device name ends kind params
         if {![dict exists $pins $kind]} {
             error "parasitics: extracted device $name is of unknown kind $kind"
         }
@@ -354,6 +370,12 @@ proc parasitics::from_extracted {text devices} {
         foreach pin [dict get $pins $kind] end $order {
             dict set terminals $taken $pin $end
         }
+        foreach {key as} [dict get $size_keys $kind] {
+            if {![dict exists $params $key]} {
+                error "parasitics: extracted device $name gives no $key"
+            }
+            dict set sizes $taken $as [value [dict get $params $key] "$key of extracted $name"]
+        }
     }
     dict for {instance device} $devices {
         if {![dict exists $matched $instance]} {
@@ -363,7 +385,7 @@ proc parasitics::from_extracted {text devices} {
 
     set resistors [lmap resistor $resistors {lrange $resistor 1 end}]
     canonical [dict create block $block nodes $nodes terminals $terminals \
-        resistors $resistors capacitors $capacitors]
+        resistors $resistors capacitors $capacitors sizes $sizes]
 }
 
 # Sorted form of a data set: nodes and terminals by name, each resistor and
@@ -380,6 +402,15 @@ proc parasitics::canonical {data} {
         }
     }
     set result [dict create block [dict get $data block] nodes $nodes terminals $terminals]
+    set sizes {}
+    if {[dict exists $data sizes]} {
+        foreach device [lsort [dict keys [dict get $data sizes]]] {
+            foreach key [lsort [dict keys [dict get $data sizes $device]]] {
+                dict set sizes $device $key [::format %.6g [dict get $data sizes $device $key]]
+            }
+        }
+    }
+    dict set result sizes $sizes
     foreach key {resistors capacitors} {
         dict set result $key [lsort [lmap element [dict get $data $key] {
             lassign $element a b value
@@ -408,6 +439,13 @@ proc parasitics::format {data generator} {
             lappend body [::format "%s %s %s %.6g" $letter {*}[lsort [list $a $b]] $value]
         }
     }
+    if {[dict exists $data sizes]} {
+        dict for {device by_key} [dict get $data sizes] {
+            dict for {key value} $by_key {
+                lappend body [::format "size %s %s %.6g" $device $key $value]
+            }
+        }
+    }
     set head [list "# $name.parasitics    written by $generator; edit the layout, not this file" \
         "# [string repeat = 76]" ""]
     return "[join [concat $head [lsort $body]] \n]\n"
@@ -417,6 +455,8 @@ proc parasitics::format {data generator} {
 # nets are the floorplan's, devices those of parasitics::devices.
 proc parasitics::read {path nets devices} {
     variable ground
+    variable size_keys
+    set sizes {}
     if {![file isfile $path] || [catch {open $path} channel]} {
         error "parasitics: cannot read $path"
     }
@@ -438,7 +478,7 @@ proc parasitics::read {path nets devices} {
         if {$line eq "" || [string index $line 0] eq "#"} continue
         set words [regexp -all -inline {\S+} $line]
         set at "parasitics: $path line $number"
-        set fields [dict create block 2 node 3 terminal 4 r 4 c 4]
+        set fields [dict create block 2 node 3 terminal 4 r 4 c 4 size 4]
         set keyword [lindex $words 0]
         if {![dict exists $fields $keyword]} {
             error "$at: unknown keyword $keyword"
@@ -483,6 +523,23 @@ proc parasitics::read {path nets devices} {
                 }
                 dict set terminals $device $pin $node
                 dict set terminal_line $device $pin $number
+            }
+            size {
+                lassign $words - device key text
+                if {![dict exists $devices $device]} {
+                    error "$at: device $device unknown"
+                }
+                set kind [dict get $devices $device kind]
+                if {$key ni [dict values [dict get $size_keys $kind]]} {
+                    error "$at: $kind $device has no size $key"
+                }
+                if {[catch {number $text} value] || $value <= 0.0} {
+                    error "$at: value $text is no positive number"
+                }
+                if {[dict exists $sizes $device $key]} {
+                    error "$at: size $key of $device is given twice"
+                }
+                dict set sizes $device $key $value
             }
             r - c {
                 lassign $words - a b text
@@ -546,7 +603,7 @@ proc parasitics::read {path nets devices} {
         }
     }
     canonical [dict create block $block nodes $nodes terminals $terminals \
-        resistors $resistors capacitors $capacitors]
+        resistors $resistors capacitors $capacitors sizes $sizes]
 }
 
 # ---------------------------------------------------------------- effective resistance

@@ -57,6 +57,13 @@ namespace eval size {
     variable seg_length 2e-6
     variable head_share_max 0.15
 
+    # Where the search starts from the geometry the parasitics were
+    # extracted at, each step away from it costs this much margin squared.
+    # The worst margin is nearly flat along a ridge where several rows tie,
+    # and without the pull the search would end anywhere on it, so the
+    # extraction loop would not settle.
+    variable anchor_weight 1e-4
+
     # the robust margin scales every spiral's L by these factors together
     variable l_factors {0.97 1.0 1.03}
 }
@@ -398,6 +405,39 @@ proc size::sized_of {geometry} {
     return $sized
 }
 
+proc size::anchored {context anchor} {
+    if {$anchor ne ""} {
+        dict set context anchor $anchor
+    }
+    return $context
+}
+
+# The geometry a parasitics set was extracted at, or empty where it gives
+# none (a prediction, or a file without sizes)
+proc size::extracted_geometry {source} {
+    if {$source eq "predict" || ![dict exists $source sizes]} {
+        return ""
+    }
+    set sizes [dict get $source sizes]
+    foreach {device keys} {xlp {w s d n} xln1 {w s d n} xcp1_1 w xcn1_1 w xrn1_1 w} {
+        foreach key $keys {
+            if {![dict exists $sizes $device $key]} {
+                return ""
+            }
+        }
+    }
+    set geometry {}
+    foreach key {pi ngd} device {xlp xln1} {
+        set g [dict get $sizes $device]
+        dict set geometry $key [dict create w [dict get $g w] s [dict get $g s] d [dict get $g d] \
+            n [expr {int(round([dict get $g n]))}]]
+    }
+    dict set geometry cp [dict get $sizes xcp1_1 w]
+    dict set geometry cn [dict get $sizes xcn1_1 w]
+    dict set geometry rw [dict get $sizes xrn1_1 w]
+    return $geometry
+}
+
 # Start geometry from the lumped values: each spiral synthesised for its
 # L with the feed estimate, one plate per capacitor and one rppd segment.
 proc size::start {spec lumped} {
@@ -497,9 +537,21 @@ proc size::context {spec geometry filaments source} {
     } else {
         set parasitics $source
     }
+    # The parasitics hold each spiral's oxide capacitance at the diameter
+    # they were extracted or predicted at; the model adds the change.
+    set cox {}
+    foreach key {pi ngd} instance {xlp xln1} {
+        if {[dict exists $parasitics sizes $instance]} {
+            set g [dict get $parasitics sizes $instance]
+            dict set cox $key [dict get [spiral::model [dict get $g w] [dict get $g s] [dict get $g d] \
+                [expr {int([dict get $g n])}] 1 0 $fn] Cox]
+        } else {
+            dict set cox $key [dict get $spirals $key Cox]
+        }
+    }
     dict create spec $spec geometry $geometry filaments $filaments spirals $spirals runs $runs \
         coupling $coupling parasitics $parasitics source [expr {$source eq "predict" ? "predicted" : "file"}] \
-        fs [band $spec 11] network {}
+        fs [band $spec 11] cox $cox
 }
 
 # The schematic's devices and their nets, as parasitics::devices gives
@@ -529,7 +581,7 @@ proc size::steered {context key d} {
     set model [spiral::model [dict get $g w] [dict get $g s] $d [dict get $g n] 1 0 $fn]
     dict create L [expr {[dict get $ref lsp]*[dict get $model L]/[dict get $ref lsheet]}] \
         R [expr {[dict get $ref rsp]*[dict get $model R]/[dict get $ref rfit]}] \
-        Cw [dict get $model Cw]
+        Cw [dict get $model Cw] Cox [dict get $model Cox]
 }
 
 proc size::spiral_values {context geometry} {
@@ -584,6 +636,10 @@ proc size::elements {context geometry corner {lscale 1.0} {spirals {}}} {
         set lrun [dict get $context runs $name L]
         set end $name.end
         lappend elements [list rl $la $end 0.0 $lrun] [list c $end $lb [dict get $s Cw]]
+        set change [expr {([dict get $s Cox] - [dict get $context cox $key])/2.0}]
+        if {$change != 0.0} {
+            lappend elements [list c $la GND $change] [list c $lb GND $change]
+        }
         lappend nodes $end $lb
         lappend resistances [dict get $s R]
         lappend selfs [expr {$lscale*[dict get $s L]}]
@@ -628,13 +684,21 @@ proc size::figures {context geometry fs {lscale 1.0}} {
 # negative worst margin of a free vector, for the minimiser; a geometry
 # the layout cannot hold costs its distance outside
 proc size::cost {context base x} {
+    variable steps
+    variable anchor_weight
     set geometry [with_free $base $x]
     set out [outside $geometry]
     if {$out > 0} {
         return [expr {10.0 + $out}]
     }
     set spec [dict get $context spec]
-    expr {-[lindex [optimize::worst [margins $spec [figures $context $geometry [dict get $context fs]]]] 0]}
+    set cost [expr {-[lindex [optimize::worst [margins $spec [figures $context $geometry [dict get $context fs]]]] 0]}]
+    if {[dict exists $context anchor]} {
+        foreach value $x held [dict get $context anchor] step [dict values $steps] {
+            set cost [expr {$cost + $anchor_weight*(($value - $held)/$step)**2}]
+        }
+    }
+    return $cost
 }
 
 # The points the search evaluates at each corner: fn, the band edges and
@@ -761,18 +825,28 @@ proc size::build {spec source} {
     set fn [dict get $spec fn]
     set log {}
 
-    set lumped [lumped $spec]
-    progress "lumped: [dict get $lumped margin] after [dict get $lumped evaluations] evaluations"
-    lappend log [format "lumped start    margin %7.4f  %4d evaluations" [dict get $lumped margin] [dict get $lumped evaluations]]
-    set geometry [start $spec $lumped]
+    # The search starts where the parasitics were extracted, or from the
+    # lumped shifter where there is no such layout yet.
+    set geometry [extracted_geometry $source]
+    set reach 0.3
+    set lumped {}
+    if {$geometry eq ""} {
+        set lumped [lumped $spec]
+        progress "lumped: [dict get $lumped margin] after [dict get $lumped evaluations] evaluations"
+        lappend log [format "lumped start    margin %7.4f  %4d evaluations" [dict get $lumped margin] [dict get $lumped evaluations]]
+        set geometry [start $spec $lumped]
+        set reach 1.0
+    } else {
+        lappend log "start           the geometry the parasitics were extracted at"
+    }
     set start $geometry
+    set anchor [expr {$lumped eq "" ? [free $geometry] : ""}]
 
     # steered passes
     set settled 0
     set previous ""
-    set reach 1.0
     for {set pass 1} {$pass <= $passes} {incr pass} {
-        set context [context $spec $geometry $steer_filaments $source]
+        set context [anchored [context $spec $geometry $steer_filaments $source] $anchor]
         set found [search $context $geometry {} $reach]
         progress "pass $pass: [dict get $found margin] after [dict get $found evaluations] evaluations"
         set moved 0.0
@@ -795,7 +869,7 @@ proc size::build {spec source} {
     }
 
     # final filament solve
-    set context [context $spec $geometry $filaments $source]
+    set context [anchored [context $spec $geometry $filaments $source] $anchor]
     set found [search $context $geometry {} 0.3 1e-3]
     set geometry [dict get $found geometry]
     set ceiling [dict get $found margin]

@@ -176,7 +176,21 @@ test parasitics-3.1 {the file opens with its generator, and every body line is s
     set lines [split [string trimright $written \n] \n]
     set body [lrange $lines 3 end]
     list [lindex $lines 0] [expr {$body eq [lsort $body]}] [llength $body] [lindex $body 0]
-} -result {{# cps_case.parasitics    written by tests/parasitics.test; edit the layout, not this file} 1 36 {block cps_case}}
+} -result {{# cps_case.parasitics    written by tests/parasitics.test; edit the layout, not this file} 1 50 {block cps_case}}
+
+test parasitics-3.4 {each device's extracted sizes are kept, the rppd's too} -body {
+    list [dict get $case sizes xr] [llength [regexp -all -inline -line {^size .*$} $written]]
+} -result {{l 2e-06 w 6e-06} 14}
+
+test parasitics-3.5 {a size the device does not have, or a size given twice, fails} -body {
+    set path [file join $work sizes cps_case.parasitics]
+    set result {}
+    foreach extra {{size xr d 1e-6} {size xr w 1e-6}} {
+        write_text $path "$written$extra\n"
+        lappend result [catch {parasitics::read $path $nets $devices} message] [lindex [split $message :] end]
+    }
+    set result
+} -result {1 { rppd xr has no size d} 1 { size w of xr is given twice}}
 
 test parasitics-3.2 {the two nodes of a line are in sorted order, values in %.6g} -body {
     regexp -all -line {^[rc] \S+ \S+ \S+$} $written
