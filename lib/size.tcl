@@ -122,8 +122,11 @@ proc size::path_model {w s d n oxide feed f filaments} {
     return $m
 }
 
-# highest Q candidate within the diameter range
+# Highest Q candidate within the diameter range. Where there is none, the
+# error names the diameter limit the candidates passed.
 proc size::best_spiral {target feed grounded} {
+    variable fn
+    variable space
     variable steer_filaments
     variable turns
     variable widths
@@ -131,12 +134,29 @@ proc size::best_spiral {target feed grounded} {
     variable dmax
     variable dout_max
     set best ""
+    set large 0
+    set small 0
+    set nearest ""
     foreach n $turns {
         foreach w $widths {
             if {[catch {spiral_for $target $w $n $feed $grounded $steer_filaments} s]} {
+                # out of the synthesis range, above or below as the largest diameter tells
+                if {[dict get [spiral::model $w $space $dmax $n 0 0 $fn] L] < $target} {
+                    incr large
+                } else {
+                    incr small
+                }
                 continue
             }
-            if {[dict get $s d] < $dmin || [dict get $s d] > $dmax || [outer $s] > $dout_max} {
+            if {[dict get $s d] < $dmin} {
+                incr small
+                continue
+            }
+            if {[dict get $s d] > $dmax || [outer $s] > $dout_max} {
+                incr large
+                if {$nearest eq "" || [dict get $s d] < [dict get $nearest d]} {
+                    set nearest $s
+                }
                 continue
             }
             if {$best eq "" || [dict get $s q] > [dict get $best q]} {
@@ -144,10 +164,26 @@ proc size::best_spiral {target feed grounded} {
             }
         }
     }
-    if {$best eq ""} {
-        error "size: no spiral of $turns turns and widths $widths reaches [expr {$target*1e9}] nH"
+    if {$best ne ""} {
+        return $best
     }
-    return $best
+    set kinds [format "%s turns and %s um width" [join $turns /] [join [lmap w $widths {format %g [expr {$w*1e6}]}] /]]
+    set nh [format %.3f [expr {$target*1e9}]]
+    if {$large && !$small} {
+        set text [format "size: no spiral of %s reaches %s nH within the largest diameter, d %g um and outer %g um" \
+            $kinds $nh [expr {$dmax*1e6}] [expr {$dout_max*1e6}]]
+        if {$nearest ne ""} {
+            append text [format " (the nearest needs d %.1f um, outer %.1f um)" \
+                [expr {[dict get $nearest d]*1e6}] [expr {[outer $nearest]*1e6}]]
+        }
+        error $text
+    }
+    if {$small && !$large} {
+        error [format "size: every spiral of %s passes %s nH at the smallest diameter, d %g um" \
+            $kinds $nh [expr {$dmin*1e6}]]
+    }
+    error [format "size: no spiral of %s reaches %s nH between the diameters of %g and %g um, outer %g um" \
+        $kinds $nh [expr {$dmin*1e6}] [expr {$dmax*1e6}] [expr {$dout_max*1e6}]]
 }
 
 # outer flat-to-flat diameter of a sized spiral

@@ -8,17 +8,62 @@
 # the leads, so the magnitudes change too, and each set of mutuals is taken
 # from the floorplan with its own orientations, not by turning signs. The
 # study prints the mutuals and how far the coupling moves the phase at fn,
-# phase_flat, and S11 and S22 at the five corners, on the sizing's cascade.
+# phase_flat, and S11 and S22 at the five corners, on the sizing's model of
+# the extracted view. Only the mutuals change between the sets. The runs
+# and the parasitics stay those of the drawn block.
 #
 # Note that the drawn set and both_turned give nearly the same phase term
 # and trade S11 for S22, because either block is close to the mirror image
 # of the other with its ports exchanged.
 
+package require json
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib size.tcl]
 
-set sized [size::first]
-set corners [limits::corners [file join $root signoff rx_5g8.limits.toml]]
+set block  cps_5g8_n67
+set limits [file join $root signoff rx_5g8.limits.toml]
+set json   [file join $root build size $block.json]
+set committed [file join $root cells $block.parasitics]
+
+# ---------------------------------------------------------------- sized block
+
+if {![file isfile $json]} {
+    puts stderr "winding_senses: [string map [list $root/ {}] $json] is missing, run make"
+    exit 1
+}
+set channel [open $json]
+set built [json::json2dict [read $channel]]
+close $channel
+
+set geometry {}
+foreach key {pi ngd} {
+    dict set geometry $key [dict create {*}[concat {*}[lmap k {w s d n} {list $k [dict get $built $key $k]}]]]
+}
+dict set geometry cp [dict get $built cp_plates side]
+dict set geometry cn [dict get $built cn_plates side]
+dict set geometry rw [dict get $built rppd w]
+
+set fn    [dict get $built spec fn]
+set phase [dict get $built spec phase]
+set spec  [size::spec $fn $phase [dict get $built spec r0] $limits $block]
+set size::fn $fn
+
+# The parasitics are those the sizing took, as the Makefile picks them.
+if {[dict get $built parasitics] eq "file"} {
+    set source [parasitics::read $committed [size::nets] [size::devices]]
+} else {
+    set source predict
+}
+set context [size::context $spec $geometry $size::filaments $source]
+
+# the written sized dict with the path L, for the coupling factors
+set sized [size::sized_of $geometry]
+foreach key {pi ngd} {
+    dict set sized $key model L [dict get $context spirals $key lsp]
+}
+
+# ---------------------------------------------------------------- mutuals
 
 # NGD orientations of each set, the drawn one first (both cells mirrored)
 set senses [list \
@@ -39,21 +84,25 @@ dict for {name orients} $senses {
 }
 set floorplan::ngd_orients [dict get $senses drawn]
 
+# ---------------------------------------------------------------- phase terms
+
+dict set context coupling mutuals [dict map {pair m} [dict get $sets drawn] {expr {0.0}}]
+set bare [size::sweep_figures $spec [size::sweeps $context $geometry]]
+
 puts [format "%-12s %-16s %10s %10s %10s %10s" sense corner "dphase deg" "dflat deg" "dS11 dB" "dS22 dB"]
 dict for {name mutuals} $sets {
+    dict set context coupling mutuals $mutuals
+    set coupled [size::sweep_figures $spec [size::sweeps $context $geometry]]
     set worst 0.0
-    foreach corner $corners {
-        set design [size::design $sized $corner]
-        dict unset design coupling
-        set bare [cascade::figures [cascade::sweep $design] 5.8e9]
-        dict set design coupling $mutuals
-        set coupled [cascade::figures [cascade::sweep $design] 5.8e9]
-        set phase [expr {[dict get $coupled phase_fn_deg] - [dict get $bare phase_fn_deg]}]
-        set worst [expr {max($worst, abs($phase))}]
-        puts [format "%-12s %-16s %10.3f %10.3f %10.3f %10.3f" $name $corner $phase \
-            [expr {[dict get $coupled phase_dev_deg] - [dict get $bare phase_dev_deg]}] \
-            [expr {[dict get $coupled s11_max_db] - [dict get $bare s11_max_db]}] \
-            [expr {[dict get $coupled s22_max_db] - [dict get $bare s22_max_db]}]]
+    foreach corner [dict get $spec corners] {
+        set with    [dict get $coupled $corner]
+        set without [dict get $bare $corner]
+        set term [expr {[dict get $with phase_fn_deg] - [dict get $without phase_fn_deg]}]
+        set worst [expr {max($worst, abs($term))}]
+        puts [format "%-12s %-16s %10.3f %10.3f %10.3f %10.3f" $name $corner $term \
+            [expr {[dict get $with phase_dev_deg] - [dict get $without phase_dev_deg]}] \
+            [expr {[dict get $with s11_max_db] - [dict get $without s11_max_db]}] \
+            [expr {[dict get $with s22_max_db] - [dict get $without s22_max_db]}]]
     }
     puts [format "%-12s largest phase term %.3f deg" $name $worst]
 }

@@ -31,10 +31,22 @@ test pin_tie-1.2 {either pin can be left untied} -body {
 
 test pin_tie-1.3 {a pin without a tie fails} -body {
     lindex [study "pin_tie.without_tie($netlist, 'GND_pin9')"] 1
-} -result {recentre.StudyError: no single tie of pin node GND_pin9 in the netlist}
+} -result {pin_tie.StudyError: no single tie of pin node GND_pin9 in the netlist}
 
 test pin_tie-1.4 {a netlist with one tie only fails} -body {
     lindex [study "pin_tie.without_tie($netlist.replace('rpin2', '*rpin2'), 'GND_pin2')"] 1
-} -result {recentre.StudyError: the netlist holds 1 GND pin ties, not two or more}
+} -result {pin_tie.StudyError: the netlist holds 1 GND pin ties, not two or more}
+
+test pin_tie-2.1 {ngspice output without a figure fails} -body {
+    lindex [study "pin_tie.parse_figures('phase_fn_deg = -67.0\\n', 'typical')"] 1
+} -result {pin_tie.StudyError: typical: ngspice printed no phase_dev_deg}
+
+test pin_tie-2.2 {a garbled figure fails} -body {
+    lindex [study "pin_tie.parse_figures('phase_fn_deg = -6-7\\n', 'typical')"] 1
+} -result {pin_tie.StudyError: typical: phase_fn_deg is not a number: -6-7}
+
+test pin_tie-2.3 {each corner's deck takes its own res and cap sections} -body {
+    study "d = pin_tie.deck(sys.argv\[1\] + '/..', '/opt/pdk', 'res_wcs_cap_bcs', 'cell.spice')\nprint(' '.join(l.split()\[-1\] for l in d.splitlines() if l.startswith('.lib')))"
+} -result {res_wcs cap_bcs}
 
 cleanupTests
