@@ -207,6 +207,10 @@ proc floorplan::place {lp ln cp cn rppd} {
         foreach via {via2 via3 via4 via5} {
             lappend shapes [list $via GND $tower]
         }
+        # Magic sets the TopVia1 cuts on its own grid, so at some positions
+        # they come closer than 0.42 um (TV1.d) to the contact's edge; the
+        # TopMetal1 cap reaches past it.
+        lappend shapes [list m6 GND [grow $tower 0.6]]
         lassign $tower tx0 ty0 tx1 ty1
         lappend labels [list GND m6 $tower_x $gy]
 

@@ -155,7 +155,7 @@ proc size::best_spiral {target feed grounded} {
                 }
                 continue
             }
-            if {[dict get $s d] < $dmin} {
+            if {[dict get $s d] < max($dmin, [dfloor $w $space $n])} {
                 incr small
                 continue
             }
@@ -521,6 +521,25 @@ proc size::rppd_width {r} {
     expr {(-$b + sqrt($b*$b - 4.0*$r*$c))/(2.0*$r)*1e-6}
 }
 
+# Smallest inner diameter, on a 1 um step from dmin, whose drawn path the
+# filament solve can take: a tight inner turn of wide metal leaves its
+# joints shorter than the width
+proc size::dfloor {w s n} {
+    variable dmin
+    variable dmax
+    variable floors
+    set key [list $w $s $n]
+    if {[info exists floors] && [dict exists $floors $key]} {
+        return [dict get $floors $key]
+    }
+    set d $dmin
+    while {$d < $dmax && [catch {inductance::filaments [spiral::path $w $s $d $n] 3}]} {
+        set d [expr {$d + 1e-6}]
+    }
+    dict set floors $key $d
+    return $d
+}
+
 # A geometry the layout can hold: spirals within their diameter range,
 # plates and rppd within the kit and the floorplan. Returns how far out.
 proc size::outside {geometry} {
@@ -531,7 +550,8 @@ proc size::outside {geometry} {
     foreach key {pi ngd} {
         set s [dict get $geometry $key]
         set d [dict get $s d]
-        set out [expr {$out + max(0.0, $dmin - $d)/1e-6 + max(0.0, $d - $dmax)/1e-6}]
+        set floor [expr {max($dmin, [dfloor [dict get $s w] [dict get $s s] [dict get $s n]])}]
+        set out [expr {$out + max(0.0, $floor - $d)/1e-6 + max(0.0, $d - $dmax)/1e-6}]
         set dout [expr {$d + 2*[dict get $s n]*[dict get $s w] + 2*([dict get $s n] - 1)*[dict get $s s]}]
         set out [expr {$out + max(0.0, $dout - $dout_max)/1e-6}]
     }

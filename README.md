@@ -17,7 +17,7 @@ The two commands are listed below.
 
 | Command     | Does                                                                 |
 |-------------|----------------------------------------------------------------------|
-| `make`      | sizes the block, writes its schematic, both layout views (drawn and extraction) and the extracted netlist |
+| `make`      | sizes the block from its specification and the committed parasitics, writes its schematic, both layout views (drawn and extraction) and the extracted netlist |
 | `make test` | runs the Tcl and KLayout tests, the layout checks, the project's extraction and `signoff run signoff/rx_5g8.toml`, and closes on a line `N passed, N failed` |
 
 `make` builds everything that sign-off reads, so `signoff run
@@ -33,6 +33,19 @@ a listed miss that passes or runs in no file does, so the list is mended.
 
 `make schematic` copies the freshly written schematic over the committed
 `cells/cps_5g8_n67.spice`; sign-off fails while the two differ.
+
+`make` sizes the block with `tclsh bin/ferngd build --fn 5.8e9 --phase -67
+--name cps_5g8_n67 --parasitics cells/cps_5g8_n67.parasitics`, which reads
+the corners and the binding rows from `signoff/rx_5g8.limits.toml` and
+searches the geometry for the largest worst margin (`doc/sizing.rst`
+section 6). The parasitics file is written by `scripts/parasitics.tcl` from
+the extraction of the same floorplan. `make resize` sizes, draws and
+extracts until the layout sized from the committed parasitics extracts
+back to them within 1 fF on every pair of nets and 0.05 Ω between the
+labelled terminals of every net, in at most four passes, and then renews
+the committed schematic; `parasitics-current` fails while the two differ.
+`--parasitics predict` sizes a block that has no extraction yet on
+parasitics predicted from its floorplan.
 
 `tclsh bin/ferngd size --fn 850e6 --phase -67 --match-db -20` sizes an ideal
 shifter from the closed forms of the reference, puts it through the exact
