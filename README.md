@@ -104,7 +104,7 @@ The figures below come from `signoff run signoff/rx_5g8.toml` (signoff
 corners; the worst corner of each row is named. The first column is the
 first layout, run by `make test` on the commit that brought the first
 table. The second is the layout with ground-signal port pairs and 3 × 3
-TopVia2 stacks, re-centred by `studies/recentre.py` on its C-only
+TopVia2 stacks, re-centred by a study of lumped targets on its C-only
 extraction. The third is the same layout with its spines joined, extracted
 with wire and via resistance (section 6) and re-centred on that netlist.
 The fourth has every spiral sized on the L and R of its drawn path at
@@ -115,44 +115,54 @@ more. The sixth is the same block with the extraction corrected: each
 rppd branch starts at the heads' outer edges, each spiral's runs start at
 the IND boundary and hold its return, each NGD spiral's LB tie holds three
 rows of TopVia2, and each spiral terminal has a node of its own (section
-6). It is not re-centred. The second to sixth were run by `.ci/run` on a
-clean clone of the commit that brought each. The runs used the IHP SG13G2 kit installed in
+6). It is not re-centred. The seventh is the block sized by `ferngd
+build` from the specification on the parasitics that its own layout
+extracts back to (`make resize`, `doc/sizing.rst` section 6). The second
+to sixth were run by `.ci/run` on a clean clone of the commit that brought
+each, and the seventh by `signoff run signoff/rx_5g8.toml` after `make` on
+the commit that brought it. The runs used the IHP SG13G2 kit installed in
 `/opt/pdk` (its changelog heads an unreleased entry of 2024-10-14),
 ngspice 45, Magic 8.3.629 and KLayout 0.30.8.
 
-| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           | Coupled spirals, R-C        | Corrected extraction, R-C   |
-|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
-| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs | −64.39 deg, res_bcs_cap_wcs | −64.89 deg, res_bcs_cap_wcs |
-| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              | 3.66 deg, slow              | 3.30 deg, slow              |
-| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              | −5.84 dB, fast              | −5.98 dB, fast              |
-| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               | 1.18 dB, fast               | 1.31 dB, fast               |
-| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  | −10.53 dB, res_bcs_cap_wcs  | −10.71 dB, res_bcs_cap_wcs  |
-| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  | −11.25 dB, res_bcs_cap_wcs  | −11.60 dB, res_bcs_cap_wcs  |
-| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 | 229 200 um²                 | 230 700 um²                 |
+| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           | Coupled spirals, R-C        | Corrected extraction, R-C   | Sized from the spec, R-C     |
+|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
+| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs | −64.39 deg, res_bcs_cap_wcs | −64.89 deg, res_bcs_cap_wcs | −64.52 deg, res_bcs_cap_wcs |
+| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              | 3.66 deg, slow              | 3.30 deg, slow              | 3.30 deg, slow              |
+| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              | −5.84 dB, fast              | −5.98 dB, fast              | −6.60 dB, fast              |
+| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               | 1.18 dB, fast               | 1.31 dB, fast               | 1.23 dB, fast               |
+| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  | −10.53 dB, res_bcs_cap_wcs  | −10.71 dB, res_bcs_cap_wcs  | −11.72 dB, res_bcs_cap_wcs  |
+| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  | −11.25 dB, res_bcs_cap_wcs  | −11.60 dB, res_bcs_cap_wcs  | −12.53 dB, res_bcs_cap_wcs  |
+| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 | 229 200 um²                 | 230 700 um²                 | 205 400 um²                 |
 
-All seven rows are met in the second to sixth columns.
+All seven rows are met in the second to seventh columns.
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
 `inductor2` spirals among them. The rows still open are listed in
 `signoff/pending`.
 
-`studies/recentre.py` sizes the block from trial lumped targets with the
-sizing of `lib/size.tcl`, puts the new spiral diameters and path values,
-plate sides and resistor width into the extracted netlist, and runs the sp bench at the five
-corners with its own decks. A pattern search raises the least margin of the
-binding rows. Its last pass that the block took, on the coupled netlist,
-reached a least margin of 0.325 (dB or deg, s21_ripple at fast). The
-corrected extraction gives the same targets a least margin of 0.191 dB
-(s21_ripple, fast), with phase_flat 0.70 deg and phase_fn 0.89 deg from
-their limits. A pass on it reached 0.289 in 65 evaluations (lp 1.7756 nH,
-cp 0.22973 pF), with phase_flat at 0.292 deg and phase_fn at 0.303 deg
-from theirs. Taken as shares of each row's scale (3 deg for phase_fn,
-4 deg for phase_flat, 8 dB for s21_fn, 1.5 dB for ripple and 10 dB for
-S11 and S22), that pass leaves its least row at 7.3 % (phase_flat) against
-7.1 % now (s11_band), so no row fails either way and the targets were
-kept. The
-study's figures on a netlist equal those of sign-off on the same netlist to
-the printed digit.
+Each row's margin is taken as a share of its scale: 3 deg for phase_fn
+(to the nearer edge of its window), 4 deg for phase_flat, 8 dB for s21_fn,
+1.5 dB for ripple and 10 dB for S11 and S22. The table below sets the
+least margin of each row in the sixth column, the last block sized from
+lumped targets, beside the seventh.
+
+| Row        | Corrected extraction | Sized from the spec |
+|------------|----------------------|---------------------|
+| phase_fn   | 29.7 %               | 17.4 %              |
+| phase_flat | 17.5 %               | 17.5 %              |
+| s21_fn     | 25.3 %               | 17.5 %              |
+| s21_ripple | 12.7 %               | 17.7 %              |
+| s11_band   | 7.1 %                | 17.2 %              |
+| s22_band   | 16.0 %               | 25.3 %              |
+
+The least margin rises from 7.1 % (s11_band) to 17.2 % (s11_band,
+res_bcs_cap_wcs), with phase_fn, phase_flat, s21_fn and ripple within
+0.5 % of it at three other corner and row pairs. The sizing's own model puts the
+ceiling of its search at 17.5 % before the plates are put on the grid, and
+the least margin with both spirals' L scaled together by 0.97 and 1.03 at
+10.2 % (ripple at fast, L × 0.97). Its prediction of every row at every
+corner lies within 0.011 deg and 0.021 dB of ngspice on the extracted netlist
+(`prediction-*`).
 
 The coupling factors of the drawn block are 0.0200 between the π-cell
 spiral and the input NGD spiral, 0.0182 to the output NGD spiral and
