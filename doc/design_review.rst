@@ -236,8 +236,10 @@ gives each finding and where it stands in this release.
        −66.5° to −69.2°; the cascade's worst corner is past −70°.
      - high
      - Seen here too: the cascade's worst phase is −70.69° (res_wcs_cap_bcs).
-       Re-centring at five corners is the corner-aware sizing, not built.
-     - the sizing report ``build/size/cps_5g8_n67.txt``; pending
+       The sizing now searches the geometry at the five corners on the
+       block's own model (``doc/sizing.rst`` section 6).
+     - the sizing report ``build/size/cps_5g8_n67.txt``; ``report-1.1`` to
+       ``report-1.4``; sign-off's spec rows
        ``ferngd:size:corner_sizing``
    * - N5
      - The Q = 8 study's quoted 9 % margin is not reproduced from its values.

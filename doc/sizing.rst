@@ -1,10 +1,14 @@
 .. ============================================================================
-.. sizing.rst    closed-form sizing and the published 850 MHz example
+.. sizing.rst    closed-form and specification sizing of the shifter
 .. ============================================================================
 
-==============================================
-Sizing from the equations: the 850 MHz example
-==============================================
+======
+Sizing
+======
+
+Sections 1 to 5 cover the sizing of an ideal shifter from the closed forms
+and the published 850 MHz example. Section 6 covers the sizing of the
+integrated block from its specification.
 
 1. Method
 =========
@@ -253,3 +257,179 @@ response with the ports swapped lies 4.6 dB and 48° from the unswapped one
 of the three simulations. In a probe run by hand and not kept as a test, a
 1 % change of any one element in the scikit-rf circuit opened gaps of 0.055
 to 0.23 dB or 0.24° to 1.2°, all outside the limits.
+
+
+6. Sizing the integrated shifter
+================================
+
+6.1 Method
+----------
+
+``tclsh bin/ferngd build --fn 5.8e9 --phase -67 --name cps_5g8_n67`` sizes
+the block from its specification. The corners and the binding rows come
+from ``signoff/rx_5g8.limits.toml`` (``--limits``), the rows of the cell
+named by ``--cell`` (the block itself by default). The phase window keeps
+its width and is centred on φ0, and the band is f_n ± 15 %, so another
+specification is judged as the limits file judges its own block. The
+options are listed below.
+
+================  ==========================================================
+Option            Value
+================  ==========================================================
+``--fn``          f_n, Hz
+``--phase``       φ0, degrees
+``--r0``          port resistance, 50 Ω by default
+``--name``        block name, made from f_n and φ0 by default
+``--cell``        cell of the limits file whose rows judge the block
+``--limits``      limits file, ``signoff/rx_5g8.limits.toml`` by default
+``--parasitics``  parasitics file, or ``predict``; the committed
+                  ``cells/NAME.parasitics`` where it exists
+``--out``         folder of the report, JSON and make fragment
+``--schematic``   schematic file, ``cells/NAME.spice`` by default
+================  ==========================================================
+
+The free values are the inner diameter d of the π-cell and NGD spirals,
+the side of the single π-cell and NGD plates and the width of the single
+rppd segment of each NGD branch. The spirals' turns and width are those of
+the start. The segment stays 2 um long, because the kit gives the rppd
+heads no corner spread, and the build stops where the heads hold more
+than 15 % of R.
+
+The model is the block as the extracted netlist holds it, solved on its
+nodes at each frequency (``cascade::network``). It holds the parasitic
+resistors and capacitors, each ``cap_cmim`` plate with the kit's 55 mΩ in
+series, each ``rppd`` segment with its end capacitance to the bulk, and the
+three spirals with their placed runs' L and their mutuals. Each spiral's
+L and R come from the filament solve of its drawn path at one diameter and
+are steered from there by the ratio of the current-sheet values, as
+``models/spiral.lib`` does for a drawn spread. The parasitics hold each
+spiral's oxide capacitance at the diameter they were extracted at, and the
+model adds half of its change at each terminal.
+
+The objective is the worst margin over the binding rows and the five
+corners. Each margin is the figure's distance inside its limit divided by
+a scale: half the window of a two-sided row, otherwise the size of its
+limit, which gives 3° for phase_fn, 4° for phase_flat, 8 dB for s21_fn,
+1.5 dB for ripple and 10 dB for S11 and S22. The search (``optimize::
+nelder_mead``) evaluates at each corner f_n, the band edges and the five
+worst points of that corner's last full sweep, and each search is checked
+on the full 175-point sweep and run again from its end while the two
+differ by 0.1 % of a scale or more.
+
+The search starts at the geometry that the parasitics file was extracted
+at. Where there is none, it starts from the closed forms of section 1,
+with the specification's S11 limit as the match, put through a five-corner
+search of the lumped shifter with both spirals at Q = 8, and a spiral
+synthesised for each L. Starting from an extracted geometry, each step
+away from it costs 1e-4 of margin squared, because the worst margin is
+nearly flat along a ridge where four rows tie at different corners and the
+search would otherwise end anywhere on it.
+
+The passes below are run in order. A pass of the search with the
+three-filament steering is repeated until the geometry moves less than
+0.02 of a step or the margin by less than 0.05 %, in at most six passes.
+The spirals are then solved with seven filaments and the search runs once
+more. The plates go to the 5 nm grid, which moves each by at most 2 fF, and
+the diameters and the rppd width are searched again with the plates held.
+Finally the diameters go to a 10 nm step and the width to the 5 nm grid,
+and the block is solved again at its own geometry, runs and mutuals
+included. A build whose worst margin is below zero prints its report and
+writes nothing. The robust margin is the worst margin with every spiral
+inductance, self and mutual, scaled together by 0.97 and 1.03.
+
+6.2 Parasitics and the extraction loop
+--------------------------------------
+
+``cells/cps_5g8_n67.parasitics`` is written by ``scripts/parasitics.tcl``
+from the extracted netlist of the same floorplan and is committed with
+that generator named in its first line. Its lines are sorted and are of the
+kinds listed below.
+
+=============================  ===============================================
+Line                           Holds
+=============================  ===============================================
+``block NAME``                 the block
+``node NODE NET``              each node of the extraction and its net
+``terminal DEVICE PIN NODE``   the node of each schematic device terminal
+``r NODE NODE OHM``            a resistor of the reduced network
+``c NODE NODE FARAD``          a capacitor
+``size DEVICE KEY VALUE``      the geometry the extraction was made at
+=============================  ===============================================
+
+A file that misses a net or a device terminal, holds a garbled line or
+names a net that the floorplan does not have stops the build. Without a
+file, ``--parasitics predict`` estimates them from the floorplan's wire
+lengths, the kit's sheet and via resistances and Magic's area and
+perimeter coefficients.
+
+``make resize`` sizes from the committed file, draws, extracts and
+compares the extraction's parasitics with the file: the capacitance of
+every pair of nets within 1 fF, and the effective resistance between every
+pair of labelled terminals of each net within 0.05 Ω. It stops when they
+agree and renews the committed schematic, and otherwise writes the
+extraction's set over the file and runs again, in at most four passes. The
+test ``parasitics-current`` makes the same comparison on the build of
+every ``make test``.
+
+6.3 The build of cps_5g8_n67
+----------------------------
+
+The report below is ``build/size/cps_5g8_n67.txt`` of ``make`` on the
+commit that brought this section, sized from the committed parasitics.
+The search took 1607 evaluations. Its spirals have 3 turns, 10 um wide
+with d = 112.66 um for the π-cell and 8 um wide with d = 113.75 um for the
+NGD cells, the plates are 9.90 and 15.28 um and the rppd is 7.14 um wide,
+82.51 Ω at typical, with 11.9 % in its heads.
+
+::
+
+    Predicted figures, extracted view, 175 points
+      corner               phase_fn   phase_flat       s21_fn   s21_ripple     s11_band     s22_band
+      typical               -65.862        1.075       -6.156        0.783      -11.898      -12.761
+      slow                  -66.174        3.303       -5.749        0.533      -11.789      -12.697
+      fast                  -66.655        1.930       -6.596        1.234      -12.112      -12.928
+      res_wcs_cap_bcs       -66.933        1.154       -5.855        1.088      -12.009      -12.953
+      res_bcs_cap_wcs       -64.526        1.709       -6.426        0.546      -11.733      -12.515
+
+    Margins, share of each row's scale
+      corner               phase_fn   phase_flat       s21_fn   s21_ripple     s11_band     s22_band
+      scale                       3            4            8          1.5           10           10
+      typical                 62.1%        73.1%        23.1%        47.8%        19.0%        27.6%
+      slow                    72.5%        17.4%        28.1%        64.5%        17.9%        27.0%
+      fast                    88.5%        51.8%        17.5%        17.7%        21.1%        29.3%
+      res_wcs_cap_bcs         97.8%        71.1%        26.8%        27.5%        20.1%        29.5%
+      res_bcs_cap_wcs         17.5%        57.3%        19.7%        63.6%        17.3%        25.2%
+
+    Worst margin 17.3 % (s11_band, res_bcs_cap_wcs)
+    Ceiling of the model before the grid 17.5 %
+    Robust worst margin 10.2 %, L x 0.97: 10.2 % (s21_ripple, fast); L x 1.00: 17.3 % (s11_band, res_bcs_cap_wcs); L x 1.03: 10.4 % (phase_flat, slow)
+
+Sign-off's figures on the extraction of the same layout give a least
+margin of 17.2 % (s11_band, res_bcs_cap_wcs). ``prediction-*`` runs the sp
+bench in ngspice on the extracted netlist at the five corners, and every
+predicted figure lies within 0.011° and 0.021 dB of it, against the
+0.1° and 0.05 dB allowed.
+
+On a clean clone restricted to two cores (``taskset -c 2,3 make layout``),
+the sizing, both spiral cells and the tiler took 45 s of wall time.
+
+6.4 Other specifications
+------------------------
+
+``generality.test`` sizes two further specifications in one pass on
+predicted parasitics, with the rows of ``cps_5g8_n67``. The results of the
+run that brought this section are listed below.
+
+=================  ============================================================
+Specification      Result
+=================  ============================================================
+5.8 GHz, −80°      worst margin −12.6 % (phase_fn, res_bcs_cap_wcs), printed
+                   and not written
+2.4 GHz, −67°      stops at the spiral synthesis: the π-cell spiral of 5.109 nH needs
+                   an outer diameter of 216.4 um, past the 200 um limit
+1 GHz, −67°        stops at the spiral synthesis: the π-cell spiral would pass its
+                   largest diameter
+=================  ============================================================
+
+The two that stop are listed misses (``generality-2.2``,
+``generality-3.served``), each with its one-line error.
