@@ -766,7 +766,11 @@ proc cascade::network_s {network f {z0 50.0}} {
     foreach key [list $p,$p $p,$q $q,$p $q,$q] {
         lappend y [list [expr {$z0*$yr($key)}] [expr {$z0*$yi($key)}]]
     }
-    lassign $y y11 y12 y21 y22
+    y_to_s {*}$y
+}
+
+# S-parameters from a two-port's Y already multiplied by z0
+proc cascade::y_to_s {y11 y12 y21 y22} {
     set one {1.0 0.0}
     set a11 [complex::add $one $y11]
     set a22 [complex::add $one $y22]
@@ -899,17 +903,5 @@ proc cascade::network_fast {network f {z0 50.0}} {
     set values [lmap e [dict get $network elements] {lrange $e 2 end}]
     set w [expr {2.0*acos(-1.0)*$f}]
     lassign [$program $values $w] y11 y12 y21 y22
-    set y11 [complex::scale $y11 $z0]
-    set y12 [complex::scale $y12 $z0]
-    set y21 [complex::scale $y21 $z0]
-    set y22 [complex::scale $y22 $z0]
-    set one {1.0 0.0}
-    set a11 [complex::add $one $y11]
-    set a22 [complex::add $one $y22]
-    set det [complex::sub [complex::mul $a11 $a22] [complex::mul $y12 $y21]]
-    set s11 [complex::div [complex::add [complex::mul [complex::sub $one $y11] $a22] [complex::mul $y12 $y21]] $det]
-    set s22 [complex::div [complex::add [complex::mul $a11 [complex::sub $one $y22]] [complex::mul $y12 $y21]] $det]
-    set s21 [complex::div [complex::mul {-2.0 0.0} $y21] $det]
-    set s12 [complex::div [complex::mul {-2.0 0.0} $y12] $det]
-    dict create s11 $s11 s21 $s21 s12 $s12 s22 $s22
+    y_to_s [complex::scale $y11 $z0] [complex::scale $y12 $z0] [complex::scale $y21 $z0] [complex::scale $y22 $z0]
 }

@@ -719,22 +719,9 @@ proc size::elements {context geometry corner {lscale 1.0} {spirals {}}} {
 }
 
 # band figures of a geometry at every corner
-#   fs: frequencies, or a dict corner -> frequencies
+#   fs: dict corner -> frequencies
 proc size::figures {context geometry fs {lscale 1.0}} {
-    set spec [dict get $context spec]
-    set spirals [spiral_values $context $geometry]
-    set ports [list [dict get $context parasitics terminals port RF_IN] \
-        [dict get $context parasitics terminals port RF_OUT]]
-    set result {}
-    set plan {}
-    foreach corner [dict get $spec corners] {
-        set network [cascade::network [elements $context $geometry $corner $lscale $spirals] $ports GND $plan]
-        set plan $network
-        set points [expr {[dict exists $fs $corner] ? [dict get $fs $corner] : $fs}]
-        dict set result $corner [cascade::figures [cascade::network_sweep $network $points [dict get $spec r0]] \
-            [dict get $spec fn]]
-    }
-    return $result
+    sweep_figures [dict get $context spec] [sweeps $context $geometry $lscale $fs]
 }
 
 # negative worst margin of a free vector, for the minimiser; a geometry
@@ -789,10 +776,11 @@ proc size::worst_points {spec sweeps} {
     return $result
 }
 
-# full sweeps at every corner: dict corner -> rows
-proc size::sweeps {context geometry {lscale 1.0}} {
+# sweeps at every corner: dict corner -> rows
+#   fs: dict corner -> frequencies, the full band at a corner it leaves out
+proc size::sweeps {context geometry {lscale 1.0} {fs {}}} {
     set spec [dict get $context spec]
-    set fs [band $spec]
+    set band {}
     set spirals [spiral_values $context $geometry]
     set ports [list [dict get $context parasitics terminals port RF_IN] \
         [dict get $context parasitics terminals port RF_OUT]]
@@ -801,7 +789,15 @@ proc size::sweeps {context geometry {lscale 1.0}} {
     foreach corner [dict get $spec corners] {
         set network [cascade::network [elements $context $geometry $corner $lscale $spirals] $ports GND $plan]
         set plan $network
-        dict set result $corner [cascade::network_sweep $network $fs [dict get $spec r0]]
+        if {[dict exists $fs $corner]} {
+            set points [dict get $fs $corner]
+        } else {
+            if {![llength $band]} {
+                set band [band $spec]
+            }
+            set points $band
+        }
+        dict set result $corner [cascade::network_sweep $network $points [dict get $spec r0]]
     }
     return $result
 }
