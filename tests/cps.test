@@ -591,7 +591,7 @@ test cli-2.4 {the usage lists only commands that exist} -body {
 } -result {1 1 0 1}
 
 test cli-2.5 {--help prints the usage to stdout and exits 0} -body {
-    lmap arguments {{size --help} {build --help} {build cps_5g8_n67 --help} {size --fn 850e6 --help} --help} {
+    lmap arguments {{size --help} {build --help} {build --fn 5.8e9 --help} {size --fn 850e6 --help} --help} {
         set status [catch {exec tclsh $ferngd {*}$arguments 2>/dev/null} text]
         list $status [string match "usage: ferngd size*" $text]
     }
@@ -701,7 +701,8 @@ test cli-4.3 {a failure at the third file leaves neither the first two nor a hid
 test cli-4.4 {a folder made for a build that fails at its last file is removed} -body {
     set file [file join $scratch plain3]
     close [open $file w]
-    set status [catch {exec tclsh $ferngd build cps_5g8_n67 --out [file join $scratch made a] \
+    set status [catch {exec tclsh $ferngd build --fn 5.8e9 --phase -67 --name cps_5g8_n67 \
+        --parasitics [file join $root cells cps_5g8_n67.parasitics] --out [file join $scratch made a] \
         --schematic [file join $file s.spice] 2>@1} text]
     regsub {\n?child process exited abnormally$} $text "" text
     list $status [llength [split [string trim $text] \n]] \

@@ -162,8 +162,12 @@ proc tile_twice {} {
         foreach name {lib layout} {
             file link -symbolic [file join $folder $name] [file join $root $name]
         }
-        exec tclsh [file join $root bin ferngd] build $block --out [file join $folder build size] \
-            --schematic [file join $folder build size $block.spice]
+        # the sizing of the build, which takes longer than the tiler
+        set sized [file join $root build size $block.json]
+        if {![file exists $sized]} {
+            error "no sizing at $sized, run make first"
+        }
+        file copy $sized [file join $folder build size $block.json]
         foreach {key options} {lp {--w 8 --s 2.1 --d 120 --turns 3} ln {--w 8 --s 2.1 --d 130 --turns 3 --ground-lb}} {
             exec timeout --kill-after=10 300 $python [file join $root layout spiral.py] --name ${block}_$key \
                 {*}$options --out [file join $folder build gds ${block}_$key.gds] 2>@1
