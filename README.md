@@ -199,7 +199,11 @@ again, and the tiler's patches change the placement after
 In `.ci/run` on a clean clone of the commit that brought the corrected
 extraction, the faults check took 89 s and the whole run 12 min 12 s of
 wall time (17 min 57 s of processor time) on a machine where `nproc` gives
-8, within the CI budget of 60 minutes. The cmim_w_tolerance patch grows the
+8, within the CI budget of 60 minutes. With the sizing from the
+specification (commit b4263a6, whose four test failures were mended after
+it), the faults check took 96 s, the ngd_cap_small copy sizing again
+within it, and the whole run 14 min 57 s (18 min 56 s of processor
+time). The cmim_w_tolerance patch grows the
 block's 13.94 um plate by 0.145 um, 1.040 % (`faults-2.1`).
 The fault of the LNA waits for the LNA and stays in `signoff/pending`.
 
