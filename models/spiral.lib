@@ -14,11 +14,20 @@
 .subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0 lsp=0 rsp=0
 + lrun=0 rrun=0 slot=0 mut1=0 mut2=0 mut3=0
 
+* Own draws for w and d, so spread=0 gives the nominal spiral exactly.
+* ngspice draws agauss again wherever a .param that holds it is used, so
+* each draw is made once, on this instance line, and handed down.
+xdrawn LA LB SUB inductor2_drawn w={w} s={s} d={d} nr_r={nr_r} oxide={oxide} feed={feed}
++ lsp={lsp} rsp={rsp} lrun={lrun} rrun={rrun} slot={slot} mut1={mut1} mut2={mut2} mut3={mut3}
++ ww={w*(1 + spread*agauss(0, 0.05, 1))} dd={d*(1 + spread*agauss(0, 0.05, 1))}
+
+.ends inductor2
+
+.subckt inductor2_drawn LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 feed=0 lsp=0 rsp=0
++ lrun=0 rrun=0 slot=0 mut1=0 mut2=0 mut3=0 ww=8u dd=100u
+
 * ---------------------------------------------------------------- geometry
 
-* Own draws for w and d, so spread=0 gives the nominal spiral exactly.
-.param ww     = {w*(1 + spread*agauss(0, 0.05, 1))}
-.param dd     = {d*(1 + spread*agauss(0, 0.05, 1))}
 .param n      = {nr_r}
 .param t8     = {sqrt(2) - 1}
 .param pitch  = {ww + s}
@@ -99,6 +108,13 @@
 .param lfeed  = {2e-7*feed*(ln(2*guard/span) + 0.5 + 0.2235*span/guard)}
 .param rfeed  = {(1 + 0.3702*pwr(ww/8u, 0.8584))*0.011*feed/ww}
 
+* ---------------------------------------------------------------- draw
+
+* The drawn w and d as the voltages of two nodes of their own, so a test
+* can read what a sample drew. They touch nothing else.
+vdraw_w draw_w 0 {ww}
+vdraw_d draw_d 0 {dd}
+
 * ---------------------------------------------------------------- network
 
 * A zero-valued resistor is raised to 1e-12 ohm by ngspice, and its large
@@ -151,4 +167,4 @@ lcore mid   LB     {lcore}
 cw    end_a LB     {cwind}
 cox_b LB    SUB    {oxide == 1 ? cox/2 : 0}
 
-.ends inductor2
+.ends inductor2_drawn

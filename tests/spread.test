@@ -1,0 +1,194 @@
+# ============================================================================
+# spread.test    spiral geometry spread of sample runs
+# ============================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib spiral.tcl]
+set work [file join $root build tests spread]
+file delete -force $work
+file mkdir $work
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set models [file join $pdk ihp-sg13g2 libs.tech ngspice models]
+
+proc write {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# ---------------------------------------------------------------- the model's draw
+
+# Two spirals, LB grounded, driven at 1 MHz where Cw is negligible, so
+# Im(Z)/omega is the core's L. The drawn w and d are read from the model's
+# probe nodes.
+proc draw {name seed spread} {
+    global root work
+    set deck [file join $work $name.sp]
+    write $deck [string map [list @SEED@ $seed @SPREAD@ $spread @LIB@ [file join $root models spiral.lib]] {spread draw
+.option seed=@SEED@
+.include @LIB@
+x1 a 0 0 inductor2 w=8u s=2.1u d=113.75u nr_r=3 oxide=0 lsp=1.8858n rsp=4.132 spread=@SPREAD@
+x2 b 0 0 inductor2 w=10u s=2.1u d=112.66u nr_r=3 oxide=0 lsp=1.816n rsp=3.694 spread=@SPREAD@
+va a 0 dc 0 ac 1
+vb b 0 dc 0 ac 1
+.control
+set num_threads=1
+op
+print v(x1.xdrawn.draw_w) v(x1.xdrawn.draw_d) v(x2.xdrawn.draw_w) v(x2.xdrawn.draw_d)
+ac lin 1 1e6 1e6
+print i(va)
+.endc
+.end}]
+    set output [exec ngspice -b $deck 2>@1]
+    set result {}
+    foreach key {x1.xdrawn.draw_w x1.xdrawn.draw_d x2.xdrawn.draw_w x2.xdrawn.draw_d} {
+        if {![regexp "v\\($key\\) = (\\S+)" $output -> value]} {
+            error "ngspice printed no v($key)"
+        }
+        dict set result $key $value
+    }
+    if {![regexp {i\(va\) = (\S+),(\S+)} $output -> re im]} {
+        error "ngspice printed no i(va)"
+    }
+    # the source's current flows into it, so Y = -I at 1 V
+    set den [expr {$re*$re + $im*$im}]
+    dict set result L [expr {($im/$den)/(2*acos(-1)*1e6)}]
+    return $result
+}
+
+test spread-1.1 {a sample's L follows its own draw of w and d by the current-sheet ratio} -body {
+    set drawn [draw seven 7 1]
+    set w [dict get $drawn x1.xdrawn.draw_w]
+    set d [dict get $drawn x1.xdrawn.draw_d]
+    set ratio [expr {[dict get [spiral::model $w 2.1e-6 $d 3 0] L]/[dict get [spiral::model 8e-6 2.1e-6 113.75e-6 3 0] L]}]
+    set expected [expr {1.8858e-9*$ratio}]
+    puts [format "spread: w %.4f um, d %.3f um, L %.5f nH against %.5f nH by hand (ratio %.5f)" \
+        [expr {$w*1e6}] [expr {$d*1e6}] [expr {[dict get $drawn L]*1e9}] [expr {$expected*1e9}] $ratio]
+    list [expr {abs([dict get $drawn L]/$expected - 1.0) < 2e-4}] [expr {abs($ratio - 1.0) > 1e-3}]
+} -result {1 1}
+
+test spread-1.2 {with the spread off the spiral is the nominal one exactly} -body {
+    set drawn [draw off 7 0]
+    list [dict get $drawn x1.xdrawn.draw_w] [dict get $drawn x1.xdrawn.draw_d] \
+        [expr {abs([dict get $drawn L]/1.8858e-9 - 1.0) < 2e-4}]
+} -result {8.000000e-06 1.137500e-04 1}
+
+test spread-1.3 {one seed gives one draw, another seed another} -body {
+    set a [draw again_a 7 1]
+    set b [draw again_b 7 1]
+    set c [draw other 8 1]
+    list [expr {[dict get $a x1.xdrawn.draw_d] eq [dict get $b x1.xdrawn.draw_d] && [dict get $a x2.xdrawn.draw_w] eq [dict get $b x2.xdrawn.draw_w]}] \
+        [expr {[dict get $a x1.xdrawn.draw_d] ne [dict get $c x1.xdrawn.draw_d]}]
+} -result {1 1}
+
+test spread-1.4 {each spiral of a sample draws its own spread} -body {
+    set drawn [draw own 7 1]
+    expr {abs([dict get $drawn x1.xdrawn.draw_d]/113.75e-6 - [dict get $drawn x2.xdrawn.draw_d]/112.66e-6) > 1e-6}
+} -result 1
+
+# ---------------------------------------------------------------- the bench in sample runs
+
+# Runs a script with some environment variables set, or unset where the
+# value is the word unset, and puts every one back; the status is catch's.
+proc with_env {settings script resultVar} {
+    global env
+    upvar 1 $resultVar result
+    set saved {}
+    foreach {name value} $settings {
+        dict set saved $name [expr {[info exists env($name)] ? [list 1 $env($name)] : {0 {}}}]
+        if {$value eq "unset"} {
+            unset -nocomplain env($name)
+        } else {
+            set env($name) $value
+        }
+    }
+    set status [catch {uplevel 1 $script} result]
+    dict for {name old} $saved {
+        lassign $old had value
+        if {$had} {
+            set env($name) $value
+        } else {
+            unset -nocomplain env($name)
+        }
+    }
+    return $status
+}
+
+# A run folder as signoff prepares it: header, cells and the environment
+proc bench {name seed {cells ""}} {
+    global root work models env
+    set folder [file join $work $name]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set suffix [expr {$seed eq "" ? "" : "_mismatch"}]
+    write $header [join [list "* $name" ".lib [file join $models cornerRES.lib] res_typ$suffix" \
+        ".lib [file join $models cornerCAP.lib] cap_typ$suffix" ".option seed=[expr {$seed eq "" ? 1 : $seed}]" \
+        ".temp 27" ".include [file join $root models spiral.lib]"] \n]
+    if {$cells eq ""} {
+        set channel [open [file join $root cells cps_5g8_n67.spice]]
+        set cells [read $channel]
+        close $channel
+    }
+    write [file join $folder cells.spice] $cells
+    # ngspice finds the kit's .spiceinit in HOME, as signoff arranges it
+    set channel [open [file join $::pdk ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set init [read $channel]
+    close $channel
+    write [file join $folder .spiceinit] [string map [list {$PDK_ROOT/$PDK} [file join $::pdk ihp-sg13g2] \
+        {$PDK_ROOT} $::pdk] $init]
+    set status [with_env [list HOME $folder SIGNOFF_DIR $folder SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST [file join $folder cells.spice] SIGNOFF_SEED $seed] \
+        {exec tclsh [file join $root benches sp.tcl] 2>@1} output]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    list $status $figures $output $folder
+}
+
+proc spread_lines {folder} {
+    set channel [open [file join $folder cells_spread.spice]]
+    set text [read $channel]
+    close $channel
+    list [regexp -all -line {inductor2.* spread=1$} $text] [regexp -all -line {inductor2} $text]
+}
+
+test spread-2.1 {a corner run leaves the spirals nominal, a sample run spreads every one} -body {
+    lassign [bench corner ""] status figures output folder
+    set corner [list $status [dict get $figures spiral_spread] [spread_lines $folder]]
+    lassign [bench sample 3] status sampled output folder
+    set phase_moved [expr {abs([dict get $figures phase_fn_deg] - [dict get $sampled phase_fn_deg]) > 0.01}]
+    puts [format "spread: phase at fn %.3f deg nominal, %.3f deg in sample 3" \
+        [dict get $figures phase_fn_deg] [dict get $sampled phase_fn_deg]]
+    list $corner [list $status [dict get $sampled spiral_spread] [spread_lines $folder] $phase_moved]
+} -result {{0 0 {0 3}} {0 1 {3 3} 1}}
+
+test spread-2.2 {every binding figure is printed} -body {
+    lassign [bench printed ""] status figures
+    lmap key {phase_fn_deg phase_dev_deg s21_fn_db s21_ripple_db s11_max_db s22_max_db} {dict exists $figures $key}
+} -result {1 1 1 1 1 1}
+
+test spread-3.1 {a netlist without a spiral, or one that sets spread itself, fails} -body {
+    lassign [bench bare "" ".subckt cps_5g8_n67 RF_IN RF_OUT GND\nr1 RF_IN RF_OUT 50\n.ends"] status - output
+    set first [list $status [string match "*holds no inductor2*" $output]]
+    lassign [bench set 2 ".subckt cps_5g8_n67 RF_IN RF_OUT GND\nxlp RF_IN RF_OUT GND inductor2 spread=0\n.ends"] status - output
+    list $first [list $status [string match "*already sets spread*" $output]]
+} -result {{1 1} {1 1}}
+
+test spread-3.2 {a run without its environment fails} -body {
+    set status [with_env {SIGNOFF_DIR unset SIGNOFF_HEADER unset SIGNOFF_NETLIST unset SIGNOFF_SEED unset} \
+        {exec tclsh [file join $root benches sp.tcl] 2>@1} output]
+    list $status [string match "*SIGNOFF_DIR is not set*" $output]
+} -result {1 1}
+
+test spread-3.3 {a deck that ngspice cannot run fails} -body {
+    lassign [bench broken "" ".subckt cps_5g8_n67 RF_IN RF_OUT GND\nxlp RF_IN RF_OUT GND inductor2 w=8u\nxbad RF_IN GND nokit_device\n.ends"] status - output
+    list $status [string match "*sp.tcl: *" $output]
+} -result {1 1}
+
+cleanupTests
