@@ -64,6 +64,9 @@ namespace eval size {
     # extraction loop would not settle.
     variable anchor_weight 1e-4
 
+    # relative spread of each spiral's w and d in sample runs
+    variable spread 0.05
+
     # the robust margin scales every spiral's L by these factors together
     variable l_factors {0.97 1.0 1.03}
 }
@@ -630,11 +633,14 @@ proc size::nets {} {
 }
 
 # L, R and Cw of a spiral at diameter d, steered from the context's path values
-proc size::steered {context key d} {
+proc size::steered {context key d {w ""}} {
     variable fn
     set ref [dict get $context spirals $key]
     set g [dict get $context geometry $key]
-    set model [spiral::model [dict get $g w] [dict get $g s] $d [dict get $g n] 1 0 $fn]
+    if {$w eq ""} {
+        set w [dict get $g w]
+    }
+    set model [spiral::model $w [dict get $g s] $d [dict get $g n] 1 0 $fn]
     dict create L [expr {[dict get $ref lsp]*[dict get $model L]/[dict get $ref lsheet]}] \
         R [expr {[dict get $ref rsp]*[dict get $model R]/[dict get $ref rfit]}] \
         Cw [dict get $model Cw] Cox [dict get $model Cox]
@@ -649,7 +655,9 @@ proc size::spiral_values {context geometry} {
 # the runs' L with their R left to the parasitics' wires, and the kit's
 # cap_cmim and rppd with their own parasitic terms.
 #   lscale: factor on every spiral inductance, self and mutual
-proc size::elements {context geometry corner {lscale 1.0} {spirals {}}} {
+#   spirals: values by key (pi, ngd), and by instance where one differs
+#   factors: a factor on the value of a named capacitor or resistor
+proc size::elements {context geometry corner {lscale 1.0} {spirals {}} {factors {}}} {
     variable seg_length
     if {![dict size $spirals]} {
         set spirals [spiral_values $context $geometry]
@@ -667,8 +675,9 @@ proc size::elements {context geometry corner {lscale 1.0} {spirals {}}} {
     # capacitors
     foreach {name key} {xcp1_1 cp xcp2_1 cp xcn1_1 cn xcn2_1 cn} {
         set side [dict get $geometry $key]
+        set factor [expr {[dict exists $factors $name] ? [dict get $factors $name] : 1.0}]
         lappend elements [list rc [dict get $terminal $name plus] [dict get $terminal $name minus] \
-            $devices::cmim_r [devices::cmim_c $side $side $corner]]
+            $devices::cmim_r [expr {$factor*[devices::cmim_c $side $side $corner]}]]
     }
 
     # resistors
@@ -678,7 +687,8 @@ proc size::elements {context geometry corner {lscale 1.0} {spirals {}}} {
     foreach name {xrn1_1 xrn2_1} {
         set a [dict get $terminal $name a]
         set b [dict get $terminal $name b]
-        lappend elements [list r $a $b $r] [list c $a GND $cend] [list c $b GND $cend]
+        set factor [expr {[dict exists $factors $name] ? [dict get $factors $name] : 1.0}]
+        lappend elements [list r $a $b [expr {$factor*$r}]] [list c $a GND $cend] [list c $b GND $cend]
     }
 
     # spirals
@@ -686,7 +696,7 @@ proc size::elements {context geometry corner {lscale 1.0} {spirals {}}} {
     set resistances {}
     set selfs {}
     foreach name {xlp xln1 xln2} key {pi ngd ngd} {
-        set s [dict get $spirals $key]
+        set s [dict get $spirals [expr {[dict exists $spirals $name] ? $name : $key}]]
         set la [dict get $terminal $name la]
         set lb [dict get $terminal $name lb]
         set lrun [dict get $context runs $name L]
@@ -856,6 +866,85 @@ proc size::partial_cost {context base moving values} {
     cost $context $base $x
 }
 
+# ---------------------------------------------------------------- phase spread
+
+# Phase of S21 at fn in degrees at one corner, with per-instance spiral
+# values and device factors as size::elements takes them
+proc size::phase_at {context geometry corner spirals factors} {
+    set spec [dict get $context spec]
+    set ports [list [dict get $context parasitics terminals port RF_IN] \
+        [dict get $context parasitics terminals port RF_OUT]]
+    set network [cascade::network [elements $context $geometry $corner 1.0 $spirals $factors] $ports]
+    set s [cascade::network_s $network [dict get $spec fn] [dict get $spec r0]]
+    expr {[complex::arg [dict get $s s21]]*180.0/acos(-1.0)}
+}
+
+# Spread of the phase at fn from linear sensitivities, as signoff's sample
+# runs draw it: each spiral's w and d by 5 %, which moves its L, R and Cw
+# and leaves its extracted capacitance and its mutuals as they are, and
+# the kit's mismatch of each rppd and cap_cmim. Each sensitivity is a
+# central difference of 1 % of the value.
+#   returns total, and parts: name -> {sigma sensitivity contribution},
+#   sigma and sensitivity relative, contribution in degrees
+proc size::phase_sigma {context geometry {corner typical}} {
+    variable spread
+    variable seg_length
+    set step 0.01
+    set nominal [spiral_values $context $geometry]
+    set parts {}
+
+    # spiral geometry
+    foreach name {xlp xln1 xln2} key {pi ngd ngd} {
+        set g [dict get $geometry $key]
+        foreach which {w d} {
+            set phases {}
+            foreach sign {1 -1} {
+                set w [dict get $g w]
+                set d [dict get $g d]
+                set $which [expr {[set $which]*(1.0 + $sign*$step)}]
+                set values [steered $context $key $d $w]
+                dict set values Cox [dict get $nominal $key Cox]
+                lappend phases [phase_at $context $geometry $corner [dict replace $nominal $name $values] {}]
+            }
+            dict set parts $name.$which [list $spread [expr {([lindex $phases 0] - [lindex $phases 1])/(2*$step)}]]
+        }
+    }
+
+    # The rppd body takes the kit's 1.5 % of sheet resistance and 10 nm of
+    # width and length; the heads take none. A plate takes 1 % of its area
+    # term over the square root of its area in um^2.
+    set w [expr {[dict get $geometry rw]*1e6}]
+    set l [expr {$seg_length*1e6}]
+    set r [devices::rppd_r [dict get $geometry rw] $seg_length typical]
+    set body [expr {1.0 - 2.0*$devices::rppd_rz/$w/$r}]
+    set rsigma [expr {$body*sqrt(0.015**2 + (0.01/$w)**2 + (0.01/$l)**2)}]
+    foreach name {xrn1_1 xrn2_1} {
+        dict set parts $name [list $rsigma {}]
+    }
+    foreach name {xcp1_1 xcp2_1 xcn1_1 xcn2_1} key {cp cp cn cn} {
+        set side [dict get $geometry $key]
+        set area [expr {($side*1e6)**2}]
+        set share [expr {$devices::carea*$area/[devices::cmim_c $side $side typical]}]
+        dict set parts $name [list [expr {0.01/sqrt($area)*$share}] {}]
+    }
+    foreach name {xrn1_1 xrn2_1 xcp1_1 xcp2_1 xcn1_1 xcn2_1} {
+        set phases {}
+        foreach sign {1 -1} {
+            lappend phases [phase_at $context $geometry $corner $nominal [dict create $name [expr {1.0 + $sign*$step}]]]
+        }
+        dict set parts $name [list [lindex [dict get $parts $name] 0] [expr {([lindex $phases 0] - [lindex $phases 1])/(2*$step)}]]
+    }
+
+    set total 0.0
+    dict for {name part} $parts {
+        lassign $part sigma sensitivity
+        set contribution [expr {$sigma*$sensitivity}]
+        dict set parts $name [list $sigma $sensitivity $contribution]
+        set total [expr {$total + $contribution**2}]
+    }
+    dict create total [expr {sqrt($total)}] parts $parts
+}
+
 # ---------------------------------------------------------------- build
 
 # Sizes a block from its specification: the lumped start, passes of the
@@ -963,6 +1052,7 @@ proc size::build {spec source} {
         }
     }
     set least [lindex [lsort -real -index 0 [dict values $robust]] 0]
+    set sigma [phase_sigma $context $geometry]
 
     # written values
     set sized [sized_of $geometry]
@@ -992,7 +1082,7 @@ proc size::build {spec source} {
     dict set sized head_share $heads
 
     dict create sized $sized geometry $geometry start $start lumped $lumped figures $figures margins $margins \
-        worst $worst robust $robust robust_worst $least ceiling $ceiling log $log \
+        worst $worst robust $robust robust_worst $least ceiling $ceiling log $log sigma $sigma \
         source [dict get $context source] parasitics [dict get $context parasitics] context $context
 }
 

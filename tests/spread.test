@@ -191,4 +191,102 @@ test spread-3.3 {a deck that ngspice cannot run fails} -body {
     list $status [string match "*sp.tcl: *" $output]
 } -result {1 1}
 
+# ---------------------------------------------------------------- the predicted spread
+
+# A second simulation of the build's sensitivities: the extracted netlist at
+# typical, without the kit's mismatch, with the spiral spread of one seed.
+# The phase change that ngspice gives is held against the sum of each
+# sensitivity times the draw that the probes show.
+package require json
+proc sample_phase {name seed} {
+    global root work pdk models
+    set folder [file join $work $name]
+    file mkdir $folder
+    set channel [open [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set init [read $channel]
+    close $channel
+    write [file join $folder .spiceinit] [string map [list {$PDK_ROOT/$PDK} [file join $pdk ihp-sg13g2] \
+        {$PDK_ROOT} $pdk] $init]
+    set channel [open [file join $root build pex cps_5g8_n67.spice]]
+    set cells [read $channel]
+    close $channel
+    if {$seed ne ""} {
+        set cells [regsub -all -line {^(x\S+\s.*\minductor2\M.*)$} $cells {\1 spread=1}]
+    }
+    write [file join $folder cells.spice] $cells
+    set channel [open [file join $root benches sp.sp]]
+    set bench [split [read $channel] \n]
+    close $channel
+    set probes {}
+    foreach spiral {xlp xln1 xln2} {
+        foreach which {w d} {
+            lappend probes "v(xdut.$spiral.xdrawn.draw_$which)"
+        }
+    }
+    set deck [file join $folder run.sp]
+    write $deck [join [list [lindex $bench 0] \
+        ".lib [file join $models cornerRES.lib] res_typ" ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".option seed=[expr {$seed eq "" ? 1 : $seed}]" ".temp 27" ".include [file join $root models spiral.lib]" \
+        ".include [file join $folder cells.spice]" \
+        [string map [list ".control" ".control\nop\nprint [join $probes]"] [join [lrange $bench 1 end] \n]]] \n]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $deck"
+    }
+    set result {}
+    foreach spiral {xlp xln1 xln2} {
+        foreach which {w d} {
+            if {![regexp "v\\(xdut\\.$spiral\\.xdrawn\\.draw_$which\\) = (\\S+)" $output -> value]} {
+                error "ngspice printed no draw of $spiral $which"
+            }
+            dict set result $spiral.$which $value
+        }
+    }
+    if {![regexp -line {^phase_fn_deg = (\S+)} $output -> phase]} {
+        error "ngspice printed no phase_fn_deg"
+    }
+    dict set result phase $phase
+}
+
+test spread-4.1 {the phase change of sampled spiral draws against the build's sensitivities} -body {
+    set channel [open [file join $root build size cps_5g8_n67.json]]
+    set built [json::json2dict [read $channel]]
+    close $channel
+    set nominal [sample_phase nominal ""]
+    set result {}
+    foreach seed {2 5 11} {
+        set drawn [sample_phase seed_$seed $seed]
+        set predicted 0.0
+        foreach spiral {xlp xln1 xln2} key {pi ngd ngd} {
+            foreach which {w d} {
+                set ratio [expr {[dict get $drawn $spiral.$which]/[dict get $nominal $spiral.$which] - 1.0}]
+                set predicted [expr {$predicted + $ratio*[dict get $built phase_sigma parts $spiral.$which sensitivity]}]
+            }
+        }
+        set simulated [expr {[dict get $drawn phase] - [dict get $nominal phase]}]
+        puts [format "spread: seed %2d, phase change %7.3f deg in ngspice, %7.3f deg from the sensitivities" \
+            $seed $simulated $predicted]
+        lappend result [expr {abs($predicted - $simulated) <= 0.2*abs($simulated) + 0.05}]
+    }
+    set result
+} -result {1 1 1}
+
+test spread-4.2 {the predicted spread is the root sum of its parts, and the spirals lead it} -body {
+    set channel [open [file join $root build size cps_5g8_n67.json]]
+    set built [json::json2dict [read $channel]]
+    close $channel
+    set sum 0.0
+    set spirals 0.0
+    dict for {name part} [dict get $built phase_sigma parts] {
+        set sum [expr {$sum + [dict get $part deg]**2}]
+        if {[string match x?*.? $name]} {
+            set spirals [expr {$spirals + [dict get $part deg]**2}]
+        }
+    }
+    list [expr {abs(sqrt($sum) - [dict get $built phase_sigma total]) < 1e-9}] [expr {$spirals/$sum > 0.9}]
+} -result {1 1}
+
 cleanupTests
