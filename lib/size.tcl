@@ -525,18 +525,19 @@ proc size::rppd_width {r} {
 }
 
 # Smallest inner diameter, on a 1 um step from dmin, whose drawn path the
-# filament solve can take: a tight inner turn of wide metal leaves its
-# joints shorter than the width
+# final filament solve can take: a tight inner turn of wide metal leaves
+# its joints shorter than the width
 proc size::dfloor {w s n} {
     variable dmin
     variable dmax
+    variable filaments
     variable floors
     set key [list $w $s $n]
     if {[info exists floors] && [dict exists $floors $key]} {
         return [dict get $floors $key]
     }
     set d $dmin
-    while {$d < $dmax && [catch {inductance::filaments [spiral::path $w $s $d $n] 3}]} {
+    while {$d < $dmax && [catch {inductance::filaments [spiral::path $w $s $d $n] $filaments}]} {
         set d [expr {$d + 1e-6}]
     }
     dict set floors $key $d

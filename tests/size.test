@@ -300,8 +300,8 @@ set inside_geometry [dict create \
 
 # key path, value, expected distance outside in um
 set bounds {
-    {pi d}   64.99e-6  0.01
-    {pi d}   65.01e-6  0.0
+    {pi d}   66.99e-6  0.01
+    {pi d}   67.01e-6  0.0
     {ngd d}  59.99e-6  0.01
     {pi d}   131.59e-6 0.0
     {pi d}   131.61e-6 0.01
@@ -334,15 +334,15 @@ test outside-1.2 {zero just inside each bound, the distance just past it} -body 
     set result
 } -result [lrepeat 17 1]
 
-# A tight inner turn of 10 um metal leaves joints the filament solve cannot
-# take, so the floor of 3 turns of 10 um lies above dmin.
-test outside-1.4 {the diameter floor is the first 1 um step whose path the filament solve takes} -body {
+# A tight inner turn of 10 um metal leaves joints the seven-filament solve
+# cannot take, so the floor of 3 turns of 10 um lies above dmin.
+test outside-1.4 {the diameter floor is the first 1 um step whose path the final filament solve takes} -body {
     set floor [size::dfloor 10e-6 2.1e-6 3]
     list [format %.1f [expr {$floor*1e6}]] \
-        [catch {inductance::filaments [spiral::path 10e-6 2.1e-6 [expr {$floor - 1e-6}] 3] 3}] \
-        [catch {inductance::filaments [spiral::path 10e-6 2.1e-6 $floor 3] 3}] \
+        [catch {inductance::filaments [spiral::path 10e-6 2.1e-6 [expr {$floor - 1e-6}] 3] $size::filaments}] \
+        [catch {inductance::filaments [spiral::path 10e-6 2.1e-6 $floor 3] $size::filaments}] \
         [format %.1f [expr {[size::dfloor 8e-6 2.1e-6 3]*1e6}]]
-} -result {65.0 1 0 60.0}
+} -result {67.0 1 0 60.0}
 
 # Past dmax the outer diameter is past its own bound too, so both count.
 test outside-1.3 {a diameter past 250 um adds its outer diameter's excess} -body {
