@@ -1,0 +1,161 @@
+.. ============================================================================
+.. monte_carlo.rst    phase spread of cps_5g8_n67 and the spiral draw
+.. ============================================================================
+
+===============================
+cps_5g8_n67 phase spread
+===============================
+
+1. Design
+=========
+
+The stretch row phase_sigma asks for a σ of the phase of S21 at 5.8 GHz of
+at most 2° over 40 fixed-seed samples at the typical corner, with the
+kit's rppd and cap_cmim mismatch and a 5 % Gaussian spread of each spiral's
+w and d. Each spiral draws its own spread. Only the sample runs see the
+draw; the corner runs see the nominal spirals exactly.
+
+The sp bench is a ``command`` bench (``benches/sp.tcl``), because signoff
+gives a command, and not a deck, the seed of a sample run
+(``SIGNOFF_SEED``, empty in a corner run). In a sample run the bench adds
+``spread=1`` to every ``inductor2`` line of the extracted netlist and then
+runs ``benches/sp.sp`` on it in ngspice. ``models/spiral.lib`` makes each
+draw once, on the line of an inner instance, because ngspice draws
+``agauss`` again wherever a ``.param`` that holds it is used. The first
+version drew again in each expression, so one spiral's outer diameter,
+mean diameter and length each saw another w and d; its 40 samples gave
+2.19°. L and R follow the draw through the current-sheet ratio, and the
+winding capacitance follows the drawn geometry. The extracted capacitance
+of the spiral, its runs and its mutuals do not move.
+
+The tests in ``spread.test`` are listed below.
+
+==============  ==============================================================
+Test            Checks
+==============  ==============================================================
+spread-1.1      one sample's L against lsp times the current-sheet ratio of
+                the w and d that the model's probe nodes show (within 2e-4)
+spread-1.2      with the spread off, w, d and L are the nominal ones
+spread-1.3      one seed gives one draw, another seed another
+spread-1.4      the spirals of one sample draw apart
+spread-2.1      a corner run leaves the netlist as it is, a sample run
+                spreads all three spirals and moves the phase
+spread-3.x      a netlist without a spiral, one that sets spread itself, a
+                run without its environment and a deck that fails
+spread-4.1      the phase change of three seeds in ngspice against the
+                build's sensitivities times each draw
+==============  ==============================================================
+
+2. Predicted and sampled spread
+===============================
+
+``ferngd build`` predicts the spread from linear sensitivities. Each is a
+central difference of 1 % of one value in the sizing's model at the
+typical corner: each spiral's w and d, which move that spiral's L, R and
+winding capacitance as the sample runs do, and each rppd and cap_cmim. The
+σ of each value is 5 % for the spiral geometry. For the rppd body it is
+the kit's 1.5 % of sheet resistance with 10 nm of width and length
+(``resistors_mod_mismatch.lib``), taken on the body's share of R and
+without any scaling with area, which makes it an upper bound. For each
+plate it is 1 % of the area term over the square root of the area in um²
+(``capacitors_mod_mismatch.lib``). The parts are summed in quadrature.
+
+The report of ``make`` on the commit that brought this document is listed
+below, each part with its share of the variance.
+
+============  =========  ============  =========  =======
+Element       σ, %       deg per unit  σ, deg     share
+============  =========  ============  =========  =======
+xlp.d         5.000      −40.893       2.045      65.2 %
+xln2.d        5.000      21.322        1.066      17.7 %
+xln1.d        5.000      20.599        1.030      16.5 %
+xlp.w         5.000      2.299         0.115      0.2 %
+xln2.w        5.000      −1.744        0.087      0.1 %
+xln1.w        5.000      −1.720        0.086      0.1 %
+xrn2_1        1.399      −3.540        0.050      0.0 %
+xrn1_1        1.399      −2.376        0.033      0.0 %
+cap_cmim      0.065 to   −8.4 to 11.7  0.008      0.0 %
+              0.100                    each
+============  =========  ============  =========  =======
+
+The predicted σ is 2.532°. Sign-off's 40 samples of the same netlist
+(``signoff sim signoff/rx_5g8.toml sp --samples 40`` on that commit, the
+same runs as the phase_sigma row of ``signoff run``) give 2.097°, 17 %
+below the prediction. The relative standard error of a σ from 40 samples
+is about 11 %, so the two differ by 1.6 of it. The sensitivities
+themselves hold against ngspice: in ``spread-4.1`` the phase changes of
+seeds 2, 5 and 11 are 0.796°, 1.240° and 2.002° in ngspice and 0.805°,
+1.256° and 2.027° from the sensitivities times the draws. Without the
+spiral draw the samples gave 0.023°, so the kit's mismatch plays no part.
+
+3. Study
+========
+
+3.1 How the phase is split
+--------------------------
+
+The π-cell delays the signal and each NGD cell advances it, so the phase
+at f_n moves with the π-cell spiral's d at −40.9° per unit and with each
+NGD spiral's d at about +21° per unit. A draw shared by all three spirals
+would cancel to about 1° per unit, but the draws are independent, so the
+π-cell spiral alone gives 2.04° and holds two thirds of the variance. Its
+sensitivity is set by the π-cell's part of the phase, which the
+specification fixes, so the split between the cells cannot be moved much
+without moving φ0.
+
+3.2 Spiral shape at the same inductance
+---------------------------------------
+
+What the shape can change is how much L moves for a 5 % draw of d.
+``tclsh studies/spiral_spread.tcl`` synthesises every candidate of the
+sizing at each built spiral's current-sheet L and prints, among other
+figures, the change of L for 1 % of d (k_d) and the σ of L under both
+draws. Its run on the build of this commit is summarised below (Q at
+f_n from the current-sheet model).
+
+=======  =============  ========  ======  ==========  =====  ========
+Spiral   Shape          d, um     k_d     σ of L      Q      Drawn
+=======  =============  ========  ======  ==========  =====  ========
+π-cell   2 × 10 um      214.82    1.190   6.01 %      25.2   no
+π-cell   3 × 10 um      112.66    1.096   5.49 %      23.7   built
+π-cell   4 × 8 um       64.61     0.952   4.76 %      19.2   yes
+π-cell   4 × 10 um      63.57     0.892   4.49 %      21.3   no
+NGD      3 × 8 um       113.75    1.125   5.65 %      21.5   built
+NGD      4 × 8 um       66.79     0.961   4.81 %      19.5   yes
+NGD      4 × 10 um      65.86     0.903   4.53 %      21.6   no
+=======  =============  ========  ======  ==========  =====  ========
+
+Two turns are too large for the 200 um outer diameter. Four compact turns
+carry the draw about 15 % better, but 10 um metal needs an inner diameter
+of at least 67 um for the seven-filament solve to take its path, so four
+turns of 10 um sit at that floor, above the diameter their inductance
+asks for, and the search makes up the difference elsewhere.
+
+3.3 Attempts
+------------
+
+``tclsh studies/spiral_shapes.tcl TURNS WIDTHS`` sizes the block in one
+pass on predicted parasitics with the spiral candidates held to the given
+turns and widths. The three runs on this commit are listed below. The
+first holds the built shapes, so it shows what the predicted parasitics
+give against which the other two compare.
+
+==================  ======  =======  =========  ====================
+Spirals             Worst   Robust   σ, deg     Worst row
+==================  ======  =======  =========  ====================
+3 turns (built)     17.5 %  10.0 %   2.548      phase_flat, slow
+4 × 10 um           16.7 %  8.4 %    2.093      s11_band,
+                                                res_bcs_cap_wcs
+4 × 8 um            16.9 %  9.7 %    2.150      s21_fn, fast
+==================  ======  =======  =========  ====================
+
+Four turns lower the predicted σ by 16 to 18 %, but each costs 0.6 to
+0.8 % of the worst margin and up to 1.6 % of the robust margin, because
+the compact spirals have less Q. The sizing keeps the worst margin first,
+so it does not take them. Even the best of them predicts 2.09°, above the
+2° of the row, and with the sampled spread running about 17 % below the
+prediction, it would land near the limit at best. The spread is set by
+the π-cell spiral, whose phase sensitivity the specification fixes and
+whose most compact drawable shape still moves L by 0.9 % for 1 % of d. The
+row phase_sigma stays printed as an unmet stretch row, at 2.097° sampled
+and 2.532° predicted.

@@ -164,6 +164,22 @@ the least margin with both spirals' L scaled together by 0.97 and 1.03 at
 corner lies within 0.011 deg and 0.021 dB of ngspice on the extracted netlist
 (`prediction-*`).
 
+The stretch row phase_sigma is judged on 40 fixed-seed samples at the
+typical corner, in which each spiral draws its own 5 % spread of w and d
+(`doc/monte_carlo.rst`). The table below sets the σ that `ferngd build`
+predicts from its linear sensitivities beside the sampled one.
+
+| Figure                  | σ of the phase at 5.8 GHz | Run |
+|-------------------------|---------------------------|-----|
+| predicted               | 2.532 deg                 | `make`, report `build/size/cps_5g8_n67.txt`, on the commit that brought the spread |
+| sampled, 40 samples     | 2.097 deg                 | `signoff sim signoff/rx_5g8.toml sp --samples 40` on the same commit |
+| sampled, kit mismatch only | 0.023 deg              | `signoff run` before the spread was drawn (commit 7894d0d) |
+
+The row is unmet, and it gates nothing. Two thirds of the variance comes
+from the π-cell spiral's d, and more compact spirals lower the predicted
+σ to 2.09 deg at best while costing worst margin, so the sizing keeps the
+built shapes (`doc/monte_carlo.rst` section 3).
+
 The coupling factors of the drawn block are 0.0200 between the π-cell
 spiral and the input NGD spiral, 0.0182 to the output NGD spiral and
 −0.0034 between the two NGD spirals (`doc/inductance.rst` section 6, from
