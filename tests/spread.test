@@ -274,6 +274,33 @@ test spread-4.1 {the phase change of sampled spiral draws against the build's se
     set result
 } -result {1 1 1}
 
+test spread-4.3 {one sensitivity against a wider finite difference of the cascade} -body {
+    source [file join $root lib size.tcl]
+    set channel [open [file join $root build size cps_5g8_n67.json]]
+    set built [json::json2dict [read $channel]]
+    close $channel
+    set geometry [dict create cp [dict get $built cp_plates side] cn [dict get $built cn_plates side] \
+        rw [dict get $built rppd w]]
+    foreach key {pi ngd} {
+        dict set geometry $key [dict filter [dict get $built $key] key w s d n]
+    }
+    set spec [size::spec 5.8e9 -67 50 [file join $root signoff rx_5g8.limits.toml] cps_5g8_n67]
+    set parasitics [parasitics::read [file join $root cells cps_5g8_n67.parasitics] [size::nets] [size::devices]]
+    set context [size::context $spec $geometry 3 $parasitics]
+    set nominal [size::spiral_values $context $geometry]
+    set d [dict get $geometry pi d]
+    set phases {}
+    foreach factor {1.05 0.95} {
+        set values [size::steered $context pi [expr {$d*$factor}]]
+        dict set values Cox [dict get $nominal pi Cox]
+        lappend phases [size::phase_at $context $geometry typical [dict replace $nominal xlp $values] {}]
+    }
+    set wide [expr {([lindex $phases 0] - [lindex $phases 1])/0.1}]
+    set sensitivity [dict get $built phase_sigma parts xlp.d sensitivity]
+    puts [format "spread: xlp.d %.3f deg per unit in the build, %.3f over +-5 %%" $sensitivity $wide]
+    expr {abs($wide/$sensitivity - 1.0) < 0.03}
+} -result 1
+
 test spread-4.2 {the predicted spread is the root sum of its parts, and the spirals lead it} -body {
     set channel [open [file join $root build size cps_5g8_n67.json]]
     set built [json::json2dict [read $channel]]
