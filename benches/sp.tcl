@@ -5,7 +5,9 @@
 
 # signoff runs this once for each corner and each sample, and only a sample
 # run carries a seed. There each inductor2 of the extracted netlist takes
-# spread=1, so the spirals draw their own 5 % of w and d from that seed.
+# its own 5 % draw of w and d, as the factors wdraw and ddraw. The draw
+# comes from the seed and the instance's name, so it does not depend on
+# where the line sits in the netlist.
 
 proc fail {message} {
     puts stderr "sp.tcl: $message"
@@ -29,24 +31,49 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 
-# cells, with the spread switched on in a sample run
+# Gaussian factor 1 + 5 % of a standard normal. Its two uniforms are read
+# from the MD5 of the seed, the spiral's name and which value is drawn,
+# so every draw is its own and none leans on another.
+package require md5
+proc draw {seed name which} {
+    set hex [md5::md5 -hex "$seed.$name.$which"]
+    scan [string range $hex 0 15] %8x%8x first second
+    set u1 [expr {($first + 1.0)/4294967297.0}]
+    set u2 [expr {$second/4294967296.0}]
+    expr {1.0 + 0.05*sqrt(-2.0*log($u1))*cos(2.0*acos(-1.0)*$u2)}
+}
+
+# cells, each SPICE line whole, with the draws added in a sample run
 set lines {}
-set spirals 0
 foreach line [split [slurp $env(SIGNOFF_NETLIST)] \n] {
-    if {[regexp {^\s*x\S*\s.*\minductor2\M} $line]} {
+    if {[string match +* $line] && [llength $lines]} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
+set spirals 0
+set written {}
+foreach line $lines {
+    if {[regexp -nocase {\minductor2\M} $line] && ![regexp {^\s*[*.]} $line]} {
+        if {![regexp -nocase {^\s*(x\S*)\s} $line -> name]} {
+            fail "an inductor2 line is no instance: $line"
+        }
         incr spirals
-        if {[regexp {\mspread=} $line]} {
-            fail "an inductor2 line already sets spread: $line"
+        if {[regexp -nocase {\m(spread|wdraw|ddraw)=} $line]} {
+            fail "an inductor2 line already sets its spread: $line"
         }
         if {$sample} {
-            append line " spread=1"
+            append line [format " wdraw=%.9f ddraw=%.9f" [draw $env(SIGNOFF_SEED) [string tolower $name] w] \
+                [draw $env(SIGNOFF_SEED) [string tolower $name] d]]
         }
     }
-    lappend lines $line
+    lappend written $line
 }
 if {!$spirals} {
     fail "$env(SIGNOFF_NETLIST) holds no inductor2"
 }
+set lines $written
 set cells [file join $env(SIGNOFF_DIR) cells_spread.spice]
 set channel [open $cells w]
 puts $channel [join $lines \n]

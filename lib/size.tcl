@@ -881,10 +881,10 @@ proc size::phase_at {context geometry corner spirals factors} {
 }
 
 # Spread of the phase at fn from linear sensitivities, as signoff's sample
-# runs draw it: each spiral's w and d by 5 %, which moves its L, R and Cw
-# and leaves its extracted capacitance and its mutuals as they are, and
-# the kit's mismatch of each rppd and cap_cmim. Each sensitivity is a
-# central difference of 1 % of the value.
+# runs draw it: each spiral's w and d by 5 %, which moves its L, R, Cw and
+# oxide capacitance and leaves its runs and mutuals as they are, and the
+# kit's mismatch of each rppd and cap_cmim. Each sensitivity is a central
+# difference of 1 % of the value.
 #   returns total, and parts: name -> {sigma sensitivity contribution},
 #   sigma and sensitivity relative, contribution in degrees
 proc size::phase_sigma {context geometry {corner typical}} {
@@ -904,21 +904,21 @@ proc size::phase_sigma {context geometry {corner typical}} {
                 set d [dict get $g d]
                 set $which [expr {[set $which]*(1.0 + $sign*$step)}]
                 set values [steered $context $key $d $w]
-                dict set values Cox [dict get $nominal $key Cox]
                 lappend phases [phase_at $context $geometry $corner [dict replace $nominal $name $values] {}]
             }
             dict set parts $name.$which [list $spread [expr {([lindex $phases 0] - [lindex $phases 1])/(2*$step)}]]
         }
     }
 
-    # The rppd body takes the kit's 1.5 % of sheet resistance and 10 nm of
-    # width and length; the heads take none. A plate takes 1 % of its area
-    # term over the square root of its area in um^2.
+    # The rppd body takes the kit's 1.5 % of sheet resistance over the
+    # square root of its area in um^2, which is what the kit's mismatch
+    # model gives in ngspice; the heads take none. A plate takes 1 % of its
+    # area term over the square root of its area in um^2.
     set w [expr {[dict get $geometry rw]*1e6}]
     set l [expr {$seg_length*1e6}]
     set r [devices::rppd_r [dict get $geometry rw] $seg_length typical]
     set body [expr {1.0 - 2.0*$devices::rppd_rz/$w/$r}]
-    set rsigma [expr {$body*sqrt(0.015**2 + (0.01/$w)**2 + (0.01/$l)**2)}]
+    set rsigma [expr {$body*0.015/sqrt($w*$l)}]
     foreach name {xrn1_1 xrn2_1} {
         dict set parts $name [list $rsigma {}]
     }

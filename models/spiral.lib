@@ -12,14 +12,15 @@
 .global spiral_didt1 spiral_didt2 spiral_didt3
 
 .subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0 lsp=0 rsp=0
-+ lrun=0 rrun=0 slot=0 mut1=0 mut2=0 mut3=0
++ lrun=0 rrun=0 slot=0 mut1=0 mut2=0 mut3=0 wdraw=1 ddraw=1
 
 * Own draws for w and d, so spread=0 gives the nominal spiral exactly.
 * ngspice draws agauss again wherever a .param that holds it is used, so
-* each draw is made once, on this instance line, and handed down.
+* each draw is made once, on this instance line, and handed down. A
+* bench may give the draw itself as the factors wdraw and ddraw.
 xdrawn LA LB SUB inductor2_drawn w={w} s={s} d={d} nr_r={nr_r} oxide={oxide} feed={feed}
 + lsp={lsp} rsp={rsp} lrun={lrun} rrun={rrun} slot={slot} mut1={mut1} mut2={mut2} mut3={mut3}
-+ ww={w*(1 + spread*agauss(0, 0.05, 1))} dd={d*(1 + spread*agauss(0, 0.05, 1))}
++ ww={w*wdraw*(1 + spread*agauss(0, 0.05, 1))} dd={d*ddraw*(1 + spread*agauss(0, 0.05, 1))}
 
 .ends inductor2
 
@@ -73,6 +74,11 @@ xdrawn LA LB SUB inductor2_drawn w={w} s={s} d={d} nr_r={nr_r} oxide={oxide} fee
 
 * TopMetal2 over the Metal1 shield at fill 1/1.5, Magic coefficients
 .param cox    = {1e-18*(len*ww*1e12*(3.716/1.5 + 3.233*(1 - 1/1.5)) + 2*len*1e6*32.318)}
+
+* The extracted netlist holds the nominal spiral's capacitance to the
+* shield (oxide=0), so only what a draw adds to it is placed there.
+.param cox0   = {1e-18*(len0*w*1e12*(3.716/1.5 + 3.233*(1 - 1/1.5)) + 2*len0*1e6*32.318)}
+.param coxend = {oxide == 1 ? cox/2 : (cox - cox0)/2}
 
 * Turn-to-turn sidewall weighted by the squared voltage along the path of
 * layout/spiral.py, which enters and leaves on the outer turn. u0..u4 are
@@ -134,7 +140,7 @@ lfeed feed_a end_a {lfeed}
 .else
 lfeed LA   end_a   0
 .endif
-cox_a end_a SUB    {oxide == 1 ? cox/2 : 0}
+cox_a end_a SUB    {coxend}
 rcore end_a mid    {rcore}
 .if (slot > 0)
 lcore mid   core_1 {lcore}
@@ -165,6 +171,6 @@ lslot3 spiral_didt3 0 1n
 lcore mid   LB     {lcore}
 .endif
 cw    end_a LB     {cwind}
-cox_b LB    SUB    {oxide == 1 ? cox/2 : 0}
+cox_b LB    SUB    {coxend}
 
 .ends inductor2_drawn

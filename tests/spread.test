@@ -89,6 +89,29 @@ test spread-1.4 {each spiral of a sample draws its own spread} -body {
     expr {abs([dict get $drawn x1.xdrawn.draw_d]/113.75e-6 - [dict get $drawn x2.xdrawn.draw_d]/112.66e-6) > 1e-6}
 } -result 1
 
+test spread-1.5 {a draw given as factors reaches w, d and L exactly as the hand ratio says} -body {
+    set deck [file join $work factors.sp]
+    write $deck [string map [list @LIB@ [file join $root models spiral.lib]] {spread factors
+.include @LIB@
+x1 a 0 0 inductor2 w=8u s=2.1u d=113.75u nr_r=3 oxide=0 lsp=1.8858n rsp=4.132 wdraw=1.02 ddraw=0.97
+va a 0 dc 0 ac 1
+.control
+set num_threads=1
+op
+print v(x1.xdrawn.draw_w) v(x1.xdrawn.draw_d)
+ac lin 1 1e6 1e6
+print i(va)
+.endc
+.end}]
+    set output [exec ngspice -b $deck 2>@1]
+    regexp {v\(x1\.xdrawn\.draw_w\) = (\S+)} $output -> w
+    regexp {v\(x1\.xdrawn\.draw_d\) = (\S+)} $output -> d
+    regexp {i\(va\) = (\S+),(\S+)} $output -> re im
+    set l [expr {($im/($re*$re + $im*$im))/(2*acos(-1)*1e6)}]
+    set ratio [expr {[dict get [spiral::model 8.16e-6 2.1e-6 110.3375e-6 3 0] L]/[dict get [spiral::model 8e-6 2.1e-6 113.75e-6 3 0] L]}]
+    list $w $d [expr {abs($l/(1.8858e-9*$ratio) - 1.0) < 2e-4}]
+} -result {8.160000e-06 1.103375e-04 1}
+
 # ---------------------------------------------------------------- the bench in sample runs
 
 # Runs a script with some environment variables set, or unset where the
@@ -155,7 +178,7 @@ proc spread_lines {folder} {
     set channel [open [file join $folder cells_spread.spice]]
     set text [read $channel]
     close $channel
-    list [regexp -all -line {inductor2.* spread=1$} $text] [regexp -all -line {inductor2} $text]
+    list [regexp -all -line {inductor2.* wdraw=\S+ ddraw=\S+$} $text] [regexp -all -line {inductor2} $text]
 }
 
 test spread-2.1 {a corner run leaves the spirals nominal, a sample run spreads every one} -body {
@@ -173,11 +196,37 @@ test spread-2.2 {every binding figure is printed} -body {
     lmap key {phase_fn_deg phase_dev_deg s21_fn_db s21_ripple_db s11_max_db s22_max_db} {dict exists $figures $key}
 } -result {1 1 1 1 1 1}
 
+test spread-2.3 {a sample's figures do not depend on the order of the spiral lines} -body {
+    set channel [open [file join $root build pex cps_5g8_n67.spice]]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    set spirals [lsearch -all -inline -regexp $lines {inductor2}]
+    set others [lsearch -all -inline -not -regexp $lines {inductor2}]
+    set first [lsearch -regexp $others {^\.subckt}]
+    set reordered [join [linsert $others [expr {$first + 1}] {*}[lreverse $spirals]] \n]
+    lassign [bench order_a 5 $text] status_a a
+    lassign [bench order_b 5 $reordered] status_b b
+    puts [format "spread: seed 5, phase at fn %s deg in netlist order, %s deg reversed" \
+        [dict get $a phase_fn_deg] [dict get $b phase_fn_deg]]
+    list $status_a $status_b [expr {[dict get $a phase_fn_deg] eq [dict get $b phase_fn_deg]}]
+} -result {0 0 1}
+
+test spread-3.4 {a spiral in capitals or on a continued line takes its draw too} -body {
+    set channel [open [file join $root cells cps_5g8_n67.spice]]
+    set text [read $channel]
+    close $channel
+    set text [regsub -line {^xlp } $text {XLP }]
+    set text [regsub -line {^(xln1 \S+ \S+ \S+) inductor2} $text "\\1\n+ inductor2"]
+    lassign [bench odd 4 $text] status figures output folder
+    list $status [spread_lines $folder]
+} -result {0 {3 3}}
+
 test spread-3.1 {a netlist without a spiral, or one that sets spread itself, fails} -body {
     lassign [bench bare "" ".subckt cps_5g8_n67 RF_IN RF_OUT GND\nr1 RF_IN RF_OUT 50\n.ends"] status - output
     set first [list $status [string match "*holds no inductor2*" $output]]
     lassign [bench set 2 ".subckt cps_5g8_n67 RF_IN RF_OUT GND\nxlp RF_IN RF_OUT GND inductor2 spread=0\n.ends"] status - output
-    list $first [list $status [string match "*already sets spread*" $output]]
+    list $first [list $status [string match "*already sets its spread*" $output]]
 } -result {{1 1} {1 1}}
 
 test spread-3.2 {a run without its environment fails} -body {
@@ -292,7 +341,6 @@ test spread-4.3 {one sensitivity against a wider finite difference of the cascad
     set phases {}
     foreach factor {1.05 0.95} {
         set values [size::steered $context pi [expr {$d*$factor}]]
-        dict set values Cox [dict get $nominal pi Cox]
         lappend phases [size::phase_at $context $geometry typical [dict replace $nominal xlp $values] {}]
     }
     set wide [expr {([lindex $phases 0] - [lindex $phases 1])/0.1}]
@@ -315,5 +363,47 @@ test spread-4.2 {the predicted spread is the root sum of its parts, and the spir
     }
     list [expr {abs(sqrt($sum) - [dict get $built phase_sigma total]) < 1e-9}] [expr {$spirals/$sum > 0.9}]
 } -result {1 1}
+
+# The kit's own mismatch of one rppd of the built size, over 30 seeds,
+# against the share of R that the build predicts for it
+test spread-5.1 {the rppd mismatch of the kit against the build's figure} -body {
+    set channel [open [file join $root build size cps_5g8_n67.json]]
+    set built [json::json2dict [read $channel]]
+    close $channel
+    set w [dict get $built rppd w]
+    set l [dict get $built rppd l]
+    set folder [file join $work rppd]
+    file mkdir $folder
+    set channel [open [file join $pdk ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set init [read $channel]
+    close $channel
+    write [file join $folder .spiceinit] [string map [list {$PDK_ROOT/$PDK} [file join $pdk ihp-sg13g2] \
+        {$PDK_ROOT} $pdk] $init]
+    set values {}
+    set here [pwd]
+    cd $folder
+    for {set seed 1} {$seed <= 30} {incr seed} {
+        set deck [file join $folder seed_$seed.sp]
+        write $deck [join [list "rppd mismatch" ".lib [file join $models cornerRES.lib] res_typ_mismatch" \
+            ".option seed=$seed" "x1 a 0 0 rppd w=$w l=$l" "va a 0 dc 1" \
+            ".control" "set num_threads=1" "op" "print i(va)" ".endc" ".end"] \n]
+        set status [catch {exec ngspice -b $deck 2>@1} output]
+        if {$status || ![regexp {i\(va\) = (\S+)} $output -> current]} {
+            cd $here
+            error "ngspice gave no current for seed $seed"
+        }
+        lappend values [expr {-1.0/$current}]
+    }
+    cd $here
+    set mean [expr {[tcl::mathop::+ {*}$values]/[llength $values]}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean)**2}]
+    }
+    set sampled [expr {sqrt($sum/([llength $values] - 1))/$mean}]
+    set predicted [dict get $built phase_sigma parts xrn1_1 sigma]
+    puts [format "spread: rppd sigma %.3f %% over 30 seeds, %.3f %% in the build" [expr {100*$sampled}] [expr {100*$predicted}]]
+    expr {$sampled > 0.6*$predicted && $sampled < 1.6*$predicted}
+} -result 1
 
 cleanupTests
