@@ -48,6 +48,8 @@ The findings come from the reviews, listed in the table below.
    * - R27 to R31
      - a review of the plan as changed for the sizing from the
        specification
+   * - S5 to S8
+     - a review of the phase spread, after it was built
 
 2. Review of the plan
 =====================
@@ -597,7 +599,59 @@ below names the test or run that covers each.
        sizing reads); the sizing time and the faults check time of the CI
        run, in the README's sections 4 and 5.
 
-8. Planted faults
+8. Review of the phase spread
+=============================
+
+One reviewer, who had the specification, the plan and the change that
+brought the spiral draw into sign-off's sample runs, worked failing cases
+through it with ngspice runs of the extracted netlist and found S5 to S8.
+The change was built before the review, and the four fixes after it. The
+table below names the test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S5
+     - The extracted view writes each spiral with oxide=0, so a sample
+       moved its L, R and Cw but not its capacitance to the shield, and the
+       prediction held it the same way. The reviewer's runs gave 2.40°
+       against 2.10° sampled with it moving.
+     - medium
+     - With oxide=0 the model places what a draw adds to the nominal
+       capacitance at each end, and the prediction lets it move.
+     - ``spread-4.1`` (three seeds in ngspice against the sensitivities),
+       ``spread-4.3``.
+   * - S6
+     - ngspice hands out its draws in netlist order, so a spiral's draw
+       depended on where its line sat; the six orders of the three lines
+       gave σ from 2.10° to 2.81°.
+     - low
+     - The bench draws each spiral's factors from the MD5 of the seed, its
+       name and the value, and writes them on its line.
+     - ``spread-2.3`` (the lines reversed give the same phase).
+   * - S7
+     - A spiral in capitals, or one whose line is continued before
+       ``inductor2``, was left nominal while the bench still reported the
+       spread.
+     - low
+     - Continued lines are joined and the match ignores case; an
+       ``inductor2`` line that is no instance fails the run.
+     - ``spread-3.4``.
+   * - S8
+     - The prediction took 1.40 % for each rppd where the kit's mismatch
+       model gives about 0.37 %.
+     - low
+     - The kit's 1.5 % over the square root of the area in um².
+     - ``spread-5.1`` (30 seeds of the kit's model against the build's
+       figure).
+
+9. Planted faults
 =================
 
 Each fault that the specification names for the parts already built is a

@@ -17,16 +17,28 @@ draw; the corner runs see the nominal spirals exactly.
 
 The sp bench is a ``command`` bench (``benches/sp.tcl``), because signoff
 gives a command, and not a deck, the seed of a sample run
-(``SIGNOFF_SEED``, empty in a corner run). In a sample run the bench adds
-``spread=1`` to every ``inductor2`` line of the extracted netlist and then
-runs ``benches/sp.sp`` on it in ngspice. ``models/spiral.lib`` makes each
-draw once, on the line of an inner instance, because ngspice draws
-``agauss`` again wherever a ``.param`` that holds it is used. The first
-version drew again in each expression, so one spiral's outer diameter,
-mean diameter and length each saw another w and d; its 40 samples gave
-2.19°. L and R follow the draw through the current-sheet ratio, and the
-winding capacitance follows the drawn geometry. The extracted capacitance
-of the spiral, its runs and its mutuals do not move.
+(``SIGNOFF_SEED``, empty in a corner run). In a sample run the bench
+writes each ``inductor2`` line of the extracted netlist with its own draw,
+the factors ``wdraw`` and ``ddraw`` of 1 plus 5 % of a standard normal,
+taken from the MD5 of the seed, the instance name and the value drawn, and
+then runs ``benches/sp.sp`` on it in ngspice. A draw therefore does not
+depend on where its line sits in the netlist. L and R follow the drawn w
+and d through the current-sheet ratio, and the winding capacitance follows
+the drawn geometry. The extracted view holds the nominal spiral's
+capacitance to the shield (``oxide=0``), so the model places only what the
+draw adds to it at each end. The runs and the mutuals do not move.
+
+``models/spiral.lib`` can also draw by itself with ``spread=1``. It makes
+each draw once, on the line of an inner instance, because ngspice draws
+``agauss`` again wherever a ``.param`` that holds it is used. Two probe
+nodes show the drawn w and d.
+
+Three versions came before this one, each with its 40 samples. The first
+drew ``agauss`` again in each expression, so one spiral's outer diameter,
+mean diameter and length each saw another draw (2.19°). The second drew
+once per spiral in netlist order and held the capacitance to the shield
+(2.10°). The review of section 8 of the design review found both of the
+latter's faults.
 
 The tests in ``spread.test`` are listed below.
 
@@ -38,12 +50,17 @@ spread-1.1      one sample's L against lsp times the current-sheet ratio of
 spread-1.2      with the spread off, w, d and L are the nominal ones
 spread-1.3      one seed gives one draw, another seed another
 spread-1.4      the spirals of one sample draw apart
+spread-1.5      the factors wdraw and ddraw reach w, d and L exactly
 spread-2.1      a corner run leaves the netlist as it is, a sample run
-                spreads all three spirals and moves the phase
-spread-3.x      a netlist without a spiral, one that sets spread itself, a
-                run without its environment and a deck that fails
+                draws for all three spirals and moves the phase
+spread-2.3      the spiral lines in reversed order give the same phase
+spread-3.x      a netlist without a spiral, one that sets its spread
+                itself, a run without its environment, a deck that fails,
+                and spirals in capitals or on continued lines
 spread-4.1      the phase change of three seeds in ngspice against the
                 build's sensitivities times each draw
+spread-4.3      one sensitivity against a difference of ±5 %
+spread-5.1      the kit's rppd mismatch over 30 seeds against the build's
 ==============  ==============================================================
 
 2. Predicted and sampled spread
@@ -51,14 +68,15 @@ spread-4.1      the phase change of three seeds in ngspice against the
 
 ``ferngd build`` predicts the spread from linear sensitivities. Each is a
 central difference of 1 % of one value in the sizing's model at the
-typical corner: each spiral's w and d, which move that spiral's L, R and
-winding capacitance as the sample runs do, and each rppd and cap_cmim. The
-σ of each value is 5 % for the spiral geometry. For the rppd body it is
-the kit's 1.5 % of sheet resistance with 10 nm of width and length
-(``resistors_mod_mismatch.lib``), taken on the body's share of R and
-without any scaling with area, which makes it an upper bound. For each
-plate it is 1 % of the area term over the square root of the area in um²
-(``capacitors_mod_mismatch.lib``). The parts are summed in quadrature.
+typical corner: each spiral's w and d, which move that spiral's L, R,
+winding capacitance and capacitance to the shield as the sample runs do,
+and each rppd and cap_cmim. The σ of each value is 5 % for the spiral
+geometry. For the rppd body it is the kit's 1.5 % of sheet resistance over
+the square root of its area in um² (``resistors_mod_mismatch.lib``), which
+is what the kit's model gives in ngspice (``spread-5.1``: 0.366 % over 30
+seeds against 0.350 %). For each plate it is 1 % of the area term over
+the square root of the area in um² (``capacitors_mod_mismatch.lib``). The
+parts are summed in quadrature.
 
 The report of ``make`` on the commit that brought this document is listed
 below, each part with its share of the variance.
@@ -66,27 +84,27 @@ below, each part with its share of the variance.
 ============  =========  ============  =========  =======
 Element       σ, %       deg per unit  σ, deg     share
 ============  =========  ============  =========  =======
-xlp.d         5.000      −40.893       2.045      65.2 %
-xln2.d        5.000      21.322        1.066      17.7 %
-xln1.d        5.000      20.599        1.030      16.5 %
-xlp.w         5.000      2.299         0.115      0.2 %
-xln2.w        5.000      −1.744        0.087      0.1 %
-xln1.w        5.000      −1.720        0.086      0.1 %
-xrn2_1        1.399      −3.540        0.050      0.0 %
-xrn1_1        1.399      −2.376        0.033      0.0 %
+xlp.d         5.000      −47.114       2.356      66.8 %
+xln2.d        5.000      23.891        1.195      17.2 %
+xln1.d        5.000      22.930        1.147      15.8 %
+xlp.w         5.000      −2.235        0.112      0.2 %
+xln1.w        5.000      −0.339        0.017      0.0 %
+xln2.w        5.000      −0.221        0.011      0.0 %
+xrn2_1        0.350      −3.540        0.012      0.0 %
+xrn1_1        0.350      −2.376        0.008      0.0 %
 cap_cmim      0.065 to   −8.4 to 11.7  0.008      0.0 %
               0.100                    each
 ============  =========  ============  =========  =======
 
-The predicted σ is 2.532°. Sign-off's 40 samples of the same netlist
+The predicted σ is 2.882°. Sign-off's 40 samples of the same netlist
 (``signoff sim signoff/rx_5g8.toml sp --samples 40`` on that commit, the
-same runs as the phase_sigma row of ``signoff run``) give 2.097°, 17 %
-below the prediction. The relative standard error of a σ from 40 samples
-is about 11 %, so the two differ by 1.6 of it. The sensitivities
-themselves hold against ngspice: in ``spread-4.1`` the phase changes of
-seeds 2, 5 and 11 are 0.796°, 1.240° and 2.002° in ngspice and 0.805°,
-1.256° and 2.027° from the sensitivities times the draws. Without the
-spiral draw the samples gave 0.023°, so the kit's mismatch plays no part.
+same runs as the phase_sigma row of ``signoff run``) give 3.261°, 13 %
+above the prediction. The relative standard error of a σ from 40 samples
+is about 11 %. The sensitivities themselves hold against ngspice: in
+``spread-4.1`` the phase changes of seeds 2, 5 and 11 are 1.002°, 1.173°
+and 1.969° in ngspice and 0.960°, 1.184° and 2.003° from the
+sensitivities times the draws. Without the spiral draw the samples gave
+0.023°, so the kit's mismatch plays no part.
 
 3. Study
 ========
@@ -95,10 +113,10 @@ spiral draw the samples gave 0.023°, so the kit's mismatch plays no part.
 --------------------------
 
 The π-cell delays the signal and each NGD cell advances it, so the phase
-at f_n moves with the π-cell spiral's d at −40.9° per unit and with each
-NGD spiral's d at about +21° per unit. A draw shared by all three spirals
-would cancel to about 1° per unit, but the draws are independent, so the
-π-cell spiral alone gives 2.04° and holds two thirds of the variance. Its
+at f_n moves with the π-cell spiral's d at −47.1° per unit and with each
+NGD spiral's d at about +23° per unit. A draw shared by all three spirals
+would cancel to about 0.3° per unit, but the draws are independent, so the
+π-cell spiral alone gives 2.36° and holds two thirds of the variance. Its
 sensitivity is set by the π-cell's part of the phase, which the
 specification fixes, so the split between the cells cannot be moved much
 without moving φ0.
@@ -143,19 +161,18 @@ give against which the other two compare.
 ==================  ======  =======  =========  ====================
 Spirals             Worst   Robust   σ, deg     Worst row
 ==================  ======  =======  =========  ====================
-3 turns (built)     17.5 %  10.0 %   2.548      phase_flat, slow
-4 × 10 um           16.7 %  8.4 %    2.093      s11_band,
+3 turns (built)     17.5 %  10.0 %   2.877      phase_flat, slow
+4 × 10 um           16.7 %  8.4 %    2.440      s11_band,
                                                 res_bcs_cap_wcs
-4 × 8 um            16.9 %  9.7 %    2.150      s21_fn, fast
+4 × 8 um            16.9 %  9.7 %    2.443      s21_fn, fast
 ==================  ======  =======  =========  ====================
 
-Four turns lower the predicted σ by 16 to 18 %, but each costs 0.6 to
-0.8 % of the worst margin and up to 1.6 % of the robust margin, because
-the compact spirals have less Q. The sizing keeps the worst margin first,
-so it does not take them. Even the best of them predicts 2.09°, above the
-2° of the row, and with the sampled spread running about 17 % below the
-prediction, it would land near the limit at best. The spread is set by
-the π-cell spiral, whose phase sensitivity the specification fixes and
-whose most compact drawable shape still moves L by 0.9 % for 1 % of d. The
-row phase_sigma stays printed as an unmet stretch row, at 2.097° sampled
-and 2.532° predicted.
+Four turns lower the predicted σ by 15 %, but each costs 0.6 to 0.8 % of
+the worst margin and up to 1.6 % of the robust margin, because the compact
+spirals have less Q. The sizing keeps the worst margin first, so it does
+not take them. Even the best of them predicts 2.44°, above the 2° of the
+row. The spread is set by the π-cell spiral, whose phase sensitivity the
+specification fixes and whose most compact drawable shape still moves L by
+0.95 % for 1 % of d. The row phase_sigma stays printed as an unmet stretch
+row, at 3.261° sampled and 2.882° predicted, and 2° is out of reach with
+independent 5 % draws of each spiral.

@@ -171,13 +171,13 @@ predicts from its linear sensitivities beside the sampled one.
 
 | Figure                  | σ of the phase at 5.8 GHz | Run |
 |-------------------------|---------------------------|-----|
-| predicted               | 2.532 deg                 | `make`, report `build/size/cps_5g8_n67.txt`, on the commit that brought the spread |
-| sampled, 40 samples     | 2.097 deg                 | `signoff sim signoff/rx_5g8.toml sp --samples 40` on the same commit |
+| predicted               | 2.882 deg                 | `make`, report `build/size/cps_5g8_n67.txt`, on the commit that brought the corrected spread |
+| sampled, 40 samples     | 3.261 deg                 | `signoff sim signoff/rx_5g8.toml sp --samples 40` on the same commit |
 | sampled, kit mismatch only | 0.023 deg              | `signoff run` before the spread was drawn (commit 7894d0d) |
 
 The row is unmet, and it gates nothing. Two thirds of the variance comes
 from the π-cell spiral's d, and more compact spirals lower the predicted
-σ to 2.09 deg at best while costing worst margin, so the sizing keeps the
+σ to 2.44 deg at best while costing worst margin, so the sizing keeps the
 built shapes (`doc/monte_carlo.rst` section 3).
 
 The coupling factors of the drawn block are 0.0200 between the π-cell
