@@ -65,6 +65,7 @@ packages it needs and runs `make test` with an empty HOME.
 | magic 8.3       | tiler and extraction                                          |
 | KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks |
 | ngspice 45      | sp bench and model tests                                     |
+| xschem 3.4      | netlist of the symbol's testbench                            |
 | python3 with numpy | spiral resistance field study                             |
 | python3 venv with scikit-rf and pytest (`build/venv`, made by `make venv`) | three-way agreement test of the ideal cascade |
 | signoff         | sign-off: DRC, LVS, extraction check, the specification and the planted faults |
@@ -311,3 +312,33 @@ are kept in `lib/extract/` by role, as listed below.
 | `capacitance.tcl` | net totals, their 2 % check and placing on nodes             |
 | `spirals.tcl`     | spiral halves, lead cuts, inductor2 lines and mutuals        |
 | `netlist.tcl`     | the writer of the extracted netlist                          |
+
+## 7. Symbol
+
+The xschem symbol `xschem/cps_5g8_n67.sym` places the block in a
+schematic, and its testbench `xschem/cps_5g8_n67_tb.sch` puts it between
+two 50 Ω ports, as the sp bench does. The pins are listed below. Their
+`sim_pinnumber` sets the order in which xschem writes them, which is the
+order of the `.subckt` line of the schematic.
+
+| Pin    | sim_pinnumber | Side   |
+|--------|---------------|--------|
+| RF_IN  | 1             | left   |
+| RF_OUT | 2             | right  |
+| GND    | 3             | bottom |
+
+`tests/symbol.test` netlists the testbench with xschem in batch mode and
+runs the netlist on the extracted block at the typical corner with the sp
+bench's analysis. S21 at 5.8 GHz and the in-band peak of S11 must agree
+with the sp bench within 0.01 dB. The block is reciprocal, so S21 cannot
+tell swapped RF pins apart and S11 is compared as well. A renamed pin
+leaves the netlist unchanged, because xschem connects by position, so the
+test also requires the pin names and order of the symbol to equal the
+`.subckt` line. The table below gives the figures of that test on the
+commit that brought the symbol.
+
+| Run                                  | S21 at 5.8 GHz | S11 peak in band |
+|--------------------------------------|----------------|------------------|
+| sp bench                             | −6.1586 dB     | −11.8810 dB      |
+| xschem testbench                     | −6.1586 dB     | −11.8810 dB      |
+| copy with RF_IN and RF_OUT swapped   | −6.1586 dB     | −12.7772 dB      |
