@@ -25,23 +25,25 @@ SPIRALS   = build/gds/$(BLOCK)_lp.gds build/gds/$(BLOCK)_ln.gds
 LAYOUT    = build/gds/$(BLOCK).gds
 EXTVIEW   = build/gds/$(BLOCK)_ext.gds
 PEX       = build/pex/$(BLOCK).spice
+LEF       = build/lef/$(BLOCK).lef
 CHECKS    = build/checks/spiral.json build/checks/shield.txt
 
 LIB_TCL   = $(wildcard lib/*.tcl)
 LEAF_TCL  = $(wildcard layout/leaf/*.tcl)
 PEX_TCL   = $(wildcard lib/extract/*.tcl)
 
-.PHONY: all schematic resize layout pex checks venv test clean
+.PHONY: all schematic views resize layout lef pex checks venv test clean
 .DELETE_ON_ERROR:
 
 # everything that `signoff run signoff/rx_5g8.toml` reads
-all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW) $(PEX)
+all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW) $(LEF) $(PEX)
 
 # ---------------------------------------------------------------- sizing
 
-# The committed schematic is compared with this one by sign-off
-# ([[rebuilt]]); `make schematic` renews the committed copy. The sizing
-# takes the committed parasitics, and predicts them where there are none.
+# The committed schematic and LEF are compared with the built ones by
+# sign-off ([[rebuilt]]); `make schematic` renews both committed copies.
+# The sizing takes the committed parasitics, and predicts them where there
+# are none.
 build/size/$(BLOCK).mk build/size/$(BLOCK).spice $(SIZE) &: bin/ferngd $(LIB_TCL) signoff/rx_5g8.limits.toml $(wildcard $(PARASITICS))
 	mkdir -p build/size
 	$(TIMEOUT) 300 tclsh bin/ferngd build --fn $(FN) --phase $(PHASE) --name $(BLOCK) \
@@ -53,8 +55,12 @@ build/size/$(BLOCK).mk build/size/$(BLOCK).spice $(SIZE) &: bin/ferngd $(LIB_TCL
 resize:
 	$(TIMEOUT) 3600 tclsh scripts/resize.tcl --block $(BLOCK)
 
-schematic: build/size/$(BLOCK).spice
+schematic: build/size/$(BLOCK).spice views
 	cp build/size/$(BLOCK).spice $(SCHEMATIC)
+
+views: $(LEF)
+	mkdir -p lef
+	cp $(LEF) lef/$(BLOCK).lef
 
 -include build/size/$(BLOCK).mk
 
@@ -73,6 +79,15 @@ $(LAYOUT) $(EXTVIEW) &: layout/tile.tcl layout/gds_stamp.tcl lib/floorplan.tcl $
 	$(TIMEOUT) 600 $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl < /dev/null
 
 layout: $(LAYOUT) $(EXTVIEW)
+
+# ---------------------------------------------------------------- abstract
+
+$(LEF): scripts/lef.py checks/gds_input.py $(LAYOUT)
+	mkdir -p build/lef
+	$(TIMEOUT) 300 $(PYTHON_EXE) scripts/lef.py $(LAYOUT) --top $(BLOCK) \
+	    --signal RF_IN RF_OUT --ground GND --out $@
+
+lef: $(LEF)
 
 # ---------------------------------------------------------------- checks and extraction
 

@@ -123,9 +123,9 @@ test make-1.1 {make all remakes every build/ file the sign-off configuration rea
     missing $makefile $config
 } -result {}
 
-test make-1.2 {the configuration names the layout, the extracted netlist and the built schematic} -body {
+test make-1.2 {the configuration names the layout, the built LEF, the extracted netlist and the built schematic} -body {
     built_inputs $config
-} -result {build/gds/cps_5g8_n67.gds build/pex/cps_5g8_n67.spice build/size/cps_5g8_n67.spice}
+} -result {build/gds/cps_5g8_n67.gds build/lef/cps_5g8_n67.lef build/pex/cps_5g8_n67.spice build/size/cps_5g8_n67.spice}
 
 # The extraction left out of `all`, as the Makefile had it before.
 test make-1.3 {a Makefile whose all leaves out the extraction is caught} -body {

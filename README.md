@@ -32,7 +32,9 @@ reason (a name holding a space goes in braces). It does not fail the run, but
 a listed miss that passes or runs in no file does, so the list is mended.
 
 `make schematic` copies the freshly written schematic over the committed
-`cells/cps_5g8_n67.spice`; sign-off fails while the two differ.
+`cells/cps_5g8_n67.spice`; sign-off fails while the two differ. It also
+runs `make views`, which copies the built LEF abstract over the committed
+`lef/cps_5g8_n67.lef`, and sign-off fails while those two differ as well.
 
 `make` sizes the block with `tclsh bin/ferngd build --fn 5.8e9 --phase -67
 --name cps_5g8_n67 --parasitics cells/cps_5g8_n67.parasitics`, which reads
@@ -63,7 +65,7 @@ packages it needs and runs `make test` with an empty HOME.
 |-----------------|--------------------------------------------------------------|
 | tclsh 8.6, tcllib | ferngd, tests, extraction post-processing                  |
 | magic 8.3       | tiler and extraction                                          |
-| KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks |
+| KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks, LEF abstract |
 | ngspice 45      | sp bench and model tests                                     |
 | python3 with numpy | spiral resistance field study                             |
 | python3 venv with scikit-rf and pytest (`build/venv`, made by `make venv`) | three-way agreement test of the ideal cascade |
@@ -96,6 +98,27 @@ and no ground piece is longer than 50 um. The two spines meet in one TopMetal1 b
 π-cell ring is tied to ground on the left of its cut only, so neither the
 bar nor the integrator's ground plane, which must join both GND pins,
 closes a loop round a spiral. Every ground ring is cut once.
+
+The LEF abstract (`lef/cps_5g8_n67.lef`) is written by `scripts/lef.py`
+from the drawn GDS rather than from the floorplan's numbers. The macro is a
+`CLASS BLOCK` whose `ORIGIN` and `SIZE` are the bounding box of the top
+cell. Its pins are found from the labels of the top cell. Each pin shape is
+a rectangle of the labelled metal grown from the label, the larger of the
+one grown in x first and the one grown in y first, and it stops at every
+IND boundary, because metal inside a boundary belongs to the spiral.
+The pins are listed below.
+
+| Pin    | Direction | Use    | Layer     | Shape                                       |
+|--------|-----------|--------|-----------|---------------------------------------------|
+| RF_IN  | INOUT     | SIGNAL | TopMetal2 | the down leg of the input node              |
+| RF_OUT | INOUT     | SIGNAL | TopMetal2 | the down leg of the output node             |
+| GND    | INOUT     | GROUND | TopMetal1 | one port with a rectangle on the top of each spine, as both spines are one piece of metal |
+
+The obstruction of each metal from Metal1 to TopMetal2 that the block uses
+is the bounding box of that metal with the pin rectangles cut out. Via and
+MIM layers carry no obstruction. On the block as built, sign-off's lef
+check reads a size of 557.26 by 368.545 um, three pins and no metal outside
+a PIN or OBS.
 
 ## 4. Figures
 
