@@ -31,7 +31,7 @@ LIB_TCL   = $(wildcard lib/*.tcl)
 LEAF_TCL  = $(wildcard layout/leaf/*.tcl)
 PEX_TCL   = $(wildcard lib/extract/*.tcl)
 
-.PHONY: all schematic resize layout pex checks venv test clean
+.PHONY: all schematic resize layout pex checks venv test datasheet clean
 .DELETE_ON_ERROR:
 
 # everything that `signoff run signoff/rx_5g8.toml` reads
@@ -107,6 +107,18 @@ venv: build/venv/installed
 
 test: all venv
 	tclsh tests/all.tcl --block
+
+# ---------------------------------------------------------------- datasheet
+
+# Draws the datasheet's band figures from the sp runs that the last
+# `signoff run signoff/rx_5g8.toml` left, so it runs after sign-off and is
+# not part of all. Each image names the commit checked out when it is drawn.
+SIGNOFF_SP = build/signoff/rx_5g8/spec/sp
+DRAWN_BY   = signoff run signoff/rx_5g8.toml on commit $(shell git describe --always --dirty --abbrev=7)
+
+datasheet: venv
+	$(TIMEOUT) 300 build/venv/bin/python scripts/datasheet_plots.py --runs $(SIGNOFF_SP) \
+	    --limits signoff/rx_5g8.limits.toml --out doc/figures --run "$(DRAWN_BY)"
 
 clean:
 	rm -rf build

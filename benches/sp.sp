@@ -31,6 +31,15 @@ let wrapped = phase_cont - 360*floor((phase_cont + 180)/360)
 let ripple = s21_hi - s21_lo
 echo "phase_fn_deg = $&wrapped"
 echo "s21_ripple_db = $&ripple"
+
+* band data, in the folder the deck is run from
+let s21_db = s21db
+let s21_deg = phdeg + wrapped - phase_cont
+let s11_db = s11db
+let s22_db = s22db
+set wr_singlescale
+set wr_vecnames
+wrdata sp_data.txt s21_db s21_deg s11_db s22_db
 .endc
 
 .end

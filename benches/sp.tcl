@@ -31,6 +31,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 
+# Paths are made whole, because ngspice runs from the run's folder.
+set folder [file normalize $env(SIGNOFF_DIR)]
+set header [file normalize $env(SIGNOFF_HEADER)]
+
 # Gaussian factor 1 + 5 % of a standard normal. Its two uniforms are read
 # from the MD5 of the seed, the spiral's name and which value is drawn,
 # so every draw is its own and none leans on another.
@@ -74,23 +78,32 @@ if {!$spirals} {
     fail "$env(SIGNOFF_NETLIST) holds no inductor2"
 }
 set lines $written
-set cells [file join $env(SIGNOFF_DIR) cells_spread.spice]
+set cells [file join $folder cells_spread.spice]
 set channel [open $cells w]
 puts $channel [join $lines \n]
 close $channel
 
 # deck: the bench's own lines after its title
 set bench [split [slurp [file join $root benches sp.sp]] \n]
-set deck [file join $env(SIGNOFF_DIR) sp_run.sp]
+set deck [file join $folder sp_run.sp]
 set channel [open $deck w]
 puts $channel [lindex $bench 0]
-puts $channel ".include $env(SIGNOFF_HEADER)"
+puts $channel ".include $header"
 puts $channel ".include $cells"
 puts $channel [join [lrange $bench 1 end] \n]
 close $channel
 
+# ngspice runs in the run's own folder, where the deck writes its band
+# data. That folder holds no .spiceinit, so the kit's one is still read
+# from HOME, as signoff sets it.
+set data [file join $folder sp_data.txt]
+file delete $data
+cd $folder
 if {[catch {exec ngspice -b $deck 2>@1} output]} {
     fail "ngspice failed on $deck: [lindex [split $output \n] end]"
+}
+if {![file exists $data]} {
+    fail "ngspice wrote no $data"
 }
 set figures {}
 foreach line [split $output \n] {

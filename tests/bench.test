@@ -50,8 +50,15 @@ puts $channel ".include [file join $work cell.sp]"
 puts $channel [join [lrange $lines 1 end] \n]
 close $channel
 
+# The deck writes its band data where it runs, so it runs in its own folder.
 proc bench_figures {deck} {
-    set output [exec ngspice -b $deck 2>@1]
+    set previous [pwd]
+    cd [file dirname $deck]
+    try {
+        set output [exec ngspice -b $deck 2>@1]
+    } finally {
+        cd $previous
+    }
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
@@ -140,5 +147,51 @@ test bench-3.sign {the mutuals with their signs turned miss the bench} -body {
     list [expr {abs([dict get $kbench s11_max_db] - [dict get $ktcl_flipped s11_max_db]) > 0.1}] \
         [expr {abs([dict get $kbench s22_max_db] - [dict get $ktcl_flipped s22_max_db]) > 0.1}]
 } -result {1 1}
+
+# ---------------------------------------------------------------- band data
+
+# The coupled deck ran last in the folder, so the band data is its own.
+
+proc band_data {path} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    list [regexp -all -inline {\S+} [lindex $lines 0]] $rows
+}
+
+test bench-4.1 {the band data holds 175 rising frequencies over the band} -body {
+    lassign [band_data [file join $work sp_data.txt]] names rows
+    set rising 1
+    for {set i 1} {$i < [llength $rows]} {incr i} {
+        if {[lindex $rows $i 0] <= [lindex $rows $i-1 0]} {
+            set rising 0
+        }
+    }
+    list $names [llength $rows] [lsort -unique [lmap row $rows {llength $row}]] $rising \
+        [format %.4g [lindex $rows 0 0]] [format %.4g [lindex $rows end 0]]
+} -result {{frequency s21_db s21_deg s11_db s22_db} 175 5 1 4.93e+09 6.67e+09}
+
+test bench-4.2 {the band data agrees with the printed figures} -body {
+    lassign [band_data [file join $work sp_data.txt]] names rows
+    set fn [lsearch -exact -real -index 0 $rows 5.8e9]
+    set s11 [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 3}]]
+    set s22 [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 4}]]
+    set s21 [lmap row $rows {lindex $row 1}]
+    set ripple [expr {[tcl::mathfunc::max {*}$s21] - [tcl::mathfunc::min {*}$s21]}]
+    list [expr {$fn >= 0}] \
+        [expr {abs([lindex $rows $fn 1] - [dict get $kbench s21_fn_db]) < 1e-4}] \
+        [expr {abs([lindex $rows $fn 2] - [dict get $kbench phase_fn_deg]) < 1e-3}] \
+        [expr {abs($ripple - [dict get $kbench s21_ripple_db]) < 1e-4}] \
+        [expr {abs($s11 - [dict get $kbench s11_max_db]) < 1e-4}] \
+        [expr {abs($s22 - [dict get $kbench s22_max_db]) < 1e-4}]
+} -result {1 1 1 1 1 1}
+
+test bench-4.3 {no band data is left in the project root} -body {
+    file exists [file join $root sp_data.txt]
+} -result 0
 
 cleanupTests

@@ -196,6 +196,14 @@ test spread-2.2 {every binding figure is printed} -body {
     lmap key {phase_fn_deg phase_dev_deg s21_fn_db s21_ripple_db s11_max_db s22_max_db} {dict exists $figures $key}
 } -result {1 1 1 1 1 1}
 
+test spread-2.4 {a run leaves its band data in its own folder} -body {
+    lassign [bench data ""] status figures output folder
+    set channel [open [file join $folder sp_data.txt]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    list $status [lindex $lines 0 0] [llength $lines] [file exists [file join $root sp_data.txt]]
+} -result {0 frequency 176 0}
+
 test spread-2.3 {a sample's figures do not depend on the order of the spiral lines} -body {
     set channel [open [file join $root build pex cps_5g8_n67.spice]]
     set text [read $channel]
