@@ -13,12 +13,13 @@ The first block is `cps_5g8_n67` (5.8 GHz, −67°, 50 Ω), built from three
 
 ## 1. Commands
 
-The two commands are listed below.
+The commands are listed below.
 
 | Command     | Does                                                                 |
 |-------------|----------------------------------------------------------------------|
 | `make`      | sizes the block from its specification and the committed parasitics, writes its schematic, both layout views (drawn and extraction) and the extracted netlist |
 | `make test` | runs the Tcl and KLayout tests, the layout checks, the project's extraction and `signoff run signoff/rx_5g8.toml`, and closes on a line `N passed, N failed` |
+| `make datasheet` | draws the band figures of the cps_5g8_n67 datasheet into `doc/figures` from the sp runs of the last `signoff run signoff/rx_5g8.toml` |
 
 `make` builds everything that sign-off reads, so `signoff run
 signoff/rx_5g8.toml` can follow it on a fresh clone. Every tool run of the
@@ -30,6 +31,11 @@ hung step fails with its name instead of stopping the run.
 file and 1800 s for sign-off unless given). A test that fails and is kept in is listed in `tests/misses` with its
 reason (a name holding a space goes in braces). It does not fail the run, but
 a listed miss that passes or runs in no file does, so the list is mended.
+
+The sp bench writes its band data (frequency, S21 in dB and degrees, S11
+and S22 in dB at the bench's 175 points) to `sp_data.txt` in each run's
+folder, from which `make datasheet` draws. `make datasheet` is not part of
+`make`, because it needs a finished sign-off run.
 
 `make schematic` copies the freshly written schematic over the committed
 `cells/cps_5g8_n67.spice`; sign-off fails while the two differ.
@@ -66,7 +72,7 @@ packages it needs and runs `make test` with an empty HOME.
 | KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks |
 | ngspice 45      | sp bench and model tests                                     |
 | python3 with numpy | spiral resistance field study                             |
-| python3 venv with scikit-rf and pytest (`build/venv`, made by `make venv`) | three-way agreement test of the ideal cascade |
+| python3 venv with scikit-rf, pytest and matplotlib (`build/venv`, made by `make venv`) | three-way agreement test of the ideal cascade, datasheet figures |
 | signoff         | sign-off: DRC, LVS, extraction check, the specification and the planted faults |
 | IHP SG13G2 PDK in `$PDK_ROOT` (default /opt/pdk) | devices, models, rule decks   |
 
