@@ -21,6 +21,8 @@ PARASITICS = cells/$(BLOCK).parasitics
 
 SIZE      = build/size/$(BLOCK).json
 SCHEMATIC = cells/$(BLOCK).spice
+MODEL     = models/$(BLOCK).va
+OSDI      = build/osdi/$(BLOCK).osdi
 SPIRALS   = build/gds/$(BLOCK)_lp.gds build/gds/$(BLOCK)_ln.gds
 LAYOUT    = build/gds/$(BLOCK).gds
 EXTVIEW   = build/gds/$(BLOCK)_ext.gds
@@ -35,26 +37,32 @@ PEX_TCL   = $(wildcard lib/extract/*.tcl)
 .DELETE_ON_ERROR:
 
 # everything that `signoff run signoff/rx_5g8.toml` reads
-all: build/size/$(BLOCK).spice $(LAYOUT) $(EXTVIEW) $(PEX)
+all: build/size/$(BLOCK).spice $(OSDI) $(LAYOUT) $(EXTVIEW) $(PEX)
 
 # ---------------------------------------------------------------- sizing
 
-# The committed schematic is compared with this one by sign-off
-# ([[rebuilt]]); `make schematic` renews the committed copy. The sizing
+# The committed schematic and model are compared with these by sign-off
+# ([[rebuilt]]); `make schematic` renews the committed copies. The sizing
 # takes the committed parasitics, and predicts them where there are none.
-build/size/$(BLOCK).mk build/size/$(BLOCK).spice $(SIZE) &: bin/ferngd $(LIB_TCL) signoff/rx_5g8.limits.toml $(wildcard $(PARASITICS))
+build/size/$(BLOCK).mk build/size/$(BLOCK).spice build/size/$(BLOCK).va $(SIZE) &: bin/ferngd $(LIB_TCL) signoff/rx_5g8.limits.toml $(wildcard $(PARASITICS))
 	mkdir -p build/size
 	$(TIMEOUT) 300 tclsh bin/ferngd build --fn $(FN) --phase $(PHASE) --name $(BLOCK) \
 	    --parasitics $(if $(wildcard $(PARASITICS)),$(PARASITICS),predict) \
-	    --schematic build/size/$(BLOCK).spice > build/size/$(BLOCK).log
+	    --schematic build/size/$(BLOCK).spice --veriloga build/size/$(BLOCK).va > build/size/$(BLOCK).log
 
 # sizes, draws and extracts until the parasitics extract back to the
 # committed file, then renews the committed schematic
 resize:
 	$(TIMEOUT) 3600 tclsh scripts/resize.tcl --block $(BLOCK)
 
-schematic: build/size/$(BLOCK).spice
+schematic: build/size/$(BLOCK).spice build/size/$(BLOCK).va
 	cp build/size/$(BLOCK).spice $(SCHEMATIC)
+	cp build/size/$(BLOCK).va $(MODEL)
+
+# the model bench loads the model built here, not the committed copy
+$(OSDI): build/size/$(BLOCK).va
+	mkdir -p build/osdi
+	$(TIMEOUT) 120 openvaf $< -o $@
 
 -include build/size/$(BLOCK).mk
 

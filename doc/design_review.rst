@@ -133,9 +133,12 @@ The table below gives the findings of the review of the plan.
    * - R9
      - A Verilog-A model from pre-extraction values fails the 1° gap row.
      - medium
-     - Not covered by this release (model not written, rows
-       ``model_phase_gap`` and ``model_s21_gap`` pending).
-     - none yet
+     - The model is written by ``ferngd build`` from the sized block at the
+       typical corner with every element of the extracted view that the
+       sizing solves, each RF node's capacitance and each branch's wiring
+       resistance among them.
+     - Sign-off rows ``model_phase_gap`` and ``model_s21_gap`` on the model
+       bench, ``veriloga-4.1`` to ``veriloga-4.3``.
    * - R10
      - The npn13G2 model ignores le.
      - high

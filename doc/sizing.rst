@@ -286,6 +286,7 @@ Option            Value
                   ``cells/NAME.parasitics`` where it exists
 ``--out``         folder of the report, JSON and make fragment
 ``--schematic``   schematic file, ``cells/NAME.spice`` by default
+``--veriloga``    Verilog-A model, ``models/NAME.va`` by default
 ================  ==========================================================
 
 The free values are the inner diameter d of the π-cell and NGD spirals,
@@ -433,3 +434,32 @@ Specification      Result
 
 The two that stop are listed misses (``generality-2.2``,
 ``generality-3.served``), each with its one-line error.
+
+6.5 Behavioural model
+---------------------
+
+The build also writes a Verilog-A module of the block (``NAME(RF_IN,
+RF_OUT, GND)``) from the same elements that the search solves, taken at
+the typical corner. It therefore holds every parasitic wire and
+capacitance, each plate with the kit's series resistance, each rppd
+segment with its end capacitance, and the three spirals with their runs,
+Cw, oxide change and mutuals. ``make`` writes it to
+``build/size/cps_5g8_n67.va`` and compiles it with OpenVAF to
+``build/osdi/cps_5g8_n67.osdi``, which sign-off loads for its model bench.
+Each element is written as listed below.
+
+=================  ==========================================================
+Element            Contribution
+=================  ==========================================================
+``r``              ``I(a, b) <+ V(a, b)/R``
+``c``              ``I(a, b) <+ ddt(C*V(a, b))``
+``rc``             R and C through an inner node ``plateN``
+``rl``             branch ``runN``, ``V <+ R*I + ddt(L*I)``
+``cores``          branch ``coreN`` for each spiral, ``V <+ R*I + ddt(L*I +
+                   M*I(other) + ...)``
+=================  ==========================================================
+
+A node name that is no Verilog-A identifier, such as the spiral end
+``xlp.end``, has each other character replaced by an underscore. A name
+that would then start with a digit or be a keyword gains the prefix
+``n_``, and a name already taken gains a numbered suffix.

@@ -703,10 +703,10 @@ test cli-4.4 {a folder made for a build that fails at its last file is removed} 
     close [open $file w]
     set status [catch {exec tclsh $ferngd build --fn 5.8e9 --phase -67 --name cps_5g8_n67 \
         --parasitics [file join $root cells cps_5g8_n67.parasitics] --out [file join $scratch made a] \
-        --schematic [file join $file s.spice] 2>@1} text]
+        --schematic [file join $scratch made a s.spice] --veriloga [file join $file s.va] 2>@1} text]
     regsub {\n?child process exited abnormally$} $text "" text
     list $status [llength [split [string trim $text] \n]] \
-        [string match "ferngd: --out or --schematic: cannot write */plain3/s.spice: */plain3 is a file, not a folder" $text] \
+        [string match "ferngd: --out, --schematic or --veriloga: cannot write */plain3/s.va: */plain3 is a file, not a folder" $text] \
         [file exists [file join $scratch made]]
 } -result {1 1 1 0}
 

@@ -18,7 +18,8 @@ file mkdir $work
 proc build {name fn phase} {
     global root work
     set command [list tclsh [file join $root bin ferngd] build --fn $fn --phase $phase --name $name \
-        --cell cps_5g8_n67 --parasitics predict --out $work --schematic [file join $work $name.spice]]
+        --cell cps_5g8_n67 --parasitics predict --out $work --schematic [file join $work $name.spice] \
+        --veriloga [file join $work $name.va]]
     set code 0
     if {[catch {exec {*}$command 2>@1} output options]} {
         set errorcode [dict get $options -errorcode]

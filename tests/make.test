@@ -19,14 +19,16 @@ foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
 
 # ---------------------------------------------------------------- helpers
 
-# build/ paths named by the sign-off configuration
+# build/ paths named by the sign-off configuration, alone or in a list
 proc built_inputs {config} {
     set channel [open $config]
     set text [read $channel]
     close $channel
     set paths {}
-    foreach {- path} [regexp -all -inline -line {^\s*\w+\s*=\s*"(build/[^"]+)"\s*$} $text] {
-        lappend paths $path
+    foreach {- value} [regexp -all -inline -line {^\s*\w+\s*=\s*(.*)$} $text] {
+        foreach {- path} [regexp -all -inline {"(build/[^"]+)"} $value] {
+            lappend paths $path
+        }
     }
     if {![llength $paths]} {
         error "$config names no build/ path"
@@ -34,7 +36,8 @@ proc built_inputs {config} {
     return [lsort -unique $paths]
 }
 
-# targets that a forced dry run of `make all` would make
+# targets that a forced dry run of `make all` would make, with the other
+# targets of each grouped rule among them
 proc made_by_all {makefile} {
     global root
     set text [exec make -C $root -f $makefile -n -B --debug=b all 2>@1]
@@ -45,7 +48,19 @@ proc made_by_all {makefile} {
     if {"all" ni $targets} {
         error "make -n all shows no remade target all"
     }
-    return $targets
+
+    # A grouped rule is shown by one of its targets only, so the others
+    # are taken from make's database.
+    set database [exec make -C $root -f $makefile -n -p -o build/size/cps_5g8_n67.mk clean]
+    foreach {- group} [regexp -all -inline -line {^#\s+Also makes: (.*)$} $database] {
+        foreach target $group {
+            if {$target in $targets} {
+                lappend targets {*}$group
+                break
+            }
+        }
+    }
+    lsort -unique $targets
 }
 
 proc missing {makefile config} {
@@ -67,7 +82,7 @@ proc unguarded {makefile targets} {
         if {[regexp {^(mkdir|rm|touch|cp)\s} $line]} {
             continue
         }
-        if {[regexp {python|tclsh|magic|klayout|ngspice} $line]
+        if {[regexp {python|tclsh|magic|klayout|ngspice|openvaf} $line]
                 && ![regexp {^timeout --kill-after=\d+ \d+ } $line]} {
             lappend result $line
         }
@@ -123,9 +138,9 @@ test make-1.1 {make all remakes every build/ file the sign-off configuration rea
     missing $makefile $config
 } -result {}
 
-test make-1.2 {the configuration names the layout, the extracted netlist and the built schematic} -body {
+test make-1.2 {the configuration names the layout, the extracted netlist, the built schematic and model} -body {
     built_inputs $config
-} -result {build/gds/cps_5g8_n67.gds build/pex/cps_5g8_n67.spice build/size/cps_5g8_n67.spice}
+} -result {build/gds/cps_5g8_n67.gds build/osdi/cps_5g8_n67.osdi build/pex/cps_5g8_n67.spice build/size/cps_5g8_n67.spice build/size/cps_5g8_n67.va}
 
 # The extraction left out of `all`, as the Makefile had it before.
 test make-1.3 {a Makefile whose all leaves out the extraction is caught} -body {
@@ -133,6 +148,12 @@ test make-1.3 {a Makefile whose all leaves out the extraction is caught} -body {
     set changed [regsub -line {^(all:.*) \$\(PEX\)$} $text {\1} text]
     list $changed [missing [write Makefile.no_pex $text] $config]
 } -result {1 build/pex/cps_5g8_n67.spice}
+
+test make-1.6 {a Makefile whose all leaves out the compiled model is caught} -body {
+    set text [slurp $makefile]
+    set changed [regsub -line {^(all:.*) \$\(OSDI\)(.*)$} $text {\1\2} text]
+    list $changed [missing [write Makefile.no_osdi $text] $config]
+} -result {1 build/osdi/cps_5g8_n67.osdi}
 
 test make-1.4 {a configuration with no build/ path fails} -body {
     built_inputs [write empty.toml "\[design\]\nname = \"x\"\n"]
@@ -153,6 +174,12 @@ test make-2.2 {a tool run without a time-out is named} -body {
     set changed [regsub -line {^\t\$\(TIMEOUT\) 900 (tclsh scripts/extract.tcl.*)$} $text "\t\\1" text]
     list $changed [unguarded [write Makefile.no_timeout $text] all]
 } -result {1 {{tclsh scripts/extract.tcl --block cps_5g8_n67}}}
+
+test make-2.3 {the model compile without a time-out is named} -body {
+    set text [slurp $makefile]
+    set changed [regsub -line {^\t\$\(TIMEOUT\) 120 (openvaf .*)$} $text "\t\\1" text]
+    list $changed [unguarded [write Makefile.no_openvaf_timeout $text] all]
+} -result {1 {{openvaf build/size/cps_5g8_n67.va -o build/osdi/cps_5g8_n67.osdi}}}
 
 # ---------------------------------------------------------------- extraction sources
 

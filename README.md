@@ -17,7 +17,7 @@ The two commands are listed below.
 
 | Command     | Does                                                                 |
 |-------------|----------------------------------------------------------------------|
-| `make`      | sizes the block from its specification and the committed parasitics, writes its schematic, both layout views (drawn and extraction) and the extracted netlist |
+| `make`      | sizes the block from its specification and the committed parasitics, writes its schematic and Verilog-A model, compiles the model, and writes both layout views (drawn and extraction) and the extracted netlist |
 | `make test` | runs the Tcl and KLayout tests, the layout checks, the project's extraction and `signoff run signoff/rx_5g8.toml`, and closes on a line `N passed, N failed` |
 
 `make` builds everything that sign-off reads, so `signoff run
@@ -32,7 +32,8 @@ reason (a name holding a space goes in braces). It does not fail the run, but
 a listed miss that passes or runs in no file does, so the list is mended.
 
 `make schematic` copies the freshly written schematic over the committed
-`cells/cps_5g8_n67.spice`; sign-off fails while the two differ.
+`cells/cps_5g8_n67.spice` and the model over `models/cps_5g8_n67.va`.
+Sign-off fails while either pair differs.
 
 `make` sizes the block with `tclsh bin/ferngd build --fn 5.8e9 --phase -67
 --name cps_5g8_n67 --parasitics cells/cps_5g8_n67.parasitics`, which reads
@@ -64,7 +65,8 @@ packages it needs and runs `make test` with an empty HOME.
 | tclsh 8.6, tcllib | ferngd, tests, extraction post-processing                  |
 | magic 8.3       | tiler and extraction                                          |
 | KLayout Python (`$PYTHON_EXE`, default /opt/eda/bin/python3) | spiral cells, layout checks |
-| ngspice 45      | sp bench and model tests                                     |
+| ngspice 45      | sp and model benches, model tests                            |
+| OpenVAF (`openvaf`) | compiles the Verilog-A model to OSDI for ngspice          |
 | python3 with numpy | spiral resistance field study                             |
 | python3 venv with scikit-rf and pytest (`build/venv`, made by `make venv`) | three-way agreement test of the ideal cascade |
 | signoff         | sign-off: DRC, LVS, extraction check, the specification and the planted faults |
@@ -186,6 +188,23 @@ spiral and the input NGD spiral, 0.0182 to the output NGD spiral and
 `tclsh bin/ferngd build cps_5g8_n67` and the extraction of the same
 commit). Left out of the extracted netlist, they move its typical figures
 by 0.13 deg and 0.50 dB at most (`coupling-4.3`).
+
+The Verilog-A model `models/cps_5g8_n67.va` is written by `ferngd build`
+from the elements that the sizing solves at the typical corner
+(`doc/sizing.rst` section 6.5). The model bench of sign-off runs it beside
+the extracted netlist between 50 Ω ports over the band. The table below
+gives the largest gaps from `signoff run signoff/rx_5g8.toml` after `make`
+on the commit that brought the model (signoff 1.6c, ngspice 45,
+OpenVAF-reloaded as installed here, which reports no version number).
+
+| Row             | Limit     | Largest gap | At       |
+|-----------------|-----------|-------------|----------|
+| model_phase_gap | ≤ 1 deg   | 0.0102 deg  | 4.93 GHz |
+| model_s21_gap   | ≤ 0.3 dB  | 0.0031 dB   | 5.24 GHz |
+
+The compiled model alone gives S11, S21 and S22 at 5.8 GHz equal to the
+sizing's own solve of the same elements to the 0.0001 dB and 0.001 deg
+that `veriloga-4.1` prints.
 
 ## 5. Planted faults
 
