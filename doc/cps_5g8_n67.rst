@@ -22,23 +22,23 @@ unless its own section names another.
 ===============  ==========================================================
 Item             Value
 ===============  ==========================================================
-Commit           588225a
+Commit           b7ffadf
 Build            ``make`` (PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3)
 Sign-off         ``signoff run signoff/rx_5g8.toml``, signoff 1.6c
 Band figures     ``make datasheet`` after the sign-off run
 Netlist          the extracted netlist ``build/pex/cps_5g8_n67.spice``
 PDK              IHP SG13G2 in /opt/pdk (its changelog heads an unreleased
                  entry of 2024-10-14)
-Tools            ngspice 45, Magic 8.3.629, KLayout 0.30.8
-Verdict          SIGNOFF OPEN, so the block is not signed off
+Tools            ngspice 45, Magic 8.3.629, KLayout 0.30.8, OpenVAF,
+                 xschem 3.4.7
+Verdict          SIGNOFF PASS
 ===============  ==========================================================
 
-The run is open only on the two rows that compare the Verilog-A model with
-the extracted netlist, because that model is not written yet. DRC, LVS,
-the extraction check, the rebuilt schematic and all nine planted faults
-pass. The DRC does not run the density and antenna rules. The lock and LEF
-checks had nothing to judge (no shared lock, no LEF handed over), and no
-goal has a bound.
+Every check of the run passed: the lock, the rebuilt schematic, model and
+LEF, the LEF abstract, LVS, DRC, the extraction check, the ten binding
+rows and all nine planted faults. The DRC does not run the density and
+antenna rules, and no goal has a bound. The stretch row phase_sigma is
+printed unmet (section 5).
 
 2. Ports
 ========
@@ -63,10 +63,14 @@ pins sit where the RF legs and the ground spines end, in the channel
 between the two NGD spirals, so an integrator reaches both pins of a pair
 without crossing a spiral.
 
-The hand-over view is the LEF abstract ``lef/cps_5g8_n67.lef``. It is
-written separately and was not in the project at the commit above, so the
-table was not checked against it. The LEF must carry the same pins on the
-same layers.
+The LEF abstract ``lef/cps_5g8_n67.lef`` is written by ``scripts/lef.py``
+from the same drawn layout. Each of its pins is the metal under the label
+of the table above, on the same layer, and each rectangle holds that
+label's position (RF_IN from −12.55 to −2.55 um in x and from −152.53 to
+−107.03 um in y, RF_OUT its mirror image, GND one rectangle on each spine
+from ±17.97 to ±29.55 um in x). The behavioural model
+``models/cps_5g8_n67.va`` and the xschem symbol ``xschem/cps_5g8_n67.sym``
+carry the pins in the order RF_IN, RF_OUT, GND.
 
 3. Specification
 ================
@@ -99,16 +103,17 @@ s21_ripple          ≤ 1.5 dB         0.78 dB         1.23 dB         fast     
 s11_band            ≤ −10 dB         −11.88 dB       −11.72 dB       res_bcs_cap_wcs    met
 s22_band            ≤ −10 dB         −12.78 dB       −12.53 dB       res_bcs_cap_wcs    met
 area                ≤ 450 000 um²    205 375 um²     205 375 um²     layout             met
-model_phase_gap     ≤ 1 deg          not measured    not measured    typical only       open
-model_s21_gap       ≤ 0.3 dB         not measured    not measured    typical only       open
+model_phase_gap     ≤ 1 deg          0.010 deg       0.010 deg       typical only       met
+model_s21_gap       ≤ 0.3 dB         0.003 dB        0.003 dB        typical only       met
 ==================  ===============  ==============  ==============  =================  ============
 
 phase_fn is the phase of S21 at 5.8 GHz, and phase_flat the largest
 departure from it over the band. s21_fn is S21 at 5.8 GHz, and s21_ripple
 the largest less the smallest S21 over the band. s11_band and s22_band are
 the largest S11 and S22 over the band. The phase at 5.8 GHz lies between
-−66.94 and −64.52 deg over the five corners. The two model rows stay open
-until the Verilog-A model exists.
+−66.94 and −64.52 deg over the five corners. The two model rows compare
+the compiled Verilog-A model with the extracted netlist at the typical
+corner, over the band.
 
 4. Band figures
 ===============
@@ -116,27 +121,27 @@ until the Verilog-A model exists.
 The figures below show each corner over the band, with the limits of the
 binding rows as black lines. They were drawn by ``make datasheet`` from
 the band data that the sp bench wrote in each corner's run folder of the
-sign-off run of section 1 (commit 588225a), and each names that run at its
+sign-off run of section 1 (commit b7ffadf), and each names that run at its
 foot. The phase_fn window applies at 5.8 GHz only and is drawn as a bar
 there.
 
 .. figure:: figures/cps_5g8_n67_phase.png
 
    Phase of S21 (top) and its departure from the value at 5.8 GHz
-   (bottom), ``signoff run signoff/rx_5g8.toml`` on commit 588225a.
+   (bottom), ``signoff run signoff/rx_5g8.toml`` on commit b7ffadf.
 
 .. figure:: figures/cps_5g8_n67_s21.png
 
    S21 (top) and S21 below its largest value in the band (bottom),
-   ``signoff run signoff/rx_5g8.toml`` on commit 588225a.
+   ``signoff run signoff/rx_5g8.toml`` on commit b7ffadf.
 
 .. figure:: figures/cps_5g8_n67_s11.png
 
-   S11, ``signoff run signoff/rx_5g8.toml`` on commit 588225a.
+   S11, ``signoff run signoff/rx_5g8.toml`` on commit b7ffadf.
 
 .. figure:: figures/cps_5g8_n67_s22.png
 
-   S22, ``signoff run signoff/rx_5g8.toml`` on commit 588225a.
+   S22, ``signoff run signoff/rx_5g8.toml`` on commit b7ffadf.
 
 5. Phase spread
 ===============
@@ -150,8 +155,8 @@ The row is unmet and gates nothing. The figures are listed below.
 Figure                     σ at 5.8 GHz  Run
 =========================  ============  ==============================================
 sampled, 40 samples        3.261 deg     ``signoff run signoff/rx_5g8.toml`` on commit
-                                         588225a
-predicted                  2.882 deg     ``make`` on commit 588225a, from the linear
+                                         b7ffadf
+predicted                  2.882 deg     ``make`` on commit b7ffadf, from the linear
                                          sensitivities of ``ferngd build``
 =========================  ============  ==============================================
 
@@ -178,7 +183,7 @@ ground-signal pair with the GND pin on its own side.
 
 The table below gives the worst figure of each row with both GND pins tied
 and with the tie of the RF_OUT side's pin removed, from ``python3
-studies/pin_tie.py`` on the extracted netlist of commit 588225a. The
+studies/pin_tie.py`` on the extracted netlist of commit b7ffadf. The
 removed tie moves each figure by at most 0.077 deg (phase_fn, fast) and
 0.024 dB (s22_band, fast), and every row still holds.
 

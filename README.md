@@ -169,8 +169,11 @@ ngspice 45, Magic 8.3.629 and KLayout 0.30.8.
 All seven rows are met in the second to seventh columns.
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
-`inductor2` spirals among them. The rows still open are listed in
-`signoff/pending`.
+`inductor2` spirals among them. `signoff run signoff/rx_5g8.toml` after
+`make` on commit b7ffadf, with the hand-over views of section 7 and the
+model below, ends `SIGNOFF PASS`. The items left on `signoff/pending` are
+the project's own (the LNA, the studies and the next release), which this
+block's sign-off does not judge.
 
 Each row's margin is taken as a share of its scale: 3 deg for phase_fn
 (to the nearer edge of its window), 4 deg for phase_flat, 8 dB for s21_fn,
