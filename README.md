@@ -170,7 +170,7 @@ All seven rows are met in the second to seventh columns.
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
 `inductor2` spirals among them. `signoff run signoff/rx_5g8.toml` after
-`make` on commit b7ffadf, with the hand-over views of section 7 and the
+`make` on commit b7ffadf, with the symbol of section 7, the LEF of section 3 and the
 model below, ends `SIGNOFF PASS`. The items left on `signoff/pending` are
 the project's own (the LNA, the studies and the next release), which this
 block's sign-off does not judge.
