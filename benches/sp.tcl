@@ -77,10 +77,9 @@ foreach line $lines {
 if {!$spirals} {
     fail "$env(SIGNOFF_NETLIST) holds no inductor2"
 }
-set lines $written
 set cells [file join $folder cells_spread.spice]
 set channel [open $cells w]
-puts $channel [join $lines \n]
+puts $channel [join $written \n]
 close $channel
 
 # deck: the bench's own lines after its title

@@ -56,7 +56,7 @@ proc device_key {model nets params} {
         set size {}
         foreach param $params {
             lassign [split $param =] key value
-            dict set size $key [spice_number $value]
+            dict set size $key [parasitics::number $value]
         }
         return [list $model $nets area [expr {[dict get $size w]*[dict get $size l]}]]
     }

@@ -576,68 +576,14 @@ proc effective_resistance {pairs a b} {
     if {$a eq $b} {
         return 0.0
     }
-    # only the piece that holds b
-    set piece [joined_piece $pairs $b]
-    if {![dict exists $piece $a]} {
+    if {![dict exists [joined_piece $pairs $b] $a]} {
         error "nodes $a and $b are not joined"
     }
-    set pairs [lmap pair $pairs {
-        if {![dict exists $piece [lindex $pair 0]]} continue
-        set pair
-    }]
-    set names $piece
-    # conductance matrix with b as reference, solved for a unit current into a
-    set index {}
-    foreach name [dict keys $names] {
-        if {$name ne $b} {
-            dict set index $name [dict size $index]
-        }
-    }
-    set n [dict size $index]
-    set matrix [lrepeat $n [lrepeat [expr {$n + 1}] 0.0]]
-    foreach pair $pairs {
+    parasitics::effective [lmap pair $pairs {
         lassign $pair p q g
-        foreach {u v} [list $p $q $q $p] {
-            if {$u eq $b} continue
-            set i [dict get $index $u]
-            lset matrix $i $i [expr {[lindex $matrix $i $i] + $g}]
-            if {$v ne $b} {
-                set j [dict get $index $v]
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $g}]
-            }
-        }
-    }
-    lset matrix [dict get $index $a] $n 1.0
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {abs([lindex $matrix $pivot $k]) < 1e-30} {
-            error "nodes $a and $b are not joined"
-        }
-        set row [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $k]
-        lset matrix $k $row
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set f [expr {[lindex $matrix $i $k]/[lindex $matrix $k $k]}]
-            if {$f == 0.0} continue
-            for {set j $k} {$j <= $n} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $f*[lindex $matrix $k $j]}]
-            }
-        }
-    }
-    set x [lrepeat $n 0.0]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $matrix $i $n]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j]*[lindex $x $j]}]
-        }
-        lset x $i [expr {$sum/[lindex $matrix $i $i]}]
-    }
-    lindex $x [dict get $index $a]
+        if {$g == 0.0} continue
+        list $p $q [expr {1.0/$g}]
+    }] $a $b
 }
 
 # ---------------------------------------------------------------- node names

@@ -4,6 +4,10 @@
 
 package require json
 
+# SPICE numbers and the effective resistance of a network are the
+# parasitics file's own
+source [file join [file dirname [file dirname [file normalize [info script]]]] parasitics.tcl]
+
 # substrate node of Magic's netlists
 set substrate_names {sub}
 
@@ -37,20 +41,6 @@ proc read_json {path} {
     return $data
 }
 
-# ---------------------------------------------------------------- numbers
-
-# SPICE number with an optional scale suffix
-proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpfa])?$} $text -> value suffix]} {
-        error "not a number: $text"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($value)}]
-    }
-    expr {$value*[dict get $scales [string tolower $suffix]]}
-}
-
 # ---------------------------------------------------------------- netlists
 
 # Magic's netlist as a dict of ports, devices (word lists), caps ({a b
@@ -77,7 +67,7 @@ proc parse_raw {raw {allow_resistors 0}} {
                     fail "capacitor line not understood: $line"
                 }
                 lassign $words name a b value
-                if {[catch {spice_number $value} c]} {
+                if {[catch {parasitics::number $value} c]} {
                     fail "capacitor value not understood: $line"
                 }
                 lappend caps [list $a $b $c]
@@ -90,7 +80,7 @@ proc parse_raw {raw {allow_resistors 0}} {
                     fail "resistor line not understood: $line"
                 }
                 lassign $words name a b value
-                if {[catch {spice_number $value} r] || $r < 0} {
+                if {[catch {parasitics::number $value} r] || $r < 0} {
                     fail "resistor value not understood: $line"
                 }
                 lappend resistors [list $a $b $r]
