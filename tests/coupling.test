@@ -273,10 +273,15 @@ proc flatten {text sense} {
                 lappend lines "l${name}_feed $la $end [dict get $m lfeed]"
             }
         }
-        lappend lines "r${name}_core $end ${name}_mid [dict get $p rsp]" "l${name}_core ${name}_mid $lb [dict get $p lsp]" \
+        lappend lines "r${name}_core $end ${name}_mid [dict get $m R]" "l${name}_core ${name}_mid $lb [dict get $m L]" \
             "c${name}_w $end $lb [dict get $m Cw]"
     }
     join $lines \n
+}
+
+# current-sheet L of a spiral's core, as the model gives it
+proc core_l {p} {
+    dict get [spiral::model [dict get $p w] [dict get $p s] [dict get $p d] [expr {int([dict get $p nr_r])}] 0] L
 }
 
 proc couplings {spirals sense} {
@@ -291,7 +296,7 @@ proc couplings {spirals sense} {
             if {$m != $back} {
                 error "$one and $two hold unequal mutuals $m and $back"
             }
-            set k [expr {$sense*$m/sqrt([dict get $spirals $one params lsp]*[dict get $spirals $two params lsp])}]
+            set k [expr {$sense*$m/sqrt([core_l [dict get $spirals $one params]]*[core_l [dict get $spirals $two params]])}]
             lappend lines "k_${one}_$two l${one}_core l${two}_core $k"
         }
     }
@@ -372,14 +377,19 @@ test coupling-4.3 {the mutuals left out miss the model} -body {
 
 test coupling-4.4 {a netlist without its three spirals or with a garbled value fails} -body {
     list [catch {spirals_of "x1 a b c rppd w=1u l=2u"}] \
-        [catch {spirals_of [string map {lsp= lsp=x} $text]}] [catch {spice_number 3.3q}]
+        [catch {spirals_of [string map {mut1= mut1=x} $text]}] [catch {spice_number 3.3q}]
 } -result {1 1 1}
 
-test coupling-4.5 {every inductor2 of the extracted netlist carries lsp, rsp, its slot and mutuals} -body {
+test coupling-4.5 {every inductor2 of the extracted netlist carries its slot and mutuals, and no lsp or rsp} -body {
     set misses {}
     dict for {name spiral} [spirals_of $text] {
-        foreach key {lsp rsp slot mut1 mut2 mut3} {
+        foreach key {slot mut1 mut2 mut3} {
             if {![dict exists $spiral params $key]} {
+                lappend misses "$name $key"
+            }
+        }
+        foreach key {lsp rsp} {
+            if {[dict exists $spiral params $key]} {
                 lappend misses "$name $key"
             }
         }

@@ -181,20 +181,18 @@ test extract-1.1 {three spirals, each with oxide=0} -body {
 # path values of the schematic's spirals, as the sizing wrote them
 set schematic_spirals [spirals_of [slurp [file join $root cells cps_5g8_n67.spice]]]
 
-test extract-1.7 {every spiral carries lsp and rsp of its drawn path, within 0.5 % of the sizing's} -body {
+test extract-1.7 {every spiral carries the sizing's w, s, d and nr_r, and no lsp or rsp} -body {
     set result {}
     foreach s [spirals_of $text] {
         set name [dict get $s name]
-        set sized [lsearch -inline -index 1 [lmap t $schematic_spirals {list $t [dict get $t name]}] $name]
-        set sized [lindex $sized 0]
-        foreach key {lsp rsp} {
-            set value [spice_value [dict get $s $key]]
-            set expected [spice_value [dict get $sized $key]]
-            lappend result [expr {$value > 0.0 && abs($value/$expected - 1.0) <= 0.005}]
+        set sized [lindex [lsearch -inline -index 1 [lmap t $schematic_spirals {list $t [dict get $t name]}] $name] 0]
+        foreach key {w s d nr_r} {
+            lappend result [expr {abs([spice_value [dict get $s $key]]/[spice_value [dict get $sized $key]] - 1.0) < 1e-4}]
         }
+        lappend result [expr {![dict exists $s lsp] && ![dict exists $s rsp]}]
     }
     set result
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 # read-back paths of the spiral check, by the placed instance at their centre
 set measured [json::json2dict [slurp [file join $root build checks spiral.json]]]
@@ -208,29 +206,23 @@ proc instance_at {centre} {
     error "no instance at $centre"
 }
 
-test extract-1.8 {lsp and rsp are the read-back path's, within 0.5 % of the sizing's drawn path} -body {
+# The drawn path's L is a printed figure only, but the path read back from
+# the layout must give the L of the path the sizing's geometry draws.
+test extract-1.8 {the read-back path's L lies within 0.5 % of the sizing's drawn path} -body {
     set sizing [json::json2dict [slurp [file join $root build size cps_5g8_n67.json]]]
-    set by_name [dict create]
-    foreach s [spirals_of $text] {
-        dict set by_name [dict get $s name] $s
-    }
     set result {}
     foreach spiral [dict get $measured spirals] {
         set name [instance_at [dict get $spiral centre]]
-        set traced [spiral::traced [dict get $spiral path] $fn $path_filaments]
+        set traced [spiral::traced [dict get $spiral path] $fn 7]
         set geometry [dict get $sizing [expr {$name eq "xlp" ? "pi" : "ngd"}]]
-        set sized [spiral::drawn {*}[lmap key {w s d n} {dict get $geometry $key}] $fn $path_filaments]
-        set lsp [spice_value [dict get $by_name $name lsp]]
-        set rsp [spice_value [dict get $by_name $name rsp]]
-        puts [format "%s: read-back L %.5f nH R %.4f ohm (%d landings), sizing's drawn path L %.5f nH R %.4f ohm, written lsp %.5f nH" \
+        set sized [spiral::drawn {*}[lmap key {w s d n} {dict get $geometry $key}] $fn 7]
+        puts [format "%s: read-back L %.5f nH R %.4f ohm (%d landings), sizing's drawn path L %.5f nH R %.4f ohm" \
             $name [expr {[dict get $traced L]*1e9}] [dict get $traced R] [dict get $traced joints] \
-            [expr {[dict get $sized L]*1e9}] [dict get $sized R] [expr {$lsp*1e9}]]
-        lappend result $name [expr {abs($lsp/[dict get $traced L] - 1.0) < 1e-4}] \
-            [expr {abs($rsp/[dict get $traced R] - 1.0) < 1e-4}] \
-            [expr {abs([dict get $traced L]/[dict get $sized L] - 1.0) <= 0.005}]
+            [expr {[dict get $sized L]*1e9}] [dict get $sized R]]
+        lappend result $name [expr {abs([dict get $traced L]/[dict get $sized L] - 1.0) <= 0.005}]
     }
-    lsort -stride 4 -index 0 $result
-} -result {xln1 1 1 1 xln2 1 1 1 xlp 1 1 1}
+    lsort -stride 2 -index 0 $result
+} -result {xln1 1 xln2 1 xlp 1}
 
 test extract-1.9 {every spiral carries its slot and the mutuals of the sizing's floorplan, within 1 %} -body {
     set result {}

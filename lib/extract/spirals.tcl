@@ -5,7 +5,8 @@
 source [file join [file dirname [info script]] .. spiral.tcl]
 source [file join [file dirname [info script]] .. coupling.tcl]
 
-# frequency and filament count of the spirals' path values, as the sizing's
+# frequency and filament count of the runs and of the printed path values,
+# as the sizing's
 set fn             5.8e9
 set path_filaments 7
 
@@ -111,9 +112,11 @@ proc open_half_feeds {facts stubs cuts units} {
 # ---------------------------------------------------------------- inductor2 lines
 
 # One inductor2 line per measured spiral, matched to the placement by
-# centre, and the read-back core of each in metres. The placed runs outside
-# each core give lrun; their resistance is in the extracted wires, so rrun
-# is zero. Returns dict lines and cores.
+# centre, and the read-back core of each in metres. The model gives the
+# core its current-sheet L and its R from the measured w, s, d and nr_r,
+# and the L of the read-back path is printed beside it only. The placed
+# runs outside each core give lrun; their resistance is in the extracted
+# wires, so rrun is zero. Returns dict lines and cores.
 proc spiral_lines {measured measured_file placement facts block terminal names ground} {
     global fn path_filaments
     set lines {}
@@ -148,18 +151,20 @@ proc spiral_lines {measured measured_file placement facts block terminal names g
         }
         lappend matched $best
 
-        # L and R at fn of the centreline read back from the layout
+        # the centreline read back from the layout carries the mutuals
         if {![dict exists $item path]} {
             fail "spiral $best: $measured_file holds no centreline path for it"
         }
         if {[catch {spiral::traced [dict get $item path] $fn $path_filaments} drawn]} {
             fail "spiral $best: no path value: $drawn"
         }
+        puts [format "extract: %-5s drawn path L %.4f nH, R %.4f ohm, printed only" $best \
+            [expr {[dict get $drawn L]*1e9}] [dict get $drawn R]]
         dict set cores $best [coupling::metres [dict get $item path]]
-        lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 lrun=%.5gp rrun=0 lsp=%.5gn rsp=%.5g" \
+        lappend lines [format "%s %s %s %s inductor2 w=%.4gu s=%.4gu d=%.5gu nr_r=%d oxide=0 lrun=%.5gp rrun=0" \
             $best [dict get $names [dict get $terminal $best LA]] [dict get $names [dict get $terminal $best LB]] $ground \
             [dict get $item w] [dict get $item s] [dict get $item d] [dict get $item nr_r] \
-            [expr {[dict get $runs $best L]*1e12}] [expr {[dict get $drawn L]*1e9}] [dict get $drawn R]]
+            [expr {[dict get $runs $best L]*1e12}]]
     }
     dict for {name spiral} [dict get $facts spirals] {
         if {$name ni $matched} {
