@@ -153,6 +153,10 @@ test spiral-1.10 {outer underpass shorted on TopMetal2 (an X short) fails} -cons
     verdict spiral x_short.gds {the path makes 3 turns but the deck counts nr_r 1}
 } -result {1 FAIL 1}
 
+test spiral-1.15 {a TopMetal2 bridge across turns 2 and 3 fails} -constraints cases -body {
+    check spiral turn_bridge.gds
+} -match glob -result {1 {spiral check FAIL: *TopMetal2 branches at (89.10, 4.00)*}}
+
 test spiral-1.6 {underpass without its TopVia2 landing is open} -constraints cases -body {
     verdict spiral via_open.gds {LA does not reach LB}
 } -result {1 FAIL 1}

@@ -124,6 +124,14 @@ def x_short(flat):
     flat.add("topmetal2", db.Region(outer_crossover(flat)))
 
 
+def turn_bridge(flat, first, reach, width):
+    """TopMetal2 bridge width um wide across the gap between turn first and
+    the next one, on the right side of the octagon, reach um into each turn."""
+    w, s, d = flat.facts["w"], flat.facts["s"], flat.facts["d"]
+    gap = d / 2 + first * w + (first - 1) * s
+    flat.add("topmetal2", flat.box(gap - reach, -width / 2, gap + s + reach, width / 2))
+
+
 def ring_m3_bridge(flat):
     """Metal3 strap across the ring gap, on Via2 to the Metal2 ring at each side."""
     gap = flat.facts["ring_gap"]
@@ -608,6 +616,7 @@ def main(argv):
     case("cross_straight", cross_straight)
     case("via_open", via_open)
     case("x_short", x_short)
+    case("turn_bridge", turn_bridge, 2, 2.0, 8.0)
     case("ring_m3_bridge", ring_m3_bridge)
     for length in (49.5, 50.0, 50.5):
         case(f"feed_{length:.1f}".replace(".", "p"), feed, length)
