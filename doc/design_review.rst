@@ -50,6 +50,9 @@ The findings come from the reviews, listed in the table below.
        specification
    * - S5 to S8
      - a review of the phase spread, after it was built
+   * - S9 to S16
+     - a review of the plan changed to size and judge the spirals on the
+       specification's spiral model, before the block was re-sized
 
 2. Review of the plan
 =====================
@@ -347,8 +350,10 @@ The table below names the test or run that covers each.
      - The current-sheet L is 5.7 % above a partial-inductance sum over the
        drawn path.
      - high
-     - L from the drawn path, written as ``lsp`` by the sizing and the
-       extraction.
+     - Replaced: the specification states the current-sheet model for the
+       binding rows, and the drawn-path L missed phase_flat, s11_band and
+       s22_band under it, so the block is sized and judged on that model
+       and the drawn-path L is printed only (section 9).
      - Built: ``lib/inductance.tcl`` against Grover's bar, parallel bars and
        square loop (``bar-self``, ``bars-mutual``, ``square-loop``), a hand
        calculation (``bars-hand``) and the current sheet (``path-sheet``);
@@ -654,8 +659,89 @@ table below names the test that covers each.
      - ``spread-5.1`` (30 seeds of the kit's model against the build's
        figure).
 
-9. Planted faults
-=================
+9. Review of the stated spiral model
+====================================
+
+One reviewer, who had the specification, the plan and the change that
+sizes and judges every spiral on the specification's model (current-sheet
+L, TopMetal2 sheet resistance with skin effect and vias, oxide C), worked
+failing cases through it by hand and found S9 to S16. The table below
+gives each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S9
+     - The schematic, the extraction, the Verilog-A model and the sizing
+       evaluate one expression on the same w, s, d and nr_r, so their
+       agreement checks would pass an error shared by all of them, such as
+       d read across corners (+9.3 %).
+     - high
+     - The expression is pinned by a hand calculation, and d is the value
+       the kit's LVS deck measures.
+     - ``hand-inductance``, ``spice-turns``; sign-off lvs, which matches d
+       on all three spirals.
+   * - S10
+     - The reviewer's ring sum did not reproduce the 12.4 % gap of the
+       π-cell spiral, having taken it as two turns.
+     - low
+     - None: the π-cell spiral has three turns.
+     - ``drawn-landed``, ``path-sheet``; the extraction prints 1.8155 nH
+       for its read-back path against 2.040 nH of the current sheet.
+   * - S11
+     - The judged L lies 8 to 9 % above the drawn path less crowding, past
+       the about 6 % of L the block tolerates, so a pass says little about
+       the block's L in silicon.
+     - high
+     - Not built. The build report prints the drawn-path L beside the
+       model's and the worst margin at every L scaled by 0.97 and 1.03.
+     - Open: no row is computed at the drawn-path L.
+   * - S12
+     - The current sheet covers the closed turns only, so the leads and the
+       underpass jogs inside the IND boundary are carried by no element.
+     - medium
+     - None: the specification states the model. The limit is written in
+       the spiral model datasheet, section 7.
+     - Open: the L of those pieces is not measured.
+   * - S13
+     - The mutuals still come from the filament solve of the drawn paths,
+       so every coupling factor falls by about 11 % against the higher L.
+     - medium
+     - None: the mutuals are written as M, which the drawn paths give,
+       and not as k.
+     - ``coupling-4.1`` to ``coupling-4.5`` (the flat copy takes k from M
+       and the model's L), ``spice-coupling-k``.
+   * - S14
+     - With L taken from w, s, d and nr_r alone, a TopMetal2 bridge across
+       two turns would keep the judged L while the real one falls.
+     - high
+     - The spiral check fails such a layout.
+     - ``spiral-1.15`` (the bridge fails as a branch, and nr_r drops).
+   * - S15
+     - A line left with ``lsp`` from the old model, or a parasitics file
+       from the old geometry, could pass unnoticed.
+     - medium
+     - The model has no ``lsp`` and ngspice ignores an unknown instance
+       parameter, so such a value changes nothing. The extraction loop
+       re-extracts until the file is current.
+     - ``extract-1.7``, ``coupling-4.5`` (no line carries ``lsp`` or
+       ``rsp``), ``parasitics-current``.
+   * - S16
+     - The draw moves L as before, since the old ratio was the current
+       sheet's, and now moves R with the fitted resistance too.
+     - low
+     - None.
+     - ``spread-1.1``, ``spread-1.5``; the phase_sigma sample run of
+       sign-off.
+
+10. Planted faults
+==================
 
 Each fault that the specification names for the parts already built is a
 ``[[fault]]`` entry of ``signoff/rx_5g8.toml``. Sign-off applies its patch

@@ -22,9 +22,8 @@ writes each ``inductor2`` line of the extracted netlist with its own draw,
 the factors ``wdraw`` and ``ddraw`` of 1 plus 5 % of a standard normal,
 taken from the MD5 of the seed, the instance name and the value drawn, and
 then runs ``benches/sp.sp`` on it in ngspice. A draw therefore does not
-depend on where its line sits in the netlist. L and R follow the drawn w
-and d through the current-sheet ratio, and the winding capacitance follows
-the drawn geometry. The extracted view holds the nominal spiral's
+depend on where its line sits in the netlist. L, R and the winding
+capacitance are the model's values at the drawn w and d. The extracted view holds the nominal spiral's
 capacitance to the shield (``oxide=0``), so the model places only what the
 draw adds to it at each end. The runs and the mutuals do not move.
 
@@ -45,8 +44,8 @@ The tests in ``spread.test`` are listed below.
 ==============  ==============================================================
 Test            Checks
 ==============  ==============================================================
-spread-1.1      one sample's L against lsp times the current-sheet ratio of
-                the w and d that the model's probe nodes show (within 2e-4)
+spread-1.1      one sample's L against the current sheet of the w and d that
+                the model's probe nodes show (within 2e-4)
 spread-1.2      with the spread off, w, d and L are the nominal ones
 spread-1.3      one seed gives one draw, another seed another
 spread-1.4      the spirals of one sample draw apart

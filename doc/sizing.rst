@@ -301,9 +301,10 @@ nodes at each frequency (``cascade::network``). It holds the parasitic
 resistors and capacitors, each ``cap_cmim`` plate with the kit's 55 mΩ in
 series, each ``rppd`` segment with its end capacitance to the bulk, and the
 three spirals with their placed runs' L and their mutuals. Each spiral's
-L and R come from the filament solve of its drawn path at one diameter and
-are steered from there by the ratio of the current-sheet values, as
-``models/spiral.lib`` does for a drawn spread. The parasitics hold each
+L and R are those of ``models/spiral.lib``: the current-sheet L and the
+TopMetal2 sheet resistance with skin effect and vias, at the geometry
+being tried. The drawn path's L is printed beside them in the build
+report and judges nothing. The parasitics hold each
 spiral's oxide capacitance at the diameter they were extracted at, and the
 model adds half of its change at each terminal.
 
@@ -326,11 +327,11 @@ away from it costs 1e-4 of margin squared, because the worst margin is
 nearly flat along a ridge where four rows tie at different corners and the
 search would otherwise end anywhere on it.
 
-The passes below are run in order. A pass of the search with the
-three-filament steering is repeated until the geometry moves less than
-0.02 of a step or the margin by less than 0.05 %, in at most six passes.
-The spirals are then solved with seven filaments and the search runs once
-more. The plates go to the 5 nm grid, which moves each by at most 2 fF, and
+The passes below are run in order. A pass of the search, with the
+floorplan, runs and mutuals placed again at its start, is repeated until
+the geometry moves less than 0.02 of a step or the margin by less than
+0.05 %, in at most six passes. The search then runs once more to a finer
+tolerance. The plates go to the 5 nm grid, which moves each by at most 2 fF, and
 the diameters and the rppd width are searched again with the plates held.
 Finally the diameters go to a 10 nm step and the width to the 5 nm grid,
 and the block is solved again at its own geometry, runs and mutuals

@@ -35,10 +35,6 @@ feed      0          length of the LA feed bar (m), where lrun is 0
 lrun      0          L of the placed feed and return runs (H), which
                      replaces the feed bar
 rrun      0          R of the placed runs (ohm), used with lrun
-lsp       0          L of the drawn path at 5.8 GHz (H), 0 for the
-                     current sheet
-rsp       0          R of the drawn path at 5.8 GHz (ohm), 0 for the
-                     fitted kac
 slot      0          coupling slot, 1 to 3, 0 for an uncoupled spiral
 mut1      0          mutual inductance to the spiral of slot 1 (H)
 mut2      0          mutual inductance to the spiral of slot 2 (H)
@@ -49,14 +45,6 @@ With ``spread=1`` the width and the diameter are each multiplied by
 (1 + agauss(0, 0.05, 1)) from their own draw, so ``spread=0`` gives the
 nominal spiral exactly. The draws follow the simulator seed
 (``.options seed=N``).
-
-A given ``lsp`` is the inductance of the nominal drawn path. It is
-multiplied by the ratio of the current-sheet values of the drawn and the
-nominal geometry, so the draw moves L as it does without ``lsp``, and the
-ratio is exactly 1 at ``spread=0``. A given ``rsp`` is multiplied in the
-same way by the ratio of the fitted resistances of section 2.3. With both
-at 0 the model is the one of section 2. ``spiral::drawn`` (section 8)
-gives the values for ``lsp`` and ``rsp``.
 
 A spiral with a slot is coupled to the others through global nodes,
 because ngspice 45 refuses a K element that names an inductor inside
@@ -303,9 +291,13 @@ w (um)     L (nH)      d (um)      R (ohm)    Q       Cox (fF)    Cw (fF)
 7. Limits
 =========
 
-The current-sheet L and the fitted kac are the values of the model only
-where ``lsp`` and ``rsp`` are 0. Section 8 gives the drawn-path values of
-the landed spirals, which are 11 % lower in L and 20 % higher in R.
+The schematic, the extracted netlist and the sizing all take the
+current-sheet L and the fitted kac of this model, which the specification
+states for its binding rows. Section 8 gives the drawn-path values of the
+landed spirals, which are 11 % lower in L and 20 % higher in R. They are
+printed by the sizing and the extraction and judge no row. Leads and
+underpass jogs inside the IND boundary are counted in the drawn path but
+not in the current sheet.
 
 The model covers nr_r from 1 to 5. In the SPICE library kac is fixed at
 5.8 GHz, so R does not follow frequency, while the Tcl model takes f as an
@@ -349,7 +341,7 @@ below the current sheet.
 
 ``spiral::traced segments ?f? ?filaments?`` solves a centreline read back
 from the layout by the spiral check, given as the same segments in um, and
-is what the extraction writes as ``lsp`` and ``rsp``. Each change of layer
+gives the L and R that the extraction prints. Each change of layer
 along the path is one TopVia2 landing and adds 1.1 ohm/vias, with the array
 sized by the narrower segment there, so the crossovers are counted from the
 drawn path and not from nr_r. Consecutive segments must join within 1 nm.

@@ -20,7 +20,6 @@ proc netlist::spiral_line {name la lb sub s {coupling {}} {run {}}} {
     } else {
         append line " feed=[um [dict get $s feed]]"
     }
-    append line [format " lsp=%.5gn rsp=%.5g" [expr {[dict get $s model lsp]*1e9}] [dict get $s model rsp]]
     if {[dict size $coupling]} {
         append line " " [coupling::parameters $name $coupling]
     }

@@ -29,12 +29,10 @@ namespace eval size {
     # wire pieces must stay within 50 um.
     variable dout_max 200e-6
 
-    # filaments across the width: for the path value of a sized spiral, and
-    # for the ratio that steers the diameter (within 1 % of it)
-    variable filaments       7
-    variable steer_filaments 3
+    # filaments across the width of the drawn path, whose L is printed
+    variable filaments 7
 
-    # The lumped start takes both spirals at this Q, below what the drawn
+    # The lumped start takes both spirals at this Q, below what the sized
     # spirals reach, so the start does not lean on a loss it may not get.
     variable start_q 8.0
 
@@ -73,30 +71,20 @@ namespace eval size {
 # ---------------------------------------------------------------- spirals
 
 # Spiral whose inductance seen at fn, with its own winding and end
-# capacitance, plus the feed equals the target. L and R are those of the
-# drawn path solved at fn (lsp and rsp of the model); the current-sheet
-# expression only steers the diameter, through its ratio to the path value.
+# capacitance, plus the feed equals the target. L and R are the model's:
+# the current sheet and the TopMetal2 sheet resistance with skin effect.
 #   grounded: 1 where LB is grounded, so Cox/2 adds to Cw across the core
-#   final: filaments of the path value written for the spiral; the candidate
-#   search takes the steering count
 #   run: L and R of the placed feed and return outside the spiral's path,
 #   once the floorplan gives them; the straight feed bar stands in before
-proc size::spiral_for {target w n feed grounded {final ""} {run {}}} {
+proc size::spiral_for {target w n feed grounded {run {}}} {
     variable fn
     variable space
-    variable steer_filaments
-    variable filaments
-    if {$final eq ""} {
-        set final $filaments
-    }
     set f $fn
     set omega [expr {2*acos(-1.0)*$f}]
     set goal $target
-    set ratio 1.0
     for {set i 0} {$i < 6} {incr i} {
-        set d [spiral::synth [expr {$goal/$ratio}] $w $space $n $f]
+        set d [spiral::synth $goal $w $space $n $f]
         set m [with_run [spiral::model $w $space $d $n 1 $feed $f] $run]
-        set ratio [expr {[dict get [spiral::drawn $w $space $d $n $f $steer_filaments] L]/[dict get $m L]}]
         set c [dict get $m Cw]
         if {$grounded} {
             set c [expr {$c + [dict get $m Cox]/2.0}]
@@ -106,8 +94,8 @@ proc size::spiral_for {target w n feed grounded {final ""} {run {}}} {
         set goal [expr {$lcore/(1.0 + $omega*$omega*$lcore*$c)}]
     }
     # diameter on a 10 nm step, so layout and schematic state the same value
-    set d [expr {round([spiral::synth [expr {$goal/$ratio}] $w $space $n $f]*1e8)/1e8}]
-    set m [with_run [path_model $w $space $d $n 1 $feed $f $final] $run]
+    set d [expr {round([spiral::synth $goal $w $space $n $f]*1e8)/1e8}]
+    set m [with_run [spiral::model $w $space $d $n 1 $feed $f] $run]
     dict create w $w s $space d $d n $n feed $feed model $m \
         q [expr {$omega*[dict get $m L]/[dict get $m R]}]
 }
@@ -121,23 +109,11 @@ proc size::with_run {m run} {
     return $m
 }
 
-# spiral::model with L and R of the drawn path at f
-proc size::path_model {w s d n oxide feed f filaments} {
-    set m [spiral::model $w $s $d $n $oxide $feed $f]
-    set drawn [spiral::drawn $w $s $d $n $f $filaments]
-    dict set m L [dict get $drawn L]
-    dict set m R [dict get $drawn R]
-    dict set m lsp [dict get $drawn L]
-    dict set m rsp [dict get $drawn R]
-    return $m
-}
-
 # Highest Q candidate within the diameter range. Where there is none, the
 # error names the diameter limit the candidates passed.
 proc size::best_spiral {target feed grounded} {
     variable fn
     variable space
-    variable steer_filaments
     variable turns
     variable widths
     variable dmin
@@ -149,7 +125,7 @@ proc size::best_spiral {target feed grounded} {
     set nearest ""
     foreach n $turns {
         foreach w $widths {
-            if {[catch {spiral_for $target $w $n $feed $grounded $steer_filaments} s]} {
+            if {[catch {spiral_for $target $w $n $feed $grounded} s]} {
                 # out of the synthesis range, above or below as the largest diameter tells
                 if {[dict get [spiral::model $w $space $dmax $n 0 0 $fn] L] < $target} {
                     incr large
@@ -525,8 +501,8 @@ proc size::rppd_width {r} {
 }
 
 # Smallest inner diameter, on a 1 um step from dmin, whose drawn path the
-# final filament solve can take: a tight inner turn of wide metal leaves
-# its joints shorter than the width
+# filament solve of its printed L can take: a tight inner turn of wide
+# metal leaves its joints shorter than the width
 proc size::dfloor {w s n} {
     variable dmin
     variable dmax
@@ -570,22 +546,17 @@ proc size::outside {geometry} {
 # ---------------------------------------------------------------- context
 
 # What the search holds fixed while it moves the geometry: each spiral's
-# path L and R at one diameter, its placed runs and mutuals, the
-# parasitics, and the floorplan they came from. The search steers L and R
-# from there by the current-sheet ratio, as models/spiral.lib does.
+# placed runs and mutuals, the parasitics, and the floorplan they came from
 #   source: a parasitics dict, or "predict" to take them from the floorplan
-proc size::context {spec geometry filaments source} {
+proc size::context {spec geometry source} {
     variable fn
     set sized [sized_of $geometry]
     set spirals {}
     foreach key {pi ngd} {
         lassign [lmap k {w s d n} {dict get $geometry $key $k}] w s d n
-        set path [spiral::drawn $w $s $d $n $fn $filaments]
         set model [spiral::model $w $s $d $n 1 0 $fn]
-        dict set spirals $key [dict create d $d lsp [dict get $path L] rsp [dict get $path R] \
-            lsheet [dict get $model L] rfit [dict get $model R] Cox [dict get $model Cox]]
-        dict set sized $key model [dict merge $model [dict create L [dict get $path L] R [dict get $path R] \
-            lsp [dict get $path L] rsp [dict get $path R]]]
+        dict set spirals $key [dict create d $d Cox [dict get $model Cox]]
+        dict set sized $key model $model
     }
     set placed [place $sized]
     set runs [runs $placed]
@@ -609,7 +580,7 @@ proc size::context {spec geometry filaments source} {
             dict set cox $key [dict get $spirals $key Cox]
         }
     }
-    dict create spec $spec geometry $geometry filaments $filaments spirals $spirals runs $runs \
+    dict create spec $spec geometry $geometry spirals $spirals runs $runs \
         coupling $coupling parasitics $parasitics source [expr {$source eq "predict" ? "predicted" : "file"}] \
         fs [band $spec 11] cox $cox
 }
@@ -633,22 +604,19 @@ proc size::nets {} {
     list RF_IN RF_OUT GND ngd1_c ngd1_r ngd2_c ngd2_r
 }
 
-# L, R and Cw of a spiral at diameter d, steered from the context's path values
-proc size::steered {context key d {w ""}} {
+# L, R, Cw and Cox of a spiral of the context's kind at diameter d
+proc size::spiral_at {context key d {w ""}} {
     variable fn
-    set ref [dict get $context spirals $key]
     set g [dict get $context geometry $key]
     if {$w eq ""} {
         set w [dict get $g w]
     }
     set model [spiral::model $w [dict get $g s] $d [dict get $g n] 1 0 $fn]
-    dict create L [expr {[dict get $ref lsp]*[dict get $model L]/[dict get $ref lsheet]}] \
-        R [expr {[dict get $ref rsp]*[dict get $model R]/[dict get $ref rfit]}] \
-        Cw [dict get $model Cw] Cox [dict get $model Cox]
+    dict create L [dict get $model L] R [dict get $model R] Cw [dict get $model Cw] Cox [dict get $model Cox]
 }
 
 proc size::spiral_values {context geometry} {
-    dict create pi [steered $context pi [dict get $geometry pi d]] ngd [steered $context ngd [dict get $geometry ngd d]]
+    dict create pi [spiral_at $context pi [dict get $geometry pi d]] ngd [spiral_at $context ngd [dict get $geometry ngd d]]
 }
 
 # Elements of the block at one corner, as the extracted netlist holds it:
@@ -903,7 +871,7 @@ proc size::phase_sigma {context geometry {corner typical}} {
                 set w [dict get $g w]
                 set d [dict get $g d]
                 set $which [expr {[set $which]*(1.0 + $sign*$step)}]
-                set values [steered $context $key $d $w]
+                set values [spiral_at $context $key $d $w]
                 lappend phases [phase_at $context $geometry $corner [dict replace $nominal $name $values] {}]
             }
             dict set parts $name.$which [list $spread [expr {([lindex $phases 0] - [lindex $phases 1])/(2*$step)}]]
@@ -949,9 +917,9 @@ proc size::phase_sigma {context geometry {corner typical}} {
 # ---------------------------------------------------------------- build
 
 # Sizes a block from its specification: the lumped start, passes of the
-# search with the path values steered from one diameter until the
-# geometry settles, the final filament solve searched once more, then the
-# plates put on the grid and the rest searched again with them held.
+# search with the floorplan placed again after each until the geometry
+# settles, a final search to a finer tolerance, then the plates put on
+# the grid and the rest searched again with them held.
 #   source: a parasitics dict, or "predict"
 proc size::build {spec source} {
     variable fn
@@ -959,7 +927,6 @@ proc size::build {spec source} {
     variable settle
     variable passes
     variable settle_margin
-    variable steer_filaments
     variable filaments
     variable l_factors
     variable seg_length
@@ -984,11 +951,11 @@ proc size::build {spec source} {
     set start $geometry
     set anchor [expr {$lumped eq "" ? [free $geometry] : ""}]
 
-    # steered passes
+    # passes
     set settled 0
     set previous ""
     for {set pass 1} {$pass <= $passes} {incr pass} {
-        set context [anchored [context $spec $geometry $steer_filaments $source] $anchor]
+        set context [anchored [context $spec $geometry $source] $anchor]
         set found [search $context $geometry {} $reach]
         progress "pass $pass: [dict get $found margin] after [dict get $found evaluations] evaluations"
         set moved 0.0
@@ -1010,12 +977,12 @@ proc size::build {spec source} {
         error [format "size: the geometry did not settle in %d passes, the last moved it %.3f steps" $passes $moved]
     }
 
-    # final filament solve
-    set context [anchored [context $spec $geometry $filaments $source] $anchor]
+    # final search
+    set context [anchored [context $spec $geometry $source] $anchor]
     set found [search $context $geometry {} 0.3 1e-3]
     set geometry [dict get $found geometry]
     set ceiling [dict get $found margin]
-    lappend log [format "final solve     margin %7.4f  %4d evaluations" $ceiling [dict get $found evaluations]]
+    lappend log [format "final search    margin %7.4f  %4d evaluations" $ceiling [dict get $found evaluations]]
 
     # plates on the grid, the rest searched with them held
     set rounding {}
@@ -1039,7 +1006,7 @@ proc size::build {spec source} {
     dict set geometry rw [expr {round([dict get $geometry rw]*1e9/$devices::grid_nm)*$devices::grid_nm*1e-9}]
 
     # the block as written, solved again at its own geometry
-    set context [context $spec $geometry $filaments $source]
+    set context [context $spec $geometry $source]
     set sweeps [sweeps $context $geometry]
     set figures [sweep_figures $spec $sweeps]
     set margins [margins $spec $figures]
@@ -1055,18 +1022,16 @@ proc size::build {spec source} {
     set least [lindex [lsort -real -index 0 [dict values $robust]] 0]
     set sigma [phase_sigma $context $geometry]
 
-    # written values
+    # Written values. The drawn path's L is printed beside the model's and
+    # judges nothing.
     set sized [sized_of $geometry]
     foreach key {pi ngd} {
-        set s [dict get $context spirals $key]
         set g [dict get $geometry $key]
-        set model [spiral::model [dict get $g w] [dict get $g s] [dict get $g d] [dict get $g n] 1 0 $fn]
-        dict set model L [dict get $s lsp]
-        dict set model R [dict get $s rsp]
-        dict set model lsp [dict get $s lsp]
-        dict set model rsp [dict get $s rsp]
+        lassign [lmap k {w s d n} {dict get $g $k}] w s d n
+        set model [spiral::model $w $s $d $n 1 0 $fn]
         dict set sized $key model $model
-        dict set sized $key q [expr {2*acos(-1.0)*$fn*[dict get $s lsp]/[dict get $s rsp]}]
+        dict set sized $key q [expr {2*acos(-1.0)*$fn*[dict get $model L]/[dict get $model R]}]
+        dict set sized $key drawn_l [dict get [spiral::drawn $w $s $d $n $fn $filaments] L]
     }
     foreach key {cp cn} {
         dict set sized ${key}_plates [list 1 [dict get $geometry $key] [dict get $rounding $key]]

@@ -2,16 +2,17 @@
 * spiral.lib    inductor2 spiral pi-model at 5.8 GHz
 * ============================================================================
 * Plain subcircuit file, read with .include models/spiral.lib. Values match
-* lib/spiral.tcl (spiral::model at f = 5.8 GHz) for nr_r from 1 to 5, and
-* lsp and rsp take spiral::drawn's L and R of the drawn path. lrun and rrun
-* are the L and R of the placed runs outside that path, the feed and the
-* return in series, and replace the straight feed bar of length feed.
+* lib/spiral.tcl (spiral::model at f = 5.8 GHz) for nr_r from 1 to 5: the
+* current-sheet L, the TopMetal2 sheet resistance with skin effect and
+* vias, and the oxide capacitance. lrun and rrun are the L and R of the
+* placed runs outside the spiral's path, the feed and the return in
+* series, and replace the straight feed bar of length feed.
 
 * Coupled spirals each own one slot node, whose voltage is 1 nH times their
 * dI/dt. ngspice refuses K across subcircuit instances.
 .global spiral_didt1 spiral_didt2 spiral_didt3
 
-.subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0 lsp=0 rsp=0
+.subckt inductor2 LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 spread=0 feed=0
 + lrun=0 rrun=0 slot=0 mut1=0 mut2=0 mut3=0 wdraw=1 ddraw=1
 
 * Own draws for w and d, so spread=0 gives the nominal spiral exactly.
@@ -19,12 +20,12 @@
 * each draw is made once, on this instance line, and handed down. A
 * bench may give the draw itself as the factors wdraw and ddraw.
 xdrawn LA LB SUB inductor2_drawn w={w} s={s} d={d} nr_r={nr_r} oxide={oxide} feed={feed}
-+ lsp={lsp} rsp={rsp} lrun={lrun} rrun={rrun} slot={slot} mut1={mut1} mut2={mut2} mut3={mut3}
++ lrun={lrun} rrun={rrun} slot={slot} mut1={mut1} mut2={mut2} mut3={mut3}
 + ww={w*wdraw*(1 + spread*agauss(0, 0.05, 1))} dd={d*ddraw*(1 + spread*agauss(0, 0.05, 1))}
 
 .ends inductor2
 
-.subckt inductor2_drawn LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 feed=0 lsp=0 rsp=0
+.subckt inductor2_drawn LA LB SUB w=8u s=2.1u d=100u nr_r=2 oxide=1 feed=0
 + lrun=0 rrun=0 slot=0 mut1=0 mut2=0 mut3=0 ww=8u dd=100u
 
 * ---------------------------------------------------------------- geometry
@@ -37,20 +38,14 @@ xdrawn LA LB SUB inductor2_drawn w={w} s={s} d={d} nr_r={nr_r} oxide={oxide} fee
 .param rho    = {(dout - dd)/(dout + dd)}
 .param len    = {8*t8*(n*(dout - ww) - n*(n - 1)*pitch)}
 
-* nominal geometry, for the ratios that carry the draw onto lsp and rsp
+* nominal length, for the oxide capacitance the extraction already holds
 .param dout0  = {d + 2*n*w + 2*(n - 1)*s}
-.param davg0  = {(dout0 + d)/2}
-.param rho0   = {(dout0 - d)/(dout0 + d)}
 .param len0   = {8*t8*(n*(dout0 - w) - n*(n - 1)*(w + s))}
 
 * ---------------------------------------------------------------- inductance
 
-* Current sheet of the drawn and the nominal geometry. A given lsp is the
-* drawn path's L at the nominal geometry, moved by their ratio, which is
-* exactly 1 at spread=0.
-.param lsheet = {4e-7*3.14159265358979323846*n*n*davg*1.07/2*(ln(2.29/rho) + 0*rho + 0.19*rho*rho)}
-.param lsheet0 = {4e-7*3.14159265358979323846*n*n*davg0*1.07/2*(ln(2.29/rho0) + 0*rho0 + 0.19*rho0*rho0)}
-.param lcore  = {lsp > 0 ? lsp*(lsheet/lsheet0) : lsheet}
+* current sheet, octagon coefficients
+.param lcore  = {4e-7*3.14159265358979323846*n*n*davg*1.07/2*(ln(2.29/rho) + 0*rho + 0.19*rho*rho)}
 
 * ---------------------------------------------------------------- resistance
 
@@ -59,16 +54,7 @@ xdrawn LA LB SUB inductor2_drawn w={w} s={s} d={d} nr_r={nr_r} oxide={oxide} fee
 .param vias   = {pwr(floor((ww - 1u + 1.06u)/1.96u + 1e-9), 2)}
 .param under  = {2*sqrt(2)*ww + (3*sqrt(2) - 2)*s}
 .param rvia   = {n > 1 ? (n - 1)*(2*1.1/vias + 0.018*under/ww) : 0}
-.param rfit   = {kac*rdc + rvia}
-
-* the same sum at the nominal geometry, for a given rsp
-.param kac0   = {1 + 0.3702*pwr(w/8u, 0.8584)*(1 + 0.3897*pwr(n - 1, 0.8713))}
-.param vias0  = {pwr(floor((w - 1u + 1.06u)/1.96u + 1e-9), 2)}
-.param under0 = {2*sqrt(2)*w + (3*sqrt(2) - 2)*s}
-.param rvia0  = {n > 1 ? (n - 1)*(2*1.1/vias0 + 0.018*under0/w) : 0}
-.param rdc0   = {0.011*len0/w}
-.param rfit0  = {kac0*rdc0 + rvia0}
-.param rcore  = {rsp > 0 ? rsp*(rfit/rfit0) : rfit}
+.param rcore  = {kac*rdc + rvia}
 
 * ---------------------------------------------------------------- capacitance
 

@@ -55,12 +55,12 @@ if {[dict get $built parasitics] eq "file"} {
 } else {
     set source predict
 }
-set context [size::context $spec $geometry $size::filaments $source]
+set context [size::context $spec $geometry $source]
 
-# the written sized dict with the path L, for the coupling factors
+# the written sized dict with the model's L, for the coupling factors
 set sized [size::sized_of $geometry]
 foreach key {pi ngd} {
-    dict set sized $key model L [dict get $context spirals $key lsp]
+    dict set sized $key model L [dict get [size::spiral_at $context $key [dict get $geometry $key d]] L]
 }
 
 # ---------------------------------------------------------------- mutuals

@@ -134,7 +134,7 @@ test generality-1.7 {a spiral 10 nm past the largest outer diameter is refused n
     size::best_spiral 12.262e-9 0.0 0
 } -cleanup {
     restore
-} -returnCodes error -match glob -result {size: no spiral of 4 turns and 6 um width reaches 12.262 nH within the largest diameter, d 1000 um and outer 386.* um (the nearest needs d 325.* um, outer 386.* um)}
+} -returnCodes error -match glob -result {size: no spiral of 4 turns and 6 um width reaches 12.262 nH within the largest diameter, d 1000 um and outer 371.* um (the nearest needs d 311.* um, outer 371.* um)}
 
 test generality-1.8 {a spiral 10 nm below the smallest diameter is refused naming the limit} -setup {
     candidates 6e-6 [expr {$d + 10e-9}] 1e-3 1e-3
@@ -142,7 +142,7 @@ test generality-1.8 {a spiral 10 nm below the smallest diameter is refused namin
     size::best_spiral 12.262e-9 0.0 0
 } -cleanup {
     restore
-} -returnCodes error -match glob -result {size: every spiral of 4 turns and 6 um width passes 12.262 nH at the smallest diameter, d 325.* um}
+} -returnCodes error -match glob -result {size: every spiral of 4 turns and 6 um width passes 12.262 nH at the smallest diameter, d 311.* um}
 
 test generality-1.9 {the nearest of two spirals past the limit is the smaller, in either order} -body {
     set result {}
@@ -164,7 +164,7 @@ test generality-1.10 {spirals past both ends name both diameter limits} -setup {
     size::best_spiral 12.262e-9 0.0 0
 } -cleanup {
     restore
-} -returnCodes error -match glob -result {size: no spiral of 3/4 turns and 6 um width reaches 12.262 nH between the diameters of 325.* and 400 um, outer 1000 um}
+} -returnCodes error -match glob -result {size: no spiral of 3/4 turns and 6 um width reaches 12.262 nH between the diameters of 311.* and 400 um, outer 1000 um}
 
 # ---------------------------------------------------------------- other specifications
 

@@ -497,9 +497,6 @@ test netlist-1.6 {the schematic states the summary's geometry} -body {
 # two plates and two segments a device repeat the instance
 test netlist-2.1 {several plates and segments are instances of their own} -body {
     set sized [size::sized_of $inside_geometry]
-    foreach key {pi ngd} {
-        dict set sized $key model {lsp 1.8e-9 rsp 3.6}
-    }
     dict set sized cp_plates {2 7e-6 0.0}
     dict set sized rppd {2 5e-6 2e-6 parallel 0.0}
     set text [netlist::block cps_5g8_n67 $sized "bin/ferngd build --fn 5.8e9 --phase -67 --name cps_5g8_n67"]

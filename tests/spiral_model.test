@@ -353,48 +353,14 @@ test spice-missing-section {a missing value fails} -body {
     fails {value $printed ac_nothing}
 } -result 1
 
-# ---------------------------------------------------------------- lsp and rsp
-
-# one instance driven at DC and at 1 GHz, so R, L and Cw come out
-proc single {name params} {
-    set deck "spiral lib, $name\n.include models/spiral.lib\n.options seed=11\n"
-    append deck "x1 a 0 0 inductor2 $params\nv1 a 0 dc 1 ac 1\n"
-    append deck ".control\nset num_threads=1\nset numdgt=15\nop\nlet dc_one = -i(v1)\nprint dc_one\n"
-    append deck "ac lin 1 1e9 1e9\nlet ac_one = -i(v1)\nprint ac_one\n.endc\n.end"
-    set values [ngspice $name $deck]
-    global omega
-    extract [value $values dc_one] [value $values ac_one] $omega
-}
-
-set landed {w=10u s=2.1u d=102.41u nr_r=3 oxide=0}
-set landed_model [spiral::model [um 10] [um 2.1] [um 102.41] 3 0]
-
-test spice-lsp-nominal {lsp and rsp are taken exactly at spread=0} -body {
-    lassign [single lsp_nominal "$landed lsp=1.7e-9 rsp=3.5"] r l cw
-    list [near $l 1.7e-9 1e-6] [near $r 3.5 1e-6] [near $cw [dict get $landed_model Cw] 1e-6]
-} -result {1 1 1}
-
-test spice-lsp-spread {spread=1 moves lsp and rsp by the ratio of the drawn geometry} -body {
-    # Both runs draw the same w and d from seed 11, so the run without lsp
-    # gives the drawn current sheet and fitted R.
-    lassign [single lsp_drawn "$landed spread=1"] r_drawn l_drawn
-    lassign [single lsp_given "$landed spread=1 lsp=1.7e-9 rsp=3.5"] r l
-    set l_ratio [expr {$l_drawn/[dict get $landed_model L]}]
-    set r_ratio [expr {$r_drawn/[dict get $landed_model R]}]
-    puts [format "spread=1: current sheet ratio %.5f, R ratio %.5f, L %.5f nH, R %.5f ohm" \
-        $l_ratio $r_ratio [expr {$l*1e9}] $r]
-    list [expr {abs($l_ratio - 1.0) > 1e-3}] [near $l [expr {1.7e-9*$l_ratio}] 1e-6] \
-        [near $r [expr {3.5*$r_ratio}] 1e-6]
-} -result {1 1 1}
-
 # ---------------------------------------------------------------- coupling
 
 # Two spirals, each from a port to ground, coupled through their slots or
 # through a K element between flat copies of the same elements
 proc coupled {name first second} {
     set deck "spiral lib, $name\n.include models/spiral.lib\n"
-    append deck "x1 p1 q1 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3 $first\n"
-    append deck "x2 p2 q2 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3 $second\n"
+    append deck "x1 p1 q1 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 $first\n"
+    append deck "x2 p2 q2 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 $second\n"
     append deck [pair_ends]
     ngspice $name $deck
 }
@@ -407,13 +373,15 @@ proc pair_ends {} {
     append text "print s21\nprint s11\nprint p21\n.endc\n.end"
 }
 
-proc flat_pair {name k} {
-    set cw [dict get [spiral::model [um 8] [um 2.1] [um 100] 2 0] Cw]
+# the same pair with the model's elements and a K element of mutual m
+proc flat_pair {name m} {
+    set model [spiral::model [um 8] [um 2.1] [um 100] 2 0]
+    set l [dict get $model L]
     set deck "K reference, $name\n"
     foreach i {1 2} {
-        append deck "rc$i p$i m$i 3\nl$i m$i q$i 2n\ncw$i p$i q$i $cw\n"
+        append deck "rc$i p$i m$i [dict get $model R]\nl$i m$i q$i $l\ncw$i p$i q$i [dict get $model Cw]\n"
     }
-    append deck "k12 l1 l2 $k\n"
+    append deck "k12 l1 l2 [expr {$m/$l}]\n"
     append deck [pair_ends]
     ngspice $name $deck
 }
@@ -422,16 +390,16 @@ proc figures_of {values} {
     lmap key {s21 s11 p21} {lindex [value $values $key] 0}
 }
 
-test spice-coupling-k {two slots at k = 0.2 against a K element} -body {
+test spice-coupling-k {two slots at 0.4 nH against a K element} -body {
     lassign [figures_of [coupled slots "slot=1 mut2=0.4n" "slot=2 mut1=0.4n"]] s21 s11 p21
-    lassign [figures_of [flat_pair kref 0.2]] r21 r11 q21
+    lassign [figures_of [flat_pair kref 0.4e-9]] r21 r11 q21
     puts [format "slots: S21 %.6f dB S11 %.6f dB at 5 GHz, K: %.6f dB %.6f dB" $s21 $s11 $r21 $r11]
     list [expr {abs($s21 - $r21) < 1e-5}] [expr {abs($s11 - $r11) < 1e-5}] [expr {abs($p21 - $q21) < 1e-4}]
 } -result {1 1 1}
 
 test spice-coupling-sign {a mutual of the wrong sign turns S21 by 180 degrees} -body {
     lassign [figures_of [coupled negative "slot=1 mut2=-0.4n" "slot=2 mut1=-0.4n"]] s21 s11 p21
-    lassign [figures_of [flat_pair kplus 0.2]] r21 r11 q21
+    lassign [figures_of [flat_pair kplus 0.4e-9]] r21 r11 q21
     set turn [expr {abs(abs($p21 - $q21) - 180.0)}]
     list [expr {abs($s21 - $r21) < 1e-5}] [expr {$turn < 1e-3}]
 } -result {1 1}
@@ -439,21 +407,24 @@ test spice-coupling-sign {a mutual of the wrong sign turns S21 by 180 degrees} -
 test spice-coupling-third-slot {an unowned slot and slot 0 leave the pair as it is} -body {
     # slot 3 has no owner, and a third spiral with slot=0 joins no slot
     set deck "spiral lib, third slot\n.include models/spiral.lib\n"
-    append deck "x1 p1 q1 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3 slot=1 mut2=0.4n mut3=0.3n\n"
-    append deck "x2 p2 q2 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3 slot=2 mut1=0.4n\n"
-    append deck "x3 p2 0 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3 mut1=0.4n\n"
-    append deck "x4 p2 0 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3\n"
+    append deck "x1 p1 q1 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 slot=1 mut2=0.4n mut3=0.3n\n"
+    append deck "x2 p2 q2 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 slot=2 mut1=0.4n\n"
+    append deck "x3 p2 0 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 mut1=0.4n\n"
+    append deck "x4 p2 0 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0\n"
     append deck [pair_ends]
     set three [figures_of [ngspice third $deck]]
     set deck "spiral lib, two alone\n.include models/spiral.lib\n"
-    append deck "x1 p1 q1 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3 slot=1 mut2=0.4n\n"
-    append deck "x2 p2 q2 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3 slot=2 mut1=0.4n\n"
-    append deck "x3 p2 0 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3\n"
-    append deck "x4 p2 0 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 lsp=2n rsp=3\n"
+    append deck "x1 p1 q1 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 slot=1 mut2=0.4n\n"
+    append deck "x2 p2 q2 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0 slot=2 mut1=0.4n\n"
+    append deck "x3 p2 0 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0\n"
+    append deck "x4 p2 0 0 inductor2 w=8u s=2.1u d=100u nr_r=2 oxide=0\n"
     append deck [pair_ends]
     set two [figures_of [ngspice alone $deck]]
     lmap a $three b $two {expr {abs($a - $b) < 1e-6}}
 } -result {1 1 1}
+
+set landed {w=10u s=2.1u d=102.41u nr_r=3 oxide=0}
+set landed_model [spiral::model [um 10] [um 2.1] [um 102.41] 3 0]
 
 test spice-coupling-zero {slot with no mutual equals slot=0} -body {
     set deck "spiral lib, slot zero\n.include models/spiral.lib\n.options seed=11\n"

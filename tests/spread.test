@@ -30,8 +30,8 @@ proc draw {name seed spread} {
     write $deck [string map [list @SEED@ $seed @SPREAD@ $spread @LIB@ [file join $root models spiral.lib]] {spread draw
 .option seed=@SEED@
 .include @LIB@
-x1 a 0 0 inductor2 w=8u s=2.1u d=113.75u nr_r=3 oxide=0 lsp=1.8858n rsp=4.132 spread=@SPREAD@
-x2 b 0 0 inductor2 w=10u s=2.1u d=112.66u nr_r=3 oxide=0 lsp=1.816n rsp=3.694 spread=@SPREAD@
+x1 a 0 0 inductor2 w=8u s=2.1u d=113.75u nr_r=3 oxide=0 spread=@SPREAD@
+x2 b 0 0 inductor2 w=10u s=2.1u d=112.66u nr_r=3 oxide=0 spread=@SPREAD@
 va a 0 dc 0 ac 1
 vb b 0 dc 0 ac 1
 .control
@@ -59,12 +59,15 @@ print i(va)
     return $result
 }
 
-test spread-1.1 {a sample's L follows its own draw of w and d by the current-sheet ratio} -body {
+# current-sheet L of the NGD spiral, nominal
+set nominal_l [dict get [spiral::model 8e-6 2.1e-6 113.75e-6 3 0] L]
+
+test spread-1.1 {a sample's L is the current sheet of its own draw of w and d} -body {
     set drawn [draw seven 7 1]
     set w [dict get $drawn x1.xdrawn.draw_w]
     set d [dict get $drawn x1.xdrawn.draw_d]
-    set ratio [expr {[dict get [spiral::model $w 2.1e-6 $d 3 0] L]/[dict get [spiral::model 8e-6 2.1e-6 113.75e-6 3 0] L]}]
-    set expected [expr {1.8858e-9*$ratio}]
+    set expected [dict get [spiral::model $w 2.1e-6 $d 3 0] L]
+    set ratio [expr {$expected/$nominal_l}]
     puts [format "spread: w %.4f um, d %.3f um, L %.5f nH against %.5f nH by hand (ratio %.5f)" \
         [expr {$w*1e6}] [expr {$d*1e6}] [expr {[dict get $drawn L]*1e9}] [expr {$expected*1e9}] $ratio]
     list [expr {abs([dict get $drawn L]/$expected - 1.0) < 2e-4}] [expr {abs($ratio - 1.0) > 1e-3}]
@@ -73,7 +76,7 @@ test spread-1.1 {a sample's L follows its own draw of w and d by the current-she
 test spread-1.2 {with the spread off the spiral is the nominal one exactly} -body {
     set drawn [draw off 7 0]
     list [dict get $drawn x1.xdrawn.draw_w] [dict get $drawn x1.xdrawn.draw_d] \
-        [expr {abs([dict get $drawn L]/1.8858e-9 - 1.0) < 2e-4}]
+        [expr {abs([dict get $drawn L]/$nominal_l - 1.0) < 2e-4}]
 } -result {8.000000e-06 1.137500e-04 1}
 
 test spread-1.3 {one seed gives one draw, another seed another} -body {
@@ -89,11 +92,11 @@ test spread-1.4 {each spiral of a sample draws its own spread} -body {
     expr {abs([dict get $drawn x1.xdrawn.draw_d]/113.75e-6 - [dict get $drawn x2.xdrawn.draw_d]/112.66e-6) > 1e-6}
 } -result 1
 
-test spread-1.5 {a draw given as factors reaches w, d and L exactly as the hand ratio says} -body {
+test spread-1.5 {a draw given as factors reaches w, d and the current sheet of the drawn geometry} -body {
     set deck [file join $work factors.sp]
     write $deck [string map [list @LIB@ [file join $root models spiral.lib]] {spread factors
 .include @LIB@
-x1 a 0 0 inductor2 w=8u s=2.1u d=113.75u nr_r=3 oxide=0 lsp=1.8858n rsp=4.132 wdraw=1.02 ddraw=0.97
+x1 a 0 0 inductor2 w=8u s=2.1u d=113.75u nr_r=3 oxide=0 wdraw=1.02 ddraw=0.97
 va a 0 dc 0 ac 1
 .control
 set num_threads=1
@@ -108,8 +111,8 @@ print i(va)
     regexp {v\(x1\.xdrawn\.draw_d\) = (\S+)} $output -> d
     regexp {i\(va\) = (\S+),(\S+)} $output -> re im
     set l [expr {($im/($re*$re + $im*$im))/(2*acos(-1)*1e6)}]
-    set ratio [expr {[dict get [spiral::model 8.16e-6 2.1e-6 110.3375e-6 3 0] L]/[dict get [spiral::model 8e-6 2.1e-6 113.75e-6 3 0] L]}]
-    list $w $d [expr {abs($l/(1.8858e-9*$ratio) - 1.0) < 2e-4}]
+    set expected [dict get [spiral::model 8.16e-6 2.1e-6 110.3375e-6 3 0] L]
+    list $w $d [expr {abs($l/$expected - 1.0) < 2e-4}]
 } -result {8.160000e-06 1.103375e-04 1}
 
 # ---------------------------------------------------------------- the bench in sample runs
@@ -343,12 +346,12 @@ test spread-4.3 {one sensitivity against a wider finite difference of the cascad
     }
     set spec [size::spec 5.8e9 -67 50 [file join $root signoff rx_5g8.limits.toml] cps_5g8_n67]
     set parasitics [parasitics::read [file join $root cells cps_5g8_n67.parasitics] [size::nets] [size::devices]]
-    set context [size::context $spec $geometry 3 $parasitics]
+    set context [size::context $spec $geometry $parasitics]
     set nominal [size::spiral_values $context $geometry]
     set d [dict get $geometry pi d]
     set phases {}
     foreach factor {1.05 0.95} {
-        set values [size::steered $context pi [expr {$d*$factor}]]
+        set values [size::spiral_at $context pi [expr {$d*$factor}]]
         lappend phases [size::phase_at $context $geometry typical [dict replace $nominal xlp $values] {}]
     }
     set wide [expr {([lindex $phases 0] - [lindex $phases 1])/0.1}]

@@ -212,7 +212,7 @@ proc sized_elements {} {
     }
     set spec [size::spec 5.8e9 -67 50 [file join $root signoff rx_5g8.limits.toml] $block]
     set parasitics [parasitics::read [file join $root cells $block.parasitics] [size::nets] [size::devices]]
-    set context [size::context $spec $geometry $size::filaments $parasitics]
+    set context [size::context $spec $geometry $parasitics]
     set ports [list [dict get $parasitics terminals port RF_IN] [dict get $parasitics terminals port RF_OUT]]
     dict create elements [size::elements $context $geometry typical] ports $ports
 }
