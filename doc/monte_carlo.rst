@@ -72,38 +72,42 @@ winding capacitance and capacitance to the shield as the sample runs do,
 and each rppd and cap_cmim. The σ of each value is 5 % for the spiral
 geometry. For the rppd body it is the kit's 1.5 % of sheet resistance over
 the square root of its area in um² (``resistors_mod_mismatch.lib``), which
-is what the kit's model gives in ngspice (``spread-5.1``: 0.366 % over 30
-seeds against 0.350 %). For each plate it is 1 % of the area term over
+is what the kit's model gives in ngspice (``spread-5.1``: 0.367 % over 30
+seeds against 0.351 %). For each plate it is 1 % of the area term over
 the square root of the area in um² (``capacitors_mod_mismatch.lib``). The
 parts are summed in quadrature.
 
-The report of ``make`` on the commit that brought this document is listed
-below, each part with its share of the variance.
+The report of ``make`` on commit ae2ddb3 (``build/size/cps_5g8_n67.txt``)
+is listed below, each part with its share of the variance. The test
+figures in this section are from ``tclsh tests/all.tcl spread.test`` on
+the same commit.
 
 ============  =========  ============  =========  =======
 Element       σ, %       deg per unit  σ, deg     share
 ============  =========  ============  =========  =======
-xlp.d         5.000      −47.114       2.356      66.8 %
-xln2.d        5.000      23.891        1.195      17.2 %
-xln1.d        5.000      22.930        1.147      15.8 %
-xlp.w         5.000      −2.235        0.112      0.2 %
-xln1.w        5.000      −0.339        0.017      0.0 %
-xln2.w        5.000      −0.221        0.011      0.0 %
-xrn2_1        0.350      −3.540        0.012      0.0 %
-xrn1_1        0.350      −2.376        0.008      0.0 %
-cap_cmim      0.065 to   −8.4 to 11.7  0.008      0.0 %
-              0.100                    each
+xlp.d         5.000      −45.815       2.291      66.2 %
+xln2.d        5.000      23.428        1.171      17.3 %
+xln1.d        5.000      22.717        1.136      16.3 %
+xlp.w         5.000      −2.446        0.122      0.2 %
+xln1.w        5.000      −0.208        0.010      0.0 %
+xln2.w        5.000      −0.114        0.006      0.0 %
+xrn2_1        0.351      −3.647        0.013      0.0 %
+xrn1_1        0.351      −2.681        0.009      0.0 %
+cap_cmim      0.065 to   −8.9 to 11.8  0.007 to   0.0 %
+              0.097                    0.009
 ============  =========  ============  =========  =======
 
-The predicted σ is 2.882°. Sign-off's 40 samples of the same netlist
-(``signoff sim signoff/rx_5g8.toml sp --samples 40`` on that commit, the
-same runs as the phase_sigma row of ``signoff run``) give 3.261°, 13 %
-above the prediction. The relative standard error of a σ from 40 samples
-is about 11 %. The sensitivities themselves hold against ngspice: in
-``spread-4.1`` the phase changes of seeds 2, 5 and 11 are 1.002°, 1.173°
-and 1.969° in ngspice and 0.960°, 1.184° and 2.003° from the
-sensitivities times the draws. Without the spiral draw the samples gave
-0.023°, so the kit's mismatch plays no part.
+The predicted σ is 2.815°. Sign-off's 40 samples of the same netlist
+(``signoff sim signoff/rx_5g8.toml sp --samples 40`` on commit ae2ddb3,
+the same runs as the phase_sigma row of ``signoff run``) give 3.193°,
+13 % above the prediction. The relative standard error of a σ from 40
+samples is about 11 %. The sensitivities themselves hold against ngspice:
+in ``spread-4.1`` the phase changes of seeds 2, 5 and 11 are 0.946°,
+1.132° and 1.970° in ngspice and 0.911°, 1.141° and 1.998° from the
+sensitivities times the draws. Without the spiral draw, sign-off's samples
+on commit 7894d0d gave 0.023°, and the rppd and cap_cmim rows above sum in
+quadrature to 0.023° on commit ae2ddb3, so the kit's mismatch plays no
+part.
 
 3. Study
 ========
@@ -112,10 +116,10 @@ sensitivities times the draws. Without the spiral draw the samples gave
 --------------------------
 
 The π-cell delays the signal and each NGD cell advances it, so the phase
-at f_n moves with the π-cell spiral's d at −47.1° per unit and with each
+at f_n moves with the π-cell spiral's d at −45.8° per unit and with each
 NGD spiral's d at about +23° per unit. A draw shared by all three spirals
 would cancel to about 0.3° per unit, but the draws are independent, so the
-π-cell spiral alone gives 2.36° and holds two thirds of the variance. Its
+π-cell spiral alone gives 2.29° and holds two thirds of the variance. Its
 sensitivity is set by the π-cell's part of the phase, which the
 specification fixes, so the split between the cells cannot be moved much
 without moving φ0.
@@ -127,51 +131,61 @@ What the shape can change is how much L moves for a 5 % draw of d.
 ``tclsh studies/spiral_spread.tcl`` synthesises every candidate of the
 sizing at each built spiral's current-sheet L and prints, among other
 figures, the change of L for 1 % of d (k_d) and the σ of L under both
-draws. Its run on the build of this commit is summarised below (Q at
+draws. Its run on the build of commit ae2ddb3 is summarised below (Q at
 f_n from the current-sheet model).
 
 =======  =============  ========  ======  ==========  =====  ========
 Spiral   Shape          d, um     k_d     σ of L      Q      Drawn
 =======  =============  ========  ======  ==========  =====  ========
-π-cell   2 × 10 um      214.82    1.190   6.01 %      25.2   no
-π-cell   3 × 10 um      112.66    1.096   5.49 %      23.7   built
-π-cell   4 × 8 um       64.61     0.952   4.76 %      19.2   yes
-π-cell   4 × 10 um      63.57     0.892   4.49 %      21.3   no
-NGD      3 × 8 um       113.75    1.125   5.65 %      21.5   built
-NGD      4 × 8 um       66.79     0.961   4.81 %      19.5   yes
-NGD      4 × 10 um      65.86     0.903   4.53 %      21.6   no
+π-cell   2 × 10 um      194.72    1.187   5.99 %      24.4   no
+π-cell   3 × 10 um      101.18    1.078   5.40 %      22.7   built
+π-cell   4 × 8 um       57.01     0.916   4.60 %      18.2   no
+π-cell   4 × 10 um      55.59     0.850   4.30 %      20.2   no
+NGD      3 × 8 um       104.45    1.113   5.59 %      20.8   built
+NGD      4 × 8 um       60.39     0.933   4.67 %      18.7   yes
+NGD      4 × 10 um      59.14     0.870   4.39 %      20.7   no
 =======  =============  ========  ======  ==========  =====  ========
 
 Two turns are too large for the 200 um outer diameter. Four compact turns
-carry the draw about 15 % better, but 10 um metal needs an inner diameter
-of at least 67 um for the seven-filament solve to take its path, so four
-turns of 10 um sit at that floor, above the diameter their inductance
-asks for, and the search makes up the difference elsewhere.
+carry the draw 15 to 21 % better, but their inductance asks for a smaller
+inner diameter than can be drawn. Every spiral needs at least 60 um, and
+10 um metal needs at least 67 um for the seven-filament solve to take its
+path. Of the four-turn shapes, only the NGD spiral's 8 um one clears its
+floor. In the run of section 3.3 with four turns of 8 um, the π-cell
+spiral sits at the 60 um floor, above the diameter its inductance asks
+for, and the search makes up the difference elsewhere.
 
 3.3 Attempts
 ------------
 
 ``tclsh studies/spiral_shapes.tcl TURNS WIDTHS`` sizes the block in one
 pass on predicted parasitics with the spiral candidates held to the given
-turns and widths. The three runs on this commit are listed below. The
-first holds the built shapes, so it shows what the predicted parasitics
-give against which the other two compare.
+turns and widths. The three runs on commit ae2ddb3, with the arguments
+``3 "8 10"``, ``4 10`` and ``4 8``, are listed below. The first holds the
+built three turns, so it shows what the predicted parasitics give against
+which the other two compare. On predicted parasitics it takes 10 um metal
+for every spiral, with d of 100.71 um in the π-cell and 104.77 um in the
+NGD cells.
 
 ==================  ======  =======  =========  ====================
 Spirals             Worst   Robust   σ, deg     Worst row
 ==================  ======  =======  =========  ====================
-3 turns (built)     17.5 %  10.0 %   2.877      phase_flat, slow
-4 × 10 um           16.7 %  8.4 %    2.440      s11_band,
+3 turns (built)     18.5 %  11.5 %   2.775      phase_fn,
                                                 res_bcs_cap_wcs
-4 × 8 um            16.9 %  9.7 %    2.443      s21_fn, fast
+4 × 10 um           none    none     none       not sized, stops at
+                                                its start
+4 × 8 um            15.5 %  7.7 %    2.403      s21_fn, fast
 ==================  ======  =======  =========  ====================
 
-Four turns lower the predicted σ by 15 %, but each costs 0.6 to 0.8 % of
-the worst margin and up to 1.6 % of the robust margin, because the compact
-spirals have less Q. The sizing keeps the worst margin first, so it does
-not take them. Even the best of them predicts 2.44°, above the 2° of the
-row. The spread is set by the π-cell spiral, whose phase sensitivity the
-specification fixes and whose most compact drawable shape still moves L by
-0.95 % for 1 % of d. The row phase_sigma stays printed as an unmet stretch
-row, at 3.261° sampled and 2.882° predicted, and 2° is out of reach with
-independent 5 % draws of each spiral.
+Four turns of 10 um cannot be sized. The run stops at its start, because
+every four-turn spiral of 10 um that can be drawn has more than the
+2.114 nH that the π-cell starts from. Four turns of 8 um lower the
+predicted σ by 13 %, but cost 3.0 % of the worst margin and 3.8 % of the
+robust margin, because the compact spirals have less Q. The sizing keeps
+the worst margin first, so it does not take them. Even four turns of 8 um
+predict 2.40°, above the 2° of the row. The spread is set by the π-cell
+spiral, whose phase sensitivity the specification fixes and which still
+moves the phase by −38.6° per unit of d at four turns of 8 um. The row
+phase_sigma stays printed as an unmet stretch row, at 3.193° sampled and
+2.815° predicted, and 2° is out of reach with independent 5 % draws of
+each spiral.
