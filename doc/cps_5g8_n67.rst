@@ -22,7 +22,7 @@ unless its own section names another.
 ===============  ==========================================================
 Item             Value
 ===============  ==========================================================
-Commit           b7ffadf
+Commit           ae2ddb3
 Build            ``make`` (PDK_ROOT=/opt/pdk, PYTHON_EXE=/opt/eda/bin/python3)
 Sign-off         ``signoff run signoff/rx_5g8.toml``, signoff 1.6c
 Band figures     ``make datasheet`` after the sign-off run
@@ -52,13 +52,13 @@ the centre of the π-cell spiral, read from the drawn layout
 =======  =======  ==========  =====================  =============================
 Port     Type     Layer       Position (x, y), um    Use
 =======  =======  ==========  =====================  =============================
-RF_IN    signal   TopMetal2   (−7.55, −108.53)       input, 50 Ω, from the LNA
-RF_OUT   signal   TopMetal2   (7.55, −108.53)        output, 50 Ω
-GND      ground   TopMetal1   (−21.05, −118.48)      ground of the RF_IN pair
-GND      ground   TopMetal1   (21.05, −118.48)       ground of the RF_OUT pair
+RF_IN    signal   TopMetal2   (−7.55, −102.79)       input, 50 Ω, from the LNA
+RF_OUT   signal   TopMetal2   (7.55, −102.79)        output, 50 Ω
+GND      ground   TopMetal1   (−21.23, −112.92)      ground of the RF_IN pair
+GND      ground   TopMetal1   (21.23, −112.92)       ground of the RF_OUT pair
 =======  =======  ==========  =====================  =============================
 
-The bounding box runs from (−278.63, −257.02) to (278.63, 111.53) um. The
+The bounding box runs from (−265.09, −246.57) to (265.09, 105.79) um. The
 pins sit where the RF legs and the ground spines end, in the channel
 between the two NGD spirals, so an integrator reaches both pins of a pair
 without crossing a spiral.
@@ -66,9 +66,9 @@ without crossing a spiral.
 The LEF abstract ``lef/cps_5g8_n67.lef`` is written by ``scripts/lef.py``
 from the same drawn layout. Each of its pins is the metal under the label
 of the table above, on the same layer, and each rectangle holds that
-label's position (RF_IN from −12.55 to −2.55 um in x and from −152.53 to
-−107.03 um in y, RF_OUT its mirror image, GND one rectangle on each spine
-from ±17.97 to ±29.55 um in x). The behavioural model
+label's position (RF_IN from −12.55 to −2.55 um in x and from −146.79 to
+−101.29 um in y, RF_OUT its mirror image, GND one rectangle on each spine
+from ±18.09 to ±29.67 um in x). The behavioural model
 ``models/cps_5g8_n67.va`` and the xschem symbol ``xschem/cps_5g8_n67.sym``
 carry the pins in the order RF_IN, RF_OUT, GND.
 
@@ -96,22 +96,24 @@ one nearest its limit over the five corners.
 ==================  ===============  ==============  ==============  =================  ============
 Row                 Limit            Typical         Worst           Worst corner       Status
 ==================  ===============  ==============  ==============  =================  ============
-phase_fn            −70 to −64 deg   −65.86 deg      −64.52 deg      res_bcs_cap_wcs    met
-phase_flat          ≤ 4 deg          1.07 deg        3.30 deg        slow               met
-s21_fn              ≥ −8 dB          −6.16 dB        −6.60 dB        fast               met
+phase_fn            −70 to −64 deg   −65.81 deg      −64.52 deg      res_bcs_cap_wcs    met
+phase_flat          ≤ 4 deg          1.06 deg        3.33 deg        slow               met
+s21_fn              ≥ −8 dB          −6.13 dB        −6.60 dB        fast               met
 s21_ripple          ≤ 1.5 dB         0.78 dB         1.23 dB         fast               met
-s11_band            ≤ −10 dB         −11.88 dB       −11.72 dB       res_bcs_cap_wcs    met
-s22_band            ≤ −10 dB         −12.78 dB       −12.53 dB       res_bcs_cap_wcs    met
-area                ≤ 450 000 um²    205 375 um²     205 375 um²     layout             met
-model_phase_gap     ≤ 1 deg          0.010 deg       0.010 deg       typical only       met
-model_s21_gap       ≤ 0.3 dB         0.003 dB        0.003 dB        typical only       met
+s11_band            ≤ −10 dB         −11.89 dB       −11.73 dB       res_bcs_cap_wcs    met
+s22_band            ≤ −10 dB         −12.62 dB       −12.40 dB       res_bcs_cap_wcs    met
+area                ≤ 450 000 um²    186 811 um²     186 811 um²     layout             met
+model_phase_gap     ≤ 1 deg          0.032 deg       0.032 deg       typical only       met
+model_s21_gap       ≤ 0.3 dB         0.014 dB        0.014 dB        typical only       met
 ==================  ===============  ==============  ==============  =================  ============
 
 phase_fn is the phase of S21 at 5.8 GHz, and phase_flat the largest
 departure from it over the band. s21_fn is S21 at 5.8 GHz, and s21_ripple
 the largest less the smallest S21 over the band. s11_band and s22_band are
 the largest S11 and S22 over the band. The phase at 5.8 GHz lies between
-−66.94 and −64.52 deg over the five corners. The two model rows compare
+−66.82 and −64.52 deg over the five corners. Each spiral is judged with
+the specification's model, the current-sheet L and the TopMetal2 sheet
+resistance of its drawn w, s, d and nr_r. The two model rows compare
 the compiled Verilog-A model with the extracted netlist at the typical
 corner, over the band.
 
@@ -121,27 +123,27 @@ corner, over the band.
 The figures below show each corner over the band, with the limits of the
 binding rows as black lines. They were drawn by ``make datasheet`` from
 the band data that the sp bench wrote in each corner's run folder of the
-sign-off run of section 1 (commit b7ffadf), and each names that run at its
+sign-off run of section 1 (commit ae2ddb3), and each names that run at its
 foot. The phase_fn window applies at 5.8 GHz only and is drawn as a bar
 there.
 
 .. figure:: figures/cps_5g8_n67_phase.png
 
    Phase of S21 (top) and its departure from the value at 5.8 GHz
-   (bottom), ``signoff run signoff/rx_5g8.toml`` on commit b7ffadf.
+   (bottom), ``signoff run signoff/rx_5g8.toml`` on commit ae2ddb3.
 
 .. figure:: figures/cps_5g8_n67_s21.png
 
    S21 (top) and S21 below its largest value in the band (bottom),
-   ``signoff run signoff/rx_5g8.toml`` on commit b7ffadf.
+   ``signoff run signoff/rx_5g8.toml`` on commit ae2ddb3.
 
 .. figure:: figures/cps_5g8_n67_s11.png
 
-   S11, ``signoff run signoff/rx_5g8.toml`` on commit b7ffadf.
+   S11, ``signoff run signoff/rx_5g8.toml`` on commit ae2ddb3.
 
 .. figure:: figures/cps_5g8_n67_s22.png
 
-   S22, ``signoff run signoff/rx_5g8.toml`` on commit b7ffadf.
+   S22, ``signoff run signoff/rx_5g8.toml`` on commit ae2ddb3.
 
 5. Phase spread
 ===============
@@ -154,21 +156,21 @@ The row is unmet and gates nothing. The figures are listed below.
 =========================  ============  ==============================================
 Figure                     σ at 5.8 GHz  Run
 =========================  ============  ==============================================
-sampled, 40 samples        3.261 deg     ``signoff run signoff/rx_5g8.toml`` on commit
-                                         b7ffadf
-predicted                  2.882 deg     ``make`` on commit b7ffadf, from the linear
+sampled, 40 samples        3.193 deg     ``signoff run signoff/rx_5g8.toml`` on commit
+                                         ae2ddb3
+predicted                  2.815 deg     ``make`` on commit ae2ddb3, from the linear
                                          sensitivities of ``ferngd build``
 =========================  ============  ==============================================
 
 Two thirds of the variance comes from the diameter of the π-cell spiral.
-More compact spirals lower the predicted σ to 2.44 deg at best while
+More compact spirals lower the predicted σ to 2.40 deg at best while
 costing worst margin, so 2 deg is out of reach with independent 5 % draws
 of each spiral (cps_5g8_n67 phase spread, sections 2 and 3).
 
 6. Area
 =======
 
-The bounding box is 557.26 × 368.55 um, 205 375 um² (area row, limit
+The bounding box is 530.17 × 352.36 um, 186 811 um² (area row, limit
 450 000 um²), from the sign-off run of section 1.
 
 7. Integration notes
@@ -177,13 +179,13 @@ The bounding box is 557.26 × 368.55 um, 205 375 um² (area row, limit
 The integrator's ground plane must join both GND pins. The extracted
 netlist ties each GND pin to the bench's one ground by 1 mΩ, which stands
 for that plane, so every figure of this datasheet assumes it. Without it
-only the on-chip TopMetal1 bar joins the two pins (0.24 Ω from pin to
+only the on-chip TopMetal1 bar joins the two pins (0.25 Ω from pin to
 pin, ferngd README, section 6). Each RF port is to be driven as a
 ground-signal pair with the GND pin on its own side.
 
 The table below gives the worst figure of each row with both GND pins tied
 and with the tie of the RF_OUT side's pin removed, from ``python3
-studies/pin_tie.py`` on the extracted netlist of commit b7ffadf. The
+studies/pin_tie.py`` on the extracted netlist of commit ae2ddb3. The
 removed tie moves each figure by at most 0.077 deg (phase_fn, fast) and
 0.024 dB (s22_band, fast), and every row still holds.
 
@@ -191,11 +193,11 @@ removed tie moves each figure by at most 0.077 deg (phase_fn, fast) and
 Row           Both pins tied                  RF_OUT side's pin untied
 ============  ==============================  ==============================
 phase_fn      −64.52 deg, res_bcs_cap_wcs     −64.45 deg, res_bcs_cap_wcs
-phase_flat    3.30 deg, slow                  3.31 deg, slow
-s21_fn        −6.60 dB, fast                  −6.60 dB, fast
-s21_ripple    1.23 dB, fast                   1.23 dB, fast
-s11_band      −11.72 dB, res_bcs_cap_wcs      −11.72 dB, res_bcs_cap_wcs
-s22_band      −12.53 dB, res_bcs_cap_wcs      −12.51 dB, res_bcs_cap_wcs
+phase_flat    3.33 deg, slow                  3.34 deg, slow
+s21_fn        −6.60 dB, fast                  −6.59 dB, fast
+s21_ripple    1.23 dB, fast                   1.22 dB, fast
+s11_band      −11.73 dB, res_bcs_cap_wcs      −11.73 dB, res_bcs_cap_wcs
+s22_band      −12.40 dB, res_bcs_cap_wcs      −12.38 dB, res_bcs_cap_wcs
 ============  ==============================  ==============================
 
 Note that phase_fn keeps 0.45 deg of margin to its −64 deg edge with one

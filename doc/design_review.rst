@@ -351,9 +351,9 @@ The table below names the test or run that covers each.
        drawn path.
      - high
      - Replaced: the specification states the current-sheet model for the
-       binding rows, and the drawn-path L missed phase_flat, s11_band and
-       s22_band under it, so the block is sized and judged on that model
-       and the drawn-path L is printed only (section 9).
+       binding rows, under which the block centred on the drawn-path L
+       missed phase_flat, s11_band and s22_band. The block is sized and
+       judged on that model (section 9).
      - Built: ``lib/inductance.tcl`` against Grover's bar, parallel bars and
        square loop (``bar-self``, ``bars-mutual``, ``square-loop``), a hand
        calculation (``bars-hand``) and the current sheet (``path-sheet``);
@@ -692,8 +692,9 @@ gives each with the test or run that covers it.
        π-cell spiral, having taken it as two turns.
      - low
      - None: the π-cell spiral has three turns.
-     - ``drawn-landed``, ``path-sheet``; the extraction prints 1.8155 nH
-       for its read-back path against 2.040 nH of the current sheet.
+     - ``drawn-landed``, ``path-sheet``; in the CI run of commit ae2ddb3
+       the extraction prints 1.6062 nH for the π-cell spiral's read-back
+       path, against 1.816 nH of the current sheet.
    * - S11
      - The judged L lies 8 to 9 % above the drawn path less crowding, past
        the about 6 % of L the block tolerates, so a pass says little about

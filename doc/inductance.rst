@@ -158,8 +158,8 @@ um, 1 and 3 turns, with and without the far side) the routine was 0.2 to
 5. Landed spirals
 =================
 
-The spirals of the current layout (``build/gds/cps_5g8_n67_lp.json`` and
-``_ln.json``, w = 10 um, s = 2.1 um, 3 turns) were solved by
+The spirals of an earlier layout of the block (``cps_5g8_n67_lp`` and
+``_ln``, w = 10 um, s = 2.1 um, 3 turns) were solved by
 ``spiral::drawn`` with 7 filaments. The path has 39 segments, 6 of them on
 TopMetal1, and its length equals the generator's ``path_length`` (1406.0377
 and 1499.0971 um). R includes 0.176 ohm for the four TopVia2 landings of
@@ -208,8 +208,8 @@ Filaments  L DC (nH)   L 5.8 GHz    R/Rdc     DC sum (s)  solve (s)
 =========  ==========  ===========  ========  ==========  ============
 
 A DC sum with 3 filaments is within 0.2 % of the converged value and
-costs about 0.1 s, which suits a sizing loop; the solve at f_n with 7
-filaments is meant for the final geometry. The matrix grows with the
+costs about 0.1 s. The solve at f_n with 7 filaments gives the drawn
+path's L that the sizing and the extraction print. The matrix grows with the
 square of the filament count and the elimination with its cube.
 
 6. Coupling
@@ -230,19 +230,19 @@ distances. The mutuals are signed for currents from LA to LB, and the
 model of the spiral datasheet section 1 applies them through its slots.
 
 The mutuals of the block as drawn are listed in the following table, from
-``tclsh bin/ferngd build cps_5g8_n67`` (``build/size/cps_5g8_n67.txt``)
-and the extraction log of the same commit, which agree to 0.01 pH. k is
-M over the square root of the two spirals' L at 5.8 GHz (1.8133 and
-1.9892 nH). Each branch's runs start at the IND boundary, where the
+the report of ``make`` (``build/size/cps_5g8_n67.log``) and the extracted
+netlist of commit ae2ddb3, which agree to 0.01 pH. k is M over the square
+root of the two spirals' L in the model of the spiral datasheet, the
+current sheet (1.816 and 1.915 nH). Each branch's runs start at the IND boundary, where the
 spiral's read-back path begins, and the π-cell spiral's runs are its two
 2 um leads outside the boundary.
 
 ==========  =========  ========  ================================
 Pair        M (pH)     k         Spirals
 ==========  =========  ========  ================================
-xlp_xln1    37.92      0.0200    π-cell spiral and input NGD
-xlp_xln2    34.51      0.0182    π-cell spiral and output NGD
-xln1_xln2   −6.73      −0.0034   the two NGD spirals
+xlp_xln1    31.46      0.0169    π-cell spiral and input NGD
+xlp_xln2    26.87      0.0144    π-cell spiral and output NGD
+xln1_xln2   −4.60      −0.0024   the two NGD spirals
 ==========  =========  ========  ================================
 
 The sizing's cascade solves the coupled block on its nodes (RF_IN, RF_OUT
@@ -300,8 +300,8 @@ head. The mutual is the Neumann double sum over current elements at each
 layer's height, with the cores as five filaments across the width in
 1 um pieces and the grid currents summed into 1 um cells.
 
-The drawn and extracted mutuals of this commit are listed in the following
-table, from ``checks/mutual.py build/gds/cps_5g8_n67.gds
+The drawn and extracted mutuals of commit ae2ddb3 are listed in the
+following table, from ``checks/mutual.py build/gds/cps_5g8_n67.gds
 build/checks/spiral.json --netlist build/pex/cps_5g8_n67.spice`` after
 ``make``. The last column gives the netlist's values with every NGD feed
 and return run backwards in the extraction's model (``mutual-1.3``).
@@ -309,9 +309,9 @@ and return run backwards in the extraction's model (``mutual-1.3``).
 ==========  ==========  ==============  ==========  ==================
 Pair        Drawn (pH)  Extracted (pH)  Allowed     Runs reversed (pH)
 ==========  ==========  ==============  ==========  ==================
-xlp_xln1    37.705      37.919          ±1.431      24.721
-xlp_xln2    34.865      34.513          ±1.346      37.244
-xln1_xln2   −6.924      −6.727          ±0.508      −1.118
+xlp_xln1    30.835      31.462          ±1.225      19.490
+xlp_xln2    27.603      26.867          ±1.128      31.418
+xln1_xln2   −4.726      −4.603          ±0.442      −0.331
 ==========  ==========  ==============  ==========  ==================
 
 ``tests/mutual.test`` allows 3 % of the drawn value plus 0.3 pH, so every
@@ -319,8 +319,8 @@ pair of the reversed runs fails. On the layout before its LB ties held
 three rows of TopVia2, runs of the program with the grid step at 0.25 um
 moved the drawn mutuals by at most 0.05 pH, and with nine filaments in
 0.5 um pieces by 0.003 pH. The same double sum over the
-placement's runs in place of the solved currents gives 38.077, 34.635 and
-−6.806 pH, within 0.5 %, 0.4 % and 0.08 pH of this routine
+placement's runs in place of the solved currents gives 31.601, 26.968 and
+−4.667 pH, within 0.5 %, 0.4 % and 0.07 pH of this routine
 (``mutual-3.4``), so the remaining differences come from the drawn current
 paths and not from the integral.
 

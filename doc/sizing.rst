@@ -376,59 +376,60 @@ every ``make test``.
 6.3 The build of cps_5g8_n67
 ----------------------------
 
-The report below is ``build/size/cps_5g8_n67.txt`` of ``make`` on the
-commit that brought this section, sized from the committed parasitics.
-The search took 1607 evaluations. Its spirals have 3 turns, 10 um wide
-with d = 112.66 um for the π-cell and 8 um wide with d = 113.75 um for the
-NGD cells, the plates are 9.90 and 15.28 um and the rppd is 7.14 um wide,
-82.51 Ω at typical, with 11.9 % in its heads.
+The report below is ``build/size/cps_5g8_n67.txt`` of ``make`` on commit
+ae2ddb3, sized from the committed parasitics. The search took 1297
+evaluations. Its spirals have 3 turns, 10 um wide with d = 101.18 um for
+the π-cell and 8 um wide with d = 104.45 um for the NGD cells, the plates
+are 10.255 and 15.395 um and the rppd is 7.11 um wide, 82.86 Ω at
+typical, with 11.9 % in its heads. The report prints beside each spiral's
+model L the L of its drawn path, 1.606 and 1.708 nH.
 
 ::
 
     Predicted figures, extracted view, 175 points
       corner               phase_fn   phase_flat       s21_fn   s21_ripple     s11_band     s22_band
-      typical               -65.862        1.075       -6.156        0.783      -11.898      -12.761
-      slow                  -66.174        3.303       -5.749        0.533      -11.789      -12.697
-      fast                  -66.655        1.930       -6.596        1.234      -12.112      -12.928
-      res_wcs_cap_bcs       -66.933        1.154       -5.855        1.088      -12.009      -12.953
-      res_bcs_cap_wcs       -64.526        1.709       -6.426        0.546      -11.733      -12.515
+      typical               -65.809        1.031       -6.141        0.783      -11.907      -12.642
+      slow                  -66.256        3.299       -5.718        0.535      -11.838      -12.612
+      fast                  -66.490        2.042       -6.603        1.238      -12.073      -12.766
+      res_wcs_cap_bcs       -66.818        1.082       -5.839        1.097      -12.012      -12.809
+      res_bcs_cap_wcs       -64.518        1.671       -6.412        0.527      -11.745      -12.416
 
     Margins, share of each row's scale
       corner               phase_fn   phase_flat       s21_fn   s21_ripple     s11_band     s22_band
       scale                       3            4            8          1.5           10           10
-      typical                 62.1%        73.1%        23.1%        47.8%        19.0%        27.6%
-      slow                    72.5%        17.4%        28.1%        64.5%        17.9%        27.0%
-      fast                    88.5%        51.8%        17.5%        17.7%        21.1%        29.3%
-      res_wcs_cap_bcs         97.8%        71.1%        26.8%        27.5%        20.1%        29.5%
-      res_bcs_cap_wcs         17.5%        57.3%        19.7%        63.6%        17.3%        25.2%
+      typical                 60.3%        74.2%        23.2%        47.8%        19.1%        26.4%
+      slow                    75.2%        17.5%        28.5%        64.4%        18.4%        26.1%
+      fast                    83.0%        48.9%        17.5%        17.5%        20.7%        27.7%
+      res_wcs_cap_bcs         93.9%        72.9%        27.0%        26.9%        20.1%        28.1%
+      res_bcs_cap_wcs         17.3%        58.2%        19.8%        64.9%        17.5%        24.2%
 
-    Worst margin 17.3 % (s11_band, res_bcs_cap_wcs)
+    Worst margin 17.3 % (phase_fn, res_bcs_cap_wcs)
     Ceiling of the model before the grid 17.5 %
-    Robust worst margin 10.2 %, L x 0.97: 10.2 % (s21_ripple, fast); L x 1.00: 17.3 % (s11_band, res_bcs_cap_wcs); L x 1.03: 10.4 % (phase_flat, slow)
+    Robust worst margin 9.8 %, L x 0.97: 9.8 % (s21_ripple, fast); L x 1.00: 17.3 % (phase_fn, res_bcs_cap_wcs); L x 1.03: 10.8 % (phase_flat, slow)
 
 Sign-off's figures on the extraction of the same layout give a least
-margin of 17.2 % (s11_band, res_bcs_cap_wcs). ``prediction-*`` runs the sp
-bench in ngspice on the extracted netlist at the five corners, and every
-predicted figure lies within 0.011° and 0.021 dB of it, against the
-0.1° and 0.05 dB allowed.
+margin of 16.8 % (phase_flat, slow). ``prediction-*`` runs the sp bench in
+ngspice on the extracted netlist at the five corners, and every predicted
+figure lies within 0.042° and 0.022 dB of it, against the 0.1° and 0.05 dB allowed.
 
-On a clean clone restricted to two cores (``taskset -c 2,3 make layout``),
-the sizing, both spiral cells and the tiler took 45 s of wall time.
+On a clean clone of commit ae2ddb3 restricted to two cores (``taskset -c
+2,3 make layout``), the sizing, both spiral cells and the tiler took 89 s
+of wall time, the sizing alone 69 s.
 
 6.4 Other specifications
 ------------------------
 
 ``generality.test`` sizes two further specifications in one pass on
 predicted parasitics, with the rows of ``cps_5g8_n67``. The results of the
-run that brought this section are listed below.
+CI run of commit ae2ddb3 are listed below.
 
 =================  ============================================================
 Specification      Result
 =================  ============================================================
-5.8 GHz, −80°      worst margin −12.6 % (phase_fn, res_bcs_cap_wcs), printed
+5.8 GHz, −80°      worst margin −9.0 % (phase_fn, res_bcs_cap_wcs), printed
                    and not written
 2.4 GHz, −67°      stops at the spiral synthesis: the π-cell spiral of 5.109 nH needs
-                   an outer diameter of 216.4 um, past the 200 um limit
+                   an outer diameter of 207.4 um, past the 200 um limit
 1 GHz, −67°        stops at the spiral synthesis: the π-cell spiral would pass its
                    largest diameter
 =================  ============================================================

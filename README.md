@@ -126,7 +126,7 @@ The pins are listed below.
 The obstruction of each metal from Metal1 to TopMetal2 that the block uses
 is the bounding box of that metal with the pin rectangles cut out. Via and
 MIM layers carry no obstruction. On the block as built, sign-off's lef
-check reads a size of 557.26 by 368.545 um, three pins and no metal outside
+check reads a size of 530.17 by 352.36 um, three pins and no metal outside
 a PIN or OBS.
 
 ## 4. Figures
@@ -140,8 +140,8 @@ TopVia2 stacks, re-centred by a study of lumped targets on its C-only
 extraction. The third is the same layout with its spines joined, extracted
 with wire and via resistance (section 6) and re-centred on that netlist.
 The fourth has every spiral sized on the L and R of its drawn path at
-5.8 GHz, which the schematic and the extraction carry as `lsp` and `rsp`,
-re-centred again. The fifth carries the coupling between the spirals
+5.8 GHz, which the schematic and the extraction then carried as `lsp` and
+`rsp`, re-centred again. The fifth carries the coupling between the spirals
 (section 6), with both NGD cells placed mirrored, and is re-centred once
 more. The sixth is the same block with the extraction corrected: each
 rppd branch starts at the heads' outer edges, each spiral's runs start at
@@ -149,29 +149,35 @@ the IND boundary and hold its return, each NGD spiral's LB tie holds three
 rows of TopVia2, and each spiral terminal has a node of its own (section
 6). It is not re-centred. The seventh is the block sized by `ferngd
 build` from the specification on the parasitics that its own layout
-extracts back to (`make resize`, `doc/sizing.rst` section 6). The second
-to sixth were run by `.ci/run` on a clean clone of the commit that brought
-each, and the seventh by `signoff run signoff/rx_5g8.toml` after `make` on
-the commit that brought it. The runs used the IHP SG13G2 kit installed in
+extracts back to (`make resize`, `doc/sizing.rst` section 6). The fourth
+to seventh judged each spiral with the L and R of its drawn path. The
+eighth is the block sized and judged with the specification's spiral
+model, the current-sheet L and the TopMetal2 sheet resistance with skin
+effect and vias, and re-sized by `make resize`. The second to sixth were
+run by `.ci/run` on a clean clone of the commit that brought each, the
+seventh by `signoff run signoff/rx_5g8.toml` after `make` on the commit
+that brought it, and the eighth by `.ci/run` on a clean clone of commit
+ae2ddb3, whose figures equal those of `signoff run -v signoff/rx_5g8.toml`
+after `make` on the same commit. The runs used the IHP SG13G2 kit installed in
 `/opt/pdk` (its changelog heads an unreleased entry of 2024-10-14),
 ngspice 45, Magic 8.3.629 and KLayout 0.30.8.
 
-| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           | Coupled spirals, R-C        | Corrected extraction, R-C   | Sized from the spec, R-C     |
-|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
-| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs | −64.39 deg, res_bcs_cap_wcs | −64.89 deg, res_bcs_cap_wcs | −64.52 deg, res_bcs_cap_wcs |
-| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              | 3.66 deg, slow              | 3.30 deg, slow              | 3.30 deg, slow              |
-| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              | −5.84 dB, fast              | −5.98 dB, fast              | −6.60 dB, fast              |
-| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               | 1.18 dB, fast               | 1.31 dB, fast               | 1.23 dB, fast               |
-| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  | −10.53 dB, res_bcs_cap_wcs  | −10.71 dB, res_bcs_cap_wcs  | −11.72 dB, res_bcs_cap_wcs  |
-| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  | −11.25 dB, res_bcs_cap_wcs  | −11.60 dB, res_bcs_cap_wcs  | −12.53 dB, res_bcs_cap_wcs  |
-| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 | 229 200 um²                 | 230 700 um²                 | 205 400 um²                 |
+| Row        | Limit          | First layout, C only        | RF ground, C only           | RF ground, R-C              | Drawn-path L, R-C           | Coupled spirals, R-C        | Corrected extraction, R-C   | Sized from the spec, R-C     | Stated spiral model, R-C    |
+|------------|----------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|-----------------------------|
+| phase_fn   | −70 to −64 deg | −69.78 deg, res_wcs_cap_bcs | −64.50 deg, res_bcs_cap_wcs | −64.48 deg, res_bcs_cap_wcs | −64.92 deg, res_bcs_cap_wcs | −64.39 deg, res_bcs_cap_wcs | −64.89 deg, res_bcs_cap_wcs | −64.52 deg, res_bcs_cap_wcs | −64.52 deg, res_bcs_cap_wcs |
+| phase_flat | ≤ 4 deg        | 4.08 deg, fast              | 3.66 deg, slow              | 3.72 deg, slow              | 3.78 deg, slow              | 3.66 deg, slow              | 3.30 deg, slow              | 3.30 deg, slow              | 3.33 deg, slow              |
+| s21_fn     | ≥ −8 dB        | −6.86 dB, fast              | −6.01 dB, fast              | −5.64 dB, fast              | −5.87 dB, fast              | −5.84 dB, fast              | −5.98 dB, fast              | −6.60 dB, fast              | −6.60 dB, fast              |
+| s21_ripple | ≤ 1.5 dB       | 1.12 dB, fast               | 1.14 dB, fast               | 1.21 dB, fast               | 1.18 dB, fast               | 1.18 dB, fast               | 1.31 dB, fast               | 1.23 dB, fast               | 1.23 dB, fast               |
+| s11_band   | ≤ −10 dB       | −9.19 dB, res_bcs_cap_wcs   | −10.85 dB, res_bcs_cap_wcs  | −11.57 dB, res_bcs_cap_wcs  | −11.12 dB, res_bcs_cap_wcs  | −10.53 dB, res_bcs_cap_wcs  | −10.71 dB, res_bcs_cap_wcs  | −11.72 dB, res_bcs_cap_wcs  | −11.73 dB, res_bcs_cap_wcs  |
+| s22_band   | ≤ −10 dB       | −9.17 dB, res_bcs_cap_wcs   | −10.76 dB, res_bcs_cap_wcs  | −11.43 dB, res_bcs_cap_wcs  | −10.87 dB, res_bcs_cap_wcs  | −11.25 dB, res_bcs_cap_wcs  | −11.60 dB, res_bcs_cap_wcs  | −12.53 dB, res_bcs_cap_wcs  | −12.40 dB, res_bcs_cap_wcs  |
+| area       | ≤ 450 000 um²  | 227 700 um²                 | 210 900 um²                 | 207 400 um²                 | 229 300 um²                 | 229 200 um²                 | 230 700 um²                 | 205 400 um²                 | 186 800 um²                 |
 
-All seven rows are met in the second to seventh columns.
+All seven rows are met in the second to eighth columns.
 
 DRC on the kit's deck is clean and LVS matches all nine devices, the three
 `inductor2` spirals among them. `signoff run signoff/rx_5g8.toml` after
-`make` on commit b7ffadf, with the symbol of section 7, the LEF of section 3 and the
-model below, ends `SIGNOFF PASS`. The items left on `signoff/pending` are
+`make` on commit ae2ddb3, with the symbol of section 7, the LEF of section 3
+and the model below, ends `SIGNOFF PASS`. The items left on `signoff/pending` are
 the project's own (the LNA, the studies and the next release), which this
 block's sign-off does not judge.
 
@@ -179,25 +185,25 @@ Each row's margin is taken as a share of its scale: 3 deg for phase_fn
 (to the nearer edge of its window), 4 deg for phase_flat, 8 dB for s21_fn,
 1.5 dB for ripple and 10 dB for S11 and S22. The table below sets the
 least margin of each row in the sixth column, the last block sized from
-lumped targets, beside the seventh.
+lumped targets, beside the seventh and the eighth.
 
-| Row        | Corrected extraction | Sized from the spec |
-|------------|----------------------|---------------------|
-| phase_fn   | 29.7 %               | 17.4 %              |
-| phase_flat | 17.5 %               | 17.5 %              |
-| s21_fn     | 25.3 %               | 17.5 %              |
-| s21_ripple | 12.7 %               | 17.7 %              |
-| s11_band   | 7.1 %                | 17.2 %              |
-| s22_band   | 16.0 %               | 25.3 %              |
+| Row        | Corrected extraction | Sized from the spec | Stated spiral model |
+|------------|----------------------|---------------------|---------------------|
+| phase_fn   | 29.7 %               | 17.4 %              | 17.3 %              |
+| phase_flat | 17.5 %               | 17.5 %              | 16.8 %              |
+| s21_fn     | 25.3 %               | 17.5 %              | 17.6 %              |
+| s21_ripple | 12.7 %               | 17.7 %              | 18.1 %              |
+| s11_band   | 7.1 %                | 17.2 %              | 17.3 %              |
+| s22_band   | 16.0 %               | 25.3 %              | 24.0 %              |
 
-The least margin rises from 7.1 % (s11_band) to 17.2 % (s11_band,
-res_bcs_cap_wcs), with phase_fn, phase_flat, s21_fn and ripple within
-0.5 % of it at three other corner and row pairs. The sizing's own model puts the
-ceiling of its search at 17.5 % before the plates are put on the grid, and
-the least margin with both spirals' L scaled together by 0.97 and 1.03 at
-10.2 % (ripple at fast, L × 0.97). Its prediction of every row at every
-corner lies within 0.011 deg and 0.021 dB of ngspice on the extracted netlist
-(`prediction-*`).
+With the specification's spiral model the least margin is 16.8 %
+(phase_flat, slow), with phase_fn, s21_fn, ripple and s11_band within
+0.8 % of it at other corners. The sizing's own model puts the ceiling of
+its search at 17.5 % before the plates are put on the grid, and the least
+margin with every spiral's L scaled together by 0.97 and 1.03 at 9.8 %
+(ripple at fast, L × 0.97), from the report of `make` on commit ae2ddb3.
+Its prediction of every row at every corner lies within 0.042 deg and 0.022 dB of ngspice
+on the extracted netlist (`prediction-*` in the CI run of that commit).
 
 The stretch row phase_sigma is judged on 40 fixed-seed samples at the
 typical corner, in which each spiral draws its own 5 % spread of w and d
@@ -206,38 +212,38 @@ predicts from its linear sensitivities beside the sampled one.
 
 | Figure                  | σ of the phase at 5.8 GHz | Run |
 |-------------------------|---------------------------|-----|
-| predicted               | 2.882 deg                 | `make`, report `build/size/cps_5g8_n67.txt`, on the commit that brought the corrected spread |
-| sampled, 40 samples     | 3.261 deg                 | `signoff sim signoff/rx_5g8.toml sp --samples 40` on the same commit |
+| predicted               | 2.815 deg                 | `make`, report `build/size/cps_5g8_n67.log`, on commit ae2ddb3 |
+| sampled, 40 samples     | 3.193 deg                 | `signoff run -v signoff/rx_5g8.toml` on the same commit |
 | sampled, kit mismatch only | 0.023 deg              | `signoff run` before the spread was drawn (commit 7894d0d) |
 
 The row is unmet, and it gates nothing. Two thirds of the variance comes
 from the π-cell spiral's d, and more compact spirals lower the predicted
-σ to 2.44 deg at best while costing worst margin, so the sizing keeps the
+σ to 2.40 deg at best while costing worst margin, so the sizing keeps the
 built shapes (`doc/monte_carlo.rst` section 3).
 
-The coupling factors of the drawn block are 0.0200 between the π-cell
-spiral and the input NGD spiral, 0.0182 to the output NGD spiral and
-−0.0034 between the two NGD spirals (`doc/inductance.rst` section 6, from
-`tclsh bin/ferngd build cps_5g8_n67` and the extraction of the same
-commit). Left out of the extracted netlist, they move its typical figures
-by 0.13 deg and 0.50 dB at most (`coupling-4.3`).
+The coupling factors of the drawn block are 0.0169 between the π-cell
+spiral and the input NGD spiral, 0.0144 to the output NGD spiral and
+−0.0024 between the two NGD spirals (`doc/inductance.rst` section 6, from
+the report of `make` and the extraction of commit ae2ddb3). Left out of
+the extracted netlist, they move its typical figures by 0.13 deg and 0.50 dB at most
+(`coupling-4.3`).
 
 The Verilog-A model `models/cps_5g8_n67.va` is written by `ferngd build`
 from the elements that the sizing solves at the typical corner
 (`doc/sizing.rst` section 6.5). The model bench of sign-off runs it beside
 the extracted netlist between 50 Ω ports over the band. The table below
-gives the largest gaps from `signoff run signoff/rx_5g8.toml` after `make`
-on the commit that brought the model (signoff 1.6c, ngspice 45,
-OpenVAF-reloaded as installed here, which reports no version number).
+gives the largest gaps from `signoff run -v signoff/rx_5g8.toml` after
+`make` on commit ae2ddb3 (signoff 1.6c, ngspice 45, OpenVAF-reloaded as
+installed here, which reports no version number).
 
 | Row             | Limit     | Largest gap | At       |
 |-----------------|-----------|-------------|----------|
-| model_phase_gap | ≤ 1 deg   | 0.0102 deg  | 4.93 GHz |
-| model_s21_gap   | ≤ 0.3 dB  | 0.0031 dB   | 5.24 GHz |
+| model_phase_gap | ≤ 1 deg   | 0.0320 deg  | 6.67 GHz |
+| model_s21_gap   | ≤ 0.3 dB  | 0.0136 dB   | 6.67 GHz |
 
 The compiled model alone gives S11, S21 and S22 at 5.8 GHz equal to the
-sizing's own solve of the same elements to the 0.0001 dB and 0.001 deg
-that `veriloga-4.1` prints.
+sizing's own solve of the same elements to the 0.0001 dB and 0.001 deg that
+`veriloga-4.1` prints in the CI run of that commit.
 
 ## 5. Planted faults
 
@@ -271,8 +277,10 @@ wall time (17 min 57 s of processor time) on a machine where `nproc` gives
 specification (commit b4263a6, whose four test failures were mended after
 it), the faults check took 96 s, the ngd_cap_small copy sizing again
 within it, and the whole run 14 min 57 s (18 min 56 s of processor
-time). The cmim_w_tolerance patch grows the
-block's 13.94 um plate by 0.145 um, 1.040 % (`faults-2.1`).
+time). In `.ci/run` on a clean clone of commit ae2ddb3, with other runs
+sharing the machine, the faults check took 213 s and the whole run 30 min
+18 s (39 min 29 s of processor time). The cmim_w_tolerance patch grows
+the block's 15.395 um plate by 0.16 um, 1.039 % (`faults-2.1`).
 The fault of the LNA waits for the LNA and stays in `signoff/pending`.
 
 ## 6. Extraction
@@ -298,44 +306,46 @@ label of its own that is no port. Two port names on one net crash
 point took the nearest node of its net, which for each NGD spiral's LB lay
 on the ground ring at its gap, so the LB return held the ring and its
 tower (0.67 Ω where the drawn straps give 0.49 Ω). The table below gives
-the branch resistances of this commit beside hand sums of the kit's sheet
+the branch resistances of commit ae2ddb3 beside hand sums of the kit's sheet
 and via resistances, from `extract-6.2` and `extract-6.4`.
 
 | Path                                   | Extracted | Hand sum |
 |----------------------------------------|-----------|----------|
-| xln1 rppd head to LA                   | 0.400 Ω   | 0.436 Ω  |
+| xln1 rppd head to LA                   | 0.398 Ω   | 0.434 Ω  |
 | NGD capacitor to xln1's rppd head      | 0.303 Ω   | 0.295 Ω  |
-| xln1 LB to its side's GND pin          | 0.295 Ω   | 0.311 Ω  |
-| xln2 LB to its side's GND pin          | 0.257 Ω   | 0.274 Ω  |
+| xln1 LB to its side's GND pin          | 0.271 Ω   | 0.288 Ω  |
+| xln2 LB to its side's GND pin          | 0.240 Ω   | 0.257 Ω  |
 
 Each GND pin is tied to the one GND port by 1 mΩ, so the bench's ground is
 every pin at once, as the integrator's ground plane makes it. The
 integrator's ground must join both GND pins. Without it only the on-chip
-bar (0.24 Ω from pin to pin) joins them. The table below gives the worst
+bar (0.25 Ω from pin to pin in the extracted netlist of commit ae2ddb3)
+joins them. The table below gives the worst
 corner of each row from `python3 studies/pin_tie.py` on the extraction of
-this commit, with both ties and with the tie of the RF_OUT side's pin
-removed. Each figure moves by less than 0.07 deg or 0.02 dB.
+commit ae2ddb3, with both ties and with the tie of the RF_OUT side's pin
+removed. Each figure moves by less than 0.08 deg or 0.03 dB.
 
 | Row        | Both pins tied              | One pin tied                |
 |------------|-----------------------------|-----------------------------|
-| phase_fn   | −64.89 deg, res_bcs_cap_wcs | −64.83 deg, res_bcs_cap_wcs |
-| phase_flat | 3.30 deg, slow              | 3.31 deg, slow              |
-| s21_fn     | −5.98 dB, fast              | −5.98 dB, fast              |
-| s21_ripple | 1.31 dB, fast               | 1.31 dB, fast               |
-| s11_band   | −10.71 dB, res_bcs_cap_wcs  | −10.71 dB, res_bcs_cap_wcs  |
-| s22_band   | −11.60 dB, res_bcs_cap_wcs  | −11.59 dB, res_bcs_cap_wcs  |
+| phase_fn   | −64.52 deg, res_bcs_cap_wcs | −64.45 deg, res_bcs_cap_wcs |
+| phase_flat | 3.33 deg, slow              | 3.34 deg, slow              |
+| s21_fn     | −6.60 dB, fast              | −6.59 dB, fast              |
+| s21_ripple | 1.23 dB, fast               | 1.22 dB, fast               |
+| s11_band   | −11.73 dB, res_bcs_cap_wcs  | −11.73 dB, res_bcs_cap_wcs  |
+| s22_band   | −12.40 dB, res_bcs_cap_wcs  | −12.38 dB, res_bcs_cap_wcs  |
 
 Each spiral is written as an `inductor2` instance with its measured w, s, d
-and nr_r, oxide=0, and `lsp` and `rsp`, the L and R at 5.8 GHz of its
-drawn path (`lib/inductance.tcl`, seven filaments across the width). The
-path is the centreline that the spiral check reads back from the drawn
-TopMetal2 and TopMetal1, from the LA pin to the LB pin, so a turn drawn
-out of place moves L even where w, s, d and nr_r stay. The path begins at
-the IND boundary, so `lrun` holds the L at 5.8 GHz of the runs outside
-it: the π-cell spiral's two 2 um leads, and each NGD branch's feed from
-its RF node with its return to the side's GND pin (61.5 and 55.8 pH, where
-the feed alone was written as 85.3 pH before). `rrun` is 0, because the
-extracted wires carry the runs' resistance. The sizing writes both from
+and nr_r and oxide=0, and `models/spiral.lib` gives it the specification's
+model: the current-sheet L and the TopMetal2 sheet resistance with skin
+effect and vias. The extraction prints beside it the L and R at 5.8 GHz of
+the centreline that the spiral check reads back from the drawn TopMetal2
+and TopMetal1, from the LA pin to the LB pin (`lib/inductance.tcl`, seven
+filaments across the width), which judge nothing. That path begins at the
+IND boundary, so `lrun` holds the L at 5.8 GHz of the runs outside it: the
+π-cell spiral's two 2 um leads, and each NGD branch's feed from its RF
+node with its return to the side's GND pin (53.9 and 48.8 pH on commit
+ae2ddb3). `rrun` is 0, because the extracted wires carry the runs'
+resistance. The sizing writes both from
 its own floorplan.
 
 Every `inductor2` line also carries its coupling slot and the mutual
