@@ -225,8 +225,8 @@ The coupling factors of the drawn block are 0.0169 between the π-cell
 spiral and the input NGD spiral, 0.0144 to the output NGD spiral and
 −0.0024 between the two NGD spirals (`doc/inductance.rst` section 6, from
 the report of `make` and the extraction of commit ae2ddb3). Left out of
-the extracted netlist, they move its typical figures by 0.13 deg and 0.50 dB at most
-(`coupling-4.3`).
+the extracted netlist, they move its typical figures by 0.14 deg and
+0.40 dB at most (`coupling-4.3` in the CI run of commit ae2ddb3).
 
 The Verilog-A model `models/cps_5g8_n67.va` is written by `ferngd build`
 from the elements that the sizing solves at the typical corner
