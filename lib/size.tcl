@@ -555,7 +555,7 @@ proc size::context {spec geometry source} {
     foreach key {pi ngd} {
         lassign [lmap k {w s d n} {dict get $geometry $key $k}] w s d n
         set model [spiral::model $w $s $d $n 1 0 $fn]
-        dict set spirals $key [dict create d $d Cox [dict get $model Cox]]
+        dict set spirals $key Cox [dict get $model Cox]
         dict set sized $key model $model
     }
     set placed [place $sized]
@@ -580,7 +580,7 @@ proc size::context {spec geometry source} {
             dict set cox $key [dict get $spirals $key Cox]
         }
     }
-    dict create spec $spec geometry $geometry spirals $spirals runs $runs \
+    dict create spec $spec geometry $geometry runs $runs \
         coupling $coupling parasitics $parasitics source [expr {$source eq "predict" ? "predicted" : "file"}] \
         fs [band $spec 11] cox $cox
 }
