@@ -412,9 +412,10 @@ margin of 16.8 % (phase_flat, slow). ``prediction-*`` runs the sp bench in
 ngspice on the extracted netlist at the five corners, and every predicted
 figure lies within 0.042° and 0.022 dB of it, against the 0.1° and 0.05 dB allowed.
 
-On a clean clone of commit ae2ddb3 restricted to two cores (``taskset -c
-2,3 make layout``), the sizing, both spiral cells and the tiler took 89 s
-of wall time, the sizing alone 69 s.
+On a clean clone of commit 955df52 restricted to two cores (``taskset -c
+2,3 make layout``), the sizing, both spiral cells and the tiler took 70 s
+of wall time, the sizing alone 61 s. The same run on commit ae2ddb3, which
+sizes the same block, took 89 and 69 s.
 
 6.4 Other specifications
 ------------------------

@@ -277,9 +277,12 @@ wall time (17 min 57 s of processor time) on a machine where `nproc` gives
 specification (commit b4263a6, whose four test failures were mended after
 it), the faults check took 96 s, the ngd_cap_small copy sizing again
 within it, and the whole run 14 min 57 s (18 min 56 s of processor
-time). In `.ci/run` on a clean clone of commit ae2ddb3, with other runs
-sharing the machine, the faults check took 213 s and the whole run 30 min
-18 s (39 min 29 s of processor time). The cmim_w_tolerance patch grows
+time). In `.ci/run` on a clean clone of commit 955df52, which sizes on
+the specification's spiral model, with no other run on the machine, the
+faults check took 145 s and the whole run 31 min 41 s (38 min 7 s of
+processor time). The sizing there takes about 60 s where it took 35 s
+before (`doc/sizing.rst` section 6.3), and `make.test` and the
+ngd_cap_small copy size again. The cmim_w_tolerance patch grows
 the block's 15.395 um plate by 0.16 um, 1.039 % (`faults-2.1`).
 The fault of the LNA waits for the LNA and stays in `signoff/pending`.
 
