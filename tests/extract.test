@@ -213,9 +213,9 @@ test extract-1.8 {the read-back path's L lies within 0.5 % of the sizing's drawn
     set result {}
     foreach spiral [dict get $measured spirals] {
         set name [instance_at [dict get $spiral centre]]
-        set traced [spiral::traced [dict get $spiral path] $fn 7]
+        set traced [spiral::traced [dict get $spiral path] $fn $path_filaments]
         set geometry [dict get $sizing [expr {$name eq "xlp" ? "pi" : "ngd"}]]
-        set sized [spiral::drawn {*}[lmap key {w s d n} {dict get $geometry $key}] $fn 7]
+        set sized [spiral::drawn {*}[lmap key {w s d n} {dict get $geometry $key}] $fn $path_filaments]
         puts [format "%s: read-back L %.5f nH R %.4f ohm (%d landings), sizing's drawn path L %.5f nH R %.4f ohm" \
             $name [expr {[dict get $traced L]*1e9}] [dict get $traced R] [dict get $traced joints] \
             [expr {[dict get $sized L]*1e9}] [dict get $sized R]]
